@@ -1,0 +1,60 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+TCLSH ?= tclsh
+XSCHEM ?= xschem
+MAGIC ?= magic
+SIGNOFF ?= signoff
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DESIGN := design/tile.tcl
+TOOL := $(wildcard tool/*.tcl)
+
+CELLS := tr_regs
+BENCHES := regs
+
+.PHONY: all schematics layouts benches views test check clean
+.DELETE_ON_ERROR:
+
+all: schematics layouts benches
+
+# SCHEMATICS
+schematics: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.sch build/xschem/%.sym &: $(DESIGN) $(TOOL)
+	$(TCLSH) tool/kuslope.tcl schematic $*
+
+# xschem in batch wants a HOME with a .xschem folder, and undo in memory when several start at once
+build/xschem/%.spice: build/xschem/%.sch build/xschem/%.sym
+	mkdir -p build/home/.xschem
+	HOME=$(CURDIR)/build/home $(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $<
+	test -s $@
+
+# Committed copies of the emitted schematics and symbols
+views: $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)
+	cp $^ xschem/
+
+# LAYOUTS
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl $(DESIGN) tool/design.tcl
+	mkdir -p build/gds build/mag
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+
+# BENCHES
+benches: $(BENCHES:%=build/benches/%.sp)
+
+build/benches/%.sp: benches/%.sp.in $(DESIGN) $(TOOL)
+	$(TCLSH) tool/kuslope.tcl bench $*
+
+# TESTS AND SIGN-OFF
+test:
+	$(TCLSH) tests/all.tcl
+
+check: all test
+	$(SIGNOFF) run signoff/kuslope.toml
+
+clean:
+	rm -rf build
