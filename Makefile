@@ -53,7 +53,10 @@ build/benches/%.sp: benches/%.sp.in $(DESIGN) $(TOOL)
 test:
 	$(TCLSH) tests/all.tcl
 
-check: all test
+check: all
+	@echo "== tests"
+	$(TCLSH) tests/all.tcl
+	@echo "== signoff"
 	$(SIGNOFF) run signoff/kuslope.toml
 
 clean:

@@ -1,0 +1,43 @@
+# kuslope
+
+kuslope sizes, draws and signs off a capacitor-discharge time register whose discharge slope is held by a master-slave calibration loop, on SKY130 at 1.8 V. A master register is discharged once per REF cycle and a loop sets the gate voltage CTRL of its current sink so that the register falls from VDD to VDD/2 in exactly Tref. A slave register, four times smaller, gets the same slope and stores pulse widths for a wake-up receiver that measures OOK and PWM symbols in the time domain.
+
+The project holds a Tcl sizing tool and the calibrated tile that it produces: the sizing result in `design/tile.tcl`, emitted xschem schematics and symbols, Magic Tcl layout generators, ngspice testbenches and their measurements. The circuit follows "A novel time register with process and temperature calibration", Sections II and III.
+
+## Setting up
+
+The machine must have Magic, netgen, xschem, ngspice and KLayout on the PATH, the sky130A PDK in `$PDK_ROOT`, and the installed sign-off command `signoff`. Tcl, tcllib and make come from Debian's packages.
+
+```
+make          # builds the default tile's views under build/
+make check    # runs the tests, then signoff run signoff/kuslope.toml
+```
+
+`make views` copies the emitted schematics and symbols into `xschem/`, where they are committed. They are generated files and are checked against a fresh build in every sign-off.
+
+## Sign-off
+
+Sign-off is `signoff run signoff/kuslope.toml`, and its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds the rows of the specification that are not met yet and every part of the plan that is not built yet. No release is cut while that file holds a row.
+
+The specification is `signoff/kuslope.limits.toml`, a locked copy that is never edited. The project's own design targets are the rows named `own_*` in `signoff/kuslope.toml`.
+
+## Cells
+
+| cell | contents | state |
+|---|---|---|
+| `tr_regs` | master and slave registers with MIM units, steering pairs, precharge and the M3 array with the slave trim device | drawn, open-loop bench `regs` |
+
+The remaining cells of the tile are listed in `signoff/pending`.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `tool/` | the Tcl tool: design loader, schematic emitter, bench emitter, measurements |
+| `design/` | sizing result of the default tile |
+| `xschem/` | emitted schematics and symbols (generated) |
+| `layout/` | Magic Tcl layout generators, one per cell |
+| `benches/` | testbench templates and their post-processing |
+| `signoff/` | sign-off configuration, locked limits, open items |
+| `tests/` | unit tests (`tclsh tests/all.tcl`), our own inputs in `tests/cases` |
+| `doc/` | design notes and the design review table |
