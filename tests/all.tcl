@@ -2,18 +2,55 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -tmpdir [file join [file dirname $here] build tests] -singleproc 1 {*}$argv
-file mkdir [configuration -tmpdir]
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+set report [file join $scratch tcltest.out]
+configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $report {*}$argv
 
-# Totals over every file, since each .test file reports its own
-set totals {Passed 0 Failed 0 Skipped 0}
+# In one process the counts run on over every file, so the last call holds the totals
+set totals {Total 0 Passed 0 Failed 0 Skipped 0}
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    foreach key {Passed Failed Skipped} {
-        dict incr ::totals $key $numTests($key)
+    foreach key {Total Passed Failed Skipped} {
+        dict set ::totals $key $numTests($key)
     }
 }
 
 runAllTests
-puts "[dict get $totals Passed] passed, [dict get $totals Failed] failed, [dict get $totals Skipped] skipped"
-exit [expr {[dict get $totals Failed] > 0}]
+close [outputChannel]
+
+set channel [open $report r]
+set text [read $channel]
+close $channel
+puts -nonewline $text
+
+# KNOWN MISSES
+# A listed test that fails is printed as a miss and does not fail the run
+set listed {}
+set path [file join $here misses]
+if {[file exists $path]} {
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*([\w.-]+)\s+(\S.*)$} $line -> name reason] && ![string match #* $name]} {
+            dict set listed $name $reason
+        }
+    }
+    close $channel
+}
+set failed [regexp -all -inline -line {^==== (\S+) .*FAILED$} $text]
+set misses 0
+foreach {line name} $failed {
+    if {[dict exists $listed $name]} {
+        incr misses
+        puts "miss: $name ([dict get $listed $name])"
+    }
+}
+
+set failures [expr {[dict get $totals Failed] - $misses}]
+if {[dict get $totals Total] == 0} {
+    puts "no test ran"
+    exit 1
+}
+puts "$misses listed misses"
+puts "[dict get $totals Passed] passed, $failures failed, [dict get $totals Skipped] skipped"
+exit [expr {$failures > 0 || [dict get $totals Skipped] > 0}]

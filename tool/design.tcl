@@ -90,3 +90,25 @@ proc kuslope::design::load {path} {
     }
     return $design
 }
+
+# MIM capacitance in fF from the kit's area coefficient and its edge growth, which acts as a perimeter term
+proc kuslope::design::mim_fF {w l {corner nom}} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_$corner.spice]
+    if {![file readable $path]} {
+        return -code error "design: cannot read the kit's capacitor parameters $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach {name key} {area sw_cap_mim_ca growth sw_cap_mim_dw} {
+        if {![regexp -line "^\\.param\\s+$key\\s*=\\s*\\{(\[^+\}\]+)\\+corner_factor\\*(\[^\}\]+)\\}" $text -> base shift]} {
+            return -code error "design: no $key in $path"
+        }
+        set $name [expr {$base + $shift}]
+    }
+    # F/um2 and m to um
+    set area [expr {$area * 1e15}]
+    set growth [expr {$growth * 1e6}]
+    set perimeter [expr {2.0 * ($w + $l)}]
+    return [expr {$area * $w * $l + $area * $growth / 2.0 * $perimeter + $area * $growth * $growth}]
+}

@@ -1,0 +1,317 @@
+namespace eval kuslope::xschem {
+    namespace export emit
+
+    variable header "v {xschem version=3.4.5 file_version=1.2\n}"
+    variable origin "tool/kuslope.tcl from design/tile.tcl"
+
+    variable ports {VDD VSS CTRL CTRL_S TRIM_S DIS_M DIS_MB PRE_MB DIS_S DIS_SB PRE_SB VCAP_M VCAP_S DUMP_S}
+    variable inputs {CTRL CTRL_S TRIM_S DIS_M DIS_MB PRE_MB DIS_S DIS_SB PRE_SB}
+    variable outputs {VCAP_M VCAP_S}
+
+    # Pin offsets of the kit symbols at rotation 0, in pinlist order
+    variable pins {
+        sky130_fd_pr/nfet_01v8.sym    {D {20 -30} G {-20 0} S {20 30} B {20 0}}
+        sky130_fd_pr/pfet_01v8.sym    {D {20 30} G {-20 0} S {20 -30} B {20 0}}
+        sky130_fd_pr/cap_mim_m3_1.sym {c0 {0 -30} c1 {0 30}}
+    }
+
+    variable pitch 240
+    variable stub 20
+}
+
+# DESIGN ENTRIES
+
+proc kuslope::xschem::entry {design path} {
+    set value $design
+    set walked {}
+    foreach key $path {
+        if {[catch {dict size $value}]} {
+            return -code error "xschem: design entry [join $walked] is not a dict"
+        }
+        lappend walked $key
+        if {![dict exists $value $key]} {
+            return -code error "xschem: design has no entry [join $walked]"
+        }
+        set value [dict get $value $key]
+    }
+    return $value
+}
+
+# SPICE reads these as written, so only plain decimals in um are taken
+proc kuslope::xschem::size {design path} {
+    set value [entry $design $path]
+    if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || $value == 0} {
+        return -code error "xschem: design entry [join $path] is '$value', not a plain positive decimal"
+    }
+    return $value
+}
+
+proc kuslope::xschem::device {design key} {
+    set sizes [entry $design [list regs $key]]
+    if {[catch {dict size $sizes}]} {
+        return -code error "xschem: design entry regs $key is not a dict"
+    }
+    return [list [size $design [list regs $key w]] [size $design [list regs $key l]]]
+}
+
+# The slave sits in the middle of each row, so the master count must be even
+proc kuslope::xschem::ratio {design} {
+    set n [entry $design n]
+    if {![string is integer -strict $n] || $n < 2 || $n > 16 || $n % 2} {
+        return -code error "xschem: design entry n is '$n', not an even count from 2 to 16"
+    }
+    return [expr {$n}]
+}
+
+# SCHEMATIC TEXT
+
+proc kuslope::xschem::begin {} {
+    variable lines {}
+    variable labels 0
+}
+
+proc kuslope::xschem::add {line} {
+    variable lines
+    lappend lines $line
+}
+
+proc kuslope::xschem::text {string x y {size 0.4}} {
+    add "T {$string} $x $y 0 0 $size $size {}"
+}
+
+proc kuslope::xschem::label {x y direction net} {
+    variable labels
+    incr labels
+    set orient [dict get {left {0 0} right {0 1} up {1 0} down {3 0}} $direction]
+    add "C {devices/lab_pin.sym} $x $y $orient {name=l$labels sig_type=std_logic lab=$net}"
+}
+
+# Instance with a short wire and a net label on each pin
+proc kuslope::xschem::place {symbol x y properties nets} {
+    variable pins
+    variable stub
+    add "C {$symbol} $x $y 0 0 {$properties}"
+    foreach {pin offset} [dict get $pins $symbol] net $nets {
+        lassign $offset dx dy
+        set px [expr {$x + $dx}]
+        set py [expr {$y + $dy}]
+        if {$dy < 0} {
+            set direction up
+            set ex $px
+            set ey [expr {$py - $stub}]
+        } elseif {$dy > 0} {
+            set direction down
+            set ex $px
+            set ey [expr {$py + $stub}]
+        } elseif {$dx < 0} {
+            set direction left
+            set ex [expr {$px - $stub}]
+            set ey $py
+        } else {
+            set direction right
+            set ex [expr {$px + $stub}]
+            set ey $py
+        }
+        add "N $px $py $ex $ey {lab=$net}"
+        label $ex $ey $direction $net
+    }
+}
+
+proc kuslope::xschem::mos {kind name x y sizes nets} {
+    lassign $sizes w l
+    set properties [join [list name=$name L=$l W=$w nf=1 mult=1 \
+        {ad="'int((nf+1)/2) * W/nf * 0.29'"} \
+        {pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"} \
+        {as="'int((nf+2)/2) * W/nf * 0.29'"} \
+        {ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"} \
+        {nrd="'0.29 / W'"} {nrs="'0.29 / W'"} \
+        sa=0 sb=0 sd=0 model=${kind}_01v8 spiceprefix=X] \n]
+    place sky130_fd_pr/${kind}_01v8.sym $x $y $properties $nets
+}
+
+proc kuslope::xschem::mim {name x y sizes top} {
+    lassign $sizes w l
+    place sky130_fd_pr/cap_mim_m3_1.sym $x $y \
+        "name=$name model=cap_mim_m3_1 W=$w L=$l MF=1 spiceprefix=X" [list $top VSS]
+}
+
+proc kuslope::xschem::port {x y net} {
+    variable inputs
+    variable outputs
+    if {$net in $inputs} {
+        set symbol devices/ipin.sym
+    } elseif {$net in $outputs} {
+        set symbol devices/opin.sym
+    } else {
+        set symbol devices/iopin.sym
+    }
+    add "C {$symbol} $x $y 0 0 {name=p_$net lab=$net}"
+}
+
+# CELL tr_regs
+
+proc kuslope::xschem::tr_regs_schematic {design} {
+    variable header
+    variable origin
+    variable ports
+    variable pitch
+
+    set n [ratio $design]
+    foreach key {cap_unit m3_unit m3_slave m3_trim m2_master m2_slave pre_master pre_slave} {
+        set size($key) [device $design $key]
+    }
+
+    begin
+    add $header
+    foreach section {G K V S E} {
+        add "$section {}"
+    }
+    text "Generated by $origin. Do not edit: rebuild with make views." 0 -1300 0.5
+
+    # Ports
+    text "Ports" -560 -1180
+    set y -1100
+    foreach net $ports {
+        port -400 $y $net
+        incr y 40
+    }
+
+    # MIM row, slave in the middle
+    text "MIM row (master on VCAP_M, slave on VCAP_S)" 0 -1180
+    set half [expr {$n / 2}]
+    set x 40
+    for {set index 1} {$index <= $n + 1} {incr index} {
+        set top [expr {$index == $half + 1 ? "VCAP_S" : "VCAP_M"}]
+        mim C$index $x -1020 $size(cap_unit) $top
+        incr x $pitch
+    }
+
+    # M3 row with dummies and the trim device
+    text "M3 row with dummies, trim device M3T" 0 -880
+    set row [list MD1 dummy]
+    set letters {A B C D E F G H I J K L M N O P}
+    for {set index 0} {$index < $n} {incr index} {
+        if {$index == $half} {
+            lappend row M3S slave
+        }
+        lappend row M3[lindex $letters $index] master
+    }
+    lappend row MD2 dummy
+    set x 40
+    foreach {name role} $row {
+        switch -- $role {
+            dummy  { mos nfet $name $x -720 $size(m3_unit) {VSS VSS VSS VSS} }
+            master { mos nfet $name $x -720 $size(m3_unit) {SINK_M CTRL VSS VSS} }
+            slave  { mos nfet $name $x -720 $size(m3_slave) {SINK_S CTRL_S VSS VSS} }
+        }
+        incr x $pitch
+    }
+    mos nfet M3T [expr {$x + $pitch / 2}] -720 $size(m3_trim) {SINK_S TRIM_S VSS VSS}
+
+    # Steering pairs
+    text "Steering pairs (M2 to the register, M2B to the dump)" 0 -540
+    set x 40
+    foreach {name size_key nets} {
+        M2M  m2_master {VCAP_M DIS_M SINK_M VSS}
+        M2BM m2_master {VDD DIS_MB SINK_M VSS}
+        M2S  m2_slave  {VCAP_S DIS_S SINK_S VSS}
+        M2BS m2_slave  {DUMP_S DIS_SB SINK_S VSS}
+    } {
+        mos nfet $name $x -380 $size($size_key) $nets
+        incr x $pitch
+    }
+
+    # Precharge
+    text "Precharge (PRE_MB and PRE_SB low charge to VDD)" 0 -200
+    set x 40
+    foreach {name size_key nets} {
+        PM pre_master {VCAP_M PRE_MB VDD VDD}
+        PS pre_slave  {VCAP_S PRE_SB VDD VDD}
+    } {
+        mos pfet $name $x -40 $size($size_key) $nets
+        incr x $pitch
+    }
+
+    variable lines
+    return [join $lines \n]\n
+}
+
+# Pins in port order, inputs on the left, supplies above and below, registers on the right
+proc kuslope::xschem::tr_regs_symbol {} {
+    variable header
+    variable origin
+    variable ports
+    variable inputs
+
+    set left -80
+    set right -40
+    set lines [list $header "G {}" \
+        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \
+        "V {}" "S {}" "E {}" \
+        "L 4 -130 -100 130 -100 {}" "L 4 130 -100 130 100 {}" \
+        "L 4 130 100 -130 100 {}" "L 4 -130 100 -130 -100 {}"]
+    foreach net $ports {
+        if {$net eq "VDD"} {
+            lappend lines "L 4 0 -120 0 -100 {}" \
+                "B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}" \
+                "T {VDD} 0 -97.5 0 0 0.2 0.2 {}"
+        } elseif {$net eq "VSS"} {
+            lappend lines "L 4 0 100 0 120 {}" \
+                "B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}" \
+                "T {VSS} 0 82.5 0 0 0.2 0.2 {}"
+        } elseif {$net in $inputs} {
+            lappend lines "L 4 -150 $left -130 $left {}" \
+                "B 5 -152.5 [expr {$left - 2.5}] -147.5 [expr {$left + 2.5}] {name=$net dir=in}" \
+                "T {$net} -125 [expr {$left - 4}] 0 0 0.2 0.2 {}"
+            incr left 20
+        } else {
+            set dir [expr {$net eq "DUMP_S" ? "inout" : "out"}]
+            lappend lines "L 4 130 $right 150 $right {}" \
+                "B 5 147.5 [expr {$right - 2.5}] 152.5 [expr {$right + 2.5}] {name=$net dir=$dir}" \
+                "T {$net} 125 [expr {$right - 4}] 0 1 0.2 0.2 {}"
+            incr right 40
+        }
+    }
+    lappend lines "T {@symname} -20 -140 0 0 0.3 0.3 {}" \
+        "T {@name} 135 -122 0 0 0.2 0.2 {}" \
+        "T {Generated by $origin. Do not edit.} -130 130 0 0 0.15 0.15 {}"
+    return [join $lines \n]\n
+}
+
+# OUTPUT
+
+proc kuslope::xschem::emit {design cell outdir} {
+    switch -- $cell {
+        tr_regs {
+            set views [dict create \
+                tr_regs.sch [tr_regs_schematic $design] \
+                tr_regs.sym [tr_regs_symbol]]
+        }
+        default {
+            return -code error "xschem: no schematic for cell '$cell' (known: tr_regs)"
+        }
+    }
+
+    # Both views go through temporary names, so a failed write leaves no half pair
+    file mkdir $outdir
+    set written {}
+    try {
+        dict for {name content} $views {
+            set path [file join $outdir $name.new]
+            set channel [open $path w]
+            fconfigure $channel -translation lf -encoding utf-8
+            puts -nonewline $channel $content
+            close $channel
+            lappend written $path
+        }
+    } on error {message options} {
+        foreach path $written {
+            file delete $path
+        }
+        return -options $options "xschem: cannot write $outdir: $message"
+    }
+    dict for {name content} $views {
+        file rename -force [file join $outdir $name.new] [file join $outdir $name]
+    }
+    return [lmap name [dict keys $views] {file join $outdir $name}]
+}
