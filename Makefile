@@ -24,12 +24,14 @@ schematics: $(CELLS:%=build/xschem/%.spice)
 build/xschem/%.sch build/xschem/%.sym &: $(DESIGN) $(TOOL)
 	$(TCLSH) tool/kuslope.tcl schematic $*
 
-# xschem in batch wants a HOME with a .xschem folder, and undo in memory when several start at once
+# xschem in batch wants a HOME with a .xschem folder, and undo in memory when several start at once.
+# The kit's xschemrc finds its symbols through PDK_ROOT, and top_is_subckt writes the .subckt line
+# in the symbol's pin order.
 build/xschem/%.spice: build/xschem/%.sch build/xschem/%.sym
 	mkdir -p build/home/.xschem
-	HOME=$(CURDIR)/build/home $(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $<
-	test -s $@
+	HOME=$(CURDIR)/build/home PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $<
+	grep -q '^\.subckt $* ' $@
 
 # Committed copies of the emitted schematics and symbols
 views: $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)

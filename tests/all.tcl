@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set scratch [file join [file dirname $here] build tests]
 file mkdir $scratch
 set report [file join $scratch tcltest.out]
+file delete $report
 configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $report {*}$argv
 
 # In one process the counts run on over every file, so the last call holds the totals
@@ -46,7 +47,9 @@ foreach {line name} $failed {
     }
 }
 
-set failures [expr {[dict get $totals Failed] - $misses}]
+# A file that fails while it is read counts no test of its own
+set broken [regexp -all -line {^Test file error} $text]
+set failures [expr {[dict get $totals Failed] - $misses + $broken}]
 if {[dict get $totals Total] == 0} {
     puts "no test ran"
     exit 1
