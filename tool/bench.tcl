@@ -20,16 +20,22 @@ namespace eval kuslope::bench {
     variable step_time 0.1e-9
     variable max_step 0.1e-9
 
-    # DECKS FROM THE TEMPLATE benches/regs.sp.in
-    variable decks {
-        regs    {pause 1 figures {slope_master_pct slope_slave_pct ratio_pct ratio_trim_low_pct
-                                  ratio_trim_high_pct pause_ns step_mv ctrl_step_mv}}
-        regs_mc {pause 0 figures {ratio_pct ratio_trim_low_pct ratio_trim_high_pct}}
-    }
+    # FIGURES THAT THE POST PRINTS
+    variable figures {slope_master_pct slope_slave_pct ratio_pct ratio_trim_low_pct ratio_trim_high_pct
+                      pause_ns step_mv ctrl_step_mv}
 }
 
 proc kuslope::bench::ns {seconds} {
     return [format %.4fn [expr {$seconds * 1e9}]]
+}
+
+# Event times to 0.01 ps, so that equal moments compare equal
+proc kuslope::bench::moments {times} {
+    set rounded {}
+    foreach time $times {
+        lappend rounded [format %.12g [expr {round($time * 1e14) * 1e-14}]]
+    }
+    return $rounded
 }
 
 # Edge list {time level ...} to PWL points; each change takes one edge
@@ -62,7 +68,7 @@ proc kuslope::bench::invert {changes} {
 
 # Slave operations first, then the master cycles that run beside them.
 # Event times are edge midpoints, the times that the measurements use.
-proc kuslope::bench::schedule {pause tref} {
+proc kuslope::bench::schedule {tref} {
     variable edge
     variable period
     variable window
@@ -93,11 +99,9 @@ proc kuslope::bench::schedule {pause tref} {
         {measure trim_low low}
         {measure trim_high high}
     }
-    if {$pause} {
-        foreach hold $holds {
-            foreach tin $tins {
-                lappend operations [list pause $tin $hold]
-            }
+    foreach hold $holds {
+        foreach tin $tins {
+            lappend operations [list pause $tin $hold]
         }
     }
     foreach operation $operations {
@@ -163,8 +167,16 @@ proc kuslope::bench::schedule {pause tref} {
         set rise [expr {$rise + $period}]
     }
 
-    return [dict create end $end measures $measures pause $pause_ops starts $starts \
-        switches [lsort -real -unique $switches] \
+    set rounded {}
+    dict for {key span} $measures {
+        dict set rounded $key [dict map {word time} $span {moments $time}]
+    }
+    set pause_ops [lmap operation $pause_ops {dict map {word time} $operation {moments $time}}]
+    set starts [lmap start $starts {
+        dict map {word value} $start {expr {$word in {start stop} ? [moments $value] : $value}}
+    }]
+    return [dict create end $end measures $rounded pause $pause_ops starts $starts \
+        switches [lsort -real -unique [moments $switches]] \
         waves [dict create pre_s $pre_s dis_s $dis_s trim $trim pre_m $pre_m dis_m $dis_m]]
 }
 
@@ -172,13 +184,12 @@ proc kuslope::bench::schedule {pause tref} {
 
 proc kuslope::bench::emit {design name outdir} {
     variable root
-    variable decks
+    variable figures
     variable step_time
     variable max_step
-    if {![dict exists $decks $name]} {
-        return -code error "bench: no bench $name; there are [join [dict keys $decks] {, }]"
+    if {$name ne "regs"} {
+        return -code error "bench: no bench $name; there is regs"
     }
-    set settings [dict get $decks $name]
 
     # Every value that the deck needs, before anything is written
     foreach path {vdd tref_ns {regs ctrl_tt} {regs trim_offset}} {
@@ -206,7 +217,7 @@ proc kuslope::bench::emit {design name outdir} {
     set text [read $channel]
     close $channel
 
-    set plan [schedule [dict get $settings pause] $tref]
+    set plan [schedule $tref]
     set waves [dict get $plan waves]
     set levels [dict create nominal "{trim_nominal}" low 0 high "{ctrl}"]
     set trim_changes {}
@@ -238,8 +249,8 @@ proc kuslope::bench::emit {design name outdir} {
     set events [list \
         bench $name \
         data $data \
-        tref $tref \
-        figures [dict get $settings figures] \
+        tref [moments $tref] \
+        figures [list {*}$figures] \
         {*}[dict get $plan measures] \
         pause [dict get $plan pause] \
         starts [dict get $plan starts] \
@@ -249,15 +260,21 @@ proc kuslope::bench::emit {design name outdir} {
     file mkdir $outdir
     set deck_path [file join $outdir $name.sp]
     set events_path [file join $outdir $name.events]
-    set channel [open $deck_path.new w]
-    puts -nonewline $channel $deck
-    close $channel
-    set channel [open $events_path.new w]
-    puts $channel "# event times of $name.sp, written with it by tool/kuslope.tcl bench $name"
+    set lines [list "# event times of $name.sp, written with it by tool/kuslope.tcl bench $name"]
     dict for {key value} $events {
-        puts $channel [list $key $value]
+        lappend lines [list $key $value]
     }
-    close $channel
+    if {[catch {
+        set channel [open $deck_path.new w]
+        puts -nonewline $channel $deck
+        close $channel
+        set channel [open $events_path.new w]
+        puts $channel [join $lines \n]
+        close $channel
+    } message]} {
+        file delete $deck_path.new $events_path.new
+        return -code error "bench: cannot write $outdir: $message"
+    }
     file rename -force $deck_path.new $deck_path
     file rename -force $events_path.new $events_path
     return [list $deck_path $events_path]

@@ -1,0 +1,170 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tool measure.tcl]
+namespace import kuslope::measure::*
+
+# MEASUREMENT SETTINGS, in seconds
+set step_lead 1e-9
+set step_fit {3e-9 13e-9}
+set ctrl_lead 1e-9
+set ctrl_settle 10e-9
+
+proc fail {message} {
+    puts stderr "regs_post: $message"
+    exit 1
+}
+
+# EVENTS AND WAVEFORMS
+
+proc read_events {path} {
+    if {![file readable $path]} {
+        return -code error "cannot read the events file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
+    if {[catch {dict size $text}]} {
+        return -code error "$path is not a Tcl dict"
+    }
+    foreach key {bench data tref figures master slave trim_low trim_high pause starts switches} {
+        if {![dict exists $text $key]} {
+            return -code error "$path has no entry $key"
+        }
+    }
+    return $text
+}
+
+if {[llength $argv] != 1} {
+    fail "usage: tclsh benches/regs_post.tcl EVENTS"
+}
+if {![info exists env(SIGNOFF_DIR)]} {
+    fail "SIGNOFF_DIR is not set"
+}
+if {[catch {read_events [lindex $argv 0]} events]} {
+    fail $events
+}
+set columns {v(vdd) v(vcap_m) v(vcap_s) v(ctrl) v(ctrl_s)}
+if {[catch {read_wrdata [file join $env(SIGNOFF_DIR) [dict get $events data]] [linsert $columns 0 time]} waves]} {
+    fail $waves
+}
+set times [dict get $waves time]
+set tref [dict get $events tref]
+
+# FIGURES
+
+proc wave {name} {
+    global waves
+    return [dict get $waves v($name)]
+}
+
+proc supply {} {
+    global times
+    return [value_at $times [wave vdd] [lindex $times 0]]
+}
+
+proc slope_of {window node} {
+    global events times
+    set vdd [supply]
+    set start [dict get $events $window start]
+    set stop [dict get $events $window stop]
+    return [slope $times [wave $node] [expr {0.95 * $vdd}] [expr {0.55 * $vdd}] $start $stop]
+}
+
+proc slope_pct {window node} {
+    global tref
+    set nominal [expr {[supply] / 2 / $tref}]
+    return [expr {100 * ([slope_of $window $node] / $nominal - 1)}]
+}
+
+proc ratio_pct {window} {
+    return [expr {100 * ([slope_of $window vcap_s] / [slope_of master vcap_m] - 1)}]
+}
+
+# Write, hold and read against the continuous discharge, compared where
+# each crosses the level that the continuous one has Tref after its start
+proc pause_ns {} {
+    global events times tref
+    set node [wave vcap_s]
+    set start [dict get $events slave start]
+    set stop [dict get $events slave stop]
+    set level [value_at $times $node [expr {$start + $tref}]]
+    set continuous [expr {[cross $times $node $level fall $start $stop] - $start}]
+    set errors {}
+    foreach operation [dict get $events pause] {
+        set read [dict get $operation read]
+        set late [expr {[cross $times $node $level fall $read [dict get $operation stop]] - $read}]
+        lappend errors [pause_error [dict get $operation tin] $late $continuous]
+    }
+    if {[llength $errors] == 0} {
+        error "the events list no write, hold and read"
+    }
+    return [expr {1e9 * [worst_magnitude $errors]}]
+}
+
+proc step_mv {} {
+    global events times step_lead step_fit
+    lassign $step_fit fit_from fit_to
+    set steps {}
+    set kinds {}
+    foreach start [dict get $events starts] {
+        set on [dict get $start start]
+        if {[dict get $start stop] - $on < $fit_to + 2e-9} {
+            continue
+        }
+        lappend steps [step $times [wave [dict get $start node]] $on $step_lead $fit_from $fit_to]
+        dict set kinds [dict get $start kind] 1
+    }
+    foreach kind {master write read} {
+        if {![dict exists $kinds $kind]} {
+            error "no $kind start is long enough for a step"
+        }
+    }
+    return [expr {1e3 * [worst_magnitude $steps]}]
+}
+
+# Change of CTRL and CTRL_S across each switch event, up to the next event
+proc ctrl_step_mv {} {
+    global events times ctrl_lead ctrl_settle
+    set switches [dict get $events switches]
+    lappend switches [lindex $times end]
+    set changes {}
+    foreach moment [lrange $switches 0 end-1] next [lrange $switches 1 end] {
+        set after [expr {min($moment + $ctrl_settle, $next - $ctrl_lead)}]
+        if {$after <= $moment} {
+            error "switch events at $moment and $next are too close to measure"
+        }
+        foreach node {ctrl ctrl_s} {
+            set values [wave $node]
+            lappend changes [expr {[value_at $times $values $after] - [value_at $times $values [expr {$moment - $ctrl_lead}]]}]
+        }
+    }
+    return [expr {1e3 * [worst_magnitude $changes]}]
+}
+
+set recipes {
+    slope_master_pct    {slope_pct master vcap_m}
+    slope_slave_pct     {slope_pct slave vcap_s}
+    ratio_pct           {ratio_pct slave}
+    ratio_trim_low_pct  {ratio_pct trim_low}
+    ratio_trim_high_pct {ratio_pct trim_high}
+    pause_ns            pause_ns
+    step_mv             step_mv
+    ctrl_step_mv        ctrl_step_mv
+}
+
+# PRINT WHAT WAS MEASURED
+set failures {}
+foreach figure [dict get $events figures] {
+    if {![dict exists $recipes $figure]} {
+        lappend failures "$figure: no such figure"
+        continue
+    }
+    if {[catch {{*}[dict get $recipes $figure]} value]} {
+        lappend failures "$figure: $value"
+        continue
+    }
+    puts [format "%s = %.6g" $figure $value]
+}
+if {[llength $failures]} {
+    fail [join $failures "\nregs_post: "]
+}

@@ -1,0 +1,320 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach module {design bench measure} {
+    source [file join $root tool $module.tcl]
+}
+
+namespace eval bench_test {
+    variable root $::root
+    variable scratch [file join [temporaryDirectory] bench_test]
+    variable design [kuslope::design::load [file join $root design tile.tcl]]
+    variable runs {}
+}
+
+proc bench_test::folder {name} {
+    variable scratch
+    set path [file join $scratch $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+proc bench_test::read {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+proc bench_test::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc bench_test::near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# The deck and events that every stand-in run uses
+proc bench_test::deck {} {
+    variable design
+    variable scratch
+    set path [file join $scratch deck regs.sp]
+    if {![file exists $path]} {
+        kuslope::bench::emit $design regs [file join $scratch deck]
+    }
+    return [file join $scratch deck]
+}
+
+# Run the deck on the stand-in with planted values, as signoff would:
+# its own folder, one thread, the cells ahead of the deck's body.
+proc bench_test::standin {name planted} {
+    variable root
+    variable design
+    set values [dict create standin_master 0 standin_ratio 0 standin_trim 0.25 \
+        standin_trim_nominal [expr {[dict get $design regs ctrl_tt] + [dict get $design regs trim_offset]}] \
+        standin_pause 0 standin_step_m 0 standin_step_s 0 standin_ctrl 0 standin_ctrl_s 0]
+    set values [dict merge $values $planted]
+    set folder [folder $name]
+    set lines [list "* regs on the behavioural stand-in of tr_regs"]
+    dict for {key value} $values {
+        lappend lines ".param $key=$value"
+    }
+    lappend lines ".include [file join $root tests cases regs_standin.spice]"
+    set body [split [read [file join [deck] regs.sp]] \n]
+    write [file join $folder run.sp] [join [concat $lines [lrange $body 1 end]] \n]
+    write [file join $folder .spiceinit] "set num_threads=1\n"
+    set saved [pwd]
+    cd $folder
+    try {
+        exec env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder ngspice -b run.sp > run.log 2>@1
+    } finally {
+        cd $saved
+    }
+    return $folder
+}
+
+# Run the post; returns the exit code and the figures that it printed
+proc bench_test::post {folder {events ""}} {
+    variable root
+    if {$events eq ""} {
+        set events [file join [deck] regs.events]
+    }
+    set output [file join [folder post_output] stdout]
+    set command [list tclsh [file join $root benches regs_post.tcl] $events]
+    if {$folder ne ""} {
+        set command [linsert $command 0 env SIGNOFF_DIR=$folder]
+    } else {
+        set command [linsert $command 0 env -u SIGNOFF_DIR]
+    }
+    set code 0
+    if {[catch {exec {*}$command > $output 2> $output.err} message options]} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            set code "did not run: $message"
+        }
+    }
+    set figures {}
+    foreach line [split [read $output] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } elseif {$line ne ""} {
+            dict set figures unparsed $line
+        }
+    }
+    return [list $code $figures]
+}
+
+# Figures of one planted run, made once
+proc bench_test::figures {name planted} {
+    variable runs
+    if {![dict exists $runs $name]} {
+        dict set runs $name [post [standin $name $planted]]
+    }
+    return [dict get $runs $name]
+}
+
+proc bench_test::run_a {} {
+    figures a {standin_master 0.015 standin_ratio 0.01 standin_pause 0.19e-9
+               standin_step_m 1.55e-3 standin_ctrl 0.48e-3}
+}
+
+proc bench_test::run_b {} {
+    figures b {standin_master -0.015 standin_ratio -0.01 standin_pause 0.21e-9
+               standin_step_m 1.65e-3 standin_ctrl_s 0.52e-3}
+}
+
+# The master 40 % slow never reaches 0.55 VDD in its window
+proc bench_test::run_c {} {
+    figures c {standin_master -0.4 standin_step_s 1.3e-3}
+}
+
+proc bench_test::figure {run name} {
+    lassign [$run] code figures
+    if {![dict exists $figures $name]} {
+        return "no $name; exit $code, printed [dict keys $figures]"
+    }
+    return [dict get $figures $name]
+}
+
+# Expected trim ratios of the stand-in
+proc bench_test::trim_ratio {ratio trim_s} {
+    variable design
+    set ctrl [dict get $design regs ctrl_tt]
+    set nominal [expr {$ctrl + [dict get $design regs trim_offset]}]
+    expr {100 * ((1 + $ratio) * (1 + 0.25 * ($trim_s - $nominal) / $ctrl) - 1)}
+}
+
+# DECK GENERATOR
+test bench-1.0 {the deck has its title, one tr_regs, no .lib and no placeholder} -body {
+    set text [bench_test::read [file join [bench_test::deck] regs.sp]]
+    list [string match "regs: *tool/kuslope.tcl bench regs" [lindex [split $text \n] 0]] \
+        [regexp -all -line -nocase {^x\S* .* tr_regs$} $text] \
+        [regexp -line -nocase {^\.lib} $text] [regexp {@[A-Z_]+@} $text]
+} -result {1 1 0 0}
+
+test bench-1.1 {the events cover the planned operations inside the run} -body {
+    set events [kuslope::bench::schedule 100e-9]
+    set end [dict get $events end]
+    set operations [lmap operation [dict get $events pause] {
+        list [dict get $operation tin] [dict get $operation hold]
+    }]
+    set inside [expr {[lindex [dict get $events switches] end] < $end}]
+    set windows [lmap key {master slave trim_low trim_high} {
+        format %.4g [expr {[dict get $events measures $key stop] - [dict get $events measures $key start]}]
+    }]
+    list $operations $inside $windows
+} -result {{{1e-08 2e-08} {5e-08 2e-08} {9e-08 2e-08} {1e-08 5e-07} {5e-08 5e-07} {9e-08 5e-07}} 1 {1.3e-07 1.3e-07 1.3e-07 1.3e-07}}
+
+test bench-1.2 {a missing design entry fails and writes nothing} -body {
+    set design $bench_test::design
+    dict unset design regs ctrl_tt
+    set folder [bench_test::folder missing]
+    list [catch {kuslope::bench::emit $design regs $folder} message] $message [glob -nocomplain -tails -directory $folder *]
+} -result {1 {bench: the design has no entry regs ctrl_tt} {}}
+
+test bench-1.3 {a garbled design entry fails and writes nothing} -body {
+    set design $bench_test::design
+    dict set design regs trim_offset -0.1x
+    set folder [bench_test::folder garbled]
+    list [catch {kuslope::bench::emit $design regs $folder} message] $message [glob -nocomplain -tails -directory $folder *]
+} -result {1 {bench: the design entry regs trim_offset is '-0.1x', not a number} {}}
+
+test bench-1.4 {the command with a garbled design file exits 1 and writes nothing} -body {
+    set design [kuslope::design::read_text [file join $bench_test::root design tile.tcl]]
+    dict set design regs ctrl_tt 0.9.6
+    set path [bench_test::write [file join [bench_test::folder command] design.tcl] $design]
+    set out [file join [bench_test::folder command_out] build]
+    set code [catch {exec tclsh [file join $bench_test::root tool kuslope.tcl] bench regs -design $path -out $out 2>@1} message]
+    list $code [string match "*regs ctrl_tt is '0.9.6', not a number*" $message] [file exists $out]
+} -result {1 1 0}
+
+test bench-1.5 {a nominal trim below 0 V fails} -body {
+    set design $bench_test::design
+    dict set design regs trim_offset -1.0
+    set folder [bench_test::folder negative_trim]
+    list [catch {kuslope::bench::emit $design regs $folder} message] [string match "*lies outside 0 to CTRL_S*" $message] \
+        [glob -nocomplain -tails -directory $folder *]
+} -result {1 1 {}}
+
+test bench-1.6 {an unknown bench fails} -body {
+    kuslope::bench::emit $bench_test::design nokit [bench_test::folder unknown]
+} -returnCodes error -result "bench: no bench nokit; there is regs"
+
+# PLANTED VALUES ON THE STAND-IN
+test bench-2.0 {run a: every figure printed, exit 0} -body {
+    lassign [bench_test::run_a] code figures
+    list $code [lsort [dict keys $figures]]
+} -result {0 {ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct slope_master_pct slope_slave_pct step_mv}}
+
+test bench-2.1 {a planted ratio of +1.0 % reads back within 0.05 %} -body {
+    bench_test::near [bench_test::figure bench_test::run_a ratio_pct] 1.0 0.05
+} -result 1
+
+test bench-2.2 {a planted ratio of -1.0 % reads back within 0.05 %} -body {
+    bench_test::near [bench_test::figure bench_test::run_b ratio_pct] -1.0 0.05
+} -result 1
+
+test bench-2.3 {planted master slopes of +1.5 % and -1.5 % read back} -body {
+    list [bench_test::near [bench_test::figure bench_test::run_a slope_master_pct] 1.5 0.05] \
+        [bench_test::near [bench_test::figure bench_test::run_b slope_master_pct] -1.5 0.05]
+} -result {1 1}
+
+test bench-2.4 {the slave slope carries both planted errors} -body {
+    bench_test::near [bench_test::figure bench_test::run_a slope_slave_pct] [expr {100 * (1.015 * 1.01 - 1)}] 0.05
+} -result 1
+
+test bench-2.5 {trim low and high read back on the stand-in's trim line} -body {
+    list [bench_test::near [bench_test::figure bench_test::run_a ratio_trim_low_pct] [bench_test::trim_ratio 0.01 0] 0.05] \
+        [bench_test::near [bench_test::figure bench_test::run_a ratio_trim_high_pct] \
+            [bench_test::trim_ratio 0.01 [dict get $bench_test::design regs ctrl_tt]] 0.05]
+} -result {1 1}
+
+test bench-2.6 {a planted pause error of 0.19 ns reads back inside 0.2 ns} -body {
+    set value [bench_test::figure bench_test::run_a pause_ns]
+    list [bench_test::near $value 0.19 0.004] [expr {$value < 0.2}]
+} -result {1 1}
+
+test bench-2.7 {a planted pause error of 0.21 ns reads back outside 0.2 ns} -body {
+    set value [bench_test::figure bench_test::run_b pause_ns]
+    list [bench_test::near $value 0.21 0.004] [expr {$value > 0.2}]
+} -result {1 1}
+
+test bench-2.8 {a master step of 1.55 mV reads back inside 1.6 mV} -body {
+    set value [bench_test::figure bench_test::run_a step_mv]
+    list [bench_test::near $value 1.55 0.02] [expr {$value < 1.6}]
+} -result {1 1}
+
+test bench-2.9 {a master step of 1.65 mV reads back outside 1.6 mV} -body {
+    set value [bench_test::figure bench_test::run_b step_mv]
+    list [bench_test::near $value 1.65 0.02] [expr {$value > 1.6}]
+} -result {1 1}
+
+test bench-2.10 {a CTRL step of 0.48 mV reads back inside 0.5 mV} -body {
+    set value [bench_test::figure bench_test::run_a ctrl_step_mv]
+    list [bench_test::near $value 0.48 0.01] [expr {$value < 0.5}]
+} -result {1 1}
+
+test bench-2.11 {a CTRL_S step of 0.52 mV reads back outside 0.5 mV} -body {
+    set value [bench_test::figure bench_test::run_b ctrl_step_mv]
+    list [bench_test::near $value 0.52 0.01] [expr {$value > 0.5}]
+} -result {1 1}
+
+test bench-2.12 {a slave step at write and read starts reads back, and costs its time in the pause} -body {
+    # One extra 1.3 mV kick at the read start on a ramp of 0.6 x 9 mV/ns
+    list [bench_test::near [bench_test::figure bench_test::run_c step_mv] 1.3 0.02] \
+        [bench_test::near [bench_test::figure bench_test::run_c pause_ns] [expr {1.3 / 5.4}] 0.004]
+} -result {1 1}
+
+test bench-2.13 {a master window that stops short of 0.55 VDD gives no slope or ratio and exits 1} -body {
+    lassign [bench_test::run_c] code figures
+    list $code [lsort [dict keys $figures]]
+} -result {1 {ctrl_step_mv pause_ns step_mv}}
+
+# POST FAILURES
+test bench-3.0 {a missing waveform file exits non-zero with no figure} -body {
+    bench_test::post [bench_test::folder empty]
+} -result {1 {}}
+
+test bench-3.1 {a garbled line exits non-zero with no figure} -body {
+    bench_test::run_a
+    set folder [bench_test::folder garbled_line]
+    set lines [split [bench_test::read [file join $bench_test::scratch a regs.data]] \n]
+    lset lines 500 [string map {e- x-} [lindex $lines 500]]
+    bench_test::write [file join $folder regs.data] [join $lines \n]
+    bench_test::post $folder
+} -result {1 {}}
+
+test bench-3.2 {a missing column exits non-zero with no figure} -body {
+    bench_test::run_a
+    set folder [bench_test::folder missing_column]
+    set lines [lmap line [split [bench_test::read [file join $bench_test::scratch a regs.data]] \n] {
+        lrange $line 0 end-1
+    }]
+    bench_test::write [file join $folder regs.data] [join $lines \n]
+    bench_test::post $folder
+} -result {1 {}}
+
+test bench-3.3 {no SIGNOFF_DIR exits non-zero with no figure} -body {
+    bench_test::post ""
+} -result {1 {}}
+
+test bench-3.4 {a missing events file exits non-zero with no figure} -body {
+    bench_test::run_a
+    bench_test::post [file join $bench_test::scratch a] [file join $bench_test::scratch no_such.events]
+} -result {1 {}}
+
+test bench-3.5 {an events file without its pause entry exits non-zero with no figure} -body {
+    bench_test::run_a
+    set text [bench_test::read [file join [bench_test::deck] regs.events]]
+    set text [join [lsearch -all -inline -not -glob [split $text \n] "pause *"] \n]
+    set events [bench_test::write [file join [bench_test::folder no_pause] regs.events] $text]
+    bench_test::post [file join $bench_test::scratch a] $events
+} -result {1 {}}
+
+file delete -force $bench_test::scratch
+cleanupTests
