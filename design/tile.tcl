@@ -13,8 +13,8 @@ regs {
     m3_trim    {w 0.42 l 16.0}
     m2_master  {w 0.42 l 0.15}
     m2_slave   {w 0.42 l 0.15}
-    pre_master {w 1.5 l 0.15}
-    pre_slave  {w 0.84 l 0.15}
-    ctrl_tt    0.962
-    trim_offset -0.13
+    pre_master {w 1.5 l 0.35}
+    pre_slave  {w 0.84 l 0.35}
+    ctrl_tt    0.9621
+    trim_offset -0.1313
 }
