@@ -46,9 +46,9 @@ build/gds/%.gds: layout/%.tcl $(DESIGN) tool/design.tcl
 	test -s $@
 
 # BENCHES
-benches: $(BENCHES:%=build/benches/%.sp)
+benches: $(BENCHES:%=build/benches/%.sp) $(BENCHES:%=build/benches/%.events)
 
-build/benches/%.sp: benches/%.sp.in $(DESIGN) $(TOOL)
+build/benches/%.sp build/benches/%.events &: benches/%.sp.in $(DESIGN) $(TOOL)
 	$(TCLSH) tool/kuslope.tcl bench $*
 
 # TESTS AND SIGN-OFF

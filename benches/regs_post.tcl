@@ -26,7 +26,7 @@ proc read_events {path} {
     if {[catch {dict size $text}]} {
         return -code error "$path is not a Tcl dict"
     }
-    foreach key {bench data tref figures master slave trim_low trim_high pause starts switches} {
+    foreach key {bench data fixed_data tref figures probe master slave trim_low trim_high pause starts switches} {
         if {![dict exists $text $key]} {
             return -code error "$path has no entry $key"
         }
@@ -43,12 +43,32 @@ if {![info exists env(SIGNOFF_DIR)]} {
 if {[catch {read_events [lindex $argv 0]} events]} {
     fail $events
 }
-set columns {v(vdd) v(vcap_m) v(vcap_s) v(ctrl) v(ctrl_s)}
-if {[catch {read_wrdata [file join $env(SIGNOFF_DIR) [dict get $events data]] [linsert $columns 0 time]} waves]} {
-    fail $waves
-}
-set times [dict get $waves time]
 set tref [dict get $events tref]
+
+# The first probe of the lock search, at the fixed CTRL, and the run at the locked CTRL.
+# The deck writes the second only when the search locks, so its absence fails every figure on it.
+set columns {time v(vdd) v(vcap_m) v(vcap_s) v(ctrl) v(ctrl_s)}
+set sources {}
+foreach {source key} {fixed fixed_data lock data} {
+    set path [file join $env(SIGNOFF_DIR) [dict get $events $key]]
+    if {$source eq "lock" && ![file exists $path]} {
+        dict set sources $source [list error "no [dict get $events $key], so the lock search did not lock"]
+    } elseif {[catch {read_wrdata $path $columns} waves]} {
+        dict set sources $source [list error $waves]
+    } else {
+        dict set sources $source [list waves $waves]
+    }
+}
+
+proc use {source} {
+    global sources times waves
+    set entry [dict get $sources $source]
+    if {[dict exists $entry error]} {
+        error [dict get $entry error]
+    }
+    set waves [dict get $entry waves]
+    set times [dict get $waves time]
+}
 
 # FIGURES
 
@@ -141,15 +161,16 @@ proc ctrl_step_mv {} {
     return [expr {1e3 * [worst_magnitude $changes]}]
 }
 
+# Slopes at the fixed CTRL, all else at the locked CTRL
 set recipes {
-    slope_master_pct    {slope_pct master vcap_m}
-    slope_slave_pct     {slope_pct slave vcap_s}
-    ratio_pct           {ratio_pct slave}
-    ratio_trim_low_pct  {ratio_pct trim_low}
-    ratio_trim_high_pct {ratio_pct trim_high}
-    pause_ns            pause_ns
-    step_mv             step_mv
-    ctrl_step_mv        ctrl_step_mv
+    slope_master_pct    {fixed {slope_pct probe vcap_m}}
+    slope_slave_pct     {fixed {slope_pct slave vcap_s}}
+    ratio_pct           {lock {ratio_pct slave}}
+    ratio_trim_low_pct  {lock {ratio_pct trim_low}}
+    ratio_trim_high_pct {lock {ratio_pct trim_high}}
+    pause_ns            {lock pause_ns}
+    step_mv             {lock step_mv}
+    ctrl_step_mv        {lock ctrl_step_mv}
 }
 
 # PRINT WHAT WAS MEASURED
@@ -159,7 +180,8 @@ foreach figure [dict get $events figures] {
         lappend failures "$figure: no such figure"
         continue
     }
-    if {[catch {{*}[dict get $recipes $figure]} value]} {
+    lassign [dict get $recipes $figure] source recipe
+    if {[catch {use $source; {*}$recipe} value]} {
         lappend failures "$figure: $value"
         continue
     }

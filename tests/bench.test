@@ -52,14 +52,17 @@ proc bench_test::deck {} {
 
 # Run the deck on the stand-in with planted values, as signoff would:
 # its own folder, one thread, the cells ahead of the deck's body.
-proc bench_test::standin {name planted} {
+proc bench_test::standin {name planted {folder ""}} {
     variable root
     variable design
     set values [dict create standin_master 0 standin_ratio 0 standin_trim 0.25 \
-        standin_trim_nominal [expr {[dict get $design regs ctrl_tt] + [dict get $design regs trim_offset]}] \
+        standin_trim_offset [dict get $design regs trim_offset] \
+        standin_center [dict get $design regs ctrl_tt] standin_vt 0.5 \
         standin_pause 0 standin_step_m 0 standin_step_s 0 standin_ctrl 0 standin_ctrl_s 0]
     set values [dict merge $values $planted]
-    set folder [folder $name]
+    if {$folder eq ""} {
+        set folder [folder $name]
+    }
     set lines [list "* regs on the behavioural stand-in of tr_regs"]
     dict for {key value} $values {
         lappend lines ".param $key=$value"
@@ -76,6 +79,14 @@ proc bench_test::standin {name planted} {
         cd $saved
     }
     return $folder
+}
+
+# CTRL at which the deck's search locked, or "none"
+proc bench_test::lock {folder} {
+    if {[regexp -line {^ctrl_lock_v = (\S+)$} [read [file join $folder run.log]] -> value]} {
+        return $value
+    }
+    return none
 }
 
 # Run the post; returns the exit code and the figures that it printed
@@ -109,11 +120,17 @@ proc bench_test::post {folder {events ""}} {
     return [list $code $figures]
 }
 
-# Figures of one planted run, made once
+# Figures of one planted run, made once, with the locked CTRL of its log
 proc bench_test::figures {name planted} {
     variable runs
     if {![dict exists $runs $name]} {
-        dict set runs $name [post [standin $name $planted]]
+        set folder [standin $name $planted]
+        lassign [post $folder] code figures
+        set lock [lock $folder]
+        if {$lock ne "none"} {
+            dict set figures ctrl_lock_v $lock
+        }
+        dict set runs $name [list $code $figures]
     }
     return [dict get $runs $name]
 }
@@ -128,9 +145,31 @@ proc bench_test::run_b {} {
                standin_step_m 1.65e-3 standin_ctrl_s 0.52e-3}
 }
 
-# The master 40 % slow never reaches 0.55 VDD in its window
+# The master 40 % slow at the fixed CTRL never reaches 0.55 VDD in its window.
+# On the square law from 0.5 V it locks at 0.5 + (ctrl_tt - 0.5) / sqrt(0.6).
 proc bench_test::run_c {} {
     figures c {standin_master -0.4 standin_step_s 1.3e-3}
+}
+
+# Exactly on target at 0.9400 V, 10.3 % fast at ctrl_tt
+proc bench_test::run_d {} {
+    figures d {standin_center 0.94}
+}
+
+# 30 % fast on a nearly flat law: no CTRL in the search range reaches the target
+proc bench_test::run_e {} {
+    figures e {standin_master 0.3 standin_vt -10}
+}
+
+# Targets 5 mV inside and 5 mV outside the top of the search range, ctrl_tt + 0.3 V
+proc bench_test::run_f {} {
+    variable design
+    figures f [list standin_center [expr {[dict get $design regs ctrl_tt] + 0.295}]]
+}
+
+proc bench_test::run_g {} {
+    variable design
+    figures g [list standin_center [expr {[dict get $design regs ctrl_tt] + 0.305}]]
 }
 
 proc bench_test::figure {run name} {
@@ -141,10 +180,9 @@ proc bench_test::figure {run name} {
     return [dict get $figures $name]
 }
 
-# Expected trim ratios of the stand-in
-proc bench_test::trim_ratio {ratio trim_s} {
+# Expected trim ratios of the stand-in at CTRL_S = ctrl
+proc bench_test::trim_ratio {ratio trim_s ctrl} {
     variable design
-    set ctrl [dict get $design regs ctrl_tt]
     set nominal [expr {$ctrl + [dict get $design regs trim_offset]}]
     expr {100 * ((1 + $ratio) * (1 + 0.25 * ($trim_s - $nominal) / $ctrl) - 1)}
 }
@@ -164,11 +202,11 @@ test bench-1.1 {the events cover the planned operations inside the run} -body {
         list [dict get $operation tin] [dict get $operation hold]
     }]
     set inside [expr {[lindex [dict get $events switches] end] < $end}]
-    set windows [lmap key {master slave trim_low trim_high} {
+    set windows [lmap key {master probe slave trim_low trim_high} {
         format %.4g [expr {[dict get $events measures $key stop] - [dict get $events measures $key start]}]
     }]
     list $operations $inside $windows
-} -result {{{1e-08 2e-08} {5e-08 2e-08} {9e-08 2e-08} {1e-08 5e-07} {5e-08 5e-07} {9e-08 5e-07}} 1 {1.3e-07 1.3e-07 1.3e-07 1.3e-07}}
+} -result {{{1e-08 2e-08} {5e-08 2e-08} {9e-08 2e-08} {1e-08 5e-07} {5e-08 5e-07} {9e-08 5e-07}} 1 {1e-07 1.3e-07 1.3e-07 1.3e-07 1.3e-07}}
 
 test bench-1.2 {a missing design entry fails and writes nothing} -body {
     set design $bench_test::design
@@ -205,11 +243,18 @@ test bench-1.6 {an unknown bench fails} -body {
     kuslope::bench::emit $bench_test::design nokit [bench_test::folder unknown]
 } -returnCodes error -result "bench: no bench nokit; there is regs"
 
+test bench-1.7 {the probes stretch the first master fall and its precharge start, and the locked run does not} -body {
+    set text [bench_test::read [file join [bench_test::deck] regs.sp]]
+    list [regexp -all {\{120\.0000n\+master_stretch\} } $text] [regexp -all {\{123\.0000n\+master_stretch\} } $text] \
+        [regexp -all {master_stretch\}} $text] [regexp -line -all {^\.param master_stretch=30\.0000n$} $text] \
+        [regexp -line -all {^  alterparam master_stretch = 0$} $text]
+} -result {2 1 6 1 1}
+
 # PLANTED VALUES ON THE STAND-IN
 test bench-2.0 {run a: every figure printed, exit 0} -body {
     lassign [bench_test::run_a] code figures
     list $code [lsort [dict keys $figures]]
-} -result {0 {ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct slope_master_pct slope_slave_pct step_mv}}
+} -result {0 {ctrl_lock_v ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct slope_master_pct slope_slave_pct step_mv}}
 
 test bench-2.1 {a planted ratio of +1.0 % reads back within 0.05 %} -body {
     bench_test::near [bench_test::figure bench_test::run_a ratio_pct] 1.0 0.05
@@ -228,10 +273,10 @@ test bench-2.4 {the slave slope carries both planted errors} -body {
     bench_test::near [bench_test::figure bench_test::run_a slope_slave_pct] [expr {100 * (1.015 * 1.01 - 1)}] 0.05
 } -result 1
 
-test bench-2.5 {trim low and high read back on the stand-in's trim line} -body {
-    list [bench_test::near [bench_test::figure bench_test::run_a ratio_trim_low_pct] [bench_test::trim_ratio 0.01 0] 0.05] \
-        [bench_test::near [bench_test::figure bench_test::run_a ratio_trim_high_pct] \
-            [bench_test::trim_ratio 0.01 [dict get $bench_test::design regs ctrl_tt]] 0.05]
+test bench-2.5 {trim low and high read back on the stand-in's trim line at the locked CTRL} -body {
+    set lock [bench_test::figure bench_test::run_a ctrl_lock_v]
+    list [bench_test::near [bench_test::figure bench_test::run_a ratio_trim_low_pct] [bench_test::trim_ratio 0.01 0 $lock] 0.05] \
+        [bench_test::near [bench_test::figure bench_test::run_a ratio_trim_high_pct] [bench_test::trim_ratio 0.01 $lock $lock] 0.05]
 } -result {1 1}
 
 test bench-2.6 {a planted pause error of 0.19 ns reads back inside 0.2 ns} -body {
@@ -265,15 +310,15 @@ test bench-2.11 {a CTRL_S step of 0.52 mV reads back outside 0.5 mV} -body {
 } -result {1 1}
 
 test bench-2.12 {a slave step at write and read starts reads back, and costs its time in the pause} -body {
-    # One extra 1.3 mV kick at the read start on a ramp of 0.6 x 9 mV/ns
+    # One extra 1.3 mV kick at the read start on the locked ramp of 9 mV/ns
     list [bench_test::near [bench_test::figure bench_test::run_c step_mv] 1.3 0.02] \
-        [bench_test::near [bench_test::figure bench_test::run_c pause_ns] [expr {1.3 / 5.4}] 0.004]
+        [bench_test::near [bench_test::figure bench_test::run_c pause_ns] [expr {1.3 / 9.0}] 0.004]
 } -result {1 1}
 
-test bench-2.13 {a master window that stops short of 0.55 VDD gives no slope or ratio and exits 1} -body {
+test bench-2.13 {a window that stops short of 0.55 VDD at the fixed CTRL gives no fixed slope and exits 1} -body {
     lassign [bench_test::run_c] code figures
     list $code [lsort [dict keys $figures]]
-} -result {1 {ctrl_step_mv pause_ns step_mv}}
+} -result {1 {ctrl_lock_v ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct step_mv}}
 
 # POST FAILURES
 test bench-3.0 {a missing waveform file exits non-zero with no figure} -body {
@@ -315,6 +360,114 @@ test bench-3.5 {an events file without its pause entry exits non-zero with no fi
     set events [bench_test::write [file join [bench_test::folder no_pause] regs.events] $text]
     bench_test::post [file join $bench_test::scratch a] $events
 } -result {1 {}}
+
+test bench-3.6 {an events file without its fixed_data entry exits non-zero with no figure} -body {
+    bench_test::run_a
+    set text [bench_test::read [file join [bench_test::deck] regs.events]]
+    set text [join [lsearch -all -inline -not -glob [split $text \n] "fixed_data *"] \n]
+    set events [bench_test::write [file join [bench_test::folder no_fixed] regs.events] $text]
+    bench_test::post [file join $bench_test::scratch a] $events
+} -result {1 {}}
+
+test bench-3.7 {a missing fixed-CTRL waveform fails the fixed slopes alone and exits non-zero} -body {
+    bench_test::run_a
+    set folder [bench_test::folder no_fixed_data]
+    file copy [file join $bench_test::scratch a regs.data] [file join $folder regs.data]
+    lassign [bench_test::post $folder] code figures
+    list $code [lsort [dict keys $figures]]
+} -result {1 {ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct step_mv}}
+
+test bench-3.8 {a garbled fixed-CTRL waveform fails the fixed slopes alone and exits non-zero} -body {
+    bench_test::run_a
+    set folder [bench_test::folder garbled_fixed_data]
+    file copy [file join $bench_test::scratch a regs.data] [file join $folder regs.data]
+    set lines [split [bench_test::read [file join $bench_test::scratch a regs_fixed.data]] \n]
+    lset lines 200 [string map {e- x-} [lindex $lines 200]]
+    bench_test::write [file join $folder regs_fixed.data] [join $lines \n]
+    lassign [bench_test::post $folder] code figures
+    list $code [lsort [dict keys $figures]]
+} -result {1 {ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct step_mv}}
+
+test bench-3.9 {a garbled locked-CTRL waveform leaves the fixed slopes alone and exits non-zero} -body {
+    bench_test::run_a
+    set folder [bench_test::folder garbled_lock_data]
+    file copy [file join $bench_test::scratch a regs_fixed.data] [file join $folder regs_fixed.data]
+    set lines [split [bench_test::read [file join $bench_test::scratch a regs.data]] \n]
+    lset lines 500 [string map {e- x-} [lindex $lines 500]]
+    bench_test::write [file join $folder regs.data] [join $lines \n]
+    lassign [bench_test::post $folder] code figures
+    list $code [lsort [dict keys $figures]]
+} -result {1 {slope_master_pct slope_slave_pct}}
+
+# LOCK SEARCH
+test bench-4.0 {a stand-in on target at 0.9400 V locks there within 1 mV} -body {
+    bench_test::near [bench_test::figure bench_test::run_d ctrl_lock_v] 0.94 1e-3
+} -result 1
+
+test bench-4.1 {the master slope is taken at ctrl_tt, ahead of the search} -body {
+    set ctrl [dict get $bench_test::design regs ctrl_tt]
+    set expected [expr {100 * (pow(($ctrl - 0.5) / 0.44, 2) - 1)}]
+    bench_test::near [bench_test::figure bench_test::run_d slope_master_pct] $expected 0.05
+} -result 1
+
+test bench-4.2 {a master with no slope at ctrl_tt moves CTRL up and locks on the far side} -body {
+    set ctrl [dict get $bench_test::design regs ctrl_tt]
+    bench_test::near [bench_test::figure bench_test::run_c ctrl_lock_v] [expr {0.5 + ($ctrl - 0.5) / sqrt(0.6)}] 1e-3
+} -result 1
+
+test bench-4.3 {the ratio is taken at the locked CTRL, where the master is on target} -body {
+    list [bench_test::near [bench_test::figure bench_test::run_d ratio_pct] 0 0.05] \
+        [bench_test::near [bench_test::figure bench_test::run_d ctrl_step_mv] 0 0.01]
+} -result {1 1}
+
+test bench-4.4 {a target out of the search range gives no lock and no lock figure, and exits 1} -body {
+    lassign [bench_test::run_e] code figures
+    list $code [lsort [dict keys $figures]] \
+        [regexp -line {^lock search: no lock} [bench_test::read [file join $bench_test::scratch e run.log]]]
+} -result {1 {slope_master_pct slope_slave_pct} 1}
+
+test bench-4.5 {a run that does not lock leaves no earlier run's data for the post} -body {
+    bench_test::run_a
+    set folder [bench_test::folder stale]
+    file copy [file join $bench_test::scratch a regs.data] [file join $folder regs.data]
+    bench_test::standin stale {standin_master 0.3 standin_vt -10} $folder
+    lassign [bench_test::post $folder] code figures
+    list $code [lsort [dict keys $figures]] [file exists [file join $folder regs.data]]
+} -result {1 {slope_master_pct slope_slave_pct} 0}
+
+test bench-4.6 {the search's own slope at ctrl_tt agrees with the post's figure} -body {
+    bench_test::run_d
+    set log [bench_test::read [file join $bench_test::scratch d run.log]]
+    regexp -line {^lock search: probe 0, CTRL \S+ V, master slope (\S+) %$} $log -> searched
+    bench_test::near $searched [bench_test::figure bench_test::run_d slope_master_pct] 1e-3
+} -result 1
+
+test bench-4.7 {a lock search that would take CTRL to 0 V fails and writes nothing} -body {
+    set design $bench_test::design
+    dict set design regs ctrl_tt 0.25
+    set folder [bench_test::folder low_ctrl]
+    list [catch {kuslope::bench::emit $design regs $folder} message] [string match "*would reach*" $message] \
+        [glob -nocomplain -tails -directory $folder *]
+} -result {1 1 {}}
+
+test bench-4.8 {a search locks at the first probe within 0.02 % and at no probe before} -body {
+    lmap run {a b c d} {
+        bench_test::run_$run
+        set log [bench_test::read [file join $bench_test::scratch $run run.log]]
+        set errors [regexp -all -inline -line {^lock search: probe \d+, CTRL \S+ V, master slope (\S+) %$} $log]
+        set errors [lmap {line error} $errors {set error}]
+        set last [lindex $errors end]
+        set before [lmap error [lrange $errors 0 end-1] {expr {abs($error) > 0.02}}]
+        list [expr {abs($last) <= 0.02}] [expr {0 ni $before}] [expr {[bench_test::lock [file join $bench_test::scratch $run]] ne "none"}]
+    }
+} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1}}
+
+test bench-4.9 {a target 5 mV inside the search range locks, one 5 mV outside does not} -body {
+    set ctrl [dict get $bench_test::design regs ctrl_tt]
+    lassign [bench_test::run_g] code figures
+    list [bench_test::near [bench_test::figure bench_test::run_f ctrl_lock_v] [expr {$ctrl + 0.295}] 1e-3] \
+        $code [dict exists $figures ctrl_lock_v] [dict exists $figures ratio_pct]
+} -result {1 1 0 0}
 
 file delete -force $bench_test::scratch
 cleanupTests

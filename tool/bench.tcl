@@ -7,7 +7,7 @@ namespace eval kuslope::bench {
     variable edge 0.2e-9
     variable period 200e-9                 ;# REF-like master cycle
     variable window 100e-9                 ;# master discharge of an ordinary cycle
-    variable measure_window 130e-9         ;# one uninterrupted discharge for a slope
+    variable measure_window 130e-9         ;# one uninterrupted discharge for a slope, and a search probe
     variable master_first 20e-9
     variable precharge_delay 3e-9
     variable set_time 40e-9                ;# slave SET, PRE_SB low
@@ -19,6 +19,14 @@ namespace eval kuslope::bench {
     variable holds {20e-9 500e-9}
     variable step_time 0.1e-9
     variable max_step 0.1e-9
+    variable probe_tail 1e-9               ;# a search probe runs this far past its window
+
+    # LOCK SEARCH ON THE MASTER'S FIRST WINDOW
+    variable search_span 0.3               ;# CTRL range each side of ctrl_tt, in V
+    variable search_gain 4.5               ;# first guess of dI/I per V of CTRL
+    variable search_tolerance 2e-4         ;# slope within 0.02 % of (VDD/2)/Tref
+    variable search_probes 8               ;# the probe at ctrl_tt included
+    variable search_reach 0.1              ;# CTRL step after a probe that shows no slope, in V
 
     # FIGURES THAT THE POST PRINTS
     variable figures {slope_master_pct slope_slave_pct ratio_pct ratio_trim_low_pct ratio_trim_high_pct
@@ -27,6 +35,11 @@ namespace eval kuslope::bench {
 
 proc kuslope::bench::ns {seconds} {
     return [format %.4fn [expr {$seconds * 1e9}]]
+}
+
+# Seconds for the control block, which reads no scale suffix
+proc kuslope::bench::plain {seconds} {
+    return [format %.6e $seconds]
 }
 
 # Event times to 0.01 ps, so that equal moments compare equal
@@ -38,13 +51,18 @@ proc kuslope::bench::moments {times} {
     return $rounded
 }
 
-# Edge list {time level ...} to PWL points; each change takes one edge
-proc kuslope::bench::pwl {start changes} {
+# Edge list {time level ...} to PWL points; each change takes one edge.
+# A change at one of the stretched times moves by the deck's master_stretch.
+proc kuslope::bench::pwl {start changes {stretched {}}} {
     variable edge
     set points [list 0 $start]
     set level $start
     foreach {time next} $changes {
-        lappend points [ns $time] $level [ns [expr {$time + $edge}]] $next
+        set pair [list [ns $time] [ns [expr {$time + $edge}]]]
+        if {[moments $time] in $stretched} {
+            set pair [lmap point $pair {string cat "{" $point "+master_stretch}"}]
+        }
+        lappend points [lindex $pair 0] $level [lindex $pair 1] $next
         set level $next
     }
 
@@ -145,14 +163,16 @@ proc kuslope::bench::schedule {tref} {
     }
     set end $time
 
-    # MASTER, precharged until the first rise and from 3 ns after each fall
+    # MASTER, precharged until the first rise and from 3 ns after each fall.
+    # A search probe stretches the first window to the measuring length, because
+    # a slow master must still reach 0.55 VDD in it. The locked run keeps every
+    # window as the tile has it, so the register never falls much below VDD/2.
     set pre_m {}
     set dis_m {}
     set rise $master_first
     set first 1
     while {1} {
-        set length [expr {$first ? $measure_window : $window}]
-        set fall [expr {$rise + $length}]
+        set fall [expr {$rise + $window}]
         if {$fall + $precharge_delay + $edge > $end} {
             break
         }
@@ -162,9 +182,14 @@ proc kuslope::bench::schedule {tref} {
         lappend starts [list node vcap_m kind master start [expr {$rise + $half}] stop [expr {$fall + $half}]]
         if {$first} {
             dict set measures master [list start [expr {$rise + $half}] stop [expr {$fall + $half}]]
+            dict set measures probe [list start [expr {$rise + $half}] stop [expr {$rise + $measure_window + $half}]]
+            set stretched [moments [list $fall [expr {$fall + $precharge_delay}]]]
         }
         set first 0
         set rise [expr {$rise + $period}]
+    }
+    if {$first} {
+        return -code error "bench: the run ends before the first master window"
     }
 
     set rounded {}
@@ -176,6 +201,7 @@ proc kuslope::bench::schedule {tref} {
         dict map {word value} $start {expr {$word in {start stop} ? [moments $value] : $value}}
     }]
     return [dict create end $end measures $rounded pause $pause_ops starts $starts \
+        stretch [expr {$measure_window - $window}] stretched $stretched \
         switches [lsort -real -unique [moments $switches]] \
         waves [dict create pre_s $pre_s dis_s $dis_s trim $trim pre_m $pre_m dis_m $dis_m]]
 }
@@ -187,6 +213,12 @@ proc kuslope::bench::emit {design name outdir} {
     variable figures
     variable step_time
     variable max_step
+    variable probe_tail
+    variable search_span
+    variable search_gain
+    variable search_tolerance
+    variable search_probes
+    variable search_reach
     if {$name ne "regs"} {
         return -code error "bench: no bench $name; there is regs"
     }
@@ -204,9 +236,17 @@ proc kuslope::bench::emit {design name outdir} {
     set tref [expr {[dict get $design tref_ns] * 1e-9}]
     set vdd [dict get $design vdd]
     set ctrl [dict get $design regs ctrl_tt]
-    set trim [expr {$ctrl + [dict get $design regs trim_offset]}]
-    if {$trim < 0 || $trim > $ctrl} {
-        return -code error "bench: the nominal TRIM_S of $trim V lies outside 0 to CTRL_S ($ctrl V)"
+    set offset [dict get $design regs trim_offset]
+
+    # TRIM_S follows CTRL_S through the search, so the low end of the range binds
+    set ctrl_low [expr {$ctrl - $search_span}]
+    set ctrl_high [expr {$ctrl + $search_span}]
+    if {$ctrl_low <= 0} {
+        return -code error "bench: the lock search from CTRL = $ctrl V would reach $ctrl_low V"
+    }
+    set trim [expr {$ctrl_low + $offset}]
+    if {$trim < 0 || $offset > 0} {
+        return -code error "bench: the nominal TRIM_S of $trim V lies outside 0 to CTRL_S ($ctrl_low V) at the low end of the lock search"
     }
 
     set template [file join $root benches regs.sp.in]
@@ -219,21 +259,40 @@ proc kuslope::bench::emit {design name outdir} {
 
     set plan [schedule $tref]
     set waves [dict get $plan waves]
+    set probe [dict get $plan measures probe]
+    set slave [dict get $plan measures slave]
+    set fixed_stop [expr {max([dict get $probe stop], [dict get $slave stop]) + $probe_tail}]
+    set probe_stop [expr {[dict get $probe stop] + $probe_tail}]
+    set stretched [dict get $plan stretched]
     set levels [dict create nominal "{trim_nominal}" low 0 high "{ctrl}"]
     set trim_changes {}
     foreach {time level} [dict get $waves trim] {
         lappend trim_changes $time [dict get $levels $level]
     }
     set data $name.data
+    set fixed_data ${name}_fixed.data
     set deck [string map [list \
         @NAME@ $name \
         @VDD@ $vdd \
         @CTRL@ $ctrl \
-        @TRIM@ [format %.4f $trim] \
+        @TRIM_OFFSET@ $offset \
+        @CTRL_LOW@ [format %.4f $ctrl_low] \
+        @CTRL_HIGH@ [format %.4f $ctrl_high] \
+        @GAIN@ $search_gain \
+        @TOLERANCE@ $search_tolerance \
+        @REACH@ $search_reach \
+        @PROBES@ $search_probes \
+        @START@ [plain [dict get $probe start]] \
+        @STOP@ [plain [dict get $probe stop]] \
+        @TREF@ [plain $tref] \
+        @TFIXED@ [ns $fixed_stop] \
+        @TPROBE@ [ns $probe_stop] \
+        @FIXED_DATA@ $fixed_data \
         @TRIM_S@ [pwl "{trim_nominal}" $trim_changes] \
-        @DIS_M@ [pwl 0 [dict get $waves dis_m]] \
-        @DIS_MB@ [pwl "{vdd}" [invert [dict get $waves dis_m]]] \
-        @PRE_MB@ [pwl 0 [dict get $waves pre_m]] \
+        @STRETCH@ [ns [dict get $plan stretch]] \
+        @DIS_M@ [pwl 0 [dict get $waves dis_m] $stretched] \
+        @DIS_MB@ [pwl "{vdd}" [invert [dict get $waves dis_m]] $stretched] \
+        @PRE_MB@ [pwl 0 [dict get $waves pre_m] $stretched] \
         @DIS_S@ [pwl 0 [dict get $waves dis_s]] \
         @DIS_SB@ [pwl "{vdd}" [invert [dict get $waves dis_s]]] \
         @PRE_SB@ [pwl 0 [dict get $waves pre_s]] \
@@ -249,6 +308,7 @@ proc kuslope::bench::emit {design name outdir} {
     set events [list \
         bench $name \
         data $data \
+        fixed_data $fixed_data \
         tref [moments $tref] \
         figures [list {*}$figures] \
         {*}[dict get $plan measures] \
