@@ -56,9 +56,9 @@ test:
 	$(TCLSH) tests/all.tcl
 
 check: all
-	@echo "== tests"
+	@echo "== tests at $$(date +%T)"
 	$(TCLSH) tests/all.tcl
-	@echo "== signoff"
+	@echo "== signoff at $$(date +%T)"
 	$(SIGNOFF) run signoff/kuslope.toml
 
 clean:

@@ -10,6 +10,7 @@ namespace eval kuslope::bench {
     variable measure_window 130e-9         ;# one uninterrupted discharge for a slope, and a search probe
     variable master_first 20e-9
     variable precharge_delay 3e-9
+    variable precharge_lead 2e-9           ;# master precharge ends this far before the discharge
     variable set_time 40e-9                ;# slave SET, PRE_SB low
     variable set_to_write 5e-9
     variable trim_change 20e-9             ;# TRIM_S moves this far into a SET
@@ -93,6 +94,7 @@ proc kuslope::bench::schedule {tref} {
     variable measure_window
     variable master_first
     variable precharge_delay
+    variable precharge_lead
     variable set_time
     variable set_to_write
     variable trim_change
@@ -163,7 +165,9 @@ proc kuslope::bench::schedule {tref} {
     }
     set end $time
 
-    # MASTER, precharged until the first rise and from 3 ns after each fall.
+    # MASTER, precharged from 3 ns after each fall until 2 ns before the next rise.
+    # The gap keeps the release of the precharge PMOS, a fixed offset that the loop
+    # absorbs, out of the turn-on step.
     # A search probe stretches the first window to the measuring length, because
     # a slow master must still reach 0.55 VDD in it. The locked run keeps every
     # window as the tile has it, so the register never falls much below VDD/2.
@@ -177,8 +181,9 @@ proc kuslope::bench::schedule {tref} {
             break
         }
         lappend dis_m $rise "{vdd}" $fall 0
-        lappend pre_m $rise "{vdd}" [expr {$fall + $precharge_delay}] 0
-        lappend switches [expr {$rise + $half}] [expr {$fall + $half}] [expr {$fall + $precharge_delay + $half}]
+        lappend pre_m [expr {$rise - $precharge_lead}] "{vdd}" [expr {$fall + $precharge_delay}] 0
+        lappend switches [expr {$rise - $precharge_lead + $half}] [expr {$rise + $half}] [expr {$fall + $half}] \
+            [expr {$fall + $precharge_delay + $half}]
         lappend starts [list node vcap_m kind master start [expr {$rise + $half}] stop [expr {$fall + $half}]]
         if {$first} {
             dict set measures master [list start [expr {$rise + $half}] stop [expr {$fall + $half}]]
