@@ -1,28 +1,5 @@
-# Magic generator of tr_regs, the master and slave time registers.
-#
+# Magic generator of tr_regs, the master and slave time registers:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tr_regs.tcl </dev/null
-#
-# Run from anywhere; the paths are the project's. KUSLOPE_DESIGN names another design
-# file (default design/tile.tcl), KUSLOPE_BUILD another output folder (default build):
-# the GDS goes to $KUSLOPE_BUILD/gds/tr_regs.gds, Magic's cells to $KUSLOPE_BUILD/mag.
-# Any error prints "layout: <message>", removes that folder's old tr_regs.gds (no stale
-# layout to sign off) and quits Magic with status 1; a design that does not load stops
-# the run before anything is written.
-#
-# Floorplan, bottom to top (sizes in um; the generator's rules are the dict below):
-#   row 1      M3 row D M M S M M D (right half mirrored) on a VSS rail (met1), M3T beside
-#   channel 1  met3 tracks CTRL CTRL_S TRIM_S SINK_S SINK_M, VSS shield, VCAP_S, VSS
-#              shield, VCAP_M, all across the width
-#   left       row 2: M2M M2BM M2S M2BS on a VSS rail, XPM XPS in one n-well on a VDD
-#              rail; above it channel 2: DIS_M DIS_MB DIS_S DIS_SB PRE_MB PRE_SB DUMP_S VDD
-#   right      MIM row M M S M M on one met3 sheet (VSS, every bottom plate), each top
-#              plate on a met4 stub down to its VCAP track
-# Device terminals go up or down on met2 to the met3 tracks; every track starts at the
-# cell's left edge, where the ports are labelled (VSS on the row 1 rail). A met2 spine at
-# the left joins the VSS rails; met2 risers in row 1's gaps join the rail to the sheet.
-# Every device has its kit guard ring (p tap on VSS, n tap on VDD), tied through the
-# ring's bottom met1 strip. The script checks its own met1 to met4 for shorts and
-# spacing between nets before it writes anything.
 
 namespace eval tr_regs {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -32,13 +9,9 @@ namespace eval tr_regs {
     variable rules [dict create \
         grid        0.005 \
         dev_x0      3.0   \
-        spine_x     1.2   \
-        spine_w     0.6   \
-        rail_x0     0.7   \
         rail_h      0.6   \
-        row1_rail_y 0.0   \
+        rail_gap    0.3   \
         cell_gap    0.6   \
-        trim_gap    1.0   \
         group_gap   2.0   \
         ring_tap    0.085 \
         gate_via_up 0.35  \
@@ -46,23 +19,31 @@ namespace eval tr_regs {
         m1w         0.26  \
         m2w         0.26  \
         m3w         0.4   \
+        vcap_w      0.3   \
+        strap_w     0.3   \
+        low_pitch   0.8   \
         track_pitch 1.0   \
+        register_gap 2.4  \
+        gate_pitch  0.8   \
         chan_clear  0.7   \
-        rail_clear  0.8   \
+        row_clear   0.8   \
+        stack_clear 0.3   \
+        halo        8.0   \
         via1        0.26  \
         via2        0.28  \
         via3        0.32  \
         via_sur     0.05  \
         mim_gap     0.64  \
+        mim_left    1.0   \
         mim_sheet_x 0.5   \
-        mim_sheet_down 0.7 \
-        mim_above   1.3   \
-        mim_clear   1.6   \
+        mim_sheet_down 0.5 \
+        mim_clear   1.5   \
         mim_stub_w  0.5   \
         mim_stub_in 0.5   \
+        bar_w       0.4   \
+        wide_m4_space 0.4 \
         pin_len     0.8   \
         m1_area     0.095 \
-        riser_clear 0.6   \
         space       {m1 0.14 m2 0.14 m3 0.3 m4 0.3} \
     ]
 
@@ -70,6 +51,7 @@ namespace eval tr_regs {
     variable ports {VDD VSS CTRL CTRL_S TRIM_S DIS_M DIS_MB PRE_MB DIS_S DIS_SB PRE_SB VCAP_M VCAP_S DUMP_S}
 
     variable shapes {}      ;# drawn and known metal: {layer net x1 y1 x2 y2 what}
+    variable shift 0.0      ;# row 1 moved right to make room for the slave's groups
     variable geom [dict create]
     variable cellbox [dict create]
     variable tracks [dict create]
@@ -318,6 +300,7 @@ proc tr_regs::pad_to_ring {inst term} {
     set px [pad_route $inst $term $rb]
     set net [lindex [dict get $geom $inst nets] 3]
     via1_on $net $px $rb x "$inst $term ring via"
+    return $px
 }
 
 # Gate: met1 up from the top contact over the ring, a jog of dx, via1; returns the via
@@ -354,184 +337,99 @@ proc tr_regs::gate_to_ring {inst} {
         [rule m1w] "$inst gate tie"
 }
 
-# GROUPS
-
-# Row 1: the M3 row D M M S M M D (the right half mirrored), M3T beside it
-proc tr_regs::m3_row {regs} {
+# Gate of a long device: via1 on the bottom contact, for a riser down; returns the via
+proc tr_regs::gate_down {inst} {
     variable geom
-    set device sky130_fd_pr__nfet_01v8
-    set ystrip [expr {[rule row1_rail_y] + [rule rail_h] - 0.115}]
-    set x [rule dev_x0]
-    set row {
-        XMD1 m3_unit  0 {VSS VSS VSS VSS}
-        XM3A m3_unit  0 {SINK_M CTRL VSS VSS}
-        XM3B m3_unit  0 {SINK_M CTRL VSS VSS}
-        XM3S m3_slave 0 {SINK_S CTRL_S VSS VSS}
-        XM3C m3_unit  1 {SINK_M CTRL VSS VSS}
-        XM3D m3_unit  1 {SINK_M CTRL VSS VSS}
-        XMD2 m3_unit  1 {VSS VSS VSS VSS}
-        XM3T m3_trim  0 {SINK_S TRIM_S VSS VSS}
-    }
-    foreach {inst key flip nets} $row {
+    lassign [dict get $geom $inst gate_bot] gx gy
+    via1_on [lindex [dict get $geom $inst nets] 1] $gx $gy x "$inst gate via"
+    return [list $gx $gy]
+}
+
+# A row of MOSFETs from xleft on one ring strip height; returns the right end.
+# row: {inst device key flip nets ...}, gap: the space before each cell
+proc tr_regs::place_row {regs row xleft ystrip} {
+    set x $xleft
+    foreach {inst device key flip nets gap} $row {
+        set x [expr {$x + $gap}]
         set w [dict get $regs $key w]
         set l [dict get $regs $key l]
-        if {$inst eq "XM3T"} {
-            set x [expr {$x - [rule cell_gap] + [rule trim_gap]}]
-        }
         lassign [mos_origin $device $w $l $x $ystrip] ox oy width
         mos $inst $device $w $l $ox $oy $flip $nets
-        set x [expr {$x + $width + [rule cell_gap]}]
+        set x [expr {$x + $width}]
     }
-    dict set geom row1 right [expr {$x - [rule cell_gap]}]
-    dict set geom row1 strip $ystrip
-    dict set geom row1 cells [lmap {inst key flip nets} $row {set inst}]
+    return $x
 }
 
-# Row 2: the steering pairs on a VSS rail, then the precharge PMOS in one n-well
-proc tr_regs::row2 {regs ystrip} {
+# The total width of such a row
+proc tr_regs::row_width {regs row} {
+    set total 0.0
+    foreach {inst device key flip nets gap} $row {
+        lassign [mos_origin $device [dict get $regs $key w] [dict get $regs $key l] 0 0] - - width
+        set total [expr {$total + $gap + $width}]
+    }
+    return $total
+}
+
+# The highest gate via of some placed MOSFETs, with its met1
+proc tr_regs::via_top {insts} {
     variable geom
-    set row {
-        XM2M  sky130_fd_pr__nfet_01v8 m2_master  {VCAP_M DIS_M SINK_M VSS}
-        XM2BM sky130_fd_pr__nfet_01v8 m2_master  {VDD DIS_MB SINK_M VSS}
-        XM2S  sky130_fd_pr__nfet_01v8 m2_slave   {VCAP_S DIS_S SINK_S VSS}
-        XM2BS sky130_fd_pr__nfet_01v8 m2_slave   {DUMP_S DIS_SB SINK_S VSS}
-        XPM   sky130_fd_pr__pfet_01v8 pre_master {VCAP_M PRE_MB VDD VDD}
-        XPS   sky130_fd_pr__pfet_01v8 pre_slave  {VCAP_S PRE_SB VDD VDD}
+    set top -1e9
+    foreach inst $insts {
+        set top [expr {max($top, [dict get $geom $inst ring_top] + [rule gate_via_up] + 0.18)}]
     }
-    # Lay the row out from 0 first: its pads that go down to channel 1 must keep clear
-    # of the drain risers that row 1 brings up into the same tracks
-    set x 0
-    set places {}
-    set drops {}
-    foreach {inst device key nets} $row {
-        set w [dict get $regs $key w]
-        set l [dict get $regs $key l]
-        if {$inst eq "XPM"} {
-            set nright [expr {$x - [rule cell_gap]}]
-            set x [expr {$x - [rule cell_gap] + [rule group_gap]}]
-            set pleft $x
-        }
-        lassign [mos_origin $device $w $l $x $ystrip] ox oy width sdx
-        lappend places $inst $device $w $l $ox $oy $nets
-        lassign $nets nd ng ns
-        if {$nd in {SINK_M SINK_S VCAP_M VCAP_S}} { lappend drops [expr {$ox - $sdx}] }
-        if {$ns in {SINK_M SINK_S VCAP_M VCAP_S}} { lappend drops [expr {$ox + $sdx}] }
-        set x [expr {$x + $width + [rule cell_gap]}]
-    }
-    set risers {}
-    foreach inst [dict get $geom row1 cells] {
-        if {[lindex [dict get $geom $inst nets] 0] ne "VSS"} {
-            lappend risers [lindex [dict get $geom $inst d] 0]
-        }
-    }
-    set start [rule dev_x0]
-    set clear [rule riser_clear]
-    for {set tries 0} {$tries < 1000} {incr tries} {
-        set hit 0
-        foreach a $drops {
-            foreach b $risers {
-                if {abs($start + $a - $b) < $clear} { set hit 1 }
-            }
-        }
-        if {!$hit} break
-        set start [expr {$start + 0.1}]
-    }
-    foreach {inst device w l ox oy nets} $places {
-        mos $inst $device $w $l [expr {$start + $ox}] $oy 0 $nets
-    }
-    dict set geom row2 nright [expr {$start + $nright}]
-    dict set geom row2 pleft [expr {$start + $pleft}]
-    dict set geom row2 pright [expr {$start + $x - [rule cell_gap]}]
-    dict set geom row2 strip $ystrip
-    # One n-well over both PMOS
-    set top 0
-    set bot 1e9
-    foreach inst {XPM XPS} {
-        set top [expr {max($top, [dict get $geom $inst cell_top])}]
-        set bot [expr {min($bot, [dict get $geom $inst cell_bot])}]
-    }
-    setbox [dict get $geom XPM cell_left] $bot [dict get $geom XPS cell_right] $top
-    paint nwell
+    return $top
 }
 
-# The met3 tracks of a channel, bottom to top, from the left edge to xmax of each
-proc tr_regs::channel {names ybase} {
+# TRACKS
+# A track is a straight wire of one net at height y on met2, met3 or met4. A port's
+# track starts at the left edge; a local one spans only what it joins.
+
+proc tr_regs::track {name net layer y {width ""} {port 1}} {
     variable tracks
-    set pitch [rule track_pitch]
-    set y [expr {$ybase + [rule m3w] / 2.0}]
-    foreach net $names {
-        dict set tracks $net y $y
-        set y [expr {$y + $pitch}]
+    if {$width eq ""} {
+        set width [expr {$layer eq "m2" ? [rule m2w] : [rule m3w]}]
     }
-    return [expr {$y - $pitch + [rule m3w] / 2.0}]
+    dict set tracks $name [dict create net $net layer $layer y $y width $width port $port]
 }
 
-# A track's name is its net, but for the shields (SHIELD*), which are VSS
-proc tr_regs::track_net {name} {
-    return [expr {[string match SHIELD* $name] ? "VSS" : $name}]
+proc tr_regs::track_y {name} {
+    variable tracks
+    return [dict get $tracks $name y]
+}
+
+proc tr_regs::track_reach {name x} {
+    variable tracks
+    foreach {key pick} {xmin min xmax max} {
+        if {![dict exists $tracks $name $key]} {
+            dict set tracks $name $key $x
+        } else {
+            dict set tracks $name $key [expr "${pick}([dict get $tracks $name $key], $x)"]
+        }
+    }
+}
+
+# A met2 riser from (x, y0) to a track, with its via2 where the track is met3
+proc tr_regs::to_track {name x y0} {
+    variable tracks
+    set net [dict get $tracks $name net]
+    set y [dict get $tracks $name y]
+    vwire m2 $net $x $y0 $y [rule m2w] "$name riser"
+    if {[dict get $tracks $name layer] eq "m3"} {
+        via2_at $net $x $y "$name via"
+    }
+    track_reach $name $x
 }
 
 proc tr_regs::draw_tracks {} {
     variable tracks
+    set end 0.25
     dict for {name info} $tracks {
-        set xmax [dict get $info xmax]
-        hwire m3 [track_net $name] [dict get $info y] 0 [expr {$xmax + 0.4}] [rule m3w] "track $name"
-    }
-}
-
-# A met2 riser from (x, y0) to the track of net, with its via2
-proc tr_regs::to_track {net x y0} {
-    variable tracks
-    set ty [dict get $tracks $net y]
-    vwire m2 $net $x $y0 $ty [rule m2w] "$net riser"
-    via2_at $net $x $ty "$net track via"
-    track_reach $net $x
-}
-
-proc tr_regs::track_reach {net x} {
-    variable tracks
-    if {![dict exists $tracks $net xmax] || [dict get $tracks $net xmax] < $x} {
-        dict set tracks $net xmax $x
-    }
-}
-
-# Row 1 wiring: dummies and sources to their rings, drains and gates to channel 1
-proc tr_regs::m3_wires {} {
-    variable geom
-    foreach inst {XMD1 XMD2} {
-        pad_to_ring $inst d
-        pad_to_ring $inst s
-        gate_to_ring $inst
-    }
-    foreach inst {XM3A XM3B XM3S XM3C XM3D XM3T} {
-        lassign [dict get $geom $inst nets] nd ng
-        pad_to_ring $inst s
-        lassign [dict get $geom $inst d] dx dy
-        via1_on $nd $dx $dy y "$inst d via"
-        to_track $nd $dx $dy
-        lassign [gate_up $inst [gate_jog $inst]] gx gy
-        to_track $ng $gx $gy
-    }
-}
-
-# Row 2 wiring: each pad to the channel that holds its net (PMOS sources to their
-# ring), gates up to channel 2
-proc tr_regs::row2_wires {} {
-    variable geom
-    variable tracks
-    foreach inst {XM2M XM2BM XM2S XM2BS XPM XPS} {
-        lassign [dict get $geom $inst nets] nd ng ns
-        foreach term {d s} net [list $nd $ns] {
-            if {$net eq "VDD" && $term eq "s"} {
-                pad_to_ring $inst s
-                continue
-            }
-            lassign [dict get $geom $inst $term] px py
-            via1_on $net $px $py y "$inst $term via"
-            to_track $net $px $py
+        if {![dict exists $info xmax]} {
+            return -code error "track $name joins nothing"
         }
-        lassign [gate_up $inst [gate_jog $inst]] gx gy
-        to_track $ng $gx $gy
+        set x1 [expr {[dict get $info port] ? 0 : [dict get $info xmin] - $end}]
+        hwire [dict get $info layer] [dict get $info net] [dict get $info y] $x1 \
+            [expr {[dict get $info xmax] + $end}] [dict get $info width] "track $name"
     }
 }
 
@@ -541,19 +439,92 @@ proc tr_regs::rail {net ystrip x1 x2} {
     rect m1 $net $x1 [expr {$top - [rule rail_h]}] $x2 $top "$net rail"
 }
 
-# MIM row M M S M M from (x, ybot); records the units
-proc tr_regs::mim_row {regs x ybot} {
+# A VSS tie from a rail at (x, yrail) up to the MIM sheet at ysheet
+proc tr_regs::tie_up {x yrail ysheet what} {
+    via1_free VSS $x $yrail "$what via1"
+    vwire m2 VSS $x $yrail $ysheet [expr {[rule via1] + 2.0 * [rule via_sur]}] $what
+    via2_at VSS $x $ysheet "$what via2"
+}
+
+# GROUPS
+
+# Row 1: the M3 row D M M S M M D, the right half and the slave unit mirrored so that
+# every master drain faces away from the slave's
+proc tr_regs::m3_row {regs ystrip} {
+    variable geom
+    variable shift
+    set device sky130_fd_pr__nfet_01v8
+    set gap [rule cell_gap]
+    set row [list \
+        XMD1 $device m3_unit  0 {VSS VSS VSS VSS} 0 \
+        XM3A $device m3_unit  0 {SINK_M CTRL VSS VSS} $gap \
+        XM3B $device m3_unit  0 {SINK_M CTRL VSS VSS} $gap \
+        XM3S $device m3_slave 1 {SINK_S CTRL_S VSS VSS} $gap \
+        XM3C $device m3_unit  1 {SINK_M CTRL VSS VSS} $gap \
+        XM3D $device m3_unit  1 {SINK_M CTRL VSS VSS} $gap \
+        XMD2 $device m3_unit  1 {VSS VSS VSS VSS} $gap]
+    set right [place_row $regs $row [expr {[rule dev_x0] + $shift}] $ystrip]
+    dict set geom row1 right $right
+    dict set geom row1 strip $ystrip
+    dict set geom row1 cells {XMD1 XM3A XM3B XM3S XM3C XM3D XMD2}
+}
+
+# Row 1 wiring: dummies and sources to their rings; the slave's drain and gate up, the
+# master's gates down to CTRL. Of the master drains, only those left of the slave go
+# down, and XM3D's joins the two SINK_M tracks beyond the end of CTRL.
+proc tr_regs::m3_wires {} {
+    variable geom
+    foreach inst {XMD1 XMD2} {
+        pad_to_ring $inst d
+        pad_to_ring $inst s
+        gate_to_ring $inst
+    }
+    foreach inst {XM3A XM3B XM3C XM3D XM3S} {
+        lassign [dict get $geom $inst nets] nd
+        pad_to_ring $inst s
+        lassign [dict get $geom $inst d] dx dy
+        via1_on $nd $dx $dy y "$inst d via"
+        if {$inst eq "XM3S"} {
+            to_track SINK_S $dx $dy
+            lassign [gate_up $inst [gate_jog $inst]] gx gy
+            to_track CTRL_S $gx $gy
+            continue
+        }
+        if {$inst ne "XM3C"} {
+            to_track SINK_M $dx $dy
+        }
+        if {$inst in {XM3C XM3D}} {
+            to_track SINK_M_UP $dx $dy
+        }
+        # A short gate has no room for a via between its pads: it rises, jogs and drops
+        if {[gate_jog $inst] == 0} {
+            lassign [gate_down $inst] gx gy
+        } else {
+            lassign [gate_up $inst [gate_jog $inst]] gx gy
+        }
+        to_track CTRL $gx $gy
+    }
+}
+
+# MIM row M M S M M with the slave's cap centred on x, from ybot; records the units
+proc tr_regs::mim_row {regs xcentre ybot} {
     variable geom
     set device sky130_fd_pr__cap_mim_m3_1
-    set w [dict get $regs cap_unit w]
-    set l [dict get $regs cap_unit l]
-    set params [list w $w l $l nx 1 ny 1]
-    dict set geom mim left $x
+    set params [list w [dict get $regs cap_unit w] l [dict get $regs cap_unit l] nx 1 ny 1]
     set units {XC1 VCAP_M XC2 VCAP_M XC3 VCAP_S XC4 VCAP_M XC5 VCAP_M}
+    set x ""
     foreach {inst net} $units {
-        # Drawn at the origin, then placed by its lower left corner
         set cell [gencell $inst $device $params 0 0 0]
         lassign [measure $cell {cell mimcap}] cb capb
+        set width [expr {[lindex $cb 2] - [lindex $cb 0]}]
+        set pitch [expr {$width + [rule mim_gap]}]
+        if {$x eq ""} {
+            set x [expr {$xcentre - 2.0 * $pitch - ([lindex $capb 0] + [lindex $capb 2]) / 2.0 \
+                + [lindex $cb 0]}]
+            set x [expr {max($x, [rule mim_left] + [rule mim_sheet_x])}]
+            dict set geom mim left $x
+        }
+        # Drawn at the origin, then placed by its lower left corner
         set ox [expr {$x - [lindex $cb 0]}]
         set oy [expr {$ybot - [lindex $cb 1]}]
         select cell $inst
@@ -561,15 +532,17 @@ proc tr_regs::mim_row {regs x ybot} {
         select clear
         set cap [list [expr {$ox + [lindex $capb 0]}] [expr {$oy + [lindex $capb 1]}] \
             [expr {$ox + [lindex $capb 2]}] [expr {$oy + [lindex $capb 3]}]]
-        set right [expr {$x + [lindex $cb 2] - [lindex $cb 0]}]
-        dict set geom $inst [dict create net $net cap $cap left $x right $right \
-            bot $ybot top [expr {$ybot + [lindex $cb 3] - [lindex $cb 1]}]]
+        set right [expr {$x + $width}]
         # The unit's own met4: the top plate over the cap, 0.195 inside it, and the
         # bottom plate's contact strip at the right of the cell (VSS)
         lassign $cap c1 c2 c3 c4
-        note m4 $net [expr {$c1 + 0.195}] [expr {$c2 + 0.195}] [expr {$c3 - 0.195}] \
-            [expr {$c4 - 0.195}] "$inst top plate"
+        set plate [list [expr {$c1 + 0.195}] [expr {$c2 + 0.195}] [expr {$c3 - 0.195}] \
+            [expr {$c4 - 0.195}]]
+        note m4 $net {*}$plate "$inst top plate"
         note m4 VSS [expr {$c3 + 0.9}] $c2 $right $c4 "$inst bottom contact"
+        dict set geom $inst [dict create net $net cap $cap plate $plate left $x right $right \
+            strip [list [expr {$c3 + 0.9}] $right] bot $ybot \
+            top [expr {$ybot + [lindex $cb 3] - [lindex $cb 1]}]]
         set x [expr {$right + [rule mim_gap]}]
     }
     dict set geom mim right [expr {$x - [rule mim_gap]}]
@@ -577,55 +550,40 @@ proc tr_regs::mim_row {regs x ybot} {
     dict set geom mim top [dict get $geom XC1 top]
 }
 
-# The MIM sheet (met3, VSS, every bottom plate), met4 stubs from the top plates down to
-# the VCAP tracks, and met2 risers from the row 1 rail up into the sheet
-proc tr_regs::mim_wires {} {
+# A met4 stub from a top plate at x, starting inside the plate's bottom or top edge,
+# to height y; the via3 where it lands on a met3 track
+proc tr_regs::plate_stub {inst x y} {
     variable geom
-    variable tracks
-    set m [rule mim_sheet_x]
-    set sheet_bot [expr {[dict get $geom mim bot] - [rule mim_sheet_down]}]
-    set sheet_left [expr {[dict get $geom mim left] - $m}]
-    set sheet_right [expr {[dict get $geom mim right] + $m}]
-    rect m3 VSS $sheet_left $sheet_bot $sheet_right [dict get $geom mim top] "MIM sheet"
-
-    foreach inst {XC1 XC2 XC3 XC4 XC5} {
-        set net [dict get $geom $inst net]
-        lassign [dict get $geom $inst cap] c1 c2 c3 c4
-        set cx [expr {($c1 + $c3) / 2.0}]
-        set ty [dict get $tracks $net y]
-        vwire m4 $net $cx $ty [expr {$c2 + 0.195 + [rule mim_stub_in]}] [rule mim_stub_w] "$inst stub"
-        via3_at $net $cx $ty "$inst via3"
-        track_reach $net $cx
+    set net [dict get $geom $inst net]
+    lassign [dict get $geom $inst plate] p1 p2 p3 p4
+    set h [expr {[rule mim_stub_w] / 2.0}]
+    if {$x - $h < $p1 || $x + $h > $p3} {
+        return -code error "$inst: a stub at x = [format %.3f $x] leaves the top plate"
     }
-
-    # VSS: a riser in each gap of row 1 under the sheet
-    set rail_y [expr {[dict get $geom row1 strip] + 0.115 - [rule rail_h] / 2.0}]
-    set via_y [expr {$sheet_bot + 0.4}]
-    set cells [dict get $geom row1 cells]
-    set gaps {}
-    foreach a [lrange $cells 0 end-1] b [lrange $cells 1 end] {
-        lappend gaps [expr {([dict get $geom $a cell_right] + [dict get $geom $b cell_left]) / 2.0}]
-    }
-    # Where the sheet reaches past row 1, one more beyond the row on a longer rail
-    set beyond [expr {max([dict get $geom row1 right] + [rule cell_gap], $sheet_left + 0.5)}]
-    if {$beyond <= $sheet_right - 0.5} {
-        lappend gaps $beyond
-        dict set geom row1 rail_right [expr {$beyond + 0.3}]
-    }
-    foreach gx $gaps {
-        if {$gx < $sheet_left + 0.5 || $gx > $sheet_right - 0.5} continue
-        via1_free VSS $gx $rail_y "VSS riser via1"
-        vwire m2 VSS $gx $rail_y $via_y [rule m2w] "VSS riser"
-        via2_at VSS $gx $via_y "VSS riser via2"
-        dict lappend geom vss_risers $gx
-    }
-    if {![dict exists $geom vss_risers]} {
-        return -code error "no gap of row 1 lies under the MIM sheet for a VSS riser"
-    }
+    set inside [rule mim_stub_in]
+    set from [expr {$y < $p2 ? $p2 + $inside : $p4 - $inside}]
+    vwire m4 $net $x $from $y [rule mim_stub_w] "$inst stub"
 }
 
-# Ports: a label at the left edge of each track (VSS on the row 1 rail), as Magic ports
-# in the order of the list; the internal SINK_M and SINK_S are labelled too
+proc tr_regs::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Where a stub from a unit's plate meets the pads it serves: their mean, kept on the plate
+proc tr_regs::stub_x {inst xs} {
+    variable geom
+    lassign [dict get $geom $inst plate] p1 - p3
+    set margin [expr {[rule mim_stub_w] / 2.0 + 0.05}]
+    set mean [mean $xs]
+    return [expr {min(max($mean, $p1 + $margin), $p3 - $margin)}]
+}
+
+# Ports: a label at the left end of each port's track (VSS on the row 1 rail), as Magic
+# ports in the order of the list; the internal SINK_M and SINK_S are labelled too
 proc tr_regs::pins {} {
     variable ports
     variable tracks
@@ -638,10 +596,12 @@ proc tr_regs::pins {} {
             setbox 0 [expr {$top - [rule rail_h]}] $len $top
             label $net c m1
         } else {
-            set y [dict get $tracks $net y]
-            set h [expr {[rule m3w] / 2.0}]
-            setbox 0 [expr {$y - $h}] $len [expr {$y + $h}]
-            label $net c m3
+            set info [dict get $tracks $net]
+            set x1 [expr {[dict get $info port] ? 0 : [dict get $info xmin]}]
+            set h [expr {[dict get $info width] / 2.0}]
+            set y [dict get $info y]
+            setbox $x1 [expr {$y - $h}] [expr {$x1 + $len}] [expr {$y + $h}]
+            label $net c [dict get $info layer]
         }
         if {$net in $ports} {
             port make [incr index]
@@ -679,6 +639,17 @@ proc tr_regs::check_shapes {} {
     }
 }
 
+# The size of one MIM unit cell and how far its cap sits above the cell's bottom edge
+proc tr_regs::mim_probe {regs} {
+    set params [list w [dict get $regs cap_unit w] l [dict get $regs cap_unit l] nx 1 ny 1]
+    set probe probe_[incr ::tr_regs::probes]
+    set cell [gencell $probe sky130_fd_pr__cap_mim_m3_1 $params 0 0 0]
+    select cell $probe
+    delete
+    lassign [measure $cell {cell mimcap}] cb capb
+    return [list [expr {[lindex $capb 1] - [lindex $cb 1]}] [expr {[lindex $cb 3] - [lindex $cb 1]}]]
+}
+
 # THE CELL
 
 proc tr_regs::draw {design} {
@@ -689,69 +660,341 @@ proc tr_regs::draw {design} {
     load tr_regs -silent
     units microns
     snap internal
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set gap [rule cell_gap]
+    set group [rule group_gap]
 
-    # Row 1 and channel 1 across the whole width
-    m3_row $regs
-    set top1 0
-    foreach inst [dict get $geom row1 cells] {
-        set top1 [expr {max($top1, [dict get $geom $inst ring_top] + [rule gate_via_up] + 0.18)}]
+    # LOW CHANNEL
+    # The master's switching tracks, SINK_M and CTRL, all below row 1. SINK_M swings
+    # every cycle, so a shield keeps it off CTRL over the whole run.
+    set pitch [rule low_pitch]
+    set y [expr {[rule m3w] / 2.0}]
+    set slots {}
+    foreach slot {1 2 3} {
+        lappend slots $y
+        set y [expr {$y + $pitch}]
     }
-    # The registers' tracks lie between VSS shields (and the MIM sheet above), away from
-    # the sinks that jump when a discharge starts and from each other
-    set ctop [channel {CTRL CTRL_S TRIM_S SINK_S SINK_M SHIELD1 VCAP_S SHIELD2 VCAP_M} \
-        [expr {$top1 + [rule chan_clear]}]]
+    track SHIELD_LOW VSS m3 $y
+    track SINK_M SINK_M m3 [set y [expr {$y + $pitch}]] "" 0
+    track SHIELD_MID VSS m3 [set y [expr {$y + $pitch}]]
+    track CTRL CTRL m3 [set y [expr {$y + $pitch}]]
+    set rail_bot [expr {$y + [rule m3w] / 2.0 + [rule rail_gap]}]
+    set ystrip1 [expr {$rail_bot + [rule rail_h] - 0.115}]
 
-    # Row 2 and channel 2 at the left, above channel 1
-    set ystrip2 [expr {$ctop + [rule rail_clear] + [rule rail_h] - 0.115}]
-    row2 $regs $ystrip2
-    set top2 0
-    foreach inst {XM2M XM2BM XM2S XM2BS XPM XPS} {
-        set top2 [expr {max($top2, [dict get $geom $inst ring_top] + [rule gate_via_up] + 0.18)}]
+    # ROW 1 AND THE CHANNEL ABOVE IT
+    # Only slave tracks and the master's short local ones lie here; the register track
+    # keeps a wide space on both sides
+    m3_row $regs $ystrip1
+    set y [expr {[via_top [dict get $geom row1 cells]] + [rule chan_clear] + [rule m3w] / 2.0}]
+    track SHIELD_ROW VSS m3 $y
+    set y [expr {$y + [rule track_pitch]}]
+    track CTRL_S CTRL_S m3 $y
+    track SINK_M_UP SINK_M m3 $y "" 0
+    track VDD VDD m3 [set y [expr {$y + [rule track_pitch]}]]
+    track VCAP_S VCAP_S m3 [set y [expr {$y + [rule register_gap]}]] [rule vcap_w]
+    set ytop [expr {$y + [rule register_gap]}]
+    track SINK_S SINK_S m3 $ytop "" 0
+    track VCAP_M_UP VCAP_M m3 $ytop "" 0
+
+    # STEERING AND PRECHARGE
+    # The slave's group sits over its M3 unit with the gap between its steering pair on
+    # the unit's drain. The master's group keeps 8 um to its right, the side halo of
+    # the kit's extraction, beyond which Magic couples nothing.
+    set xd [lindex [dict get $geom XM3S d] 0]
+    set ystrip2 [expr {$ytop + [rule m3w] / 2.0 + [rule row_clear] + 0.115}]
+    set slave_row [list \
+        XPS   $pfet pre_slave 1 {VCAP_S PRE_SB VDD VDD} 0 \
+        XM2S  $nfet m2_slave  0 {VCAP_S DIS_S SINK_S VSS} $group \
+        XM2BS $nfet m2_slave  1 {DUMP_S DIS_SB SINK_S VSS} $gap]
+    set left [expr {$xd - $gap / 2.0 - [row_width $regs [lrange $slave_row 0 11]]}]
+    if {$left < [rule dev_x0]} {
+        return -code error -errorcode [list TR_REGS ROOM [expr {[rule dev_x0] - $left}]] \
+            "the slave's precharge and steering find no room left of its M3 drain"
     }
-    channel {DIS_M DIS_MB DIS_S DIS_SB PRE_MB PRE_SB DUMP_S VDD} [expr {$top2 + [rule chan_clear]}]
-    row2_wires
-
-    # Rails: VSS under row 1 and under the steering pairs, VDD under the PMOS; a VSS
-    # spine (met2) joins the two VSS rails; the VDD rail rises at its right end
-    rail VSS $ystrip2 [rule rail_x0] [dict get $geom row2 nright]
-    set sx [rule spine_x]
-    set y1 [expr {[dict get $geom row1 strip] - 0.2}]
-    set y2 [expr {$ystrip2 - 0.2}]
-    via1_free VSS $sx $y1 "VSS spine via1"
-    vwire m2 VSS $sx $y1 $y2 [rule spine_w] "VSS spine"
-    via1_free VSS $sx $y2 "VSS spine via1"
-    set vx [expr {[dict get $geom row2 pright] + 0.6}]
-    rail VDD $ystrip2 [dict get $geom row2 pleft] [expr {$vx + 0.3}]
-    via1_free VDD $vx $y2 "VDD rail via1"
-    to_track VDD $vx $y2
-
-    # MIM row right of channel 2, above channel 1, with no other met3 near a cap
-    set left_end $vx
-    foreach net {DIS_M DIS_MB DIS_S DIS_SB PRE_MB PRE_SB DUMP_S VDD} {
-        set left_end [expr {max($left_end, [dict get $tracks $net xmax] + 0.4)}]
+    set slave_right [place_row $regs $slave_row $left $ystrip2]
+    set master_row [list \
+        XM2BM $nfet m2_master  0 {VDD DIS_MB SINK_M VSS} 0 \
+        XM2M  $nfet m2_master  1 {VCAP_M DIS_M SINK_M VSS} $gap \
+        XPM   $pfet pre_master 0 {VCAP_M PRE_MB VDD VDD} $group]
+    set master_left [expr {$slave_right + [rule halo]}]
+    set master_right [place_row $regs $master_row $master_left $ystrip2]
+    foreach inst {XPS XPM} {
+        setbox [dict get $geom $inst cell_left] [dict get $geom $inst cell_bot] \
+            [dict get $geom $inst cell_right] [dict get $geom $inst cell_top]
+        paint nwell
     }
-    dict set geom left_end $left_end
-    set vcap_top [expr {[dict get $tracks VCAP_M y] + [rule m3w] / 2.0}]
-    mim_row $regs [expr {$left_end + [rule mim_clear]}] [expr {$vcap_top + [rule mim_above]}]
 
-    m3_wires
-    mim_wires
-    set right1 [dict get $geom row1 right]
-    if {[dict exists $geom row1 rail_right]} {
-        set right1 [expr {max($right1, [dict get $geom row1 rail_right])}]
-    }
-    rail VSS [dict get $geom row1 strip] 0 $right1
-
-    # The shields run as far as the registers' tracks, tied at the spine and each riser
-    set reach [expr {max([dict get $tracks VCAP_M xmax], [dict get $tracks VCAP_S xmax])}]
-    foreach name {SHIELD1 SHIELD2} {
-        set ty [dict get $tracks $name y]
-        track_reach $name $reach
-        via2_at VSS $sx $ty "$name spine via2"
-        foreach gx [dict get $geom vss_risers] {
-            via2_at VSS $gx $ty "$name riser via2"
+    # The trim device above the slave's group, its drain over the slave unit's. A short
+    # one would meet the group's gate risers there, so it goes left of the group.
+    set ystrip3 [expr {[via_top {XPS XM2S XM2BS}] + [rule stack_clear] + 0.115}]
+    set key m3_trim
+    set w [dict get $regs $key w]
+    set l [dict get $regs $key l]
+    lassign [mos_origin $nfet $w $l 0 $ystrip3] ox oy width sdx
+    set jog [expr {$sdx > [rule gate_jog] + 0.3 ? 0 : -[rule gate_jog]}]
+    set x [expr {$xd - $sdx}]
+    set clash 0
+    foreach inst {XPS XM2S XM2BS} {
+        set gx [expr {[lindex [dict get $geom $inst gate_top] 0] + [gate_jog $inst]}]
+        foreach mx [list [expr {$x - $sdx}] [expr {$x + $jog}]] {
+            if {abs($gx - $mx) < 0.7} { set clash 1 }
         }
     }
+    if {$clash} {
+        set x [expr {[dict get $geom XPS cell_left] - $group - $width + $ox}]
+    }
+    if {$x - $ox < [rule dev_x0]} {
+        return -code error -errorcode [list TR_REGS ROOM [expr {[rule dev_x0] - $x + $ox}]] \
+            "the trim device finds no room left of the slave's M3 drain"
+    }
+    mos XM3T $nfet $w $l $x $oy 1 {SINK_S TRIM_S VSS VSS}
+
+    # GATE CHANNEL
+    # met2 under the MIM sheet. The slave's gates run left in order of x, so that no
+    # riser crosses a track; the master's go right, then down over XMD2 to the low
+    # channel, nested the same way.
+    set ygate [expr {max([via_top XM3T], [via_top {XM2BM XM2M XPM}]) + \
+        [rule stack_clear] + [rule m2w] / 2.0 + 0.1}]
+    set risers {}
+    foreach inst {XPS XM2S XM2BS} {
+        lassign [gate_up $inst [gate_jog $inst]] gx gy
+        lappend risers [list [lindex [dict get $geom $inst nets] 1] $gx $gy]
+    }
+    lassign [dict get $geom XM2BS d] px py
+    via1_on DUMP_S $px $py y "XM2BS d via"
+    lappend risers [list DUMP_S $px $py]
+    lassign [gate_up XM3T [gate_jog XM3T]] gx gy
+    lappend risers [list TRIM_S $gx $gy]
+    set xtrim $gx
+
+    # TRIM_S holds its level on a small capacitor: shields keep the switching gates'
+    # tracks off it
+    set order {}
+    foreach riser [lsort -real -index 1 $risers] {
+        if {[lindex $riser 0] eq "TRIM_S"} {
+            if {[llength $order] > 0} {
+                lappend order SHIELD_GATE_LOW
+            }
+            lappend order $riser SHIELD_GATE
+        } else {
+            lappend order $riser
+        }
+    }
+    if {[lindex $order end] eq "SHIELD_GATE"} {
+        set order [lrange $order 0 end-1]
+    }
+    set level 0
+    set shields {}
+    foreach riser $order {
+        set y [expr {$ygate + $level * [rule gate_pitch]}]
+        incr level
+        if {[string match SHIELD* $riser]} {
+            track $riser VSS m2 $y
+            lappend shields $riser
+            continue
+        }
+        lassign $riser net x y0
+        track $net $net m2 $y
+        to_track $net $x $y0
+    }
+    set ygate_top [expr {$ygate + ($level - 1) * [rule gate_pitch]}]
+
+    set risers {}
+    foreach inst {XM2BM XM2M XPM} {
+        lassign [gate_up $inst [gate_jog $inst]] gx gy
+        lappend risers [list [lindex [dict get $geom $inst nets] 1] $gx $gy]
+    }
+    set count [llength $risers]
+    set gpitch [rule gate_pitch]
+    set dummy_pads [lsort -real [list [lindex [dict get $geom XMD2 d] 0] [lindex [dict get $geom XMD2 s] 0]]]
+    set xv0 [expr {max($master_right + 0.8, [lindex $dummy_pads 0] + 0.6)}]
+    if {$xv0 + ($count - 1) * $gpitch > [lindex $dummy_pads 1] - 0.6} {
+        set xv0 [expr {max($xv0, [dict get $geom row1 right] + 0.6)}]
+    }
+    set index 0
+    set h [expr {[rule m2w] / 2.0}]
+    foreach riser [lsort -real -index 1 $risers] slot $slots {
+        lassign $riser net x y0
+        set outer [expr {$count - 1 - $index}]
+        set yl [expr {$ygate + $outer * $gpitch}]
+        set xv [expr {$xv0 + $outer * $gpitch}]
+        vwire m2 $net $x $y0 $yl [rule m2w] "$net riser"
+        hwire m2 $net $yl [expr {$x - $h}] [expr {$xv + $h}] [rule m2w] "$net across"
+        vwire m2 $net $xv $yl $slot [rule m2w] "$net down"
+        track $net $net m3 $slot
+        via2_at $net $xv $slot "$net via"
+        track_reach $net $xv
+        incr index
+    }
+    set xv_max [expr {$xv0 + ($count - 1) * $gpitch}]
+    set ygate_top [expr {max($ygate_top, $ygate + ($count - 1) * $gpitch)}]
+
+    # MIM ROW
+    # Above the channel, clear of its met3 (capm.11), over both groups and the gate
+    # channel; the slave's cap centred on its M3 unit
+    lassign [mim_probe $regs] inset height
+    set ybot [expr {$ytop + [rule m3w] / 2.0 + [rule mim_clear] - $inset}]
+    set ybot [expr {max($ybot, $ygate_top + [rule m2w] / 2.0 + 0.3 - $height)}]
+    mim_row $regs [dict get $geom XM3S x] $ybot
+    # The trim device's ring reaches the sheet clear of the caps (no via2 under one)
+    # and of the risers that pass the device
+    set rb [dict get $geom XM3T ring_bot]
+    set busy [list [lindex [dict get $geom XM3T d] 0] [lindex [dict get $geom XM3T s] 0] $xtrim]
+    foreach inst {XPS XM2S XM2BS} {
+        lappend busy [expr {[lindex [dict get $geom $inst gate_top] 0] + [gate_jog $inst]}]
+    }
+    set trim_tie ""
+    for {set x [expr {[dict get $geom XM3T ring_right] - 0.5}]} \
+            {$x > 0.5} {set x [expr {$x - 0.05}]} {
+        set clear 1
+        foreach b $busy {
+            if {abs($x - $b) < 0.7} { set clear 0 }
+        }
+        foreach inst {XC1 XC2 XC3 XC4 XC5} {
+            lassign [dict get $geom $inst cap] c1 c2 c3 c4
+            if {$x > $c1 - 0.5 && $x < $c3 + 0.5 && $rb + 0.5 > $c2 - 0.5 && $rb + 0.5 < $c4 + 0.5} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            set trim_tie $x
+            break
+        }
+    }
+    if {$trim_tie eq ""} {
+        return -code error "the trim device's ring finds no place clear of the caps for its VSS tie"
+    }
+
+    # SHEET
+    # It covers both groups and that tie too, which join their rings to it
+    set sheet_bot [expr {min($ybot - [rule mim_sheet_down], $ytop + [rule m3w] / 2.0 + 0.8)}]
+    set sheet_left [expr {min([dict get $geom mim left], [dict get $geom XM3T cell_left], \
+        [dict get $geom XPS cell_left], $trim_tie) - [rule mim_sheet_x]}]
+    set sheet_right [expr {max([dict get $geom mim right], $master_right) + [rule mim_sheet_x]}]
+    rect m3 VSS $sheet_left $sheet_bot $sheet_right [dict get $geom mim top] "MIM sheet"
+    set ysheet [expr {$sheet_bot + 0.35}]
+    # Outside the caps: no via2 may lie under one
+    set x [expr {$sheet_left + 0.25}]
+    foreach name $shields {
+        via2_at VSS $x [track_y $name] "gate shield tie"
+        track_reach $name $x
+        track_reach $name [expr {$name eq "SHIELD_GATE" ? $xtrim : $xtrim - 0.7}]
+    }
+
+    # REGISTER WIRING
+    # Every steering and precharge pad drops to its track; the slave unit's drain and
+    # the trim drain meet on the short sink track
+    foreach {inst term name} {XPS d VCAP_S XM2S d VCAP_S XM2S s SINK_S XM2BS s SINK_S \
+            XM2M s SINK_M_UP XM2M d VCAP_M_UP XPM d VCAP_M_UP XM2BM s SINK_M_UP XM2BM d VDD \
+            XM3T d SINK_S} {
+        lassign [dict get $geom $inst $term] px py
+        via1_on [dict get $tracks $name net] $px $py y "$inst $term via"
+        to_track $name $px $py
+    }
+    # The precharge rings drop to VDD from the end away from the register's pad
+    foreach inst {XPS XPM} {
+        set sx [pad_to_ring $inst s]
+        set rb [dict get $geom $inst ring_bot]
+        if {[dict get $geom $inst flip]} {
+            set x [expr {[dict get $geom $inst ring_left] + 0.35}]
+        } else {
+            set x [expr {[dict get $geom $inst ring_right] - 0.35}]
+        }
+        if {abs($x - $sx) < 0.7} {
+            set x $sx
+        } else {
+            via1_on VDD $x $rb x "$inst ring via"
+        }
+        to_track VDD $x $rb
+    }
+    m3_wires
+
+    # Top plates. The slave's cap drops to its track beside its group; one master cap
+    # drops to the master's group, and every master cap rises to the strap above the
+    # row, which passes the slave's cap behind a VSS bar joined to the contact strips.
+    set x [stub_x XC3 [list [lindex [dict get $geom XPS d] 0] [lindex [dict get $geom XM2S d] 0]]]
+    plate_stub XC3 $x [track_y VCAP_S]
+    via3_at VCAP_S $x [track_y VCAP_S] "XC3 via3"
+    track_reach VCAP_S $x
+
+    set pads [list [lindex [dict get $geom XM2M d] 0] [lindex [dict get $geom XPM d] 0]]
+    set mean [mean $pads]
+    set near ""
+    foreach inst {XC1 XC2 XC4 XC5} {
+        lassign [dict get $geom $inst plate] p1 - p3
+        set distance [expr {abs(($p1 + $p3) / 2.0 - $mean)}]
+        if {$near eq "" || $distance < $best} {
+            set near $inst
+            set best $distance
+        }
+    }
+    set x [stub_x $near $pads]
+    plate_stub $near $x [track_y VCAP_M_UP]
+    via3_at VCAP_M $x [track_y VCAP_M_UP] "$near via3"
+    track_reach VCAP_M_UP $x
+
+    lassign [dict get $geom XC3 plate] - - - ptop
+    set bar_bot [expr {$ptop + [rule wide_m4_space]}]
+    set bar_top [expr {$bar_bot + [rule bar_w]}]
+    lassign [dict get $geom XC2 strip] s1 s2
+    lassign [dict get $geom XC3 strip] s3 s4
+    lassign [dict get $geom XC3 cap] - - - ctop
+    rect m4 VSS $s1 $bar_bot $s4 $bar_top "bar over XC3"
+    rect m4 VSS $s1 [expr {$ctop - 0.2}] $s2 $bar_top "bar leg"
+    rect m4 VSS $s3 [expr {$ctop - 0.2}] $s4 $bar_top "bar leg"
+    set ystrap [expr {$bar_top + [dict get [rule space] m4] + [rule strap_w] / 2.0}]
+    track VCAP_M VCAP_M m4 $ystrap [rule strap_w]
+    foreach inst {XC1 XC2 XC4 XC5} {
+        lassign [dict get $geom $inst plate] p1 - p3
+        set x [expr {($p1 + $p3) / 2.0}]
+        plate_stub $inst $x $ystrap
+        track_reach VCAP_M $x
+    }
+
+    # VSS
+    # Row 1's rail, the shields beside it, the MIM sheet, and the steering pairs' rails
+    set rail_y [expr {$ystrip1 + 0.115 - [rule rail_h] / 2.0}]
+    rail VSS $ystrip1 0 [dict get $geom row1 right]
+    set cells [dict get $geom row1 cells]
+    foreach a [lrange $cells 0 end-1] b [lrange $cells 1 end] {
+        set gx [expr {([dict get $geom $a cell_right] + [dict get $geom $b cell_left]) / 2.0}]
+        via1_free VSS $gx $rail_y "VSS tie via1"
+        vwire m2 VSS $gx [track_y SHIELD_LOW] [track_y SHIELD_ROW] [rule m2w] "VSS tie"
+        foreach name {SHIELD_LOW SHIELD_MID SHIELD_ROW} {
+            via2_at VSS $gx [track_y $name] "VSS tie via2"
+            track_reach $name $gx
+        }
+    }
+    set ties [list [expr {($slave_right + $master_left) / 2.0}]]
+    if {$xv_max + 0.8 < $sheet_right - 0.5} {
+        lappend ties [expr {$xv_max + 0.8}]
+    }
+    foreach gx $ties {
+        via2_at VSS $gx [track_y SHIELD_ROW] "sheet tie via2"
+        vwire m2 VSS $gx [track_y SHIELD_ROW] $ysheet [rule m2w] "sheet tie"
+        via2_at VSS $gx $ysheet "sheet tie via2"
+        track_reach SHIELD_ROW $gx
+    }
+    set tie [expr {[dict get $geom XM2BS cell_right] + 0.35}]
+    rail VSS $ystrip2 [dict get $geom XM2S ring_left] [expr {$tie + 0.3}]
+    tie_up $tie [expr {$ystrip2 + 0.115 - [rule rail_h] / 2.0}] $ysheet "slave rail tie"
+    set tie [expr {[dict get $geom XM2BM cell_left] - 0.35}]
+    rail VSS $ystrip2 [expr {$tie - 0.3}] [dict get $geom XM2M ring_right]
+    tie_up $tie [expr {$ystrip2 + 0.115 - [rule rail_h] / 2.0}] $ysheet "master rail tie"
+    # The trim device's ring ties to the sheet where the search above found room
+    pad_to_ring XM3T s
+    set rb [dict get $geom XM3T ring_bot]
+    # Left of the ring, its strip runs on in met1 to the tie
+    set left [dict get $geom XM3T ring_left]
+    if {$trim_tie < $left + 0.5} {
+        rect m1 VSS [expr {$trim_tie - 0.2}] [expr {$rb - 0.115}] [expr {$left + 0.3}] \
+            [expr {$rb + 0.115}] "XM3T strip run"
+    }
+    via1_on VSS $trim_tie $rb x "XM3T ring tie via1"
+    vwire m2 VSS $trim_tie $rb [expr {$rb + 0.5}] [rule m2w] "XM3T ring tie"
+    via2_at VSS $trim_tie [expr {$rb + 0.5}] "XM3T ring tie via2"
+
     draw_tracks
     pins
     check_shapes
@@ -775,7 +1018,22 @@ proc tr_regs::main {} {
     # The design first: nothing is written unless it loads
     set design [kuslope::design::load $design_path]
 
-    set bbox [draw $design]
+    # Small M3 units leave the slave's groups no room at the left: row 1 then moves
+    # right by what was missing, and the cell is drawn again
+    if {[catch {draw $design} bbox options]} {
+        lassign [dict get $options -errorcode] owner kind missing
+        if {$owner ne "TR_REGS" || $kind ne "ROOM"} {
+            return -options $options $bbox
+        }
+        variable shift [expr {ceil($missing * 10.0) / 10.0}]
+        variable shapes {}
+        variable geom [dict create]
+        variable tracks [dict create]
+        cellname create tr_regs_first
+        load tr_regs_first -silent
+        cellname delete tr_regs
+        set bbox [draw $design]
+    }
     lassign $bbox x1 y1 x2 y2
     puts "tr_regs: spans ($x1, $y1) to ($x2, $y2) um,\
         [format %.1f [expr {($x2 - $x1) * ($y2 - $y1)}]] um2"
@@ -785,7 +1043,7 @@ proc tr_regs::main {} {
     file mkdir $magdir $gdsdir
     set here [pwd]
     cd $magdir
-    set cells [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+    set cells [lsearch -all -inline -not -regexp [cellname list allcells] {^\(UNNAMED\)$|^tr_regs_first$}]
     if {[catch {writeall force {*}$cells} message]} {
         cd $here
         return -code error "cannot save the cells in $magdir: $message"

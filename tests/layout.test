@@ -60,6 +60,58 @@ proc layout_test::slurp {path} {
     return $text
 }
 
+# The port names of a .mag in the order of their port numbers
+proc layout_test::port_order {mag} {
+    set names {}
+    foreach {- name index} [regexp -all -inline {rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)\nport (\d+)} $mag] {
+        lappend names $index $name
+    }
+    set ordered {}
+    foreach {index name} [lsort -integer -stride 2 -index 0 $names] {
+        lappend ordered $name
+    }
+    return $ordered
+}
+
+# The placed box of every instance in a .mag, in um: inst -> {x1 y1 x2 y2}
+proc layout_test::instances {mag} {
+    set unit 0.005
+    set boxes [dict create]
+    set pattern {use \S+ +(\S+)\ntimestamp \S+\ntransform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\nbox (\S+) (\S+) (\S+) (\S+)}
+    foreach {- inst a b c d e f x1 y1 x2 y2} [regexp -all -inline $pattern $mag] {
+        set xs {}
+        set ys {}
+        foreach {x y} [list $x1 $y1 $x2 $y2] {
+            lappend xs [expr {($a * $x + $b * $y + $c) * $unit}]
+            lappend ys [expr {($d * $x + $e * $y + $f) * $unit}]
+        }
+        dict set boxes $inst [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    }
+    return $boxes
+}
+
+# The gap between two boxes, 0 where they overlap
+proc layout_test::gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0.0, $bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max(0.0, $by1 - $ay2, $ay1 - $by2)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# One run on the project's design, shared by the tests that read its views
+proc layout_test::good {} {
+    variable root
+    variable good
+    if {![info exists good]} {
+        set out [fresh layout_good]
+        lassign [run [file join $root design tile.tcl] $out] status output
+        set good [list $status $output $out]
+    }
+    return $good
+}
+
 test layout-1.1 {a design without an entry stops the generator, which names the entry} -constraints magic -body {
     set out [layout_test::fresh layout_missing]
     lassign [layout_test::run [layout_test::case design_layout_missing.tcl] $out] status output
@@ -84,19 +136,48 @@ test layout-1.3 {a failed run leaves no old GDS to sign off} -constraints magic 
 } -result {1 0}
 
 test layout-2.1 {the design draws a GDS and a .mag whose 14 ports follow the port list} -constraints magic -body {
-    variable layout_test::root
-    set out [layout_test::fresh layout_good]
-    lassign [layout_test::run [file join $layout_test::root design tile.tcl] $out] status output
+    lassign [layout_test::good] status output out
     set mag [layout_test::slurp [file join $out mag tr_regs.mag]]
-    set names {}
-    foreach {- name index} [regexp -all -inline {rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)\nport (\d+)} $mag] {
-        lappend names $index $name
-    }
-    set ordered {}
-    foreach {index name} [lsort -integer -stride 2 -index 0 $names] {
-        lappend ordered $name
-    }
-    list $status [expr {[file size [file join $out gds tr_regs.gds]] > 0}] $ordered
+    list $status [expr {[file size [file join $out gds tr_regs.gds]] > 0}] [layout_test::port_order $mag]
 } -result {0 1 {VDD VSS CTRL CTRL_S TRIM_S DIS_M DIS_MB PRE_MB DIS_S DIS_SB PRE_SB VCAP_M VCAP_S DUMP_S}}
+
+test layout-2.2 {devices at least size leave the slave's groups no room at first: row 1 moves right and the cell is drawn} -constraints magic -body {
+    set out [layout_test::fresh layout_least]
+    lassign [layout_test::run [layout_test::case design_layout_least.tcl] $out] status output
+    set mag [layout_test::slurp [file join $out mag tr_regs.mag]]
+    set left [lindex [dict get [layout_test::instances $mag] XMD1] 0]
+    list $status [expr {$left > 3.0}] [llength [layout_test::port_order $mag]] \
+        [lsearch -inline [layout_test::written $out] tr_regs_first*]
+} -result {0 1 14 {}}
+
+test layout-3.1 {the slave's cap and M3 unit sit in the middle of their rows, the cap over the unit} -constraints magic -body {
+    lassign [layout_test::good] status output out
+    set boxes [layout_test::instances [layout_test::slurp [file join $out mag tr_regs.mag]]]
+    set caps [lsort -real -index 1 [lmap inst {XC1 XC2 XC3 XC4 XC5} {list $inst [lindex [dict get $boxes $inst] 0]}]]
+    set units [lsort -real -index 1 [lmap inst {XMD1 XM3A XM3B XM3S XM3C XM3D XMD2} {list $inst [lindex [dict get $boxes $inst] 0]}]]
+    lassign [dict get $boxes XC3] c1 - c2
+    lassign [dict get $boxes XM3S] m1 - m2
+    list [lindex $caps 2 0] [lindex $units 3 0] [expr {$c1 < ($m1 + $m2) / 2.0 && ($m1 + $m2) / 2.0 < $c2}]
+} -result {XC3 XM3S 1}
+
+test layout-3.2 {every master steering and precharge device keeps the 8 um extraction halo from every slave one} -constraints magic -body {
+    lassign [layout_test::good] status output out
+    set boxes [layout_test::instances [layout_test::slurp [file join $out mag tr_regs.mag]]]
+    set near {}
+    foreach master {XM2M XM2BM XPM} {
+        foreach slave {XM2S XM2BS XPS XM3T} {
+            set gap [layout_test::gap [dict get $boxes $master] [dict get $boxes $slave]]
+            if {$gap < 8.0} {
+                lappend near $master $slave [format %.2f $gap]
+            }
+        }
+    }
+    set near
+} -result {}
+
+test layout-3.3 {the gap measure takes unequal offsets in both orders} -body {
+    list [layout_test::gap {0 0 1 1} {4 5 6 6}] [layout_test::gap {4 5 6 6} {0 0 1 1}] \
+        [layout_test::gap {0 0 2 2} {1 1 3 3}]
+} -result {5.0 5.0 0.0}
 
 cleanupTests

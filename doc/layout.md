@@ -1,40 +1,88 @@
 # Layout of tr_regs
 
-`make layouts` runs `layout/tr_regs.tcl` in Magic; it writes `build/gds/tr_regs.gds` and Magic's
-cells in `build/mag/`. `KUSLOPE_DESIGN` and `KUSLOPE_BUILD` name another design file and output
-folder. A design that does not load stops the run before anything is written; any failure removes
-that folder's old `tr_regs.gds`, so no stale layout is signed off.
+The cell holds both registers, and it is drawn so that the slave's register and sink see nothing of the
+master. The master's sink and register swing by up to 0.9 V every REF cycle, while 1 mV on VCAP_S is
+about 0.11 ns of stored time. Magic's extraction couples two shapes only within its side halo of 8 um
+unless a shape on the same layer lies between them. We therefore keep every slave wire at least 8 um
+from master metal, or behind a VSS shield on the same layer, and we let no slave wire cross a master
+wire. Inside row 1 the slave unit keeps its common-centroid neighbours, whose coupling is negligible.
 
-With the hand sizes the cell is 95.3 x 25.9 um (2,470.6 um2). signoff's drc (Magic full rules and
-the KLayout deck), lvs and pex pass.
+`make layouts` runs `layout/tr_regs.tcl` in Magic. It writes `build/gds/tr_regs.gds` and Magic's cells in
+`build/mag/`. `KUSLOPE_DESIGN` and `KUSLOPE_BUILD` name another design file and output folder. A design
+that does not load stops the run before anything is written, and any failure removes that folder's old
+`tr_regs.gds`, so no stale layout is signed off.
 
-## Floorplan (bottom to top)
+With the hand sizes the cell is 76.3 x 30.8 um (2,348.7 um2). signoff's drc (Magic full rules and the
+KLayout deck), lvs and pex pass.
 
-| band | contents |
+## Floorplan
+
+| band, bottom to top | contents |
 |---|---|
-| row 1 | M3 row D M M S M M D (right half mirrored about S) on a met1 VSS rail; M3T beside it |
-| channel 1 | met3 tracks CTRL, CTRL_S, TRIM_S, SINK_S, SINK_M, VSS shield, VCAP_S, VSS shield, VCAP_M, across the width |
-| left, above | row 2: M2M M2BM M2S M2BS on a VSS rail, XPM XPS in one n-well on a VDD rail; then channel 2: DIS_M DIS_MB DIS_S DIS_SB PRE_MB PRE_SB DUMP_S VDD |
-| right, above | MIM row M M S M M on one met3 sheet (VSS, all bottom plates); each top plate drops on a met4 stub to its VCAP track |
+| low channel | met3 tracks DIS_MB, DIS_M, PRE_MB, VSS shield, SINK_M, VSS shield, CTRL |
+| row 1 | M3 row D M M S M M D on a met1 VSS rail. The right half and the slave unit are mirrored, so every master drain faces away from the slave's |
+| slave channel | met3 tracks: VSS shield, CTRL_S, VDD, VCAP_S with 2.4 um free on both sides, and on top the short local SINK_S, SINK_M and VCAP_M tracks |
+| steering row | XPS, M2S, M2BS over the slave unit, and 8 um to their right XM2BM, XM2M, XPM. Each pair of nfets shares a short VSS rail |
+| trim row | M3T over the slave's group, its drain directly above the slave unit's drain |
+| gate channel | met2 tracks: TRIM_S, a VSS shield, PRE_SB, DIS_S, DIS_SB, DUMP_S running left; the master's three gates running right |
+| MIM row | M M S M M with the slave's cap centred over the slave unit, on one met3 VSS sheet that also covers both groups and the gate channel |
+| strap | VCAP_M on met4 above the row. A met4 VSS bar, joined to the contact strips on both sides of XC3, lies between it and the slave's top plate |
 
-- Devices are the kit's generators (nf 1, guard ring on, ring met1 on its bottom side). Each ring
-  ties to VSS (p tap) or VDD (n tap) through that strip and the row's rail. VSS taps the substrate
-  only.
-- Terminals reach the tracks on met2; every track starts at the left edge, where its port is
-  labelled (VSS on the row 1 rail, met1). The ports are Magic ports 1 to 14 in the port list's
-  order. SINK_M and SINK_S are labelled too.
-- A met2 spine at the left joins the two VSS rails. met2 risers in row 1's gaps join the rail to
-  the sheet and the shields.
-- The VCAP tracks lie between VSS shields and the sheet, away from SINK_M/SINK_S. Extracted coupling
-  is VCAP_M to VCAP_S 0.28 fF and VCAP_S to SINK_M 0.24 fF (VCAP_S to VSS is 23.5 fF of wiring).
-- No met3 other than the sheet comes within 1.34 um of a cap (capm.11). Row 2 shifts right until its
-  pads clear row 1's drain risers. Before writing, the script checks its own met1 to met4 for shorts
-  and spacing between nets.
-- Checked clean also with other sizes: all devices at least size, every L and W about twice as large,
-  and caps of 25 x 14 um.
+- The slave's sink joins only the slave unit, M3T, M2S and M2BS. The slave unit's drain and the trim drain
+  meet on one met2 line, and the sink track is 3.4 um long.
+- VCAP_S runs on a 0.3 um met3 track from its stub on XC3 to its port, with VDD 2.4 um below and the MIM
+  sheet's edge above. No switching gate runs in that channel.
+- Only the two master drains left of the slave cross CTRL. XM3C joins SINK_M above row 1, and XM3D joins
+  the two SINK_M tracks beyond the end of CTRL.
+- The master's gates leave their group to the right, drop over the dummy XMD2 and run back to the ports in
+  the low channel. The slave's gates and DUMP_S run left in order of x, so no riser crosses a track.
+- One master cap (the one nearest the master's group) drops a met4 stub to the master's pads. Every master
+  cap rises to the strap.
+- Devices are the kit's generators (nf 1, guard ring on, ring met1 on its bottom side). Each ring ties to
+  VSS or VDD through that strip. The steering rails and the trim ring tie up to the sheet, and the sheet
+  ties down to row 1's rail through the shield tracks.
+- Every port track starts at the left edge, where its port is labelled (VSS on row 1's rail on met1,
+  VCAP_M on the strap on met4, the slave's gates and DUMP_S on met2, the rest on met3). The ports are
+  Magic ports 1 to 14 in the port list's order. SINK_M and SINK_S are labelled too.
+- No met3 other than the sheet comes within about 1.5 um of a cap (capm.11), and no via2 lies under a cap. Before
+  writing, the script checks its own met1 to met4 for shorts and spacing between nets.
 
-## Room left
+Small M3 units leave the slave's groups no room left of the slave unit. Row 1 then moves right by what
+was missing, and the cell is drawn again. A trim device too short to span the slave's gate risers sits
+left of the slave's group instead of above it.
 
-Little of the box is empty: about 6 x 13 um right of the MIM row, above M3T. The MIM row takes 68 x 12 um
-of its own. Putting it over the devices (cap_mim_m3_1 needs only met3 free below) would save
-most of that, but only once the channel 1 tracks come off met3.
+## Extracted coupling
+
+These figures come from `signoff extract signoff/kuslope.toml tr_regs` with the hand sizes.
+
+| from | to | fF |
+|---|---|---|
+| VCAP_S | VCAP_M | 0.009 |
+| VCAP_S | SINK_M, DIS_M, DIS_MB, PRE_MB | below 0.001 |
+| VCAP_S | CTRL | 0.005 |
+| SINK_S | SINK_M, VCAP_M, DIS_M, DIS_MB, PRE_MB | below 0.001 |
+| SINK_S | CTRL | 0.004 |
+| VCAP_S | DIS_S | 0.068 |
+| VCAP_S | PRE_SB | 0.045 |
+| VCAP_S | DIS_SB | below 0.001 |
+| CTRL | SINK_M | 0.81 |
+
+| net | wiring to VSS, fF | to all nets, fF |
+|---|---|---|
+| VCAP_M | 58.3 | 59.8 |
+| VCAP_S | 17.3 | 20.0 |
+
+A lone MIM unit on its sheet extracts 13 fF to VSS, 11.9 fF of it between its plates. The slave's
+figures are 0.30 of the master's to VSS and 0.33 to all nets, against 0.25 for N = 4.
+
+## Limits and open points
+
+- The slave's excess is its port track. VCAP_S must run about 42 um from XC3 to the left edge, and we
+  estimate that the track alone carries about 4 fF. With a VCAP_S port near XC3 the ratio would come to
+  about 0.25, but the VCAP_M strap blocks the top edge and the low channel blocks the bottom edge.
+- The slave's switch gates rise past M3T's gate contacts, so TRIM_S sees 0.22 fF from PRE_SB and 0.16 fF
+  from DIS_S. The same risers give SINK_S 0.26 fF to each of DIS_S and DIS_SB.
+- VCAP_S couples 2.0 fF to VDD, mostly along the VDD track. A wider gap only trades this for capacitance to
+  VSS. At 4.0 um the total is the same.
+- With every L and W doubled and caps of 25 x 14 um, and with every device at least size, signoff's drc and
+  lvs also pass.
