@@ -20,8 +20,8 @@ First review of the plan
      - M3 pulls its drain to 0 V while M2 is open, and the next turn-on refills that node by 8 to 11 mV, about 1 ns of stored time on the slave and over 1 % of slope on the master.
      - serious
      - M3 never stops. Each register steers it with M2 and M2B, the slave dump DUMP_S follows VCAP_S and the master dump is VDD.
-     - ``regs`` bench rows ``own_pause`` (at most 0.2 ns over Tin of 10, 50 and 90 ns and holds of 20 and 500 ns) and ``own_step`` (at most 1.6 mV) at every locked corner. Measurement tests in ``tests/measure.test`` plant a pause error just inside and just outside 0.2 ns on a behavioural stand-in.
-     - covered
+     - ``regs`` bench rows ``own_pause`` (at most 0.2 ns over Tin of 10, 50 and 90 ns and holds of 20 and 500 ns) and ``own_step`` (at most 1.6 mV) at every locked corner, and the same two over 40 mismatch samples (``own_pause_mc``, ``own_step_mc``). Measurement tests in ``tests/measure.test`` and ``tests/bench.test`` plant a pause error just inside and just outside 0.2 ns and steps on a behavioural stand-in.
+     - covered at the corners. Over mismatch the step misses (2.14 mV at 3 sigma) and is on the pending list
    * - R2
      - A slave M3 of 0.5/4 against four such units gives a current-ratio sigma of 1.6 to 1.8 %, so stored time fails in about a quarter of parts. CI sampled only the trip row.
      - serious
@@ -67,8 +67,8 @@ First review of the plan
    * - R9
      - With no hold limit, precharge-switch leakage at 125 C moves the slave by 12 to 45 mV/us.
      - moderate
-     - The slave holds at most 500 ns, and the switches are sized for leakage at 125 C.
-     - ``own_pause`` includes the 500 ns holds at ff_hot_low and fs_hot_low. Tile reads after 500 ns later.
+     - The slave holds at most 500 ns, and the switches are sized for leakage at 125 C. The precharge PMOS are drawn at L = 0.35 um, since at 0.15 um the slave device leaked 18 nA at ff, 125 C, 1.62 V and broke the pause row.
+     - ``own_pause`` includes the 500 ns holds at ss_hot_low, ff_hot_low and fs_hot_low. Tile reads after 500 ns later.
      - covered for tr_regs
    * - R10
      - Fault re-runs at seven corners make CI too long for two cores.

@@ -13,6 +13,8 @@ make          # builds the default tile's views under build/
 make check    # runs the tests, then signoff run signoff/kuslope.toml
 ```
 
+The tests end with a line `N passed, N failed, N skipped`. A failing test that is listed in `tests/misses` with its reason is printed as a miss and does not fail the run. A skipped test fails it.
+
 `make views` copies the emitted schematics and symbols into `xschem/`, where they are committed. They are generated files and are checked against a fresh build in every sign-off.
 
 ## Sign-off
@@ -25,7 +27,7 @@ The specification is `signoff/kuslope.limits.toml`, a locked copy that is never 
 
 | cell | contents | state |
 |---|---|---|
-| `tr_regs` | master and slave registers with MIM units, steering pairs, precharge and the M3 array with the slave trim device | drawn, open-loop bench `regs` |
+| `tr_regs` | master and slave registers with MIM units, steering pairs, precharge and the M3 array with the slave trim device | drawn (76.3 x 30.8 um), clean in DRC, LVS and extraction, open-loop bench `regs` |
 
 The remaining cells of the tile are listed in `signoff/pending`.
 
