@@ -24,7 +24,7 @@ DIS_x and DIS_xB are complementary and come from the control logic, so that the 
 - **Capacitors.** The unit is cap_mim_m3_1 of 11 x 11 um. The kit's model gives 2 fF/um2 on (w + 0.15)(l + 0.15), so a unit is 248.6 fF and the master 994.6 fF. The test `extracted-1.1` compares every extracted unit, simulated with the kit model, with this value.
 - **Sink M3.** We ran nfet_01v8 at W/L = 4 x 1/8 with VDS = 1.1 V at the five process corners and -40, 27 and 125 C. 9 uA needs CTRL between 0.915 and 1.016 V, and S = dI/I/dCTRL is 3.5 to 5.6 per volt. The master target is 8.1 to 9.9 uA at 1.62 to 1.98 V, so the loop works in a CTRL range of about 0.10 V around 0.96 V. The long channel keeps the output resistance high and the mismatch low. At 8 um2 per unit the slave/master current ratio sigma is about 0.9 %, against 1.6 to 1.8 % for 0.5/4 units.
 - **Slave sink and trim.** The fixed slave unit is W = 0.9 um against 1.0 um for a master unit, so it gives about 10 % less than a quarter of the master current. M3T (0.42/16) supplies the rest at its nominal point, and it can move the slave from about -13 % (M3T off) to about +7 % (TRIM_S = CTRL_S) on the extracted cell. The trim can therefore both remove and add current.
-- **Steering pairs.** M2 and M2B are 0.6/0.25 in both registers. With the gate at VDD and the register near VDD, M2 works as a cascode and holds the sink node at about VDD - 0.7 V. M2B does the same from the dump, so the sink node stays put when the current is steered, and M3 never leaves saturation. A VT difference between M2 and M2B still moves the sink node at each switch, and the register pays for that charge. At 0.42/0.15 the slave's pause error reached 0.09 ns and the master's turn-on step 5.4 mV in mismatch samples, so both pairs were made larger. Larger master pairs (0.84/0.35, 1.2/0.3) did not lower the step further.
+- **Steering pairs.** M2 and M2B are 0.6/0.25 in both registers. With the gate at VDD and the register near VDD, M2 works as a cascode and holds the sink node at about VDD - 0.7 V. M2B does the same from the dump, so the sink node stays put when the current is steered, and M3 never leaves saturation. A VT difference between M2 and M2B still moves the sink node at each switch, and the register pays for that charge. At 0.42/0.15 the slave's pause error reached 0.09 ns and the master's turn-on step 5.4 mV in mismatch samples, so both pairs were made larger. Larger master pairs (0.84/0.35, 1.2/0.3) did not lower the step further, and larger slave pairs (0.84/0.35, 1.0/0.5) raised the step at the corners through their own channel charge.
 - **Precharge.** The PMOS are 1.5/0.35 (master) and 0.84/0.35 (slave). At L = 0.15 um the slave device leaked 18 nA at ff, 125 C, 1.62 V with 0.81 V across it, which moved the slave register by tens of mV in a 500 ns hold. At L = 0.35 um a 1 um device leaks 1.3 pA there. The master recharges to within 1 mV of VDD in 52 ns at ss, -40 C, 1.62 V, and the slave in 24 ns.
 
 ## Open-loop bench
