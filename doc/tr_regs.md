@@ -19,7 +19,7 @@ tr_regs holds the two discharge registers of the tile. The master register is fo
 
 DIS_x and DIS_xB are complementary and come from the control logic, so that the sink never sees both switches open. The master precharge must end before its discharge starts.
 
-## Sizing by hand
+## First sizes
 
 - **Capacitors.** The unit is cap_mim_m3_1 of 11 x 11 um. The kit's model gives 2 fF/um2 on (w + 0.15)(l + 0.15), so a unit is 248.6 fF and the master 994.6 fF. The test `extracted-1.1` compares every extracted unit, simulated with the kit model, with this value.
 - **Sink M3.** We ran nfet_01v8 at W/L = 4 x 1/8 with VDS = 1.1 V at the five process corners and -40, 27 and 125 C. 9 uA needs CTRL between 0.915 and 1.016 V, and S = dI/I/dCTRL is 3.5 to 5.6 per volt. The master target is 8.1 to 9.9 uA at 1.62 to 1.98 V, so the loop works in a CTRL range of about 0.10 V around 0.96 V. The long channel keeps the output resistance high and the mismatch low. At 8 um2 per unit the slave/master current ratio sigma is about 0.9 %, against 1.6 to 1.8 % for 0.5/4 units.
