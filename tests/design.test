@@ -66,6 +66,27 @@ test design-1.8 {a device entry that is no dict fails} -body {
     kuslope::design::load [write_design nodict.tcl $design]
 } -returnCodes error -match glob -result "*regs pre_slave is not a dict"
 
+test design-1.9 {an odd master count fails} -body {
+    set design [good_design]
+    dict set design n 3
+    kuslope::design::load [write_design odd_n.tcl $design]
+} -returnCodes error -match glob -result "*n = 3 is not an even count from 2 to 16"
+
+test design-1.10 {a fractional master count fails} -body {
+    set design [good_design]
+    dict set design n 4.5
+    kuslope::design::load [write_design frac_n.tcl $design]
+} -returnCodes error -match glob -result "*n = 4.5 is not an even count from 2 to 16"
+
+test design-1.11 {a MIM unit just past the kit's 30 um fails, and 30 um loads} -body {
+    set design [good_design]
+    dict set design regs cap_unit w 30.01
+    set wide [catch {kuslope::design::load [write_design wide.tcl $design]} message]
+    dict set design regs cap_unit w 30
+    list $wide [string match "*cap_unit w = 30.01 lies outside 2.0 to 30*" $message] \
+        [dict get [kuslope::design::load [write_design edge.tcl $design]] regs cap_unit w]
+} -result {1 1 30}
+
 # MIM CAPACITANCE
 test design-2.0 {unit MIM from the kit coefficients: 2 fF/um2 on (11+0.15)^2} -body {
     format %.2f [kuslope::design::mim_fF 11.0 11.0]

@@ -351,9 +351,9 @@ test xschem-2.3 {n = 0 fails} -body {
     kuslope::xschem::emit $design tr_regs [xschem_test::fresh ratio0]
 } -returnCodes error -result "xschem: design entry n is '0', not an even count from 2 to 16"
 
-test xschem-2.4 {an odd n that the loader takes fails and writes nothing} -body {
+test xschem-2.4 {an odd n handed to the emitter without the loader fails and writes nothing} -body {
     set folder [xschem_test::fresh odd]
-    set design [kuslope::design::load [file join $xschem_test::root tests cases design_xschem_odd.tcl]]
+    set design [kuslope::design::read_text [file join $xschem_test::root tests cases design_xschem_odd.tcl]]
     list [catch {kuslope::xschem::emit $design tr_regs $folder} message] $message \
         [xschem_test::leftovers $folder]
 } -result {1 {xschem: design entry n is '3', not an even count from 2 to 16} {}}
@@ -449,7 +449,7 @@ foreach {number file entry} {
     5.1 design_xschem_missing.tcl "has no entry regs m3_trim"
     5.2 design_xschem_garbled.tcl "regs m2_slave w is 'abc', not a number"
     5.3 design_xschem_regs.tcl    "regs is not a dict"
-    5.4 design_xschem_odd.tcl     "xschem: design entry n is '3', not an even count from 2 to 16"
+    5.4 design_xschem_odd.tcl     "n = 3 is not an even count from 2 to 16"
 } {
     test xschem-$number "the command line stops on $file and writes nothing" -body {
         set folder [xschem_test::fresh cli_$number]

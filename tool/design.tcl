@@ -4,7 +4,7 @@ namespace eval kuslope::design {
     # DEVICE KEYS OF tr_regs
     variable devices {cap_unit m3_unit m3_slave m3_trim m2_master m2_slave pre_master pre_slave}
 
-    # Smallest W and L that the kit draws for each device kind, in um
+    # Smallest W and L that the kit draws for each device kind, in um; cap_mim_m3_1 stops at 30 um
     variable least {
         cap_unit   {w 2.0 l 2.0}
         m3_unit    {w 0.42 l 0.15}
@@ -59,6 +59,12 @@ proc kuslope::design::load {path} {
         }
         number $path $key [dict get $design $key] $low $high
     }
+
+    # The slave unit sits in the middle of each row, so the master needs an even count
+    set n [dict get $design n]
+    if {![string is integer -strict $n] || $n % 2 || $n < 2 || $n > 16} {
+        return -code error "design: $path: n = $n is not an even count from 2 to 16"
+    }
     if {![dict exists $design regs]} {
         return -code error "design: $path has no entry regs"
     }
@@ -79,7 +85,7 @@ proc kuslope::design::load {path} {
                 return -code error "design: $path has no entry regs $device $side"
             }
             number $path "regs $device $side" [dict get $sizes $side] \
-                [dict get $least $device $side] 100
+                [dict get $least $device $side] [expr {$device eq "cap_unit" ? 30 : 100}]
         }
     }
     foreach {key low high} {ctrl_tt 0.3 1.8 trim_offset -1.0 1.0} {
