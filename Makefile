@@ -13,10 +13,15 @@ TOOL := $(wildcard tool/*.tcl)
 CELLS := tr_regs
 BENCHES := regs
 
-.PHONY: all schematics layouts benches views test check clean
+# The kit's files that the device tables come from
+COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
+MODELS := $(COMBINED)/sky130.lib.spice $(COMBINED)/continuous/models_fet.spice \
+    $(wildcard $(COMBINED)/continuous/parameters_fet_*.spice) $(wildcard $(COMBINED)/corners/*.spice)
+
+.PHONY: all schematics layouts benches tables excerpt check-tables time-lookups views test check clean
 .DELETE_ON_ERROR:
 
-all: schematics layouts benches
+all: schematics layouts benches tables
 
 # SCHEMATICS
 schematics: $(CELLS:%=build/xschem/%.spice)
@@ -50,6 +55,24 @@ benches: $(BENCHES:%=build/benches/%.sp) $(BENCHES:%=build/benches/%.events)
 
 build/benches/%.sp build/benches/%.events &: benches/%.sp.in $(DESIGN) $(TOOL)
 	$(TCLSH) tool/kuslope.tcl bench $*
+
+# DEVICE TABLES
+# Five corners run at once, one ngspice thread each, in build/tables/run/CORNER
+tables: build/tables/stamp
+
+build/tables/stamp: tool/tables.sp.in tool/tables.tcl $(MODELS)
+	$(TCLSH) tool/kuslope.tcl tables
+	touch $@
+
+# Committed excerpt for the unit tests, written from the built tables
+excerpt: build/tables/stamp
+	$(TCLSH) tool/kuslope.tcl excerpt
+
+check-tables: build/tables/stamp
+	$(TCLSH) tool/kuslope.tcl compare
+
+time-lookups: build/tables/stamp
+	$(TCLSH) tool/kuslope.tcl lookups
 
 # TESTS AND SIGN-OFF
 test:

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set kuslope_root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {design xschem bench} {
+foreach module {design xschem bench tables tables_check} {
     set path [file join $kuslope_root tool $module.tcl]
     if {[file exists $path]} {
         source $path
@@ -9,27 +9,77 @@ foreach module {design xschem bench} {
 }
 
 proc kuslope::usage {} {
-    return "usage: tclsh tool/kuslope.tcl schematic CELL | bench NAME \[-design FILE\] \[-out DIR\]"
+    return "usage: tclsh tool/kuslope.tcl schematic CELL | bench NAME \[-design FILE\] \[-out DIR\]\n\
+       tclsh tool/kuslope.tcl tables \[-corner CORNER\] \[-out DIR\] \[-ngspice PROGRAM\] \[-jobs N\]\n\
+       tclsh tool/kuslope.tcl excerpt \[-from DIR\] \[-out DIR\]\n\
+       tclsh tool/kuslope.tcl compare \[-corners LIST\] \[-temps LIST\] \[-tables DIR\]\n\
+       tclsh tool/kuslope.tcl lookups \[-count N\] \[-tables DIR\]"
+}
+
+# Options after the step, each with a value, over the step's defaults
+proc kuslope::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        return -code error [usage]
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $defaults $option] || $value eq ""} {
+            return -code error [usage]
+        }
+        dict set defaults $option $value
+    }
+    return $defaults
 }
 
 proc kuslope::main {argv} {
     global kuslope_root
-    if {[llength $argv] < 2} {
-        return -code error [usage]
-    }
-    lassign $argv step name
-    set options [dict create -design [file join $kuslope_root design tile.tcl] -out [file join $kuslope_root build]]
-    foreach {option value} [lrange $argv 2 end] {
-        if {![dict exists $options $option] || $value eq ""} {
+    set step [lindex $argv 0]
+    set build [file join $kuslope_root build]
+    switch -- $step {
+        schematic - bench {
+            if {[llength $argv] < 2} {
+                return -code error [usage]
+            }
+            set name [lindex $argv 1]
+            set options [options [dict create -design [file join $kuslope_root design tile.tcl] -out $build] \
+                [lrange $argv 2 end]]
+            set design [kuslope::design::load [dict get $options -design]]
+            if {$step eq "schematic"} {
+                kuslope::xschem::emit $design $name [file join [dict get $options -out] xschem]
+            } else {
+                kuslope::bench::emit $design $name [file join [dict get $options -out] benches]
+            }
+        }
+        tables {
+            set options [options [dict create -corner all -out [file join $build tables] -ngspice ngspice -jobs 5] \
+                [lrange $argv 1 end]]
+            set out [file normalize [dict get $options -out]]
+            if {[dict get $options -corner] eq "all"} {
+                kuslope::tables::build $kuslope::tables::corners $out [dict get $options -ngspice] [dict get $options -jobs]
+            } else {
+                kuslope::tables::build_corner [dict get $options -corner] $out [dict get $options -ngspice]
+            }
+        }
+        excerpt {
+            set options [options [dict create -from [file join $build tables] -out [file join $kuslope_root tests cases tables]] \
+                [lrange $argv 1 end]]
+            kuslope::tables::write_excerpt [dict get $options -from] [dict get $options -out]
+        }
+        compare {
+            set options [options [dict create -corners {ff ss} -temps {-40 125} -tables [file join $build tables]] \
+                [lrange $argv 1 end]]
+            kuslope::tables::use [dict get $options -tables]
+            set rows [kuslope::tables_check::compare [dict keys $kuslope::tables::devices] \
+                [dict get $options -corners] [dict get $options -temps] [file join $build tables_check]]
+            puts [kuslope::tables_check::report $rows]
+        }
+        lookups {
+            set options [options [dict create -count 100000 -tables [file join $build tables]] [lrange $argv 1 end]]
+            kuslope::tables::use [dict get $options -tables]
+            puts [kuslope::tables_check::time_lookups [dict get $options -count]]
+        }
+        default {
             return -code error [usage]
         }
-        dict set options $option $value
-    }
-    set design [kuslope::design::load [dict get $options -design]]
-    switch -- $step {
-        schematic { kuslope::xschem::emit $design $name [file join [dict get $options -out] xschem] }
-        bench     { kuslope::bench::emit $design $name [file join [dict get $options -out] benches] }
-        default   { return -code error [usage] }
     }
 }
 

@@ -2,20 +2,37 @@
 
 kuslope sizes, draws and signs off a capacitor-discharge time register whose discharge slope is held by a master-slave calibration loop, on SKY130 at 1.8 V. A master register is discharged once per REF cycle and a loop sets the gate voltage CTRL of its current sink so that the register falls from VDD to VDD/2 in exactly Tref. A slave register, four times smaller, gets the same slope and stores pulse widths for a wake-up receiver that measures OOK and PWM symbols in the time domain.
 
-The project holds a Tcl sizing tool and the calibrated tile that it produces: the sizing result in `design/tile.tcl`, emitted xschem schematics and symbols, Magic Tcl layout generators, ngspice testbenches and their measurements. The circuit follows "A novel time register with process and temperature calibration", Sections II and III.
+The project holds a Tcl sizing tool and the calibrated tile that it produces: device tables of the kit's transistors, the sizing result in `design/tile.tcl`, emitted xschem schematics and symbols, Magic Tcl layout generators, ngspice testbenches and their measurements. The circuit follows "A novel time register with process and temperature calibration", Sections II and III.
 
 ## Setting up
 
 The machine must have Magic, netgen, xschem, ngspice and KLayout on the PATH, the sky130A PDK in `$PDK_ROOT`, and the installed sign-off command `signoff`. Tcl, tcllib and make come from Debian's packages.
 
 ```
-make          # builds the default tile's views under build/
+make          # builds the device tables and the default tile's views under build/
 make check    # runs the tests, then signoff run signoff/kuslope.toml
 ```
 
 The tests end with a line `N passed, N failed, N skipped`. A failing test that is listed in `tests/misses` with its reason is printed as a miss and does not fail the run. A skipped test fails it.
 
 `make views` copies the emitted schematics and symbols into `xschem/`, where they are committed. They are generated files and are checked against a fresh build in every sign-off.
+
+## Device tables
+
+`make tables` runs one ngspice deck per process corner, all five at once, and writes a table of ID, gm, gds and VT for nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt to `build/tables/CORNER/DEVICE.tcl`. The tables are rebuilt when the deck template `tool/tables.sp.in`, the grid in `tool/tables.tcl` or the kit's model files change. The whole build takes about three minutes on two cores. The grid, the interpolation and their accuracy are described in `doc/tables.md`.
+
+```
+% source tool/tables.tcl
+% kuslope::tables::lookup {device nfet_01v8 corner ss temp -40 l 8 w 1 vgs 0.95 vds 0.9 vsb 0} id
+% kuslope::tables::vgs_for_id {device nfet_01v8 corner ss temp -40 l 8 w 1 vds 0.9 vsb 0} 2.5e-6
+```
+
+| target | does |
+|---|---|
+| `make tables` | builds the tables |
+| `make check-tables` | prints lookups against direct ngspice operating points at ff and ss, -40 and 125 C |
+| `make time-lookups` | times 100,000 lookups |
+| `make excerpt` | rewrites the excerpt in `tests/cases/tables`, which the unit tests read |
 
 ## Sign-off
 
@@ -35,7 +52,7 @@ The remaining cells of the tile are listed in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| `tool/` | the Tcl tool: design loader, schematic emitter, bench emitter, measurements |
+| `tool/` | the Tcl tool: design loader, device tables, schematic emitter, bench emitter, measurements |
 | `design/` | sizing result of the default tile |
 | `xschem/` | emitted schematics and symbols (generated) |
 | `layout/` | Magic Tcl layout generators, one per cell |
