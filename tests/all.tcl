@@ -38,7 +38,9 @@ if {[file exists $path]} {
     }
     close $channel
 }
-set failed [regexp -all -inline -line {^==== (\S+) .*FAILED$} $text]
+# A failed test opens and closes its report with a ==== line; the closing one
+# holds the name alone
+set failed [regexp -all -inline -line {^==== (\S+) FAILED$} $text]
 set misses 0
 foreach {line name} $failed {
     if {[dict exists $listed $name]} {
@@ -52,6 +54,10 @@ set broken [regexp -all -line {^Test file error} $text]
 set failures [expr {[dict get $totals Failed] - $misses + $broken}]
 if {[dict get $totals Total] == 0} {
     puts "no test ran"
+    exit 1
+}
+if {$failures < 0} {
+    puts "the runner counted more misses than failures"
     exit 1
 }
 puts "$misses listed misses"

@@ -86,5 +86,6 @@ test tables_sim-2.0 {the committed excerpt is what the tool writes from the buil
     list [llength [glob -directory $out */*.tcl]] $differ
 } -result {20 {}}
 
+file delete -force [file join [temporaryDirectory] tables_sim] [file join [temporaryDirectory] tables_excerpt]
 kuslope::tables::use [file join $tables_sim::root build tables]
 cleanupTests

@@ -1,0 +1,73 @@
+# Device tables
+
+The sizing tool starts from tables of the kit's 1.8 V transistors, so that a sizing step is a lookup and not a fresh simulation. `tool/tables.tcl` writes one ngspice deck per process corner from `tool/tables.sp.in`, runs the five decks at once, each in its own folder `build/tables/run/CORNER` with one ngspice thread, and converts the runs into one table per device and corner, `build/tables/CORNER/DEVICE.tcl`. Make rebuilds them when the deck template, the grid in `tool/tables.tcl` or the kit's FET model and corner files change.
+
+The tables hold nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt. The comparator's preamplifier and starved inverter use the lvt devices, so they are tabled with the same grid as the standard ones.
+
+## Conventions
+
+- Biases are source-referenced magnitudes. For a pfet, vgs, vds and vsb stand for VSG, VSD and VBS, and ID, gm and gds are magnitudes. The deck gets this by driving the pfets from the nfet sources through VCVS of gain -1.
+- ID, gm and gds are stored per um of W. VT is the model's own vth and is stored as it is.
+- W is the width of one finger (nf = 1). A wider device is looked up per finger and multiplied.
+- The decks give no junction areas, so the tables hold channel quantities. The drain junction leaks a few pA at 125 C, which the tables leave out.
+
+## Grid
+
+| axis | nodes |
+|---|---|
+| L (um) | 0.15, 0.18, 0.25, 0.35, 0.5, 1, 2, 3, 4, 8, 16; pfet_01v8_lvt 0.35, 0.5, 1, 1.5, 2, 3, 4, 8, 16 |
+| W (um) | 0.42, 0.55, 1, 3, 7 |
+| VGS (V) | 0 to 1.98 in 10 mV steps (199 nodes) |
+| VDS (V) | 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.35, 1.98 |
+| VSB (V) | 0 and 0.4 |
+| temperature (C) | -40, 27, 125 |
+
+The kit's models are binned, and inside a bin every binned parameter is linear in 1/L and 1/W. Most nodes therefore sit on bin edges (L 0.18 to 8 um, W 0.55 to 3 um), so that an interval rarely straddles a change of slope. L = 0.35 and 3 um were added where the comparison below showed the widest errors inside a bin.
+
+## Table files
+
+Each table is a Tcl dict that `dict get` reads directly. It names its device, corner, generator and source deck, the units, and the axis order `temp vsb vds vgs l w`. Each quantity (`id`, `gm`, `gds`, `vth`) is a block of lines, one line for each (temp, vsb, vds, vgs) point holding every (L, W) node. The loader checks every axis for numbers in strict order, every line for its count and every value for a number, and names the file and line of the first fault. A missing table, an unknown device or corner, and a table of another device at the path each stop with a message.
+
+## Lookups
+
+`kuslope::tables::lookup POINT QUANTITY` returns ID in A, gm and gds in S and VT in V at a point `{device corner temp l w vgs vds vsb}`. The value is multilinear between the bracketing nodes of all six axes, in these coordinates:
+
+| axis | coordinate | reason |
+|---|---|---|
+| L, W | 1/L, 1/W | the binned parameters are linear in them |
+| VDS | ln VDS | the triode current is nearly proportional to VDS |
+| VGS, VSB, temperature | as they are | |
+
+ID, gm and gds are interpolated as ln of the value times the node's L, because below threshold they run exponentially with VGS and above it they go with W/L. VT is interpolated linearly. Where a node holds a value that is not positive, the lookup falls back to a linear blend. The bracket search works on rising and falling axes alike. A point outside any axis, even by a little, is an error and is never extrapolated.
+
+`vgs_for_id` returns the VGS that gives an ID at a point. Because ln ID is linear in VGS between two nodes, it is the exact inverse of `lookup`. `gm_over_id` returns gm/ID at the VGS that gives an ID.
+
+## Accuracy against ngspice
+
+`tool/tables_check.tcl` simulates each device directly at four points that lie between nodes in L, W, VGS and VDS, on sources of its own, with the pfet biased below its source and ID read from the drain source's current. That deck is written apart from the table deck, so a swapped W and L, a sign slip on the pfet or a factor of 2 shows up. `tests/tables_sim.test` runs it at ff and ss, -40 and 125 C, and requires ID within 2 %, gm within 5 % and VT within 5 mV.
+
+| point | L (um) | W (um) | VGS (V), nfet / pfet / nfet_lvt / pfet_lvt | VDS (V) | VSB (V) |
+|---|---|---|---|---|---|
+| saturation | 3 | 2.5 | 1.005 / 1.405 / 0.805 / 1.005 | 0.75 | 0 |
+| moderate | 0.6 | 0.7 | 0.655 / 1.105 / 0.455 / 0.655 | 1.05 | 0 |
+| triode | 0.3 (pfet_lvt 0.42) | 0.7 | 1.705 | 0.075 | 0 |
+| stacked | 12 | 1.8 | 0.905 / 1.305 / 0.705 / 0.905 | 0.53 | 0.4 |
+
+`make check-tables` (run on the tables built on 2026-12-24) gave 184 of 192 comparisons inside their limits. The largest errors per device:
+
+| device | ID | gm | VT |
+|---|---|---|---|
+| nfet_01v8 | 0.84 % | 1.25 % | 2.8 mV |
+| nfet_01v8_lvt | 1.49 % | 2.17 % | 1.2 mV |
+| pfet_01v8 | 5.46 % | 3.90 % | 3.9 mV |
+| pfet_01v8_lvt | 3.90 % | 3.08 % | 7.2 mV |
+
+The eight misses are all pfets, six of them at -40 C, and they are kept as listed misses in `tests/misses`. `doc/studies/table_misses.tcl` looks each missed point up again with one axis moved onto a node. For the moderate-inversion point (L = 0.6 um) the error falls to about 1 % when L sits on the 0.5 um node, so it comes from the 0.5 to 1 um interval. At that point the current depends exponentially on VT, and VT does not run linearly in 1/L there. For the body-biased point (W = 1.8 um) the error vanishes with W on the 1 um node, so it comes from the 1 to 3 um interval. Nodes at L = 0.75 um and W = 2 um would remove most of these, and they would add about 30 % to the build time.
+
+The unit tests in `tests/tables.test` need no ngspice run. They use the excerpt in `tests/cases/tables` (every corner and device at L of the least, 1 and 8 um, W of 0.42 and 1 um, VSB 0, VDS 0.1 and 0.9 V, every tenth VGS node), which `make excerpt` writes from the built tables, and a planted table whose VT and ln(ID L) are linear in the interpolation coordinates, so that interpolation must return them exactly on unequal spacings in both axis orders. `tables_sim-2.0` checks that the committed excerpt is what the tool writes from a fresh build.
+
+## Build and lookup time
+
+The whole build, `taskset -c 0,1 tclsh tool/kuslope.tcl tables` from an empty `build/tables` on this machine, took 188 s on two cores (2026-12-24). That misses the 2-minute goal. Each corner spends about 60 s of CPU in ngspice, which evaluates 210 device instances at 199 VGS points in 60 runs, and about 12 s converting the run data. The nodes that the accuracy needs are what cost the time. During development a grid of three widths (0.42, 1 and 5 um) and eleven VDS nodes, interpolated in ln L, 1/W and linear VDS, built in about 110 s, but it missed the ID limit in triode and across the width bins for every device. That run's script was not kept. We kept the accuracy and left the goal unmet.
+
+`make time-lookups` timed 100,000 lookups of ID at points drawn with a fixed seed inside the grid of nfet_01v8 at tt, every axis between nodes: 14.1 s, 141 us a lookup, on one core. Loading a table from its file takes about 1.5 s, once per device and corner in a process.
