@@ -9,10 +9,10 @@ namespace eval kuslope::tables {
     # W are nodes, since the binned parameters change slope there.
     variable corners {tt ff ss sf fs}
     variable devices {
-        nfet_01v8     {polarity n lengths {0.15 0.18 0.25 0.35 0.5 1 2 3 4 8 16}}
-        pfet_01v8     {polarity p lengths {0.15 0.18 0.25 0.35 0.5 1 2 3 4 8 16}}
-        nfet_01v8_lvt {polarity n lengths {0.15 0.18 0.25 0.35 0.5 1 2 3 4 8 16}}
-        pfet_01v8_lvt {polarity p lengths {0.35 0.5 1 1.5 2 3 4 8 16}}
+        nfet_01v8     {polarity n lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 2 3 4 8 16}}
+        pfet_01v8     {polarity p lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 2 3 4 8 16}}
+        nfet_01v8_lvt {polarity n lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 2 3 4 8 16}}
+        pfet_01v8_lvt {polarity p lengths {0.35 0.5 0.75 1 1.5 2 3 4 8 16}}
     }
     variable widths {0.42 0.55 1 3 7}
     variable temps {-40 27 125}

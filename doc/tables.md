@@ -15,14 +15,14 @@ The tables hold nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt. The compa
 
 | axis | nodes |
 |---|---|
-| L (um) | 0.15, 0.18, 0.25, 0.35, 0.5, 1, 2, 3, 4, 8, 16; pfet_01v8_lvt 0.35, 0.5, 1, 1.5, 2, 3, 4, 8, 16 |
+| L (um) | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8, 16; pfet_01v8_lvt 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 8, 16 |
 | W (um) | 0.42, 0.55, 1, 3, 7 |
 | VGS (V) | 0 to 1.98 in 10 mV steps (199 nodes) |
 | VDS (V) | 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.35, 1.98 |
 | VSB (V) | 0 and 0.4 |
 | temperature (C) | -40, 27, 125 |
 
-The kit's models are binned, and inside a bin every binned parameter is linear in 1/L and 1/W. Most nodes therefore sit on bin edges (L 0.18 to 8 um, W 0.55 to 3 um), so that an interval rarely straddles a change of slope. L = 0.35 and 3 um were added where the comparison below showed the widest errors inside a bin.
+The kit's models are binned, and inside a bin every binned parameter is linear in 1/L and 1/W. Most nodes therefore sit on bin edges (L 0.18 to 8 um, W 0.55 to 3 um), so that an interval rarely straddles a change of slope. L = 0.35, 0.75 and 3 um were added where the comparison below showed the widest errors inside a bin.
 
 ## Table files
 
@@ -53,21 +53,27 @@ ID, gm and gds are interpolated as ln of the value times the node's L, because b
 | triode | 0.3 (pfet_lvt 0.42) | 0.7 | 1.705 | 0.075 | 0 |
 | stacked | 12 | 1.8 | 0.905 / 1.305 / 0.705 / 0.905 | 0.53 | 0.4 |
 
-`make check-tables` (run on the tables built on 2026-12-24) gave 184 of 192 comparisons inside their limits. The largest errors per device:
+`make check-tables` (run on the tables built on 2026-12-24) gave 187 of 192 comparisons inside their limits. The largest errors per device:
 
 | device | ID | gm | VT |
 |---|---|---|---|
-| nfet_01v8 | 0.84 % | 1.25 % | 2.8 mV |
-| nfet_01v8_lvt | 1.49 % | 2.17 % | 1.2 mV |
-| pfet_01v8 | 5.46 % | 3.90 % | 3.9 mV |
-| pfet_01v8_lvt | 3.90 % | 3.08 % | 7.2 mV |
+| nfet_01v8 | 1.06 % | 0.97 % | 2.8 mV |
+| nfet_01v8_lvt | 1.61 % | 1.76 % | 1.2 mV |
+| pfet_01v8 | 4.77 % | 3.90 % | 3.4 mV |
+| pfet_01v8_lvt | 2.13 % | 2.53 % | 5.4 mV |
 
-The eight misses are all pfets, six of them at -40 C, and they are kept as listed misses in `tests/misses`. `doc/studies/table_misses.tcl` looks each missed point up again with one axis moved onto a node. For the moderate-inversion point (L = 0.6 um) the error falls to about 1 % when L sits on the 0.5 um node, so it comes from the 0.5 to 1 um interval. At that point the current depends exponentially on VT, and VT does not run linearly in 1/L there. For the body-biased point (W = 1.8 um) the error vanishes with W on the 1 um node, so it comes from the 1 to 3 um interval. Nodes at L = 0.75 um and W = 2 um would remove most of these, and they would add about 30 % to the build time.
+The five misses are all pfets at -40 C, and they are kept as listed misses in `tests/misses`. `doc/studies/table_misses.tcl` looks each missed point up again with one axis moved onto a node:
+
+- At the body-biased point (L = 12 um, W = 1.8 um) ID is 3.5 % low at ss and 3.6 % low at ff. With W on the 1 um node the error is 0.1 %, so it comes from the 1 to 3 um interval.
+- At the moderate-inversion point (L = 0.6 um, W = 0.7 um) ID is 4.8 % high for pfet_01v8 at ss. With L on the 0.5 um node it is 1.1 %, and with W on the 0.55 um node 0.5 %, so both intervals add to it. The current there depends exponentially on VT, and VT does not run linearly in 1/L and 1/W.
+- pfet_01v8_lvt at ss misses ID by 2.1 % at the same point and VT by 5.4 mV at the triode point (L = 0.42 um).
+
+The 0.75 um length node removed three misses of an earlier build without it (8 of 192), at about 10 % more build time. Going by the study, nodes at W = 0.75 and 2 um should remove most of the rest, for about 40 % more.
 
 The unit tests in `tests/tables.test` need no ngspice run. They use the excerpt in `tests/cases/tables` (every corner and device at L of the least, 1 and 8 um, W of 0.42 and 1 um, VSB 0, VDS 0.1 and 0.9 V, every tenth VGS node), which `make excerpt` writes from the built tables, and a planted table whose VT and ln(ID L) are linear in the interpolation coordinates, so that interpolation must return them exactly on unequal spacings in both axis orders. `tables_sim-2.0` checks that the committed excerpt is what the tool writes from a fresh build.
 
 ## Build and lookup time
 
-The whole build, `taskset -c 0,1 tclsh tool/kuslope.tcl tables` from an empty `build/tables` on this machine, took 188 s on two cores (2026-12-24). That misses the 2-minute goal. Each corner spends about 60 s of CPU in ngspice, which evaluates 210 device instances at 199 VGS points in 60 runs, and about 12 s converting the run data. The nodes that the accuracy needs are what cost the time. During development a grid of three widths (0.42, 1 and 5 um) and eleven VDS nodes, interpolated in ln L, 1/W and linear VDS, built in about 110 s, but it missed the ID limit in triode and across the width bins for every device. That run's script was not kept. We kept the accuracy and left the goal unmet.
+The whole build, `taskset -c 0,1 make tables` after a change of the grid on this machine, took 181 s on two cores (2026-12-24). That misses the 2-minute goal. Each corner spends about 60 s of CPU in ngspice, which evaluates 230 device instances at 199 VGS points in 60 runs, and about 12 s converting the run data. In CI the tables build beside the layouts and schematics, and the build stage took 201 s with the grid before the 0.75 um node. The nodes that the accuracy needs are what cost the time. During development a grid of three widths (0.42, 1 and 5 um) and eleven VDS nodes, interpolated in ln L, 1/W and linear VDS, built in about 110 s, but it missed the ID limit in triode and across the width bins for every device. That run's script was not kept. We kept the accuracy and left the goal unmet.
 
-`make time-lookups` timed 100,000 lookups of ID at points drawn with a fixed seed inside the grid of nfet_01v8 at tt, every axis between nodes: 14.1 s, 141 us a lookup, on one core. Loading a table from its file takes about 1.5 s, once per device and corner in a process.
+`make time-lookups` timed 100,000 lookups of ID at points drawn with a fixed seed inside the grid of nfet_01v8 at tt, every axis between nodes: 12.7 s, 127 us a lookup, on one core (`taskset -c 2`). Loading a table from its file takes about 1.5 s, once per device and corner in a process.
