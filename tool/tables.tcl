@@ -86,6 +86,19 @@ proc kuslope::tables::spill {path text} {
     file rename -force $path.part $path
 }
 
+# True where a text is a list of numbers and nothing else: no word, no nan or inf
+proc kuslope::tables::numbers {text} {
+    if {[regexp {[^-+.0-9eE \t\n]} $text] || [catch {::tcl::mathop::+ {*}$text}]} {
+        return 0
+    }
+    return 1
+}
+
+# ngspice settings of a run folder: the kit's compatibility mode, one thread
+proc kuslope::tables::spiceinit {folder} {
+    spill [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
 # DECK
 
 proc kuslope::tables::instance {device li wi} {
@@ -218,7 +231,7 @@ proc kuslope::tables::read_run {path vds vsb} {
         if {[catch {llength $line} count] || $count != $width} {
             return -code error "tables: $path line $number has not $width fields"
         }
-        if {[regexp {[^-+.0-9eE \t]} $line] || [catch {::tcl::mathop::+ {*}$line}]} {
+        if {![numbers $line]} {
             return -code error "tables: $path line $number has a field that is not a number"
         }
         lassign $line sweep drain bulk
@@ -316,7 +329,7 @@ proc kuslope::tables::garbled_line {text quantity} {
         if {[string trim $line] eq "\}"} {
             break
         }
-        if {[regexp {[^-+.0-9eE \t]} $line] || [catch {::tcl::mathop::+ {*}$line}]} {
+        if {![numbers $line]} {
             return $number
         }
     }
@@ -351,7 +364,7 @@ proc kuslope::tables::read_table {path} {
     foreach axis [lreverse $axes] {
         set values [dict get $table $axis]
         if {[catch {llength $values} length] || $length == 0
-            || [regexp {[^-+.0-9eE \t\n]} $values] || [catch {::tcl::mathop::+ {*}$values}]} {
+            || ![numbers $values]} {
             return -code error "tables: $path: axis $axis is not a list of numbers"
         }
         if {$axis in {l w} && [::tcl::mathfunc::min {*}$values] <= 0} {
@@ -752,7 +765,7 @@ proc kuslope::tables::build_corner {corner out ngspice} {
     }
     file mkdir $run
     spill [file join $run tables.sp] [deck $corner]
-    spill [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    spiceinit $run
 
     set log [file join $run ngspice.log]
     set here [pwd]

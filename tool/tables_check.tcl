@@ -61,7 +61,7 @@ proc kuslope::tables_check::direct {device corner temps points folder {ngspice n
     file mkdir $folder
     set path [file join $folder direct_${device}_$corner.sp]
     kuslope::tables::spill $path [join $deck \n]\n
-    kuslope::tables::spill [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    kuslope::tables::spiceinit $folder
     set here [pwd]
     cd $folder
     set failed [catch {exec env OMP_NUM_THREADS=1 $ngspice -b [file tail $path] 2>@1} output]
