@@ -2,10 +2,11 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-set scratch [file join [file dirname $here] build tests]
+# Each run keeps its report and scratch files in a folder of its own, so runs can overlap
+set scratch [file join [file dirname $here] build tests run[pid]]
+file delete -force $scratch
 file mkdir $scratch
 set report [file join $scratch tcltest.out]
-file delete $report
 configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $report {*}$argv
 
 # In one process the counts run on over every file, so the last call holds the totals
@@ -59,6 +60,11 @@ if {[dict get $totals Total] == 0} {
 if {$failures < 0} {
     puts "the runner counted more misses than failures"
     exit 1
+}
+if {$failures == 0} {
+    file delete -force $scratch
+} else {
+    puts "scratch files kept in $scratch"
 }
 puts "$misses listed misses"
 puts "[dict get $totals Passed] passed, $failures failed, [dict get $totals Skipped] skipped"

@@ -45,4 +45,53 @@ test runner-1.2 {two listed failures count two misses, not four} -body {
         b.test {test other-1 {fails, and is listed} -body {expr 1} -result 3}] "listed-1  planted\nother-1  planted"
 } -result {0 {2 listed misses} {1 passed, 0 failed, 0 skipped}}
 
+# Two runners over one tests folder at once, each given its own file; the sleeps
+# make the runs overlap
+proc runner_test::overlap {} {
+    variable root
+    set folder [file join [temporaryDirectory] runner_overlap tests]
+    file delete -force [file dirname $folder]
+    file mkdir $folder
+    file copy [file join $root tests all.tcl] $folder
+    set files {
+        a.test {
+            test pass-a {passes} -body {after 600; expr 1} -result 1
+            test listed-a {fails, and is listed} -body {after 600; expr 1} -result 2
+        }
+        b.test {
+            test pass-b1 {passes} -body {after 300; expr 1} -result 1
+            test pass-b2 {passes} -body {after 300; expr 1} -result 1
+            test listed-b {fails, and is listed} -body {after 300; expr 1} -result 2
+        }
+    }
+    dict for {file text} $files {
+        set channel [open [file join $folder $file] w]
+        puts $channel "package require tcltest 2\nnamespace import ::tcltest::*\n$text\ncleanupTests"
+        close $channel
+    }
+    set channel [open [file join $folder misses] w]
+    puts $channel "listed-a  planted\nlisted-b  planted"
+    close $channel
+
+    set pipes {}
+    foreach file {a.test b.test} {
+        lappend pipes [open |[list [info nameofexecutable] [file join $folder all.tcl] -file $file 2>@1] r]
+    }
+    set results {}
+    foreach pipe $pipes {
+        set output [read $pipe]
+        set status [catch {close $pipe}]
+        set lines [split [string trim $output] \n]
+        set names [lsort -unique [regexp -all -inline {(?:pass|listed)-[ab]\d*} $output]]
+        lappend results [list $status $names [lindex $lines end-1] [lindex $lines end]]
+    }
+    file delete -force [file dirname $folder]
+    return $results
+}
+
+test runner-1.3 {two runners at once each report only their own tests} -body {
+    runner_test::overlap
+} -result {{0 listed-a {1 listed misses} {1 passed, 0 failed, 0 skipped}} {0 listed-b {1 listed misses} {2 passed, 0 failed, 0 skipped}}}
+
 cleanupTests
+

@@ -30,6 +30,17 @@ proc kuslope::options {defaults arguments} {
     return $defaults
 }
 
+# A file inside the project by its path from the project's root, any other in full
+proc kuslope::project_path {path} {
+    global kuslope_root
+    set parts [file split [file normalize $path]]
+    set root [file split $kuslope_root]
+    if {[lrange $parts 0 [llength $root]-1] eq $root && [llength $parts] > [llength $root]} {
+        return [join [lrange $parts [llength $root] end] /]
+    }
+    return [file normalize $path]
+}
+
 proc kuslope::main {argv} {
     global kuslope_root
     set step [lindex $argv 0]
@@ -44,7 +55,8 @@ proc kuslope::main {argv} {
                 [lrange $argv 2 end]]
             set design [kuslope::design::load [dict get $options -design]]
             if {$step eq "schematic"} {
-                kuslope::xschem::emit $design $name [file join [dict get $options -out] xschem]
+                kuslope::xschem::emit $design $name [file join [dict get $options -out] xschem] \
+                    [project_path [dict get $options -design]]
             } else {
                 kuslope::bench::emit $design $name [file join [dict get $options -out] benches]
             }

@@ -13,7 +13,7 @@ make          # builds the device tables and the default tile's views under buil
 make check    # runs the tests, then signoff run signoff/kuslope.toml
 ```
 
-The tests end with a line `N passed, N failed, N skipped`. A failing test that is listed in `tests/misses` with its reason is printed as a miss and does not fail the run. A skipped test fails it.
+The tests end with a line `N passed, N failed, N skipped`. A failing test that is listed in `tests/misses` with its reason is printed as a miss and does not fail the run. A skipped test fails it. Each run writes its report and scratch files to a folder of its own, `build/tests/runPID`, so two runs can overlap. The folder is deleted when nothing fails and kept otherwise.
 
 `make views` copies the emitted schematics and symbols into `xschem/`, where they are committed. They are generated files and are checked against a fresh build in every sign-off.
 
@@ -33,6 +33,12 @@ The tests end with a line `N passed, N failed, N skipped`. A failing test that i
 | `make check-tables` | prints lookups against direct ngspice operating points at ff and ss, -40 and 125 C |
 | `make time-lookups` | times 100,000 lookups |
 | `make excerpt` | rewrites the excerpt in `tests/cases/tables`, which the unit tests read |
+
+## Benches
+
+The plan asks for xschem testbenches emitted from the sizing result and driven by a CACE datasheet, with ngspice control scripts written from Tcl as the fallback. We use the fallback. Each bench is a plain ngspice deck that `tclsh tool/kuslope.tcl bench NAME` writes from its template in `benches/` (`make benches`), with a post-processing script beside it. The reason is that `signoff run` runs these decks on the extracted cells at every locked corner and holds every figure that sign-off judges, so a second harness would only measure the same figures again. The CACE datasheet comes with the hand-over views (symbol, LEF, Verilog-A model), which are listed in `signoff/pending`.
+
+Every package that the plan names is served: the tools above are on the machine, Tcl and tcllib come from Debian, and CACE is on PyPI (the `cace` package for Python 3.11). CACE is not installed yet, because nothing imports it before the datasheet is built.
 
 ## Sign-off
 
