@@ -18,10 +18,10 @@ COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 MODELS := $(COMBINED)/sky130.lib.spice $(COMBINED)/continuous/models_fet.spice \
     $(wildcard $(COMBINED)/continuous/parameters_fet_*.spice) $(wildcard $(COMBINED)/corners/*.spice)
 
-.PHONY: all schematics layouts benches tables excerpt check-tables time-lookups views test check clean
+.PHONY: all schematics layouts benches tables sizing design excerpt check-tables time-lookups views test check check-sizing clean
 .DELETE_ON_ERROR:
 
-all: schematics layouts benches tables
+all: schematics layouts benches tables sizing
 
 # SCHEMATICS
 schematics: $(CELLS:%=build/xschem/%.spice)
@@ -64,6 +64,17 @@ build/tables/stamp: tool/tables.sp.in tool/tables.tcl $(MODELS)
 	$(TCLSH) tool/kuslope.tcl tables
 	touch $@
 
+# SIZING
+# The result is committed as design/tile.tcl, which every view is built from; make design
+# copies a fresh result there, and sign-off checks that the two agree
+sizing: build/design/tile.tcl
+
+build/design/tile.tcl build/design/sizing.txt &: design/spec.tcl tool/sizing.tcl tool/tables.tcl tool/design.tcl build/tables/stamp
+	$(TCLSH) tool/kuslope.tcl size >/dev/null
+
+design: build/design/tile.tcl
+	cp $< $(DESIGN)
+
 # Committed excerpt for the unit tests, written from the built tables
 excerpt: build/tables/stamp
 	$(TCLSH) tool/kuslope.tcl excerpt
@@ -83,6 +94,14 @@ check: all
 	$(TCLSH) tests/all.tcl
 	@echo "== signoff at $$(date +%T)"
 	$(SIGNOFF) run signoff/kuslope.toml
+
+# PREDICTION AGAINST NGSPICE
+# Lock CTRL and master current of the sizing procs against the regs bench at the
+# locked corners, or on the 45-point grid with GRID=1
+GRID ?= 0
+
+check-sizing: build/tables/stamp $(CELLS:%=build/gds/%.gds) build/benches/regs.sp build/benches/regs.events
+	$(TCLSH) tool/check_sizing_main.tcl -grid $(GRID) -signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

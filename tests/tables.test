@@ -327,7 +327,7 @@ test tables-3.5 {a number moved to the next line fails, naming the line, though 
     kuslope::tables::spill $path [join $lines \n]
     kuslope::tables::use $folder
     list [catch {kuslope::tables::load pfet_01v8 tt} message] \
-        [string match "*pfet_01v8.tcl line [expr {$first + 1}]: vth wants 6 numbers a line" $message]
+        [string match "*pfet_01v8.tcl line [expr {$first + 1}]: vth wants 8 numbers a line" $message]
 } -result {1 1}
 
 test tables-3.11 {a block with a line too few fails} -body {
@@ -338,12 +338,12 @@ test tables-3.11 {a block with a line too few fails} -body {
     kuslope::tables::spill $path [join [lreplace $lines $first+1 $first+1] \n]
     kuslope::tables::use $folder
     kuslope::tables::load nfet_01v8 tt
-} -returnCodes error -match glob -result "*nfet_01v8.tcl: gds holds 119 lines, not 120"
+} -returnCodes error -match glob -result "*nfet_01v8.tcl: gds holds 179 lines, not 180"
 
 test tables-3.6 {nan in a table fails} -body {
     tables_test::broken nan nfet_01v8 {"id \{\n  " "id \{\n  nan "}
     kuslope::tables::load nfet_01v8 tt
-} -returnCodes error -match glob -result "*nfet_01v8.tcl line 14: id wants 6 numbers a line"
+} -returnCodes error -match glob -result "*nfet_01v8.tcl line 14: id wants 8 numbers a line"
 
 test tables-3.12 {nan in place of a number fails} -body {
     set folder [tables_test::broken nan_value nfet_01v8 {"id \{\n  " "id \{\n  nan "}]
@@ -444,7 +444,7 @@ test tables-5.2 {the excerpt's first node against its own file: ID per um times 
 test tables-5.3 {a point outside the grid fails, on each axis} -body {
     kuslope::tables::use $tables_test::excerpt
     set messages {}
-    foreach {axis value} {vgs 1.91 vgs -0.01 l 0.14 l 8.1 w 0.41 w 1.01 temp 126 temp -41 vsb 0.01 vds 0.09 vds 0.91} {
+    foreach {axis value} {vgs 1.91 vgs -0.01 l 0.14 l 16.1 w 0.41 w 1.01 temp 126 temp -41 vsb 0.01 vds 0.09 vds 1.99} {
         catch {kuslope::tables::lookup [tables_test::point l 1 $axis $value] id} message
         lappend messages [string match "tables: $axis = $value lies outside the grid's *" $message]
     }

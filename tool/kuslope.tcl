@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set kuslope_root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {design xschem bench tables tables_check} {
+foreach module {design xschem bench tables tables_check sizing} {
     set path [file join $kuslope_root tool $module.tcl]
     if {[file exists $path]} {
         source $path
@@ -13,7 +13,8 @@ proc kuslope::usage {} {
        tclsh tool/kuslope.tcl tables \[-corner CORNER\] \[-out DIR\] \[-ngspice PROGRAM\] \[-jobs N\]\n\
        tclsh tool/kuslope.tcl excerpt \[-from DIR\] \[-out DIR\]\n\
        tclsh tool/kuslope.tcl compare \[-corners LIST\] \[-temps LIST\] \[-tables DIR\]\n\
-       tclsh tool/kuslope.tcl lookups \[-count N\] \[-tables DIR\]"
+       tclsh tool/kuslope.tcl lookups \[-count N\] \[-tables DIR\]\n\
+       tclsh tool/kuslope.tcl size \[-spec FILE\] \[-tables DIR\] \[-out FILE\] \[-report FILE\]"
 }
 
 # Options after the step, each with a value, over the step's defaults
@@ -70,6 +71,17 @@ proc kuslope::main {argv} {
             } else {
                 kuslope::tables::build_corner [dict get $options -corner] $out [dict get $options -ngspice]
             }
+        }
+        size {
+            set options [options [dict create -spec [file join $kuslope_root design spec.tcl] \
+                -tables [file join $build tables] -out [file join $build design tile.tcl] \
+                -report [file join $build design sizing.txt]] [lrange $argv 1 end]]
+            kuslope::tables::use [dict get $options -tables]
+            set spec [kuslope::sizing::load_spec [dict get $options -spec]]
+            set result [kuslope::sizing::size $spec]
+            kuslope::sizing::write_design $result [project_path [dict get $options -spec]] \
+                [dict get $options -out] [dict get $options -report]
+            puts -nonewline [kuslope::sizing::design_text $result [project_path [dict get $options -spec]]]
         }
         excerpt {
             set options [options [dict create -from [file join $build tables] -out [file join $kuslope_root tests cases tables]] \

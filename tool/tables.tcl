@@ -26,7 +26,7 @@ namespace eval kuslope::tables {
 
     # EXCERPT FOR THE UNIT TESTS
     # l "least" is the device's shortest length; vgs keeps every tenth node
-    variable excerpt_grid {temp {-40 27 125} vsb {0} vds {0.1 0.9} l {least 1 8} w {0.42 1} vgs_every 10}
+    variable excerpt_grid {temp {-40 27 125} vsb {0} vds {0.1 0.9 1.98} l {least 1 8 16} w {0.42 1} vgs_every 10}
 
     variable folder [file join $root build tables]
     variable cache

@@ -1,0 +1,62 @@
+# Sizing input of the default tile. tclsh tool/kuslope.tcl size reads it and writes design/tile.tcl.
+
+vdd 1.80
+tref_ns 100
+n 4
+
+# Points: every process corner, temperature and supply, the MIM at its own low and high corner
+corners {tt ff ss sf fs}
+temps {-40 27 125}
+supplies {1.62 1.80 1.98}
+mim {low high}
+
+# Master MIM of the current budget (C = 1 pF, 9.9 uA at 1.98 V)
+c_master_ff 1000
+
+# Node capacitance beyond the MIM, as a share of it, from the extracted tr_regs (wiring, drains)
+parasitic {master 0.060 slave 0.080}
+
+# Transconductor output range, above VSS and below VDD; CTRL keeps the headroom inside it
+swing {low 0.25 high 0.25}
+headroom 0.100
+
+# Highest S = dI/I/dCTRL; the loop's fine step must then stay below 0.25 % / (S / 2), 0.77 mV
+s_max 6.5
+vdsat_margin 0.05
+
+# Slave trim share of the slave current, and the 3-sigma ratio that leaves the trim its room
+# (own_ratio_mc holds mean and 3 sigma within 5 %; 1 % is kept for the mean)
+trim 0.10
+ratio_3sigma 0.04
+
+# Precharge: the master's starts up to 5 ns after REF falls and ends 2 ns before it
+# rises, the slave's lasts the 40 ns of SET_S; both from VDD/2
+precharge {delay_ns 5 lead_ns 2 start 0.5 set_ns 40}
+settle_mv 1
+hold_ns 500
+hold_share_ns 0.15
+
+# Turn-on step: the effective voltage of M2's channel charge, fitted to the regs
+# bench runs of the steering pairs, the sink capacitance without M2 (M3 drains and
+# wiring of the extracted tr_regs), and own_step's limit on the step before mismatch
+charge_volts 0.045
+sink_ff {master 20 slave 5}
+step_mv 1.6
+
+# Candidates, W and L in um
+search {
+    m3      {w {0.42 0.5 0.6 0.7 0.8 1.0 1.2 1.5 2.0 3.0} l {1 2 4 6 8 12 16}}
+    m3_trim {w {0.42 0.5 0.6 0.8 1.0} l {4 8 12 16}}
+    m2      {w {0.42 0.5 0.6 0.7 0.84 1.0 1.2} l {0.15 0.18 0.25 0.35 0.5}}
+    pre     {w {0.42 0.5 0.6 0.84 1.0 1.5 2.0 3.0 5.0 7.0} l {0.15 0.18 0.25 0.35 0.5}}
+}
+
+# Sizes that a step reads before it has chosen them
+start {
+    m3_slave   {w 0.9 l 8.0}
+    m3_trim    {w 0.42 l 16.0}
+    m2_master  {w 0.6 l 0.25}
+    m2_slave   {w 0.6 l 0.25}
+    pre_master {w 1.5 l 0.35}
+    pre_slave  {w 0.84 l 0.35}
+}
