@@ -101,7 +101,7 @@ check: all
 GRID ?= 0
 
 check-sizing: build/tables/stamp $(CELLS:%=build/gds/%.gds) build/benches/regs.sp build/benches/regs.events
-	$(TCLSH) tool/check_sizing_main.tcl -grid $(GRID) -signoff $(SIGNOFF)
+	$(TCLSH) tool/kuslope.tcl check-sizing -grid $(GRID) -signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ proc read_events {path} {
     if {[catch {dict size $text}]} {
         return -code error "$path is not a Tcl dict"
     }
-    foreach key {bench data fixed_data tref figures probe master slave trim_low trim_high pause starts switches} {
+    foreach key {bench data fixed_data tref figures probe master slave trim_low trim_high pause starts dumps switches} {
         if {![dict exists $text $key]} {
             return -code error "$path has no entry $key"
         }
@@ -47,13 +47,16 @@ set tref [dict get $events tref]
 
 # The first probe of the lock search, at the fixed CTRL, and the run at the locked CTRL.
 # The deck writes the second only when the search locks, so its absence fails every figure on it.
+# The supply current is read apart, so that a file without it fails i_master_ua alone.
 set columns {time v(vdd) v(vcap_m) v(vcap_s) v(ctrl) v(ctrl_s)}
 set sources {}
-foreach {source key} {fixed fixed_data lock data} {
+foreach {source key wanted} [list fixed fixed_data $columns lock data $columns supply data {time i(vdd)}] {
     set path [file join $env(SIGNOFF_DIR) [dict get $events $key]]
-    if {$source eq "lock" && ![file exists $path]} {
+    if {$source ne "fixed" && ![file exists $path]} {
         dict set sources $source [list error "no [dict get $events $key], so the lock search did not lock"]
-    } elseif {[catch {read_wrdata $path $columns} waves]} {
+    } elseif {$source eq "supply" && [dict exists $sources lock error]} {
+        dict set sources $source [dict get $sources lock]
+    } elseif {[catch {read_wrdata $path $wanted} waves]} {
         dict set sources $source [list error $waves]
     } else {
         dict set sources $source [list waves $waves]
@@ -161,6 +164,22 @@ proc ctrl_step_mv {} {
     return [expr {1e3 * [worst_magnitude $changes]}]
 }
 
+# Master sink current in uA, the mean supply current of the dump windows.
+# The source's branch current flows into its positive node, so it is negative.
+proc i_master_ua {} {
+    global events times waves
+    set windows [dict get $events dumps]
+    if {[llength $windows] == 0} {
+        error "the events list no dump window clear of a slave SET"
+    }
+    set currents [dict get $waves i(vdd)]
+    set total 0.0
+    foreach window $windows {
+        set total [expr {$total + [average $times $currents [dict get $window start] [dict get $window stop]]}]
+    }
+    return [expr {-1e6 * $total / [llength $windows]}]
+}
+
 # Slopes at the fixed CTRL, all else at the locked CTRL
 set recipes {
     slope_master_pct    {fixed {slope_pct probe vcap_m}}
@@ -171,7 +190,13 @@ set recipes {
     pause_ns            {lock pause_ns}
     step_mv             {lock step_mv}
     ctrl_step_mv        {lock ctrl_step_mv}
+    i_master_ua         {supply i_master_ua}
 }
+
+# Far from tt a register at the fixed CTRL can miss 0.55 VDD inside its window,
+# so the two slopes there may be left out. own_slope_master, at tt only, still
+# fails in signoff when its figure is missing.
+set optional {slope_master_pct slope_slave_pct}
 
 # PRINT WHAT WAS MEASURED
 set failures {}
@@ -182,7 +207,11 @@ foreach figure [dict get $events figures] {
     }
     lassign [dict get $recipes $figure] source recipe
     if {[catch {use $source; {*}$recipe} value]} {
-        lappend failures "$figure: $value"
+        if {$figure in $optional && [string match "measure: no fall through *" $value]} {
+            puts "$figure left out: $value"
+        } else {
+            lappend failures "$figure: $value"
+        }
         continue
     }
     puts [format "%s = %.6g" $figure $value]

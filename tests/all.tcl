@@ -3,11 +3,14 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 # Each run keeps its report and scratch files in a folder of its own, so runs can overlap
-set scratch [file join [file dirname $here] build tests run[pid]]
-file delete -force $scratch
-file mkdir $scratch
-set report [file join $scratch tcltest.out]
-configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $report {*}$argv
+# The test files run at the global level, so the runner keeps its own names apart
+namespace eval ::runner {
+    variable scratch [file join [file dirname $::here] build tests run[pid]]
+    variable report [file join $scratch tcltest.out]
+}
+file delete -force $runner::scratch
+file mkdir $runner::scratch
+configure -testdir $here -tmpdir $runner::scratch -singleproc 1 -outfile $runner::report {*}$argv
 
 # In one process the counts run on over every file, so the last call holds the totals
 set totals {Total 0 Passed 0 Failed 0 Skipped 0}
@@ -21,7 +24,7 @@ proc tcltest::cleanupTestsHook {} {
 runAllTests
 close [outputChannel]
 
-set channel [open $report r]
+set channel [open $runner::report r]
 set text [read $channel]
 close $channel
 puts -nonewline $text
@@ -62,9 +65,9 @@ if {$failures < 0} {
     exit 1
 }
 if {$failures == 0} {
-    file delete -force $scratch
+    file delete -force $runner::scratch
 } else {
-    puts "scratch files kept in $scratch"
+    puts "scratch files kept in $runner::scratch"
 }
 puts "$misses listed misses"
 puts "[dict get $totals Passed] passed, $failures failed, [dict get $totals Skipped] skipped"

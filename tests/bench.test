@@ -58,7 +58,8 @@ proc bench_test::standin {name planted {folder ""}} {
     set values [dict create standin_master 0 standin_ratio 0 standin_trim 0.25 \
         standin_trim_offset [dict get $design regs trim_offset] \
         standin_center [dict get $design regs ctrl_tt] standin_vt 0.5 \
-        standin_pause 0 standin_step_m 0 standin_step_s 0 standin_ctrl 0 standin_ctrl_s 0]
+        standin_pause 0 standin_step_m 0 standin_step_s 0 standin_ctrl 0 standin_ctrl_s 0 \
+        standin_dump 0 standin_set 0]
     set values [dict merge $values $planted]
     if {$folder eq ""} {
         set folder [folder $name]
@@ -172,6 +173,11 @@ proc bench_test::run_g {} {
     figures g [list standin_center [expr {[dict get $design regs ctrl_tt] + 0.305}]]
 }
 
+# Dump current 2 % above the discharge current, and a SET that draws 5 uA from VDD
+proc bench_test::run_h {} {
+    figures h {standin_dump 0.02 standin_set 5e-6}
+}
+
 proc bench_test::figure {run name} {
     lassign [$run] code figures
     if {![dict exists $figures $name]} {
@@ -250,11 +256,44 @@ test bench-1.7 {the probes stretch the first master fall and its precharge start
         [regexp -line -all {^  alterparam master_stretch = 0$} $text]
 } -result {2 1 6 1 1}
 
+test bench-1.8 {every dump window ends a master precharge, 80 ns after any slave SET start and outside slave discharges} -body {
+    set events [kuslope::bench::schedule 100e-9]
+    set ends [lmap {time level} [dict get $events waves pre_m] {
+        if {$level eq "0"} continue
+        kuslope::bench::moments $time
+    }]
+    set busy {{0 80e-9}}
+    foreach {time level} [dict get $events waves pre_s] {
+        if {$level eq "0"} {
+            lappend busy [list $time [expr {$time + 80e-9}]]
+        }
+    }
+    foreach {on level off next} [dict get $events waves dis_s] {
+        lappend busy [list $on $off]
+    }
+    set clear 1
+    set lengths {}
+    set at_end 1
+    foreach dump [dict get $events dumps] {
+        dict with dump {}
+        lappend lengths [format %.4g [expr {$stop - $start}]]
+        if {$stop ni $ends} {
+            set at_end 0
+        }
+        foreach span $busy {
+            if {[lindex $span 0] < $stop && $start < [lindex $span 1]} {
+                set clear 0
+            }
+        }
+    }
+    list [llength [dict get $events dumps]] [lsort -unique $lengths] $at_end $clear
+} -result {7 2e-08 1 1}
+
 # PLANTED VALUES ON THE STAND-IN
 test bench-2.0 {run a: every figure printed, exit 0} -body {
     lassign [bench_test::run_a] code figures
     list $code [lsort [dict keys $figures]]
-} -result {0 {ctrl_lock_v ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct slope_master_pct slope_slave_pct step_mv}}
+} -result {0 {ctrl_lock_v ctrl_step_mv i_master_ua pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct slope_master_pct slope_slave_pct step_mv}}
 
 test bench-2.1 {a planted ratio of +1.0 % reads back within 0.05 %} -body {
     bench_test::near [bench_test::figure bench_test::run_a ratio_pct] 1.0 0.05
@@ -315,10 +354,18 @@ test bench-2.12 {a slave step at write and read starts reads back, and costs its
         [bench_test::near [bench_test::figure bench_test::run_c pause_ns] [expr {1.3 / 9.0}] 0.004]
 } -result {1 1}
 
-test bench-2.13 {a window that stops short of 0.55 VDD at the fixed CTRL gives no fixed slope and exits 1} -body {
+test bench-2.13 {a window that stops short of 0.55 VDD at the fixed CTRL leaves out the fixed slopes and exits 0} -body {
     lassign [bench_test::run_c] code figures
-    list $code [lsort [dict keys $figures]]
-} -result {1 {ctrl_lock_v ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct step_mv}}
+    list $code [lsort [dict keys [dict remove $figures unparsed]]] [string match "*left out: measure: no fall through *" [dict get $figures unparsed]]
+} -result {0 {ctrl_lock_v ctrl_step_mv i_master_ua pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct step_mv} 1}
+
+test bench-2.14 {at lock the stand-in dumps its discharge current, cm (VDD/2)/Tref = 9.0 uA} -body {
+    bench_test::near [bench_test::figure bench_test::run_a i_master_ua] 9.0 0.01
+} -result 1
+
+test bench-2.15 {a dump current 2 % above the discharge reads back, and the SET current is left out} -body {
+    bench_test::near [bench_test::figure bench_test::run_h i_master_ua] 9.18 0.01
+} -result 1
 
 # POST FAILURES
 test bench-3.0 {a missing waveform file exits non-zero with no figure} -body {
@@ -338,7 +385,7 @@ test bench-3.2 {a missing column exits non-zero with no figure} -body {
     bench_test::run_a
     set folder [bench_test::folder missing_column]
     set lines [lmap line [split [bench_test::read [file join $bench_test::scratch a regs.data]] \n] {
-        lrange $line 0 end-1
+        lreplace $line end-1 end-1
     }]
     bench_test::write [file join $folder regs.data] [join $lines \n]
     bench_test::post $folder
@@ -375,7 +422,7 @@ test bench-3.7 {a missing fixed-CTRL waveform fails the fixed slopes alone and e
     file copy [file join $bench_test::scratch a regs.data] [file join $folder regs.data]
     lassign [bench_test::post $folder] code figures
     list $code [lsort [dict keys $figures]]
-} -result {1 {ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct step_mv}}
+} -result {1 {ctrl_step_mv i_master_ua pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct step_mv}}
 
 test bench-3.8 {a garbled fixed-CTRL waveform fails the fixed slopes alone and exits non-zero} -body {
     bench_test::run_a
@@ -386,7 +433,7 @@ test bench-3.8 {a garbled fixed-CTRL waveform fails the fixed slopes alone and e
     bench_test::write [file join $folder regs_fixed.data] [join $lines \n]
     lassign [bench_test::post $folder] code figures
     list $code [lsort [dict keys $figures]]
-} -result {1 {ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct step_mv}}
+} -result {1 {ctrl_step_mv i_master_ua pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct step_mv}}
 
 test bench-3.9 {a garbled locked-CTRL waveform leaves the fixed slopes alone and exits non-zero} -body {
     bench_test::run_a
@@ -398,6 +445,40 @@ test bench-3.9 {a garbled locked-CTRL waveform leaves the fixed slopes alone and
     lassign [bench_test::post $folder] code figures
     list $code [lsort [dict keys $figures]]
 } -result {1 {slope_master_pct slope_slave_pct}}
+
+test bench-3.10 {locked data without the supply current fails i_master_ua alone and exits non-zero} -body {
+    bench_test::run_a
+    set folder [bench_test::folder no_current]
+    file copy [file join $bench_test::scratch a regs_fixed.data] [file join $folder regs_fixed.data]
+    set lines [lmap line [split [bench_test::read [file join $bench_test::scratch a regs.data]] \n] {
+        lrange $line 0 end-1
+    }]
+    bench_test::write [file join $folder regs.data] [join $lines \n]
+    lassign [bench_test::post $folder] code figures
+    list $code [lsort [dict keys $figures]]
+} -result {1 {ctrl_step_mv pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct slope_master_pct slope_slave_pct step_mv}}
+
+test bench-3.11 {a garbled supply current fails every figure on the locked data} -body {
+    bench_test::run_a
+    set folder [bench_test::folder garbled_current]
+    file copy [file join $bench_test::scratch a regs_fixed.data] [file join $folder regs_fixed.data]
+    set lines [split [bench_test::read [file join $bench_test::scratch a regs.data]] \n]
+    lset lines 500 [lreplace [lindex $lines 500] end end -9.0e-0x6]
+    bench_test::write [file join $folder regs.data] [join $lines \n]
+    lassign [bench_test::post $folder] code figures
+    list $code [lsort [dict keys $figures]]
+} -result {1 {slope_master_pct slope_slave_pct}}
+
+test bench-3.12 {an events file with no dump window fails i_master_ua alone} -body {
+    bench_test::run_a
+    set text [bench_test::read [file join [bench_test::deck] regs.events]]
+    set text [join [lmap line [split $text \n] {
+        expr {[string match "dumps *" $line] ? "dumps {}" : $line}
+    }] \n]
+    set events [bench_test::write [file join [bench_test::folder no_dumps] regs.events] $text]
+    lassign [bench_test::post [file join $bench_test::scratch a] $events] code figures
+    list $code [dict exists $figures i_master_ua] [dict size $figures]
+} -result {1 0 8}
 
 # LOCK SEARCH
 test bench-4.0 {a stand-in on target at 0.9400 V locks there within 1 mV} -body {
@@ -470,4 +551,12 @@ test bench-4.9 {a target 5 mV inside the search range locks, one 5 mV outside do
 } -result {1 1 0 0}
 
 file delete -force $bench_test::scratch
+test bench-3.13 {registers too slow at the fixed CTRL leave out the fixed slopes alone and exit zero} -body {
+    set center [expr {[dict get $bench_test::design regs ctrl_tt] + 0.2}]
+    set folder [bench_test::standin slow_fixed [dict create standin_center $center]]
+    lassign [bench_test::post $folder] code figures
+    list $code [bench_test::lock $folder] [lsort [dict keys [dict remove $figures unparsed]]] \
+        [string match "slope_slave_pct left out: measure: no fall through *" [dict get $figures unparsed]]
+} -match glob -result {0 1.* {ctrl_step_mv i_master_ua pause_ns ratio_pct ratio_trim_high_pct ratio_trim_low_pct step_mv} 1}
+
 cleanupTests

@@ -184,4 +184,34 @@ test measure-6.4 {a value that is not a number fails} -body {
     worst_magnitude {0.1 nan}
 } -returnCodes error -result "measure: 'nan' is not a number"
 
+# AVERAGE
+test measure-7.0 {a constant averages to itself over a window between samples} -body {
+    lassign [ramp] times values
+    near [average $times [lmap v $values {expr {-9e-6}}] 20.3e-9 40.7e-9] -9e-6 1e-18
+} -result 1
+
+test measure-7.1 {a ramp averages to its value at the window's middle} -body {
+    lassign [ramp] times values
+    near [average $times $values 30.5e-9 50.5e-9] [value_at $times $values 40.5e-9] 1e-12
+} -result 1
+
+test measure-7.2 {uneven samples are weighted by their time} -body {
+    # 1 for 1 s, then 3 for 3 s: 2.5, where the mean of the samples is 2
+    average {0 1 1 4} {1 1 3 3} 0 4
+} -result 2.5
+
+test measure-7.3 {a window inside one sample interval} -body {
+    average {0 10} {0 10} 2 4
+} -result 3.0
+
+test measure-7.4 {a window past the waveform fails} -body {
+    lassign [ramp] times values
+    average $times $values 140e-9 160e-9
+} -returnCodes error -match glob -result "*lies outside the waveform"
+
+test measure-7.5 {an empty window fails} -body {
+    lassign [ramp] times values
+    average $times $values 40e-9 40e-9
+} -returnCodes error -match glob -result "*needs from < to*"
+
 cleanupTests

@@ -392,7 +392,7 @@ test xschem-3.0 {the smallest width that the format takes passes} -body {
     set design [xschem_test::tile]
     dict set design regs m3_trim w 0.01
     set folder [xschem_test::emit_into $design small]
-    regexp {name=M3T\nL=16.0\nW=0.01\n} [xschem_test::slurp [file join $folder tr_regs.sch]]
+    string match "*name=M3T\nL=[dict get $design regs m3_trim l]\nW=0.01\n*" [xschem_test::slurp [file join $folder tr_regs.sch]]
 } -result 1
 
 test xschem-3.1 {a zero width fails} -body {

@@ -21,6 +21,8 @@ namespace eval kuslope::bench {
     variable step_time 0.1e-9
     variable max_step 0.1e-9
     variable probe_tail 1e-9               ;# a search probe runs this far past its window
+    variable dump_window 20e-9             ;# supply current averaged at the end of a master precharge
+    variable set_recovery 80e-9            ;# no dump window this soon after a slave SET starts
 
     # LOCK SEARCH ON THE MASTER'S FIRST WINDOW
     variable search_span 0.3               ;# CTRL range each side of ctrl_tt, in V
@@ -31,7 +33,7 @@ namespace eval kuslope::bench {
 
     # FIGURES THAT THE POST PRINTS
     variable figures {slope_master_pct slope_slave_pct ratio_pct ratio_trim_low_pct ratio_trim_high_pct
-                      pause_ns step_mv ctrl_step_mv}
+                      pause_ns step_mv ctrl_step_mv i_master_ua}
 }
 
 proc kuslope::bench::ns {seconds} {
@@ -102,6 +104,8 @@ proc kuslope::bench::schedule {tref} {
     variable gap
     variable tins
     variable holds
+    variable dump_window
+    variable set_recovery
     set half [expr {$edge / 2}]
 
     # SLAVE
@@ -112,6 +116,7 @@ proc kuslope::bench::schedule {tref} {
     set starts {}
     set pause_ops {}
     set measures {}
+    set busy [list [list 0 $set_recovery]]
     set time 0.0
     set trim_level nominal
     set operations {
@@ -131,6 +136,7 @@ proc kuslope::bench::schedule {tref} {
         if {$time > 0} {
             lappend pre_s $time 0
             lappend switches [expr {$time + $half}]
+            lappend busy [list $time [expr {$time + $set_recovery}]]
         }
         set wanted [expr {$kind eq "measure" ? $second : "nominal"}]
         if {$wanted ne $trim_level} {
@@ -144,6 +150,7 @@ proc kuslope::bench::schedule {tref} {
         if {$kind eq "measure"} {
             set stop [expr {$write + $measure_window}]
             lappend dis_s $write "{vdd}" $stop 0
+            lappend busy [list $write [expr {$stop + $edge}]]
             lappend switches [expr {$write + $half}] [expr {$stop + $half}]
             dict set measures $first [list start [expr {$write + $half}] stop [expr {$stop + $half}]]
             lappend starts [list node vcap_s kind write start [expr {$write + $half}] stop [expr {$stop + $half}]]
@@ -153,6 +160,7 @@ proc kuslope::bench::schedule {tref} {
             set read [expr {$write + $tin + $hold}]
             set stop [expr {$read + $tref - $tin + $read_margin}]
             lappend dis_s $write "{vdd}" [expr {$write + $tin}] 0 $read "{vdd}" $stop 0
+            lappend busy [list $write [expr {$write + $tin + $edge}]] [list $read [expr {$stop + $edge}]]
             foreach moment [list $write [expr {$write + $tin}] $read $stop] {
                 lappend switches [expr {$moment + $half}]
             }
@@ -173,12 +181,30 @@ proc kuslope::bench::schedule {tref} {
     # window as the tile has it, so the register never falls much below VDD/2.
     set pre_m {}
     set dis_m {}
+    set dumps {}
     set rise $master_first
     set first 1
     while {1} {
         set fall [expr {$rise + $window}]
         if {$fall + $precharge_delay + $edge > $end} {
             break
+        }
+        # In the precharge M2B dumps the master sink current into VDD. The end of a
+        # precharge gives that current alone while the slave is idle: a SET recharges
+        # VCAP_S from VDD, and a falling VCAP_S draws tens of nA through its
+        # capacitance to VDD.
+        if {!$first} {
+            set stop [expr {$rise - $precharge_lead}]
+            set start [expr {$stop - $dump_window}]
+            set clear 1
+            foreach span $busy {
+                if {[lindex $span 0] < $stop && $start < [lindex $span 1]} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                lappend dumps [list start $start stop $stop]
+            }
         }
         lappend dis_m $rise "{vdd}" $fall 0
         lappend pre_m [expr {$rise - $precharge_lead}] "{vdd}" [expr {$fall + $precharge_delay}] 0
@@ -202,10 +228,11 @@ proc kuslope::bench::schedule {tref} {
         dict set rounded $key [dict map {word time} $span {moments $time}]
     }
     set pause_ops [lmap operation $pause_ops {dict map {word time} $operation {moments $time}}]
+    set dumps [lmap dump $dumps {dict map {word time} $dump {moments $time}}]
     set starts [lmap start $starts {
         dict map {word value} $start {expr {$word in {start stop} ? [moments $value] : $value}}
     }]
-    return [dict create end $end measures $rounded pause $pause_ops starts $starts \
+    return [dict create end $end measures $rounded pause $pause_ops starts $starts dumps $dumps \
         stretch [expr {$measure_window - $window}] stretched $stretched \
         switches [lsort -real -unique [moments $switches]] \
         waves [dict create pre_s $pre_s dis_s $dis_s trim $trim pre_m $pre_m dis_m $dis_m]]
@@ -319,6 +346,7 @@ proc kuslope::bench::emit {design name outdir} {
         {*}[dict get $plan measures] \
         pause [dict get $plan pause] \
         starts [dict get $plan starts] \
+        dumps [dict get $plan dumps] \
         switches [dict get $plan switches]]
 
     # Both files or neither

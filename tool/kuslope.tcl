@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set kuslope_root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {design xschem bench tables tables_check sizing} {
+foreach module {design xschem bench tables tables_check sizing check_sizing} {
     set path [file join $kuslope_root tool $module.tcl]
     if {[file exists $path]} {
         source $path
@@ -14,7 +14,8 @@ proc kuslope::usage {} {
        tclsh tool/kuslope.tcl excerpt \[-from DIR\] \[-out DIR\]\n\
        tclsh tool/kuslope.tcl compare \[-corners LIST\] \[-temps LIST\] \[-tables DIR\]\n\
        tclsh tool/kuslope.tcl lookups \[-count N\] \[-tables DIR\]\n\
-       tclsh tool/kuslope.tcl size \[-spec FILE\] \[-tables DIR\] \[-out FILE\] \[-report FILE\]"
+       tclsh tool/kuslope.tcl size \[-spec FILE\] \[-tables DIR\] \[-out FILE\] \[-report FILE\]\n\
+       tclsh tool/kuslope.tcl check-sizing \[-grid 0|1\] \[-tables DIR\] \[-out DIR\] \[-signoff PROGRAM\]"
 }
 
 # Options after the step, each with a value, over the step's defaults
@@ -82,6 +83,15 @@ proc kuslope::main {argv} {
             kuslope::sizing::write_design $result [project_path [dict get $options -spec]] \
                 [dict get $options -out] [dict get $options -report]
             puts -nonewline [kuslope::sizing::design_text $result [project_path [dict get $options -spec]]]
+        }
+        check-sizing {
+            set options [options [dict create -grid 0 -tables [file join $build tables] \
+                -out [file join $build check_sizing] -signoff signoff] [lrange $argv 1 end]]
+            set code [kuslope::check_sizing::main [dict get $options -grid] [dict get $options -tables] \
+                [dict get $options -out] [dict get $options -signoff]]
+            if {$code} {
+                exit $code
+            }
         }
         excerpt {
             set options [options [dict create -from [file join $build tables] -out [file join $kuslope_root tests cases tables]] \

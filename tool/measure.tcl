@@ -1,5 +1,5 @@
 namespace eval kuslope::measure {
-    namespace export read_wrdata locate value_at cross slope step pause_error worst_magnitude
+    namespace export read_wrdata locate value_at cross slope step pause_error worst_magnitude average
 }
 
 # WAVEFORM FILES
@@ -164,6 +164,28 @@ proc kuslope::measure::pause_error {tin read_to_cross continuous_to_cross} {
         }
     }
     return [expr {$tin + $read_to_cross - $continuous_to_cross}]
+}
+
+# Time average over from..to, trapezoids between the samples
+proc kuslope::measure::average {times values from to} {
+    if {!($to > $from)} {
+        return -code error "measure: an average needs from < to, not $from to $to"
+    }
+    set first [locate $times $from]
+    set last [locate $times $to]
+    set t0 $from
+    set v0 [value_at $times $values $from]
+    set area 0.0
+    for {set i [expr {$first + 1}]} {$i <= $last} {incr i} {
+        set t1 [lindex $times $i]
+        set v1 [lindex $values $i]
+        set area [expr {$area + ($t1 - $t0) * ($v0 + $v1) / 2}]
+        set t0 $t1
+        set v0 $v1
+    }
+    set v1 [value_at $times $values $to]
+    set area [expr {$area + ($to - $t0) * ($v0 + $v1) / 2}]
+    return [expr {$area / ($to - $from)}]
 }
 
 # Largest magnitude of a list

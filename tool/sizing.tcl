@@ -146,6 +146,21 @@ proc kuslope::sizing::points {spec} {
     return $points
 }
 
+# A fixed order of points, for picking one of several equal ones
+proc kuslope::sizing::earlier {first second} {
+    set keys {}
+    foreach point [list $first $second] {
+        dict with point {}
+        lappend keys [list [lsearch $kuslope::tables::corners $process] $temp $vdd [lsearch {low nom high} $mim]]
+    }
+    foreach a [lindex $keys 0] b [lindex $keys 1] {
+        if {$a != $b} {
+            return [expr {$a < $b}]
+        }
+    }
+    return 0
+}
+
 proc kuslope::sizing::describe {point} {
     dict with point {
         return "$process, $temp C, $vdd V, MIM $mim"
@@ -336,18 +351,27 @@ proc kuslope::sizing::draft {spec cap m3} {
         regs [dict merge $start [dict create cap_unit $cap m3_unit $m3]]
 }
 
+# Every point is taken, so that a failing design names its worst point
 proc kuslope::sizing::evaluate_register {design spec points} {
     set figures {}
+    set worst {}
     foreach point $points {
         if {[catch {register_point $design $spec $point} result]} {
-            return [dict create fail [list point $point constraint lookup margin -inf words $result]]
+            set fail [list point $point constraint lookup margin -inf words $result]
+            if {$worst eq "" || [dict get $worst margin] > -inf} {
+                set worst $fail
+            }
+            continue
         }
         foreach {name margin words} [register_checks $spec $result] {
-            if {$margin < 0} {
-                return [dict create fail [list point $point constraint $name margin $margin words $words]]
+            if {$margin < 0 && ($worst eq "" || $margin < [dict get $worst margin])} {
+                set worst [list point $point constraint $name margin $margin words $words]
             }
         }
         lappend figures [list $point $result]
+    }
+    if {$worst ne ""} {
+        return [dict create fail $worst]
     }
     return [dict create figures $figures]
 }
@@ -386,7 +410,7 @@ proc kuslope::sizing::size_register {spec} {
         }
     }
     if {$best eq "" && $nearest eq ""} {
-        return -code error "sizing: size_register has no M3 candidate of at least $least um2"
+        return -code error "sizing: size_register has no M3 candidate of at least [format %.2f $least] um2"
     }
     if {$best eq ""} {
         set fail [dict get $nearest fail]
@@ -447,17 +471,15 @@ proc kuslope::sizing::size_slave {spec register} {
         set candidate [dict create w [expr {$width / 100.0}] l [dict get $m3 l]]
         dict set design regs m3_slave $candidate
         dict set design regs m3_trim {w 0.42 l 16}
-        set fits 1
+        set miss {}
         foreach entry [dict get $register points] {
             lassign $entry point figures
-            set slave_figures [slave_point $design $spec $point $figures]
-            if {[dict get $slave_figures low] > -$trim} {
-                set fits 0
-                set miss [list $point [dict get $slave_figures low]]
-                break
+            set low [dict get [slave_point $design $spec $point $figures] low]
+            if {$low > -$trim && ($miss eq "" || $low > [lindex $miss 1])} {
+                set miss [list $point $low]
             }
         }
-        if {$fits} {
+        if {$miss eq ""} {
             set slave $candidate
             break
         }
@@ -581,6 +603,14 @@ proc kuslope::sizing::step {m2 register_ff sink_ff vdd volts} {
     return [dict create nominal $nominal mismatch $mismatch total [expr {$nominal + $mismatch}]]
 }
 
+# Of two failures {point constraint words margin}, the one with the least margin
+proc kuslope::sizing::worse {old new} {
+    if {$old eq "" || [lindex $new 3] < [lindex $old 3]} {
+        return $new
+    }
+    return $old
+}
+
 proc kuslope::sizing::size_switches {spec register slave} {
     set spec [check_spec $spec]
     set design [draft $spec [dict get $register cap_unit] [dict get $register m3_unit]]
@@ -617,9 +647,9 @@ proc kuslope::sizing::size_switches {spec register slave} {
                     set slowest [expr {max($slowest, $time)}]
                     set allowed [expr {$side eq "master" ? $window : [dict get $spec precharge set_ns]}]
                     if {$time > $allowed} {
-                        set failure [list $point recharge [format "recharge to within %g mV of VDD takes %.1f ns, the window is %.1f ns" \
-                            [dict get $spec settle_mv] $time $allowed] [expr {$allowed - $time}]]
-                        break
+                        set failure [worse $failure [list $point recharge [format "recharge to within %g mV of VDD takes %.1f ns, the window is %.1f ns" \
+                            [dict get $spec settle_mv] $time $allowed] [expr {$allowed - $time}]]]
+                        continue
                     }
                     if {$side eq "slave" && $temp == $hottest} {
                         # a write of 0.9 Tref leaves 0.45 VDD across the off device
@@ -628,9 +658,9 @@ proc kuslope::sizing::size_switches {spec register slave} {
                         set allowed [expr {[dict get $figures rate] * [dict get $spec hold_share_ns] * 1e-9}]
                         set worst_leak [expr {max($worst_leak, $drift / $allowed)}]
                         if {$drift > $allowed} {
-                            set failure [list $point leakage [format "leakage moves the slave %.2f mV over the %g ns hold, %.2f mV allowed" \
-                                [expr {1e3 * $drift}] [dict get $spec hold_ns] [expr {1e3 * $allowed}]] [expr {1 - $drift / $allowed}]]
-                            break
+                            set failure [worse $failure [list $point leakage [format "leakage moves the slave %.2f mV over the %g ns hold, %.2f mV allowed" \
+                                [expr {1e3 * $drift}] [dict get $spec hold_ns] [expr {1e3 * $allowed}]] [expr {1 - $drift / $allowed}]]]
+                            continue
                         }
                     }
                 }
@@ -671,8 +701,8 @@ proc kuslope::sizing::size_switches {spec register slave} {
                         set trial $design
                         dict set trial regs m2_master $m2
                         if {[catch {register_point $trial $spec $point} figures]} {
-                            set failure [list $point lookup $figures -inf]
-                            break
+                            set failure [worse $failure [list $point lookup $figures -inf]]
+                            continue
                         }
                         set margin [expr {[dict get $figures vds_end] - [dict get $figures vdsat] - [dict get $spec vdsat_margin]}]
                         set current [dict get $figures current]
@@ -682,20 +712,20 @@ proc kuslope::sizing::size_switches {spec register slave} {
                         set current [dict get $slave_figures target]
                         set c [expr {1e15 * $current / [dict get $figures rate]}]
                         if {[catch {sink $process $temp $vdd $m2 $current} sink]} {
-                            set failure [list $point lookup $sink -inf]
-                            break
+                            set failure [worse $failure [list $point lookup $sink -inf]]
+                            continue
                         }
                         set margin [expr {min($sink, $vdd / 2.0) - [dict get $figures vdsat] - [dict get $spec vdsat_margin]}]
                     }
                     if {$margin < 0} {
-                        set failure [list $point saturation [format "M3 keeps %.3f V less than VDSAT and margin at the end of the discharge" [expr {-$margin}]] $margin]
-                        break
+                        set failure [worse $failure [list $point saturation [format "M3 keeps %.3f V less than VDSAT and margin at the end of the discharge" [expr {-$margin}]] $margin]]
+                        continue
                     }
                     set step [step $m2 $c [dict get $spec sink_ff $side] $vdd [dict get $spec charge_volts]]
                     if {[dict get $step nominal] > [dict get $spec step_mv]} {
-                        set failure [list $point step [format "the turn-on step is %.2f mV before mismatch, %.2f mV allowed" \
-                            [dict get $step nominal] [dict get $spec step_mv]] [expr {[dict get $spec step_mv] - [dict get $step nominal]}]]
-                        break
+                        set failure [worse $failure [list $point step [format "the turn-on step is %.2f mV before mismatch, %.2f mV allowed" \
+                            [dict get $step nominal] [dict get $spec step_mv]] [expr {[dict get $spec step_mv] - [dict get $step nominal]}]]]
+                        continue
                     }
                     set worst [expr {max($worst, [dict get $step total])}]
                 }
@@ -733,7 +763,8 @@ proc kuslope::sizing::predict_current {spec register slave} {
         set slave_figures [lindex [dict get $slave points] $index 1]
         set current [expr {1e6 * ([dict get $master dump] + [dict get $slave_figures target])}]
         lappend figures [list $point [dict create idd_ua $current]]
-        if {$worst eq "" || $current > [lindex $worst 1]} {
+        if {$worst eq "" || $current > [lindex $worst 1] * (1 + 1e-9) ||
+                ($current >= [lindex $worst 1] * (1 - 1e-9) && [earlier $point [lindex $worst 0]])} {
             set worst [list $point $current]
         }
     }

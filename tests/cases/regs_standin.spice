@@ -12,6 +12,8 @@
 *   standin_step_s   slave step at each DIS_S rise, in volts
 *   standin_ctrl     CTRL step at each DIS_M rise, in volts on 2.2 pF
 *   standin_ctrl_s   CTRL_S step at each DIS_S rise, in volts on 2 pF
+*   standin_dump     master dump current into VDD against its discharge current (0.02 is +2 %)
+*   standin_set      current from VDD while PRE_SB is low, in amperes
 .subckt tr_regs VDD VSS CTRL CTRL_S TRIM_S DIS_M DIS_MB PRE_MB DIS_S DIS_SB PRE_SB VCAP_M VCAP_S DUMP_S
 .param cm=1p cs=0.25p tref=100n tau=0.3n
 .func law(gate) {pow(max(0, gate - standin_vt) / (standin_center - standin_vt), 2)}
@@ -32,6 +34,11 @@ BM VCAP_M VSS I = {cm * (1 + standin_master) / (2 * tref)} * V(VDD,VSS) * law(V(
 BS VCAP_S VSS I = {cs * (1 + standin_master) * (1 + standin_ratio) / (2 * tref)} * V(VDD,VSS) * law(V(HELD_S,VSS))
 + * (1 + standin_trim * (V(TRIM_S,HELD_S) - standin_trim_offset) / V(HELD_S,VSS))
 + * max(0, min(1, V(DIS_S,VSS) / V(VDD,VSS)))
+
+* MASTER DUMP AND SLAVE SET, both from VDD
+BDM VDD VSS I = {cm * (1 + standin_master) * (1 + standin_dump) / (2 * tref)} * V(VDD,VSS) * law(V(HELD_M,VSS))
++ * max(0, min(1, V(DIS_MB,VSS) / V(VDD,VSS)))
+BSET VDD VSS I = {standin_set} * max(0, min(1, 1 - V(PRE_SB,VSS) / V(VDD,VSS)))
 
 * PRECHARGE, off within the first fifth of the PRE edge
 BPM VDD VCAP_M I = 5m * V(VDD,VCAP_M) * max(0, 1 - 5 * V(PRE_MB,VSS) / V(VDD,VSS))

@@ -40,6 +40,13 @@ The `regs` bench drives tr_regs with ideal sources: CTRL through 10 MOhm onto 2.
 | pause_ns | write, hold and read at Tin = 10, 50, 90 ns and holds of 20 and 500 ns against one continuous discharge | own_pause, at most 0.2 ns |
 | step_mv | register step at every discharge start | own_step, at most 1.6 mV |
 | ctrl_step_mv | change of CTRL or CTRL_S across any switch event | own_ctrl_step, at most 0.5 mV |
+| i_master_ua | master sink current at lock, in uA | none |
+
+While the master precharges, M2B dumps the sink current into VDD. The slave's dump goes to the follower (EDUMP), so VDD then carries the master sink current alone as long as the slave is idle. i_master_ua is the mean VDD current over the last 20 ns of each master precharge in the locked run, when the register is fully recharged. A precharge is left out when it begins less than 80 ns after a slave SET starts, because the SET recharges VCAP_S from VDD, or when the slave is discharging, because a falling VCAP_S draws about 23 nA from VDD through its capacitance to the supply. Seven precharges of the run qualify.
+
+The dump current differs from the discharge current only through the output resistance of M3, so the figure can be checked by hand. At tt the master register is four MIM units of 248.6 fF and 59.8 fF of extracted wiring (see the layout notes), 1.054 pF, and (VDD/2)/Tref is 9 MV/s, which gives 9.49 uA. The bench measured 9.51 uA on the hand-sized layout, 0.2 % above the hand value.
+
+`make check-sizing` compares ctrl_lock_v and i_master_ua with the lock CTRL and M3 current that the sizing procs predict, at the seven locked corners, or on the 45-point grid with `GRID=1` (five processes, -40, 27 and 125 C, 1.62, 1.80 and 1.98 V, each process with the MIM and resistor corner of its locked corner). A point misses when the CTRL differs by more than 30 mV or the current by more than 15 % of the simulated value. The check fails on every miss that `signoff/pending` does not list as `sizing:POINT:FIGURE`, on every listed row that is met, and on every point whose figures are missing.
 
 ## Results
 
