@@ -68,8 +68,8 @@ proc check_sizing_test::learn {log} {
         dict set truth [key $process $temp $vdd $mim] [list $ctrl $current]
     }
 }
-check_sizing_test::learn locked.log
-check_sizing_test::learn grid.log
+check_sizing_test::learn locked.txt
+check_sizing_test::learn grid.txt
 
 # Stand-in for kuslope::sizing::predict_lock: the simulated figures, moved by
 # the planted shift of CTRL in volts and of the current as a fraction
@@ -149,7 +149,7 @@ test check_sizing-1.1 {the grid has 45 points, each process at its locked corner
 } -result {45 45 tt_-40_1.62 {ss_cold_low temp=-40 vdd=1.62} {{ff low} {fs low} {sf high} {ss high} {tt nom}}}
 
 test check_sizing-1.2 {signoff's labels with -40.0 and 1.8 are the points at -40 C and 1.80 V} -body {
-    set runs [kuslope::check_sizing::read_values [file join $check_sizing_test::cases grid.log]]
+    set runs [kuslope::check_sizing::read_values [file join $check_sizing_test::cases grid.txt]]
     list [dict size $runs] [dict exists $runs {tt temp=-40 vdd=1.8}] [dict exists $runs {ss_cold_low temp=125 vdd=1.98 }] \
         [dict get $runs {ss_cold_low temp=-40 vdd=1.62} values ctrl_lock_v]
 } -result {45 1 0 0.99259}
@@ -164,53 +164,53 @@ test check_sizing-1.4 {the locked command leaves the corners to signoff} -body {
 
 # AGREEMENT AND THE LIMITS
 test check_sizing-2.0 {a prediction equal to the simulation passes with 7 points} -body {
-    check_sizing_test::outcome 0 locked.log
+    check_sizing_test::outcome 0 locked.txt
 } -result {0 {check-sizing: 7 points, 0 misses, all listed}}
 
 test check_sizing-2.1 {CTRL 29.9 mV high passes} -body {
-    check_sizing_test::outcome 0 locked.log -shifts [list [check_sizing_test::at ss_hot_low] {0.0299 0}]
+    check_sizing_test::outcome 0 locked.txt -shifts [list [check_sizing_test::at ss_hot_low] {0.0299 0}]
 } -result {0 {check-sizing: 7 points, 0 misses, all listed}}
 
 test check_sizing-2.2 {CTRL 30.1 mV high is a miss, printed as a pending row, and fails unlisted} -body {
     set simulated [lindex [dict get $check_sizing_test::truth [check_sizing_test::at ss_hot_low]] 0]
-    lassign [check_sizing_test::run 0 locked.log -shifts [list [check_sizing_test::at ss_hot_low] {0.0301 0}]] code last text
+    lassign [check_sizing_test::run 0 locked.txt -shifts [list [check_sizing_test::at ss_hot_low] {0.0301 0}]] code last text
     list $code $last [check_sizing_test::printed $text [format {^sizing:ss_hot_low:ctrl_lock_v  predicted %.4f V, simulated %.4f V$} \
         [expr {$simulated + 0.0301}] $simulated]] \
         [check_sizing_test::printed $text {^check-sizing: sizing:ss_hot_low:ctrl_lock_v is a miss that signoff/pending does not list$}]
 } -result {1 {check-sizing: failed, 1 problem} 1 1}
 
 test check_sizing-2.3 {CTRL 29.9 mV low passes} -body {
-    check_sizing_test::outcome 0 locked.log -shifts [list [check_sizing_test::at ff_hot_low] {-0.0299 0}]
+    check_sizing_test::outcome 0 locked.txt -shifts [list [check_sizing_test::at ff_hot_low] {-0.0299 0}]
 } -result {0 {check-sizing: 7 points, 0 misses, all listed}}
 
 test check_sizing-2.4 {CTRL 30.1 mV low is a miss} -body {
     set simulated [lindex [dict get $check_sizing_test::truth [check_sizing_test::at ff_hot_low]] 0]
-    lassign [check_sizing_test::run 0 locked.log -shifts [list [check_sizing_test::at ff_hot_low] {-0.0301 0}]] code last text
+    lassign [check_sizing_test::run 0 locked.txt -shifts [list [check_sizing_test::at ff_hot_low] {-0.0301 0}]] code last text
     list $code [check_sizing_test::printed $text [format {^sizing:ff_hot_low:ctrl_lock_v  predicted %.4f V, simulated %.4f V$} \
         [expr {$simulated - 0.0301}] $simulated]]
 } -result {1 1}
 
 test check_sizing-2.5 {a current 14.9 % high passes} -body {
-    check_sizing_test::outcome 0 locked.log -shifts [list [check_sizing_test::at sf_cold_high] {0 0.149}]
+    check_sizing_test::outcome 0 locked.txt -shifts [list [check_sizing_test::at sf_cold_high] {0 0.149}]
 } -result {0 {check-sizing: 7 points, 0 misses, all listed}}
 
 test check_sizing-2.6 {a current 15.1 % high is a miss} -body {
-    lassign [check_sizing_test::run 0 locked.log -shifts [list [check_sizing_test::at sf_cold_high] {0 0.151}]] code last text
+    lassign [check_sizing_test::run 0 locked.txt -shifts [list [check_sizing_test::at sf_cold_high] {0 0.151}]] code last text
     list $code [check_sizing_test::printed $text {^sizing:sf_cold_high:i_master_ua  predicted 13.565 uA, simulated 11.785 uA$}] \
         [check_sizing_test::printed $text {^sizing:sf_cold_high:ctrl_lock_v}]
 } -result {1 1 0}
 
 test check_sizing-2.7 {a current 14.9 % low passes} -body {
-    check_sizing_test::outcome 0 locked.log -shifts [list [check_sizing_test::at tt] {0 -0.149}]
+    check_sizing_test::outcome 0 locked.txt -shifts [list [check_sizing_test::at tt] {0 -0.149}]
 } -result {0 {check-sizing: 7 points, 0 misses, all listed}}
 
 test check_sizing-2.8 {a current 15.1 % low is a miss} -body {
-    lassign [check_sizing_test::run 0 locked.log -shifts [list [check_sizing_test::at tt] {0 -0.151}]] code last text
+    lassign [check_sizing_test::run 0 locked.txt -shifts [list [check_sizing_test::at tt] {0 -0.151}]] code last text
     list $code [check_sizing_test::printed $text {^sizing:tt:i_master_ua  predicted 8.073 uA, simulated 9.509 uA$}]
 } -result {1 1}
 
 test check_sizing-2.9 {the table holds both values and their differences at every corner} -body {
-    lassign [check_sizing_test::run 0 locked.log -shifts [list [check_sizing_test::at tt] {0.0123 0.05}]] code last text
+    lassign [check_sizing_test::run 0 locked.txt -shifts [list [check_sizing_test::at tt] {0.0123 0.05}]] code last text
     list [regexp -all -line {^(tt|ss_|ff_|sf_|fs_)\S* +\S+ +\S+ +\S+ +\S+ +\S+ +\S+$} $text] \
         [check_sizing_test::printed $text {^tt +0\.9873 +0\.9750 +\+12\.3 +9\.985 +9\.509 +\+5\.0$}]
 } -result {7 1}
@@ -218,61 +218,61 @@ test check_sizing-2.9 {the table holds both values and their differences at ever
 # PENDING ROWS
 test check_sizing-3.0 {a listed miss passes} -body {
     set pending [check_sizing_test::pending "sizing:ss_hot_low:ctrl_lock_v  predicted 1.0691 V, simulated 1.0390 V"]
-    check_sizing_test::outcome 0 locked.log -pending $pending -shifts [list [check_sizing_test::at ss_hot_low] {0.0301 0}]
+    check_sizing_test::outcome 0 locked.txt -pending $pending -shifts [list [check_sizing_test::at ss_hot_low] {0.0301 0}]
 } -result {0 {check-sizing: 7 points, 1 misses, all listed}}
 
 test check_sizing-3.1 {a listed miss beside one that is not listed fails on the second alone} -body {
     set pending [check_sizing_test::pending "sizing:ss_hot_low:ctrl_lock_v  predicted 1.0691 V, simulated 1.0390 V"]
-    lassign [check_sizing_test::run 0 locked.log -pending $pending \
+    lassign [check_sizing_test::run 0 locked.txt -pending $pending \
         -shifts [list [check_sizing_test::at ss_hot_low] {0.0301 0} [check_sizing_test::at fs_hot_low] {0 0.2}]] code last text
     list $code $last [check_sizing_test::printed $text {^check-sizing: sizing:fs_hot_low:i_master_ua is a miss that signoff/pending does not list$}]
 } -result {1 {check-sizing: failed, 1 problem} 1}
 
 test check_sizing-3.2 {a listed row that is met fails} -body {
     set pending [check_sizing_test::pending "sizing:tt:i_master_ua  predicted 11.0 uA, simulated 9.5 uA"]
-    lassign [check_sizing_test::run 0 locked.log -pending $pending] code last text
+    lassign [check_sizing_test::run 0 locked.txt -pending $pending] code last text
     list $code [check_sizing_test::printed $text {^check-sizing: sizing:tt:i_master_ua is listed but met: drop it$}]
 } -result {1 1}
 
 test check_sizing-3.3 {a listed row of a grid point is left to the grid run} -body {
     set pending [check_sizing_test::pending "sizing:ss_-40_1.98:ctrl_lock_v  predicted 1.0700 V, simulated 1.0326 V"]
-    check_sizing_test::outcome 0 locked.log -pending $pending
+    check_sizing_test::outcome 0 locked.txt -pending $pending
 } -result {0 {check-sizing: 7 points, 0 misses, all listed}}
 
 test check_sizing-3.4 {a listed row that names no point or no figure fails} -body {
     set pending [check_sizing_test::pending "sizing:tt_cold:ctrl_lock_v  typo in the corner" "sizing:tt:slope_pct  no such figure"]
-    lassign [check_sizing_test::run 0 locked.log -pending $pending] code last text
+    lassign [check_sizing_test::run 0 locked.txt -pending $pending] code last text
     list $code [check_sizing_test::printed $text {^check-sizing: sizing:tt_cold:ctrl_lock_v in signoff/pending names no point}] \
         [check_sizing_test::printed $text {^check-sizing: sizing:tt:slope_pct in signoff/pending names no point}]
 } -result {1 1 1}
 
 test check_sizing-3.5 {a missing pending list fails} -body {
-    lassign [check_sizing_test::run 0 locked.log -pending [file join $check_sizing_test::scratch no_pending]] code last text
+    lassign [check_sizing_test::run 0 locked.txt -pending [file join $check_sizing_test::scratch no_pending]] code last text
     list $code [check_sizing_test::printed $text {^check-sizing: cannot read the pending list }]
 } -result {1 1}
 
 # MISSING AND GARBLED VALUES
 test check_sizing-4.0 {a corner without ctrl_lock_v fails and is named} -body {
-    set log [check_sizing_test::edited locked.log "regs ss_hot_low: ctrl_lock_v=1.039, " "regs ss_hot_low: "]
+    set log [check_sizing_test::edited locked.txt "regs ss_hot_low: ctrl_lock_v=1.039, " "regs ss_hot_low: "]
     lassign [check_sizing_test::run 0 $log] code last text
     list $code $last [check_sizing_test::printed $text {^check-sizing: ss_hot_low: no ctrl_lock_v was printed, so the lock search did not converge$}]
 } -result {1 {check-sizing: failed, 1 problem} 1}
 
 test check_sizing-4.1 {a corner without i_master_ua fails and is named} -body {
-    set log [check_sizing_test::edited locked.log ", i_master_ua=7.55\n" "\n"]
+    set log [check_sizing_test::edited locked.txt ", i_master_ua=7.55\n" "\n"]
     lassign [check_sizing_test::run 0 $log] code last text
     list $code [check_sizing_test::printed $text {^check-sizing: fs_hot_low: no i_master_ua was printed$}]
 } -result {1 1}
 
 test check_sizing-4.2 {a run that failed gives no figure and is named with its reason} -body {
-    lassign [check_sizing_test::run 1 grid.log] code last text
+    lassign [check_sizing_test::run 1 grid.txt] code last text
     list $code $last [llength [regexp -all -line -inline {^check-sizing: \S+: the run gave no figure: the post of bench regs exited with 1} $text]] \
         [check_sizing_test::printed $text {^check-sizing: ss_27_1.98: the run gave no figure}] \
         [check_sizing_test::printed $text {^check-sizing: ss_125_1.98: the run gave no figure}]
 } -result {1 {check-sizing: failed, 2 problems} 2 1 1}
 
 test check_sizing-4.3 {a corner that has no run in the file fails} -body {
-    set text [check_sizing_test::read [file join $check_sizing_test::cases locked.log]]
+    set text [check_sizing_test::read [file join $check_sizing_test::cases locked.txt]]
     set log [check_sizing_test::write no_corner.log [join [lsearch -all -inline -not -glob [split $text \n] "regs ff_cold_high:*"] \n]]
     lassign [check_sizing_test::run 0 $log] code last text
     list $code [check_sizing_test::printed $text {^check-sizing: ff_cold_high: the values file holds no run at ff_cold_high$}]
@@ -287,26 +287,26 @@ test check_sizing-4.5 {a missing values file says which} -body {
 } -match glob -result {check-sizing: cannot read the values file */no_such.log*}
 
 test check_sizing-4.6 {a line cut short is garbled and fails} -body {
-    set lines [split [check_sizing_test::read [file join $check_sizing_test::cases locked.log]] \n]
+    set lines [split [check_sizing_test::read [file join $check_sizing_test::cases locked.txt]] \n]
     set line [lindex $lines 5]
     lset lines 5 [string range $line 0 [string first slope_slave $line]+8]
     lindex [check_sizing_test::run 0 [check_sizing_test::write cut.log [join $lines \n]]] 2
 } -match glob -result {check-sizing: * line 6 is garbled at 'slope_sla'*check-sizing: failed}
 
 test check_sizing-4.7 {a figure that is not a number fails and is named} -body {
-    set log [check_sizing_test::edited locked.log "ctrl_lock_v=0.96748" "ctrl_lock_v=0.96x48"]
+    set log [check_sizing_test::edited locked.txt "ctrl_lock_v=0.96748" "ctrl_lock_v=0.96x48"]
     lassign [check_sizing_test::run 0 $log] code last text
     list $code [check_sizing_test::printed $text {^check-sizing: sf_cold_high: ctrl_lock_v is '0.96x48', not a number$}]
 } -result {1 1}
 
 test check_sizing-4.8 {a figure printed as none fails} -body {
-    set log [check_sizing_test::edited locked.log "i_master_ua=9.643" "i_master_ua=none"]
+    set log [check_sizing_test::edited locked.txt "i_master_ua=9.643" "i_master_ua=none"]
     lassign [check_sizing_test::run 0 $log] code last text
     list $code [check_sizing_test::printed $text {^check-sizing: ss_cold_low: i_master_ua is 'none', not a number$}]
 } -result {1 1}
 
 test check_sizing-4.9 {a file without signoff's last line fails} -body {
-    set log [check_sizing_test::edited locked.log "Not a sign-off." "Not a sign"]
+    set log [check_sizing_test::edited locked.txt "Not a sign-off." "Not a sign"]
     lindex [check_sizing_test::run 0 $log] 2
 } -match glob -result {*ends before signoff's last line, so the simulation did not finish*}
 
@@ -316,7 +316,7 @@ test check_sizing-4.10 {a signoff error fails with its words} -body {
 } -match glob -result {check-sizing: signoff stopped: SIGNOFF ERROR: there is no bench regs*}
 
 test check_sizing-4.11 {a run printed twice fails} -body {
-    set text [check_sizing_test::read [file join $check_sizing_test::cases locked.log]]
+    set text [check_sizing_test::read [file join $check_sizing_test::cases locked.txt]]
     set lines [split $text \n]
     set log [check_sizing_test::write twice.log [join [linsert $lines 1 [lindex $lines 0]] \n]]
     lindex [check_sizing_test::run 0 $log] 2
@@ -325,7 +325,7 @@ test check_sizing-4.11 {a run printed twice fails} -body {
 # PREDICTION
 test check_sizing-5.0 {a prediction that fails is named} -body {
     set check_sizing_test::failing [list [check_sizing_test::at ff_cold_high]]
-    lassign [check_sizing_test::run 0 locked.log] code last text
+    lassign [check_sizing_test::run 0 locked.txt] code last text
     list $code [check_sizing_test::printed $text {^check-sizing: ff_cold_high: the prediction failed: sizing: no table at ff -40 1.98 low$}]
 } -cleanup {
     set check_sizing_test::failing {}
@@ -335,19 +335,19 @@ test check_sizing-5.1 {a prediction without i_dump_ua fails} -body {
     proc check_sizing_test::partial {point} {
         dict remove [check_sizing_test::predict $point] i_dump_ua
     }
-    lassign [check_sizing_test::run 0 locked.log -predict check_sizing_test::partial] code last text
+    lassign [check_sizing_test::run 0 locked.txt -predict check_sizing_test::partial] code last text
     list $code [llength [regexp -all -line -inline {^check-sizing: \S+: the prediction has no i_dump_ua$} $text]]
 } -result {1 7}
 
 # SIGNOFF SIM
 test check_sizing-6.0 {signoff exiting 1 after a full run leaves its output for the check} -body {
-    set fake [list tclsh [file join $check_sizing_test::cases fake_signoff.tcl] [file join $check_sizing_test::cases grid.log] 1]
+    set fake [list tclsh [file join $check_sizing_test::cases fake_signoff.tcl] [file join $check_sizing_test::cases grid.txt] 1]
     set values [kuslope::check_sizing::simulate [concat $fake sim] [file join $check_sizing_test::scratch fake grid.log]]
     list [file tail $values] [dict size [kuslope::check_sizing::read_values $values]]
 } -result {grid.log 45}
 
 test check_sizing-6.1 {signoff exiting 2 fails} -body {
-    set fake [list tclsh [file join $check_sizing_test::cases fake_signoff.tcl] [file join $check_sizing_test::cases locked.log] 2]
+    set fake [list tclsh [file join $check_sizing_test::cases fake_signoff.tcl] [file join $check_sizing_test::cases locked.txt] 2]
     kuslope::check_sizing::simulate [concat $fake sim] [file join $check_sizing_test::scratch fake locked.log]
 } -returnCodes error -match glob -result {check-sizing: tclsh exited with 2; see *locked.log}
 
