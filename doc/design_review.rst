@@ -25,7 +25,7 @@ First review of the plan
    * - R2
      - A slave M3 of 0.5/4 against four such units gives a current-ratio sigma of 1.6 to 1.8 %, so stored time fails in about a quarter of parts. CI sampled only the trip row.
      - serious
-     - M3 units of W 1 um and L 8 um in one common-centroid row with dummies, and the slave trim (R3) for what remains.
+     - M3 units of W 1 um and L 8 um in one common-centroid row with dummies, and the slave trim (R3) for what remains. The sizing tool chooses the unit with the ratio sigma as a constraint and predicts 2.25 % at 3 sigma at tt, against 2.28 % in the regs bench Monte Carlo.
      - ``regs`` bench row ``own_ratio_mc`` (40 fixed-seed samples, 3 sigma within 5 %, half the trim range) and the trim-range rows ``own_trim_low_mc`` and ``own_trim_high_mc``. Stored time over mismatch comes with the tile bench and ``make mc``.
      - covered for tr_regs; tile open
    * - R3
@@ -67,7 +67,7 @@ First review of the plan
    * - R9
      - With no hold limit, precharge-switch leakage at 125 C moves the slave by 12 to 45 mV/us.
      - moderate
-     - The slave holds at most 500 ns, and the switches are sized for leakage at 125 C. The precharge PMOS are drawn at L = 0.35 um, since at 0.15 um the slave device leaked 18 nA at ff, 125 C, 1.62 V and broke the pause row.
+     - The slave holds at most 500 ns, and the switches are sized for leakage at 125 C. The sizing tool sizes the slave precharge PMOS for its recharge inside SET_S and for a hold leakage inside 0.15 ns over 500 ns at 125 C, which gives 0.6/0.25 um at 0.57 of that share. At L = 0.15 um a slave device leaked 18 nA at ff, 125 C, 1.62 V and broke the pause row. The leakage lookup was compared with an ngspice operating point (108 pA against 102 pA).
      - ``own_pause`` includes the 500 ns holds at ss_hot_low, ff_hot_low and fs_hot_low. Tile reads after 500 ns later.
      - covered for tr_regs
    * - R10
@@ -80,7 +80,7 @@ First review of the plan
      - A PTAT or beta-multiplier bias gives 38 to 60 uA at ff, 125 C, 1.98 V.
      - moderate
      - VGS/R bias on the high-sheet poly. Budget redone with M3 always on.
-     - ``idd_ua`` at every corner and the tool's current prediction (tr_bias, tr_tile, sizing procs).
+     - ``idd_ua`` at every corner against the tool's current prediction (tr_bias, tr_tile). ``predict_current`` gives the registers' share, 14.9 uA at most (sf, 125 C, 1.98 V, MIM high); the comparison waits for the tile bench.
      - open
    * - R12
      - The stored-time budget left out offsets that exist only on the master side.

@@ -1,0 +1,71 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+namespace eval sizing_sim_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+foreach module {design tables sizing} {
+    source [file join $sizing_sim_test::root tool $module.tcl]
+}
+
+# The built tables; a missing build fails here
+kuslope::tables::use [file join $sizing_sim_test::root build tables]
+
+# One ngspice run of a deck body in a folder of its own; returns the log
+proc sizing_sim_test::ngspice {name title text} {
+    set folder [makeDirectory sizing_sim_$name]
+    set lines [lmap line [split [string trim $text] \n] {string trim $line}]
+    set deck [join [concat [list $title ".lib [kuslope::tables::library] [lindex $lines 0]"] [lrange $lines 1 end] \
+        [list ".end"]] \n]
+    foreach {file text} [list deck.sp $deck .spiceinit "set num_threads=1\n"] {
+        set channel [open [file join $folder $file] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp" 2>@1
+}
+
+# SECOND SIMULATIONS OF THE SWITCH FIGURES
+
+test sizing_sim-1.0 {recharge time of the slave precharge against an ngspice transient at ss, -40 C, 1.62 V} -body {
+    set log [sizing_sim_test::ngspice recharge "recharge of the slave precharge pfet" {
+        ss
+        .temp -40
+        vdd vdd 0 1.62
+        x1 cap 0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=0.6
+        c1 cap 0 297f
+        .ic v(cap)=0.81
+        .control
+        tran 0.02n 80n uic
+        meas tran settle when v(cap)=1.619 rise=1
+        quit
+        .endc
+    }]
+    if {![regexp -line {^settle\s*=\s*(\S+)} $log -> simulated]} {
+        error "no settle time in the ngspice log:\n$log"
+    }
+    set predicted [kuslope::sizing::recharge_time {w 0.6 l 0.25} ss -40 1.62 297e-15 0.81 1e-3]
+    list [expr {abs($predicted / $simulated - 1) < 0.03}] [format %.1f [expr {1e9 * $simulated}]]
+} -match glob -result {1 3*}
+
+test sizing_sim-1.1 {hold leakage of the off slave precharge against an ngspice operating point at ff, 125 C} -body {
+    set log [sizing_sim_test::ngspice leakage "leakage of the off slave precharge pfet" {
+        ff
+        .temp 125
+        vdd vdd 0 1.62
+        vd d 0 0.891
+        x1 d vdd vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=0.6
+        .control
+        op
+        print vd#branch
+        quit
+        .endc
+    }]
+    if {![regexp -line {^vd#branch\s*=\s*(\S+)} $log -> simulated]} {
+        error "no drain current in the ngspice log:\n$log"
+    }
+    set predicted [kuslope::sizing::leakage {w 0.6 l 0.25} ff 125 [expr {1.62 - 0.891}]]
+    list [expr {abs($predicted / abs($simulated) - 1) < 0.10}] [expr {$simulated > 0}]
+} -result {1 1}
+
+cleanupTests

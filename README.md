@@ -9,7 +9,7 @@ The project holds a Tcl sizing tool and the calibrated tile that it produces: de
 The machine must have Magic, netgen, xschem, ngspice and KLayout on the PATH, the sky130A PDK in `$PDK_ROOT`, and the installed sign-off command `signoff`. Tcl, tcllib and make come from Debian's packages.
 
 ```
-make          # builds the device tables and the default tile's views under build/
+make          # builds the device tables, a fresh sizing result and the default tile's views under build/
 make check    # runs the tests, then signoff run signoff/kuslope.toml
 ```
 
@@ -34,6 +34,23 @@ The tests end with a line `N passed, N failed, N skipped`. A failing test that i
 | `make time-lookups` | times 100,000 lookups |
 | `make excerpt` | rewrites the excerpt in `tests/cases/tables`, which the unit tests read |
 
+## Sizing
+
+`make design` runs the sizing procs on the input `design/spec.tcl` and the device tables, and writes `design/tile.tcl`, from which every view of the cells is built. `make` writes a fresh result to `build/design/tile.tcl`, with a report per point in `build/design/sizing.txt`, and sign-off fails if the committed file differs from it. The procs, their models and the comparison with simulation are described in `doc/sizing.md`.
+
+```
+% source tool/design.tcl; source tool/tables.tcl; source tool/sizing.tcl
+% kuslope::tables::use build/tables
+% set spec [kuslope::sizing::load_spec design/spec.tcl]
+% set register [kuslope::sizing::size_register $spec]
+% kuslope::sizing::predict_lock [kuslope::design::load design/tile.tcl] {process ss temp -40 vdd 1.62 mim high}
+```
+
+| target | does |
+|---|---|
+| `make design` | sizes the registers and copies the result to `design/tile.tcl` |
+| `make check-sizing` | compares the predicted lock CTRL and master current with the regs bench at the seven locked corners; `GRID=1` for the 45-point grid |
+
 ## Benches
 
 The plan asks for xschem testbenches emitted from the sizing result and driven by a CACE datasheet, with ngspice control scripts written from Tcl as the fallback. We use the fallback. Each bench is a plain ngspice deck that `tclsh tool/kuslope.tcl bench NAME` writes from its template in `benches/` (`make benches`), with a post-processing script beside it. The reason is that `signoff run` runs these decks on the extracted cells at every locked corner and holds every figure that sign-off judges, so a second harness would only measure the same figures again. The CACE datasheet comes with the hand-over views (symbol, LEF, Verilog-A model), which are listed in `signoff/pending`.
@@ -50,7 +67,7 @@ The specification is `signoff/kuslope.limits.toml`, a locked copy that is never 
 
 | cell | contents | state |
 |---|---|---|
-| `tr_regs` | master and slave registers with MIM units, steering pairs, precharge and the M3 array with the slave trim device | drawn (76.3 x 30.8 um), clean in DRC, LVS and extraction, open-loop bench `regs` |
+| `tr_regs` | master and slave registers with MIM units, steering pairs, precharge and the M3 array with the slave trim device | sized by the sizing tool, drawn (76.3 x 30.8 um), clean in DRC, LVS and extraction, open-loop bench `regs` |
 
 The remaining cells of the tile are listed in `signoff/pending`.
 
@@ -59,7 +76,7 @@ The remaining cells of the tile are listed in `signoff/pending`.
 | folder | contents |
 |---|---|
 | `tool/` | the Tcl tool: design loader, device tables, schematic emitter, bench emitter, measurements |
-| `design/` | sizing result of the default tile |
+| `design/` | sizing input and result of the default tile |
 | `xschem/` | emitted schematics and symbols (generated) |
 | `layout/` | Magic Tcl layout generators, one per cell |
 | `benches/` | testbench templates and their post-processing |

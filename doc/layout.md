@@ -13,7 +13,8 @@ that does not load stops the run before anything is written, and any failure rem
 `tr_regs.gds`, so no stale layout is signed off.
 
 With the hand sizes the cell is 76.3 x 30.8 um (2,348.7 um2). signoff's drc (Magic full rules and the
-KLayout deck), lvs and pex pass.
+KLayout deck), lvs and pex pass. The sizing tool's result has the same outline, and the same checks pass
+on it (signoff run on commit b865d02).
 
 ## Floorplan
 

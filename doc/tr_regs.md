@@ -1,6 +1,6 @@
 # tr_regs: master and slave registers
 
-tr_regs holds the two discharge registers of the tile. The master register is four MIM units on VCAP_M, discharged once per REF cycle. The slave register is one unit on VCAP_S and stores the user's pulse widths. Each register has an always-on current sink M3, a steering pair that sends the sink current either to the register (M2) or to a dump (M2B), and a precharge PMOS. The sizes are hand values in `design/tile.tcl` until the sizing procs replace them.
+tr_regs holds the two discharge registers of the tile. The master register is four MIM units on VCAP_M, discharged once per REF cycle. The slave register is one unit on VCAP_S and stores the user's pulse widths. Each register has an always-on current sink M3, a steering pair that sends the sink current either to the register (M2) or to a dump (M2B), and a precharge PMOS. The sizes in `design/tile.tcl` are written by the sizing tool (see the sizing notes).
 
 ## Ports
 
@@ -19,13 +19,20 @@ tr_regs holds the two discharge registers of the tile. The master register is fo
 
 DIS_x and DIS_xB are complementary and come from the control logic, so that the sink never sees both switches open. The master precharge must end before its discharge starts.
 
-## First sizes
+## Sizes
 
-- **Capacitors.** The unit is cap_mim_m3_1 of 11 x 11 um. The kit's model gives 2 fF/um2 on (w + 0.15)(l + 0.15), so a unit is 248.6 fF and the master 994.6 fF. The test `extracted-1.1` compares every extracted unit, simulated with the kit model, with this value.
-- **Sink M3.** We ran nfet_01v8 at W/L = 4 x 1/8 with VDS = 1.1 V at the five process corners and -40, 27 and 125 C. 9 uA needs CTRL between 0.915 and 1.016 V, and S = dI/I/dCTRL is 3.5 to 5.6 per volt. The master target is 8.1 to 9.9 uA at 1.62 to 1.98 V, so the loop works in a CTRL range of about 0.10 V around 0.96 V. The long channel keeps the output resistance high and the mismatch low. At 8 um2 per unit the slave/master current ratio sigma is about 0.9 %, against 1.6 to 1.8 % for 0.5/4 units.
-- **Slave sink and trim.** The fixed slave unit is W = 0.9 um against 1.0 um for a master unit, so it gives about 10 % less than a quarter of the master current. M3T (0.42/16) supplies the rest at its nominal point, and it can move the slave from about -13 % (M3T off) to about +7 % (TRIM_S = CTRL_S) on the extracted cell. The trim can therefore both remove and add current.
-- **Steering pairs.** M2 and M2B are 0.6/0.25 in both registers. With the gate at VDD and the register near VDD, M2 works as a cascode and holds the sink node at about VDD - 0.7 V. M2B does the same from the dump, so the sink node stays put when the current is steered, and M3 never leaves saturation. A VT difference between M2 and M2B still moves the sink node at each switch, and the register pays for that charge. At 0.42/0.15 the slave's pause error reached 0.09 ns and the master's turn-on step 5.4 mV in mismatch samples, so both pairs were made larger. Larger master pairs (0.84/0.35, 1.2/0.3) did not lower the step further, and larger slave pairs (0.84/0.35, 1.0/0.5) raised the step at the corners through their own channel charge.
-- **Precharge.** The PMOS are 1.5/0.35 (master) and 0.84/0.35 (slave). At L = 0.15 um the slave device leaked 18 nA at ff, 125 C, 1.62 V with 0.81 V across it, which moved the slave register by tens of mV in a 500 ns hold. At L = 0.35 um a 1 um device leaks 1.3 pA there. The master recharges to within 1 mV of VDD in 52 ns at ss, -40 C, 1.62 V, and the slave in 24 ns.
+| device | W/L, um | chosen for |
+|---|---|---|
+| MIM unit | 11 x 11 | four units inside the 1 pF of the current budget (248.6 fF each, 994.6 fF for the master) |
+| M3 unit (4 master, 1 slave, dummies) | 1.0/8 | least sensitivity S with the lock CTRL 100 mV inside the transconductor's range at every point, and the ratio sigma |
+| fixed slave M3 | 0.91/8 | the slave at least 10 % low with M3T off |
+| M3T | 0.5/16 | the slave at least 10 % high with TRIM_S = CTRL_S, with the least excess |
+| M2/M2B, master | 0.84/0.5 | least turn-on step, M3 saturated |
+| M2/M2B, slave | 0.5/0.5 | least turn-on step, M3 saturated |
+| precharge PMOS, master | 0.6/0.15 | recharge in 93 ns from VDD/2 |
+| precharge PMOS, slave | 0.6/0.25 | recharge in the 40 ns of SET_S, hold leakage at 125 C |
+
+With the gate at VDD and the register near VDD, M2 works as a cascode and holds the sink node at about VDD - 0.9 V. M2B does the same from the dump, so the sink node stays put when the current is steered, and M3 never leaves saturation. A VT difference between M2 and M2B still moves the sink node at each switch, and the register pays for that charge together with M2's overlap and channel charge. The hand sizes before the sizing tool had 0.6/0.25 pairs and precharge PMOS of 1.5/0.35 and 0.84/0.35. At L = 0.15 um a slave precharge device leaked 18 nA at ff, 125 C, 1.62 V with 0.81 V across it, which is why the slave device is longer than the master's.
 
 ## Open-loop bench
 
@@ -50,30 +57,31 @@ The dump current differs from the discharge current only through the output resi
 
 ## Results
 
-The figures below come from `signoff sim signoff/kuslope.toml regs` on the extracted layout (Magic extraction with wiring capacitance), seven locked corners and 40 mismatch samples at tt, run on the commit that adds this table.
+The figures below come from `signoff run signoff/kuslope.toml` on commit b865d02 (extracted layout with wiring capacitance, seven locked corners and 40 mismatch samples at tt).
 
-| corner | ctrl_lock_v | slope_master_pct | ratio_pct | trim_low % | trim_high % | pause_ns | step_mv | ctrl_step_mv |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.975 | 0.10 | -0.13 | -12.0 | 8.4 | 0.005 | 0.80 | 0.12 |
-| ss_cold_low | 0.993 | -8.7 | -1.76 | -11.9 | 7.1 | 0.011 | 0.55 | 0.08 |
-| ss_hot_low | 1.039 | -20.2 | 1.30 | -11.7 | 7.9 | 0.008 | 0.61 | 0.22 |
-| ff_hot_low | 0.904 | 30.9 | 1.04 | -12.1 | 10.0 | 0.008 | 0.99 | 0.17 |
-| ff_cold_high | 0.924 | 30.3 | -1.78 | -12.4 | 9.1 | 0.008 | 1.09 | 0.12 |
-| sf_cold_high | 0.967 | 3.7 | 0.02 | -11.7 | 9.2 | 0.007 | 0.66 | 0.13 |
-| fs_hot_low | 0.972 | 1.4 | -0.28 | -12.3 | 7.8 | 0.005 | 0.97 | 0.14 |
+| corner | ctrl_lock_v | slope_master_pct | ratio_pct | trim_low % | trim_high % | pause_ns | step_mv | ctrl_step_mv | i_master_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.975 | -0.22 | 0.01 | -11.0 | 12.9 | 0.005 | 0.82 | 0.16 | 9.50 |
+| ss_cold_low | 0.993 | -9.1 | -1.68 | -10.8 | 12.0 | 0.099 | 0.59 | 0.12 | 9.70 |
+| ss_hot_low | 1.039 | -20.5 | 2.67 | -10.5 | 12.9 | 0.011 | 0.72 | 0.39 | 9.66 |
+| ff_hot_low | 0.904 | 30.4 | 1.08 | -11.0 | 14.2 | 0.024 | 1.09 | 0.25 | 7.55 |
+| ff_cold_high | 0.924 | 29.8 | -2.73 | -11.5 | 13.2 | 0.007 | 1.03 | 0.13 | 9.22 |
+| sf_cold_high | 0.967 | 3.4 | -0.16 | -10.7 | 13.7 | 0.007 | 0.72 | 0.15 | 11.78 |
+| fs_hot_low | 0.972 | 0.98 | 0.40 | -11.2 | 12.5 | 0.092 | 1.05 | 0.23 | 7.55 |
 
-slope_master_pct is taken at the fixed tt CTRL, so it shows the spread that the loop removes (-20 to +31 %). The lock CTRL spans 0.904 to 1.039 V.
+slope_master_pct is taken at the fixed tt CTRL, so it shows the spread that the loop removes (-20 to +30 %). The lock CTRL spans 0.904 to 1.039 V. At tt the bench's 9.50 uA is 0.1 % above the hand value above.
 
 | Monte Carlo, tt, 40 samples | mean - 3 sigma | mean + 3 sigma | row |
 |---|---|---|---|
-| ratio_pct | -2.69 % | 1.97 % | met |
-| ratio_trim_low_pct | -14.5 % | -10.0 % | met |
-| ratio_trim_high_pct | 5.8 % | 10.6 % | met |
-| pause_ns | -0.06 ns | 0.15 ns | met |
-| step_mv | -0.26 mV | 2.14 mV | missed (worst sample 1.64 mV, a slave write start) |
+| ratio_pct | -2.24 % | 2.32 % | met |
+| ratio_trim_low_pct | -13.0 % | -8.9 % | met |
+| ratio_trim_high_pct | 10.5 % | 15.3 % | met |
+| pause_ns | -0.04 ns | 0.11 ns | met |
+| step_mv | -0.07 mV | 1.92 mV | missed |
 
 ## Open points
 
-- The turn-on step over mismatch misses its 1.6 mV row and stays on the pending list until the sizing procs size the steering pairs for it.
-- The precharge PMOS releases its channel charge when it turns off, 1 to 2 mV on the master at L = 0.35 um. This is a fixed offset of the start level, which the loop absorbs for the master and the trim for the slave. The bench ends the master precharge 2 ns before the discharge, as the control logic must, so that it is not counted as a turn-on step.
-- VCAP_S carries 7.0 % of wiring capacitance against 5.8 % on VCAP_M (see the layout notes). The difference is inside the trim range.
+- The turn-on step over mismatch misses its 1.6 mV row by 0.32 mV and stays on the pending list. The steering pairs of the sizing tool took it from 2.14 mV to 1.92 mV (see the sizing notes).
+- In a fixed-CTRL probe far from tt a register can miss 0.55 VDD inside its window, so the post leaves out slope_master_pct and slope_slave_pct there and prints a line that says so. own_slope_master is judged at tt only, where a missing figure still fails.
+- The precharge PMOS releases its channel charge when it turns off, 1 to 2 mV on the master with the hand size of 1.5/0.35 um. This is a fixed offset of the start level, which the loop absorbs for the master and the trim for the slave. The bench ends the master precharge 2 ns before the discharge, as the control logic must, so that it is not counted as a turn-on step.
+- VCAP_S carries 8.0 % of wiring capacitance against 6.0 % on VCAP_M (19.8 fF and 59.6 fF to all nets). The difference is inside the trim range, and the sizing tool sizes the slave with it.

@@ -1,0 +1,80 @@
+# Sizing of the registers
+
+The sizes of tr_regs come from `tclsh tool/kuslope.tcl size` (`make design`), which reads the sizing input `design/spec.tcl` and the device tables and writes `design/tile.tcl`. Every view of tr_regs is built from that file. A fresh result is written to `build/design/tile.tcl` by `make`, with a per-point report in `build/design/sizing.txt`, and sign-off checks that the committed file equals it.
+
+Each step is a proc in `tool/sizing.tcl` that takes dicts and returns a dict, so it can be called alone. A step that finds no solution stops with the point and the constraint that failed, and nothing is written.
+
+| step | chooses | constraint at every point | picks |
+|---|---|---|---|
+| `size_register` | MIM unit, M3 unit W/L | lock CTRL 100 mV inside the transconductor's output range, S at most 6.5 per V, M3 saturated at the end of the discharge with 50 mV to spare | least worst-case S, then the smaller gate |
+| `size_slave` | fixed slave unit, M3T | slave at least 10 % below its target with M3T off and at least 10 % above with TRIM_S = CTRL_S; slave/master ratio at 3 sigma at most 4 % | widest fixed unit; the M3T with the least excess range |
+| `size_switches` | precharge PMOS, M2/M2B pairs | recharge to within 1 mV of VDD in the window (93 ns master, 40 ns SET_S slave), slave hold leakage over 500 ns at 125 C inside 0.15 ns; M3 saturated, turn-on step before mismatch at most 1.6 mV | smallest PMOS gate; the pair with the least step at 3 sigma |
+| `predict_current` | | | registers' supply current, M3 always on |
+
+The points are the five process corners, -40/27/125 C and 1.62/1.80/1.98 V, with the MIM at its own low and high corner (90 points). The MIM unit is the largest square on a 0.1 um grid whose four units stay inside the 1 pF of the current budget. If the ratio sigma of the slave needs more M3 gate area than the chosen unit has, `size` runs the register step again with that area as a floor.
+
+## Models
+
+- **Lock CTRL.** The master current is C (VDD/2)/Tref, with C the MIM plus 6.0 % (master) and 8.0 % (slave) of wiring, the figures of the extracted tr_regs (59.6 fF and 19.8 fF). The register falls from 0.95 to 0.55 VDD in the slope window. M2 holds the sink at VDD - VGS2 while the register is above it, and CTRL is solved so that the harmonic mean of M3's current over the window is the target. M2's VGS is looked up at the tables' highest body bias (0.4 V), below its real 0.7 to 1.2 V, which puts the sink about 0.1 V high. At L = 8 um this moves M3's current by well under 1 %.
+- **Saturation.** VDSAT is taken as 2/(gm/ID) and M3's VDS at the end of the discharge (register at VDD/2) comes from M2 in triode, solved on the table.
+- **Ratio sigma.** sigma(VT) is the kit's `sw_mm_vth0` of nfet_01v8 (3.356 mV um) over sqrt(WL), with the length, width and area factors of the kit's delvto expression. The ratio sigma is S sqrt(sigma_slave^2 + sigma_unit^2/N).
+- **Recharge.** The PMOS current from the table is integrated in VDS from VDD/2 down to the table's lowest VDS, and below that the device is a linear conductance.
+- **Turn-on step.** The step is the gate swing through M2's overlap (cgdo 0.245 fF/um times VDD), plus M2's channel charge (Cox W L times 0.045 V), plus the VT difference of M2 and M2B on the sink at 3 sigma. The sink holds 20 fF (master) and 5 fF (slave) besides the pair, from the extracted SINK_M and SINK_S and the M3 drains. The 0.045 V was fitted to the regs bench at ff_cold_high with both pairs at 1.2/0.25 (attempt 1 below). The first two parts set the step before mismatch, which must stay inside own_step.
+
+## Result
+
+The committed result has M3 units of 1.0/8 um, a fixed slave unit of 0.91/8 um and M3T of 0.5/16 um, the same capacitor and M3 as the hand sizes. The switches changed: M2/M2B are 0.84/0.5 (master) and 0.5/0.5 (slave), and the precharge PMOS are 0.6/0.15 (master) and 0.6/0.25 (slave). Over the 90 points the lock CTRL spans 0.884 to 1.102 V and S spans 2.96 to 6.23 per V. The predicted slave/master ratio at 3 sigma is 3.19 % at the worst point and 2.25 % at tt. The master recharges in 81.2 ns at the slowest point and the slave in 36.4 ns, and the slave's hold leakage uses 0.57 of its share.
+
+The loop's fine step must keep half a step times S inside the 0.25 % dither share, so with S up to 6.2 per V it must stay below 0.8 mV. The transconductor's output range is taken as 0.25 V from each rail until tr_gm is drawn.
+
+## Prediction against simulation
+
+`make check-sizing` runs `signoff sim signoff/kuslope.toml regs --samples 0` on the extracted tr_regs, reads the lock CTRL found by the bench's search and the master sink current (`i_master_ua`, the VDD current while the master dumps), and compares them with `predict_lock`. A miss is more than 30 mV or 15 %. `make check-sizing GRID=1` does the same on the 45-point grid (each process at its locked corner's MIM and resistor corner).
+
+The run on commit b865d02 gave, at the locked corners:
+
+| corner | predicted CTRL, V | simulated CTRL, V | predicted current, uA | simulated current, uA |
+|---|---|---|---|---|
+| tt | 0.9744 | 0.9749 | 9.488 | 9.501 |
+| ss_cold_low | 0.9935 | 0.9925 | 9.684 | 9.702 |
+| ss_hot_low | 1.0407 | 1.0392 | 9.684 | 9.661 |
+| ff_hot_low | 0.9017 | 0.9045 | 7.471 | 7.552 |
+| ff_cold_high | 0.9224 | 0.9244 | 9.131 | 9.219 |
+| sf_cold_high | 0.9682 | 0.9674 | 11.837 | 11.781 |
+| fs_hot_low | 0.9690 | 0.9719 | 7.471 | 7.555 |
+
+On the 45-point grid of the same commit the largest differences were 3.7 mV and 1.2 % (fs, 125 C, 1.98 V), and there was no miss.
+
+Other predictions were compared with the `signoff run` of the same commit and with separate ngspice runs:
+
+| figure | predicted | simulated | where |
+|---|---|---|---|
+| slave with M3T off, tt | -11.01 % | -11.02 % | regs bench, ratio_trim_low_pct |
+| slave with TRIM_S = CTRL_S, tt | +12.92 % | +12.91 % | regs bench, ratio_trim_high_pct |
+| slave with M3T off, ss_cold_low | -11.68 % | -10.76 % | regs bench |
+| slave with TRIM_S = CTRL_S, ss_cold_low | +10.73 % | +12.00 % | regs bench |
+| slave/master ratio at 3 sigma, tt | 2.25 % | 2.28 % | regs bench, 40 samples (mean +0.04 %) |
+| slave recharge, 0.6/0.25 on 297 fF, ss, -40 C, 1.62 V | 34.5 ns | 34.7 ns | `tests/sizing_sim.test` |
+| off slave precharge at 0.729 V, ff, 125 C | 108 pA | 102 pA | `tests/sizing_sim.test` |
+
+The supply current of `predict_current` (15 uA at most, at sf, 125 C, 1.98 V with the MIM high) has no simulated counterpart yet, because the regs bench feeds the slave dump from an ideal follower. It is compared when the tile bench exists.
+
+## Steering pairs
+
+The step model was reached in three recorded attempts, each checked with `signoff run`.
+
+| attempt | model | pairs chosen (master, slave) | own_step at the corners | own_step_mc |
+|---|---|---|---|---|
+| hand sizes | none | 0.6/0.25, 0.6/0.25 | 0.55 to 1.09 mV | 2.14 mV |
+| 1 | overlap and channel charge cancelling, plus mismatch | 1.2/0.25, 1.2/0.25 | 1.48 to 2.58 mV, five corners over 1.6 mV | 3.17 mV |
+| 2 | overlap and channel charge adding, step before mismatch limited to 1.6 mV | 0.84/0.5, 0.5/0.5 | 0.59 to 1.09 mV | 1.92 mV |
+
+Attempt 1 showed that the overlap charge does not cancel against the channel charge, so a wide pair raises the step at every corner. Attempt 2 keeps the pair narrow and long, which lowers the VT mismatch at little overlap. own_step_mc is still 0.32 mV over its row and stays on the pending list. A half-size dummy switch on each register, driven in antiphase, would cancel the overlap part and leave the mismatch part.
+
+In attempt 2 own_pause at ss_cold_low rose from 0.011 ns to 0.099 ns, still inside 0.2 ns. The slave's 36.4 ns recharge in its 40 ns SET_S window is the likely cause and is the tightest margin of the result.
+
+## Limits
+
+- The tables hold channel quantities only, so junction leakage is not in the hold check.
+- The step model is fitted to one bench run and ranks pairs by a sum of parts that partly cancel, so it overstates the step at 3 sigma (3.31 mV predicted for the slave against 1.92 mV simulated).
+- The sink and wiring capacitances in `design/spec.tcl` are from the extracted layout of the hand sizes. The new layout has the same footprint and gives 59.6 fF and 19.8 fF on VCAP_M and VCAP_S again.
