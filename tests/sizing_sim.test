@@ -68,4 +68,30 @@ test sizing_sim-1.1 {hold leakage of the off slave precharge against an ngspice 
     list [expr {abs($predicted / abs($simulated) - 1) < 0.10}] [expr {$simulated > 0}]
 } -result {1 1}
 
+test sizing_sim-1.2 {master sink voltages and current at the predicted CTRL against an ngspice operating point at tt} -body {
+    set spec [kuslope::sizing::load_spec [file join $sizing_sim_test::root design spec.tcl]]
+    set design [kuslope::design::load [file join $sizing_sim_test::root design tile.tcl]]
+    set figures [kuslope::sizing::register_point $design $spec {process tt temp 27 vdd 1.80 mim nom}]
+    set m2 [dict get $design regs m2_master]
+    set m3 [dict get $design regs m3_unit]
+    set lines [list tt ".temp 27" "vdd vdd 0 1.8" "vctrl ctrl 0 [dict get $figures ctrl]" "vcap cap 0 1.8" "vlow low 0 0.9"]
+    foreach {drain sink} {cap start low end} {
+        lappend lines "x2$sink $drain vdd $sink 0 sky130_fd_pr__nfet_01v8 l=[dict get $m2 l] w=[dict get $m2 w]"
+        for {set unit 0} {$unit < [dict get $design n]} {incr unit} {
+            lappend lines "x3$sink$unit $sink ctrl 0 0 sky130_fd_pr__nfet_01v8 l=[dict get $m3 l] w=[dict get $m3 w]"
+        }
+    }
+    lappend lines .control op "print v(start)" "print v(end)" "print vcap#branch" quit .endc
+    set log [sizing_sim_test::ngspice sink "sink of the master register" [join $lines \n]]
+    foreach {name pattern} {start {^v\(start\)\s*=\s*(\S+)} end {^v\(end\)\s*=\s*(\S+)} current {^vcap#branch\s*=\s*(\S+)}} {
+        if {![regexp -line $pattern $log -> operating($name)]} {
+            error "no $name in the ngspice log:\n$log"
+        }
+    }
+    # The sink is predicted with M2 at the tables' highest body bias, so about 0.1 V high
+    list [expr {abs(-$operating(current) / [dict get $figures dump] - 1) < 0.01}] \
+        [expr {abs($operating(start) - [dict get $figures sink]) < 0.1}] \
+        [expr {abs($operating(end) - [dict get $figures vds_end]) < 0.05}]
+} -result {1 1 1}
+
 cleanupTests

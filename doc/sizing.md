@@ -54,6 +54,9 @@ Other predictions were compared with the `signoff run` of the same commit and wi
 | slave with M3T off, ss_cold_low | -11.68 % | -10.76 % | regs bench |
 | slave with TRIM_S = CTRL_S, ss_cold_low | +10.73 % | +12.00 % | regs bench |
 | slave/master ratio at 3 sigma, tt | 2.25 % | 2.28 % | regs bench, 40 samples (mean +0.04 %) |
+| master M3 current at the predicted CTRL, tt | 9.488 uA | 9.482 uA | `tests/sizing_sim.test`, devices without wiring |
+| master sink with the register at VDD, tt | 0.876 V | 0.810 V | `tests/sizing_sim.test` |
+| master sink with the register at VDD/2, tt | 0.790 V | 0.763 V | `tests/sizing_sim.test` |
 | slave recharge, 0.6/0.25 on 297 fF, ss, -40 C, 1.62 V | 34.5 ns | 34.7 ns | `tests/sizing_sim.test` |
 | off slave precharge at 0.729 V, ff, 125 C | 108 pA | 102 pA | `tests/sizing_sim.test` |
 
