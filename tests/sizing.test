@@ -93,6 +93,10 @@ test sizing-1.6 {a missing candidate list is named} -body {
     kuslope::sizing::check_spec [dict remove [sizing_test::spec] search]
 } -returnCodes error -result "sizing: the sizing input has no entry search m3 w"
 
+test sizing-1.6.1 {a start size that is no number is named} -body {
+    kuslope::sizing::check_spec [sizing_test::spec {start m2_master l} x]
+} -returnCodes error -result "sizing: start m2_master l is 'x', not a number"
+
 test sizing-1.7 {size_slave wants the register result} -body {
     kuslope::sizing::size_slave [sizing_test::spec] {cap_unit {w 11 l 11}}
 } -returnCodes error -result "sizing: size_slave wants the register result, which has no m3_unit"

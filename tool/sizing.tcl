@@ -113,6 +113,14 @@ proc kuslope::sizing::check_spec {spec} {
             number "$key $field" [dict get $spec $key $field] -10 1000
         }
     }
+    foreach key {m3_slave m3_trim m2_master m2_slave pre_master pre_slave} {
+        foreach side {w l} {
+            if {![dict exists $spec start $key $side]} {
+                return -code error "sizing: the sizing input has no entry start $key $side"
+            }
+            number "start $key $side" [dict get $spec start $key $side] 0.15 100
+        }
+    }
     foreach key $searches {
         foreach side {w l} {
             if {![dict exists $spec search $key $side] || [llength [dict get $spec search $key $side]] == 0} {
@@ -824,7 +832,6 @@ proc kuslope::sizing::predict_lock {design point {spec {}}} {
         }
     }
     dict set spec tref_ns [dict get $design tref_ns]
-    dict set design regs m3_trim [dict get $design regs m3_trim]
     set register [register_point $design $spec $point]
     set slave [slave_point $design $spec $point $register]
     set result [dict create ctrl_v [dict get $register ctrl] i_master_ua [expr {1e6 * [dict get $register current]}] \
