@@ -66,7 +66,7 @@ test sizing-1.0 {the test input loads} -body {
 
 test sizing-1.1 {a missing input file fails} -body {
     kuslope::sizing::load_spec [file join [temporaryDirectory] no_such_spec.tcl]
-} -returnCodes error -match glob -result "sizing: cannot read *no_such_spec.tcl"
+} -returnCodes error -match glob -result "design: cannot read *no_such_spec.tcl"
 
 test sizing-1.2 {a garbled input file fails} -setup {
     set path [file join [temporaryDirectory] garbled_spec.tcl]

@@ -39,15 +39,9 @@ namespace eval kuslope::sizing {
 
 # SIZING INPUT
 
+# The sizing input reads like the design file: a Tcl dict with comment lines
 proc kuslope::sizing::read_dict {path} {
-    if {![file readable $path]} {
-        return -code error "sizing: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}]
-    set text [join $lines \n]
+    set text [kuslope::design::read_text $path]
     if {[catch {dict size $text}]} {
         return -code error "sizing: $path is not a Tcl dict"
     }
