@@ -1,0 +1,251 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval kuslope::study {
+    namespace export ramp_trip mean_current loop_margin capacitance spread worst_of
+
+    variable pi [expr {acos(-1)}]
+}
+
+# CHECKS
+
+proc kuslope::study::number {name value} {
+    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        return -code error "study: $name is not a number: '$value'"
+    }
+    return $value
+}
+
+# Lists given as name and list pairs, all as long as the first and at least two long
+proc kuslope::study::columns {args} {
+    set count ""
+    foreach {name values} $args {
+        if {[catch {llength $values} length]} {
+            return -code error "study: $name is not a list"
+        }
+        if {$count eq ""} {
+            set count $length
+            set first $name
+        } elseif {$length != $count} {
+            return -code error "study: $name has $length points where $first has $count"
+        }
+        foreach value $values {
+            number "a value of $name" $value
+        }
+    }
+    if {$count < 2} {
+        return -code error "study: $first needs at least 2 points, not $count"
+    }
+}
+
+proc kuslope::study::waveform {times args} {
+    columns time $times {*}$args
+    set previous -Inf
+    foreach time $times {
+        if {$time < $previous} {
+            return -code error "study: time goes back at $time s"
+        }
+        set previous $time
+    }
+}
+
+proc kuslope::study::window {times from to} {
+    number "the window start" $from
+    number "the window end" $to
+    if {!($to > $from)} {
+        return -code error "study: the window from $from to $to s is empty or reversed"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$from < $first || $to > $last} {
+        return -code error "study: the window from $from to $to s lies outside the waveform, $first to $last s"
+    }
+}
+
+# TRANSIENT FIGURES
+
+# First time in from..to at which a waveform that may start on the far side of
+# level passes it in the given direction. Time spent on the far side is skipped,
+# so that a crossing the other way is never taken.
+proc kuslope::study::edge {times values level direction from to} {
+    set sign [expr {$direction eq "fall" ? 1.0 : -1.0}]
+    set start ""
+    if {$sign * ([kuslope::measure::value_at $times $values $from] - $level) > 0} {
+        set start $from
+    } else {
+        set last [expr {[llength $times] - 1}]
+        for {set i [expr {[kuslope::measure::locate $times $from] + 1}]} {$i <= $last} {incr i} {
+            if {[lindex $times $i] > $to} {
+                break
+            }
+            if {$sign * ([lindex $values $i] - $level) > 0} {
+                set start [lindex $times $i]
+                break
+            }
+        }
+    }
+    if {$start eq "" || [catch {kuslope::measure::cross $times $values $level $direction $start $to} time]} {
+        return ""
+    }
+    return $time
+}
+
+proc kuslope::study::ramp_trip {times input output vdd level from to} {
+    waveform $times input $input output $output
+    number vdd $vdd
+    number level $level
+    if {!($vdd > 0)} {
+        return -code error "study: vdd must be above 0 V, not $vdd"
+    }
+    window $times $from $to
+    set half [expr {$vdd / 2.0}]
+
+    # Input fall
+    set t_in [edge $times $input $level fall $from $to]
+    if {$t_in eq ""} {
+        return -code error "study: the input does not fall through $level V between $from and $to s"
+    }
+
+    # Output rise
+    set start [kuslope::measure::value_at $times $output $from]
+    if {$start >= $half} {
+        return -code error "study: the output is already at $start V, above vdd/2, at $from s: it tripped before the window"
+    }
+    if {[catch {kuslope::measure::cross $times $output $half rise $from $to} t_out]} {
+        return -code error "study: no trip: the output does not rise through $half V between $from and $to s"
+    }
+
+    set trip [expr {[kuslope::measure::value_at $times $input $t_out] - $half}]
+    return [dict create \
+        delay_ns [expr {($t_out - $t_in) * 1e9}] \
+        trip_mv [expr {$trip * 1000.0}] \
+        trip_pct [expr {-$trip / $half * 100.0}] \
+        t_in $t_in t_out $t_out]
+}
+
+# The current of a source whose + terminal is the supply is negative while the
+# circuit draws, so the average is negated to give the current drawn.
+proc kuslope::study::mean_current {times current from to} {
+    waveform $times current $current
+    window $times $from $to
+    return [expr {-1e6 * [kuslope::measure::average $times $current $from $to]}]
+}
+
+# SMALL-SIGNAL FIGURES
+
+proc kuslope::study::loop_margin {freqs real imag} {
+    variable pi
+    columns frequency $freqs real $real imag $imag
+    set previous 0.0
+    foreach freq $freqs {
+        if {!($freq > $previous)} {
+            return -code error "study: frequencies must be above 0 Hz and rise, not $freq Hz after $previous Hz"
+        }
+        set previous $freq
+    }
+
+    # Magnitude and unwrapped phase
+    set decibels {}
+    set phases {}
+    set previous ""
+    foreach freq $freqs x $real y $imag {
+        set magnitude [expr {hypot($x, $y)}]
+        if {$magnitude == 0} {
+            return -code error "study: the return ratio is 0 at $freq Hz"
+        }
+        lappend decibels [expr {20.0 * log10($magnitude)}]
+        set phase [expr {atan2($y, $x) * 180.0 / $pi}]
+        if {$previous ne ""} {
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+
+    # Lowest frequency
+    set lowest [lindex $freqs 0]
+    set phase [lindex $phases 0]
+    if {abs($phase) > 45} {
+        return -code error "study: the loop's sign is wrong: the return ratio has a phase of [format %.1f $phase] degrees at $lowest Hz, not within 45 degrees of 0"
+    }
+    set gain [lindex $decibels 0]
+    if {!($gain > 0)} {
+        return -code error "study: the return ratio is not above 1 at the lowest frequency, $lowest Hz ([format %.2f $gain] dB)"
+    }
+
+    # Unity-gain crossing, linear in log f and dB
+    for {set i 0} {$i < [llength $freqs] - 1} {incr i} {
+        set d0 [lindex $decibels $i]
+        set d1 [lindex $decibels [expr {$i + 1}]]
+        if {$d1 <= 0} {
+            set fraction [expr {$d0 / ($d0 - $d1)}]
+            set x0 [expr {log10([lindex $freqs $i])}]
+            set x1 [expr {log10([lindex $freqs [expr {$i + 1}]])}]
+            set p0 [lindex $phases $i]
+            set p1 [lindex $phases [expr {$i + 1}]]
+            return [dict create dc_gain_db $gain \
+                ugf_hz [expr {pow(10, $x0 + $fraction * ($x1 - $x0))}] \
+                pm_deg [expr {180.0 + $p0 + $fraction * ($p1 - $p0)}]]
+        }
+    }
+    return -code error "study: the return ratio never falls through 1 up to [lindex $freqs end] Hz"
+}
+
+proc kuslope::study::capacitance {freq current_imag volts} {
+    variable pi
+    number frequency $freq
+    number "imaginary current" $current_imag
+    number amplitude $volts
+    if {!($freq > 0)} {
+        return -code error "study: the frequency must be above 0 Hz, not $freq"
+    }
+    if {!($volts > 0)} {
+        return -code error "study: the amplitude must be above 0 V, not $volts"
+    }
+    return [expr {abs($current_imag) / (2.0 * $pi * $freq * $volts) * 1e15}]
+}
+
+# SPREAD OVER SAMPLES AND CORNERS
+
+proc kuslope::study::spread {values} {
+    if {[catch {llength $values} count] || $count < 2} {
+        return -code error "study: a spread needs at least 2 values, not '$values'"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + [number "a value of the spread" $value]}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    set low [expr {$mean - 3.0 * $sigma}]
+    set high [expr {$mean + 3.0 * $sigma}]
+    return [dict create mean $mean sigma $sigma low $low high $high \
+        worst [expr {abs($low) > abs($high) ? $low : $high}] count $count]
+}
+
+proc kuslope::study::worst_of {dicts key} {
+    if {[catch {llength $dicts} count] || $count == 0} {
+        return -code error "study: no corners to take the worst $key of"
+    }
+    set worst ""
+    set largest -1.0
+    set index 0
+    foreach entry $dicts {
+        if {[catch {dict size $entry}]} {
+            return -code error "study: corner $index is not a dict"
+        }
+        if {![dict exists $entry $key]} {
+            return -code error "study: corner $index has no $key"
+        }
+        set value [number "$key of corner $index" [dict get $entry $key]]
+        if {abs($value) > $largest} {
+            set largest [expr {abs($value)}]
+            set worst $entry
+        }
+        incr index
+    }
+    return $worst
+}
