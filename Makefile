@@ -102,6 +102,7 @@ GRID ?= 0
 
 check-sizing: build/tables/stamp $(CELLS:%=build/gds/%.gds) build/benches/regs.sp build/benches/regs.events
 	$(TCLSH) tool/kuslope.tcl check-sizing -grid $(GRID) -signoff $(SIGNOFF)
+	$(TCLSH) tool/kuslope.tcl check-comparator
 
 clean:
 	rm -rf build

@@ -60,3 +60,50 @@ start {
     pre_master {w 1.5 l 0.35}
     pre_slave  {w 0.84 l 0.35}
 }
+
+# Comparators: the circuit of the sizing study's attempt 8 (doc/tr_comp.md). The steps
+# choose the tail, the output mirror ratio and the stored-gate MIM, and predict at the
+# study's points. after_ns is the time from the crossing to the precharge in the study's
+# ramp (20 ns of ramp past VDD/2 and 3 ns of hold). delay_fit scales the delay model to the study run at tt, and
+# level_sigma_mv is the zeroing level's sigma that the study measured on a 0.35 by
+# 100 um divider (attempt 7, 40 samples).
+comparator {
+    bias_ua 0.5
+    period_ns 200
+    coarse_ns 13
+    fine_ns 7
+    after_ns 23
+    slave_ff 270
+    delay_fit 0.657
+    level_sigma_mv 4.8
+    shares {corner_pct 0.50 mismatch_pct 0.70 current_ua 13.0 cin_pct 0.10 margin_deg 60 settle_tau 5 injection_mv 2.0}
+    out_of_reach {
+        corner_pct "nine recorded attempts; the best, attempt 8, spans -0.32 to 2.44 %"
+        current_ua "the best attempt draws 12.2 to 19.8 uA with its dividers"
+        cin_pct "the input switches' drains give 0.06 to 0.20 % on the 270 fF slave node"
+    }
+    points {
+        tt           {process tt temp 27 vdd 1.80 res typical}
+        ss_cold_low  {process ss temp -40 vdd 1.62 res high}
+        ss_hot_low   {process ss temp 125 vdd 1.62 res high}
+        ff_hot_low   {process ff temp 125 vdd 1.62 res low}
+        ff_cold_high {process ff temp -40 vdd 1.98 res low}
+        sf_cold_high {process sf temp -40 vdd 1.98 res high}
+        fs_hot_low   {process fs temp 125 vdd 1.62 res low}
+        ff_hot_high  {process ff temp 125 vdd 1.98 res low}
+    }
+    pair           {w 2.0 l 0.5}
+    load           {w 0.42 l 0.5}
+    sink           {w 0.42 l 0.5}
+    input          {w 0.84 l 0.35}
+    zero           {w 0.42 l 0.15}
+    tail           {w 1.0 l 2}
+    tail_units     {4 6 8}
+    ratio          {2}
+    store          {5 7 10 14}
+    feedback       {w 0.42 l 0.15}
+    decouple       {w 10 l 10}
+    level_divider  {w 1.41 l 400}
+    coarse_divider {w 0.35 l 100}
+    xhigh          {sheet {typical 2000 low 1700 high 2300} tc1 -1.47e-3 tc2 2.7e-6}
+}

@@ -19,3 +19,24 @@ regs {
     ctrl_tt     0.9744
     trim_offset -0.1466
 }
+
+comparator {
+    pair           {w 2.0 l 0.5}
+    load           {w 0.42 l 0.5}
+    sink           {w 0.42 l 0.5}
+    ratio          2
+    tail           {w 1.0 l 2 units 8}
+    input          {w 0.84 l 0.35}
+    zero           {w 0.42 l 0.15}
+    bias_ua        0.5
+}
+
+stabiliser {
+    store          {w 10 l 10}
+    feedback       {w 0.42 l 0.15}
+    decouple       {w 10 l 10}
+    level_divider  {w 1.41 l 400}
+    coarse_divider {w 0.35 l 100}
+    coarse_ns      13
+    fine_ns        7
+}

@@ -292,6 +292,9 @@ proc kuslope::check_sizing::compare {points runs predict pending {known {}}} {
     }
     set names [lmap entry $points {dict get $entry name}]
     foreach key [dict keys $pending sizing:*] {
+        if {[string match sizing:comparator:* $key]} {
+            continue
+        }
         if {![regexp {^sizing:([^:]+):(\w+)$} $key -> name figure] || $figure ni $figures
                 || ($name ni $names && $name ni $known)} {
             lappend failures "$key in signoff/pending names no point and figure of check-sizing"

@@ -4,7 +4,7 @@ namespace eval kuslope::comparator {
     # Entries of the comparator and stabiliser sections, each {w l} in um unless named
     variable devices {
         comparator {pair load sink input zero}
-        stabiliser {store feedback decouple}
+        stabiliser {store feedback decouple level_divider coarse_divider}
     }
 }
 
@@ -44,7 +44,9 @@ proc kuslope::comparator::check {design} {
     count $design comparator ratio 1 8
     count $design {comparator tail} units 1 32
     size $design comparator tail
-    size $design stabiliser divider
+    foreach name {level_divider coarse_divider} {
+        divider_model [dict get $design stabiliser $name w]
+    }
     foreach name {bias_ua} {
         set value [dict get $design comparator $name]
         if {![string is double -strict $value] || $value <= 0} {
@@ -52,6 +54,17 @@ proc kuslope::comparator::check {design} {
         }
     }
     return $design
+}
+
+# The kit draws res_xhigh_po in a few widths, each its own model
+proc kuslope::comparator::divider_model {w} {
+    set models {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+    foreach {width suffix} $models {
+        if {abs($w - $width) < 1e-6} {
+            return sky130_fd_pr__res_xhigh_po_$suffix
+        }
+    }
+    return -code error "comparator: no res_xhigh_po of width $w um (the kit has [dict keys $models])"
 }
 
 # STUDY NETLIST
@@ -83,7 +96,8 @@ proc kuslope::comparator::netlist {design} {
     set store [size $design stabiliser store]
     set feedback [size $design stabiliser feedback]
     set decouple [size $design stabiliser decouple]
-    set divider [size $design stabiliser divider]
+    set level_divider [size $design stabiliser level_divider]
+    set coarse_divider [size $design stabiliser coarse_divider]
     set logic_n {w 0.42 l 0.15}
     set logic_p {w 0.42 l 0.15}
     set nor_p {w 0.84 l 0.15}
@@ -111,14 +125,568 @@ proc kuslope::comparator::netlist {design} {
     lappend lines "XI3P out o3 vdd vdd pfet w=0.84 l=0.15" [device_line XI3N out o3 vss vss nfet $logic_n]
     lappend lines ".ends" ""
 
-    set half "sky130_fd_pr__res_xhigh_po_0p35 l=[dict get $divider l]"
+    set fine "[divider_model [dict get $level_divider w]] l=[dict get $level_divider l]"
+    set rough "[divider_model [dict get $coarse_divider w]] l=[dict get $coarse_divider l]"
     set cap "sky130_fd_pr__cap_mim_m3_1 w=[dict get $decouple w] l=[dict get $decouple l]"
     lappend lines ".subckt cmpblock vdd vss vcap_m vcap_s zc zf nb out_m out_s loop_out loop_in level"
     lappend lines "XB nb nb vss vss nfet w=[dict get $tail w] l=[dict get $tail l]"
-    lappend lines "XR1 vdd level vss $half" "XR2 level vss vss $half" "XCL level vss $cap"
-    lappend lines "XR3 vdd coarse vss $half" "XR4 coarse vss vss $half" "XCC coarse vss $cap"
+    lappend lines "XR1 vdd level vss $fine" "XR2 level vss vss $fine" "XCL level vss $cap"
+    lappend lines "XR3 vdd coarse vss $rough" "XR4 coarse vss vss $rough" "XCC coarse vss $cap"
     lappend lines "XCM vdd vss vcap_m level coarse zc zf out_m nb g2m g2m zeroed"
     lappend lines "XCS vdd vss vcap_s level coarse zc zf out_s nb loop_in loop_out zeroed"
     lappend lines ".ends"
     return [join $lines \n]
+}
+
+# SIZING OF THE COMPARATORS AND THEIR ZEROING LOOP
+# The circuit is the study's chosen one (doc/tr_comp.md); these steps choose its
+# tail, its stored-gate capacitor and its feedback switch, and predict its figures
+# at each of the study's points from the device tables.
+
+namespace eval kuslope::sizing {
+    variable junction 0.55                 ;# fF per um of width, drain 0.29 um long, with its sidewall
+    variable xhigh_weff_loss 0.0672        ;# um lost from the width of a res_xhigh_po below 0.69 um
+    variable comparator_shares {corner_pct mismatch_pct current_ua cin_pct}
+}
+
+proc kuslope::sizing::gate_fF {sizes} {
+    variable cox
+    variable overlap
+    set w [dict get $sizes w]
+    expr {2.0 / 3.0 * $cox * $w * [dict get $sizes l] + 2.0 * $overlap * $w}
+}
+
+proc kuslope::sizing::drain_fF {sizes} {
+    variable junction
+    expr {$junction * [dict get $sizes w]}
+}
+
+# One half of a res_xhigh_po divider at a point, in ohm, from the kit's sheet and body coefficients
+proc kuslope::sizing::divider_half {spec sizes res temp} {
+    variable xhigh_weff_loss
+    set w [dict get $sizes w]
+    set weff [expr {$w - $xhigh_weff_loss * max(0.69 - $w, 0)}]
+    set sheet [dict get $spec comparator xhigh sheet $res]
+    set delta [expr {$temp - 25.0}]
+    set factor [expr {1.0 + [dict get $spec comparator xhigh tc1] * $delta + [dict get $spec comparator xhigh tc2] * $delta * $delta}]
+    expr {$sheet * [dict get $sizes l] / $weff * $factor}
+}
+
+proc kuslope::sizing::comparator_spec {spec} {
+    set keys {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit level_sigma_mv shares out_of_reach points
+              pair load sink input zero tail tail_units ratio store feedback decouple level_divider coarse_divider xhigh}
+    if {![dict exists $spec comparator] || [catch {dict size [dict get $spec comparator]}]} {
+        return -code error "sizing: the sizing input has no dict comparator"
+    }
+    set section [dict get $spec comparator]
+    foreach key $keys {
+        if {![dict exists $section $key]} {
+            return -code error "sizing: the sizing input has no entry comparator $key"
+        }
+    }
+    foreach key {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit level_sigma_mv} {
+        number "comparator $key" [dict get $section $key] 1e-3 1e4
+    }
+    foreach key {pair load sink input zero tail feedback decouple level_divider coarse_divider} {
+        foreach side {w l} {
+            if {![dict exists $section $key $side]} {
+                return -code error "sizing: the sizing input has no entry comparator $key $side"
+            }
+            number "comparator $key $side" [dict get $section $key $side] 0.15 1000
+        }
+    }
+    foreach key {tail_units ratio store} {
+        if {[llength [dict get $section $key]] == 0} {
+            return -code error "sizing: comparator $key lists no candidate"
+        }
+    }
+    foreach value [concat [dict get $section tail_units] [dict get $section ratio]] {
+        if {![string is integer -strict $value] || $value < 1 || $value > 32} {
+            return -code error "sizing: comparator candidate count '$value' is not a whole number from 1 to 32"
+        }
+    }
+    foreach value [dict get $section store] {
+        number "comparator store" $value 1 30
+    }
+    dict for {name value} [dict get $section shares] {
+        number "comparator shares $name" $value 1e-3 1e4
+    }
+    foreach name {corner_pct mismatch_pct current_ua cin_pct margin_deg settle_tau injection_mv} {
+        if {![dict exists $section shares $name]} {
+            return -code error "sizing: the sizing input has no entry comparator shares $name"
+        }
+    }
+    foreach name [dict keys [dict get $section out_of_reach]] {
+        if {![dict exists $section shares $name]} {
+            return -code error "sizing: comparator out_of_reach names $name, which is no share"
+        }
+    }
+    dict for {name point} [dict get $section points] {
+        foreach key {process temp vdd res} {
+            if {![dict exists $point $key]} {
+                return -code error "sizing: comparator point $name has no $key"
+            }
+        }
+        if {[dict get $point process] ni $kuslope::tables::corners} {
+            return -code error "sizing: comparator point $name has the unknown process [dict get $point process]"
+        }
+        if {[dict get $point res] ni {typical low high}} {
+            return -code error "sizing: comparator point $name has the unknown res corner [dict get $point res]"
+        }
+        number "comparator point $name vdd" [dict get $point vdd] 1.0 2.0
+        number "comparator point $name temp" [dict get $point temp] -55 175
+    }
+    foreach key {typical low high} {
+        number "comparator xhigh sheet $key" [dict get $section xhigh sheet $key] 100 10000
+    }
+    return $section
+}
+
+# Operating point of one comparator at balance: tail, gm of the pair, the mirrors' gm and gds
+proc kuslope::sizing::balance {section sizes process temp vdd} {
+    set units [dict get $sizes tail_units]
+    set ratio [dict get $sizes ratio]
+    set tail [expr {$units * [dict get $section bias_ua] * 1e-6}]
+    set half [expr {$tail / 2.0}]
+
+    set pair [device nfet_01v8_lvt $process $temp [dict get $section pair] vds 0.5]
+    dict set pair vgs [kuslope::tables::vgs_for_id $pair $half]
+    set load [device pfet_01v8_lvt $process $temp [dict get $section load] vds 0.6]
+    dict set load vgs [kuslope::tables::vgs_for_id $load $half]
+    set sink [device nfet_01v8_lvt $process $temp [dict get $section sink] vds 0.6]
+    dict set sink vgs [kuslope::tables::vgs_for_id $sink $half]
+    set source [dict merge $load [dict create vds [expr {$vdd / 2.0}]]]
+    set drain [dict merge $sink [dict create vds [expr {$vdd / 2.0}]]]
+    set gds [expr {$ratio * ([kuslope::tables::lookup $source gds] + [kuslope::tables::lookup $drain gds])}]
+
+    # Input switch on: two in series with the register near VDD/2 and the gate at VSS
+    set input [device pfet_01v8_lvt $process $temp [dict get $section input] vgs [expr {$vdd / 2.0}] vds 0.1]
+    set input_ohm [expr {2.0 * 0.1 / [id $input]}]
+
+    # Off lvt pfet of the NOR with VDD across it, the idle leakage of each comparator
+    set nor [device pfet_01v8_lvt $process $temp {w 0.84 l 0.35} vgs 0.0 vds [expr {min($vdd, 1.98)}]]
+
+    dict create tail $tail gm [kuslope::tables::lookup $pair gm] gm_load [kuslope::tables::lookup $load gm] \
+        gm_sink [kuslope::tables::lookup $sink gm] gds $gds input_ohm $input_ohm leak [id $nor]
+}
+
+# Node capacitances in fF
+proc kuslope::sizing::comparator_nodes {section ratio} {
+    set pair [dict get $section pair]
+    set load [dict get $section load]
+    set sink [dict get $section sink]
+    set input [dict get $section input]
+    set zero [dict get $section zero]
+    set d1 [expr {(1 + $ratio) * [gate_fF $load] + [drain_fF $load] + [drain_fF $pair]}]
+    set d2 [expr {2 * [gate_fF $load] + [drain_fF $load] + [drain_fF $pair]}]
+    set d5 [expr {(1 + $ratio) * [gate_fF $sink] + [drain_fF $sink] + [drain_fF $load]}]
+    set o1 [expr {$ratio * ([drain_fF $load] + [drain_fF $sink]) + [gate_fF {w 0.42 l 0.15}] + [gate_fF {w 0.84 l 0.35}] \
+        + [drain_fF [dict get $section feedback]]}]
+    set g1 [expr {[gate_fF $pair] + [drain_fF $input] + 2 * [drain_fF $zero]}]
+    dict create d1 $d1 d2 $d2 d5 $d5 o1 $o1 g1 $g1
+}
+
+# Input of the NOR at which its pull-down and its lvt pull-up carry equal current
+proc kuslope::sizing::nor_threshold {process temp vdd} {
+    set low 0.0
+    set high $vdd
+    for {set k 0} {$k < 30} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        set down [id [device nfet_01v8_lvt $process $temp {w 0.42 l 0.15} vgs $middle vds [expr {$vdd / 2.0}]]]
+        set up [id [device pfet_01v8_lvt $process $temp {w 0.84 l 0.35} vgs [expr {$vdd - $middle}] vds [expr {$vdd / 2.0}]]]
+        if {$down > $up} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Time from the input crossing the zeroing level until o1 falls through the threshold.
+# The pair splits its tail as tanh(gm x / tail), which is the weak-inversion form with
+# the tables' gm at balance. Each output mirror stops sourcing or sinking within about
+# 0.1 V of its rail, so o1 already leaves VDD while the input is still above the level.
+proc kuslope::sizing::output_fall {op ratio capacitance rate vdd threshold} {
+    set tail [dict get $op tail]
+    set gm [dict get $op gm]
+    set step 10e-12
+    set time [expr {-0.3 / $rate}]
+    set level $vdd
+    while {$level > $threshold} {
+        set difference [expr {$tail * tanh(-$gm * $rate * $time / $tail)}]
+        set up [expr {$ratio * ($tail + $difference) / 2.0 * tanh(($vdd - $level) / 0.1)}]
+        set down [expr {$ratio * ($tail - $difference) / 2.0 * tanh($level / 0.1)}]
+        set level [expr {$level + ($up - $down) * $step / $capacitance}]
+        set time [expr {$time + $step}]
+        if {$time > 100e-9} {
+            return -code error "sizing: o1 does not fall to the NOR threshold within 100 ns of the crossing"
+        }
+    }
+    return $time
+}
+
+proc kuslope::sizing::comparator_point {spec sizes point} {
+    set section [dict get $spec comparator]
+    dict with point {}
+    set ratio [dict get $sizes ratio]
+    set tref [expr {[dict get $spec tref_ns] * 1e-9}]
+    set rate [expr {$vdd / 2.0 / $tref}]
+    set op [balance $section $sizes $process $temp $vdd]
+    set nodes [comparator_nodes $section $ratio]
+
+    # Delay: o1 falls from VDD to the NOR's threshold, behind the mirror nodes (the far
+    # half passes two of them) and the input switch
+    set integrate [output_fall $op $ratio [expr {[dict get $nodes o1] * 1e-15}] $rate $vdd [nor_threshold $process $temp $vdd]]
+    set mirrors [expr {1e-15 * ([dict get $nodes d1] / [dict get $op gm_load] + [dict get $nodes d2] / [dict get $op gm_load] \
+        + [dict get $nodes d5] / [dict get $op gm_sink]) / 2.0}]
+    set switch [expr {[dict get $op input_ohm] * [dict get $nodes g1] * 1e-15}]
+    set delay [expr {[dict get $section delay_fit] * ($integrate + $mirrors + $switch)}]
+    set trip_pct [expr {100.0 * $delay / $tref}]
+
+    # Mean current over a REF cycle: each comparator idles at its tail, is balanced while
+    # zeroing and near the trip, and once past the trip the far half's mirror carries the
+    # whole tail until the precharge; the two dividers draw through the whole cycle
+    set tail [dict get $op tail]
+    set balanced_ns [expr {[dict get $section coarse_ns] + [dict get $section fine_ns] + 2e9 * $delay}]
+    set past_ns [expr {[dict get $section after_ns] - 1e9 * $delay}]
+    set comparator [expr {$tail * (1.0 + ((0.5 + $ratio / 2.0) * $balanced_ns + $past_ns) / [dict get $section period_ns]) \
+        + [dict get $op leak]}]
+    set dividers 0.0
+    foreach key {level_divider coarse_divider} {
+        set dividers [expr {$dividers + $vdd / (2.0 * [divider_half $spec [dict get $section $key] $res $temp])}]
+    }
+    set current [expr {1e6 * (2.0 * $comparator + $dividers)}]
+
+    # Input capacitance: the input switches' channels and drains, and the pair's gate, whose
+    # gate-source part the tail bootstraps while the pair is steered (register high)
+    set channel [expr {2.0 * $kuslope::sizing::cox * [dict get $section input w] * [dict get $section input l]}]
+    set fixed [expr {$channel + 3.0 * [drain_fF [dict get $section input]] + 2.0 * $kuslope::sizing::overlap * [dict get $section pair w]}]
+    set gate [expr {2.0 / 3.0 * $kuslope::sizing::cox * [dict get $section pair w] * [dict get $section pair l]}]
+    set cin {}
+    foreach share {0.95 0.75 0.55} {
+        set level [expr {$share * $vdd}]
+        set steer [expr {1.0 / (1.0 + exp(-($level - $vdd / 2.0) / 0.05))}]
+        dict set cin [format %.0f [expr {100 * $share}]] [expr {$fixed + $gate * (1.0 - 0.8 * $steer)}]
+    }
+    set slave [dict get $section slave_ff]
+    set curvature [expr {([dict get $cin 95] + [dict get $cin 55] - 2.0 * [dict get $cin 75]) / 0.08}]
+    set cin_pct [expr {100.0 * (($slave + [dict get $cin 75] + $curvature * 0.0625 / 3.0) / ($slave + [dict get $cin 75] + $curvature * 0.04 / 3.0) - 1.0)}]
+
+    dict create delay_ns [expr {$delay * 1e9}] trip_pct $trip_pct trip_mv [expr {-1e3 * $rate * $delay}] \
+        current_ua $current cin_95_ff [dict get $cin 95] cin_75_ff [dict get $cin 75] cin_55_ff [dict get $cin 55] \
+        cin_pct $cin_pct tail_ua [expr {1e6 * $tail}] gm_us [expr {1e6 * [dict get $op gm]}] \
+        gds_us [expr {1e6 * [dict get $op gds]}]
+}
+
+# Offset left after zeroing, referred to the input, in V: the zeroing level's divider and
+# the output node's offset over the loop gain. The kit's resistor mismatch is taken from
+# the study's samples of the 0.35 by 100 um divider (4.8 mV) and scaled with the area.
+proc kuslope::sizing::comparator_sigma {spec sizes} {
+    set section [dict get $spec comparator]
+    set divider [dict get $section level_divider]
+    set area [expr {[dict get $divider w] * [dict get $divider l]}]
+    set level [expr {[dict get $section level_sigma_mv] * 1e-3 * sqrt(35.0 / $area)}]
+    set op [balance $section $sizes tt 27 [dict get $spec vdd]]
+    set gain [expr {[dict get $sizes ratio] * [dict get $op gm] / [dict get $op gds]}]
+    set output [expr {[sigma_vt 0.84 0.35] / $gain}]
+    expr {sqrt($level * $level + $output * $output)}
+}
+
+# A share that no candidate meets stops the step, unless the sizing input records it as out
+# of reach (with the study's best figure); then the candidate nearest to it is kept.
+proc kuslope::sizing::size_comparator {spec {register {}}} {
+    set section [comparator_spec $spec]
+    set shares [dict get $section shares]
+    set reach [dict get $section out_of_reach]
+    set best {}
+    set failures {}
+    foreach units [dict get $section tail_units] {
+        foreach ratio [dict get $section ratio] {
+            set sizes [dict create tail_units $units ratio $ratio]
+            set figures {}
+            set worst [dict create corner_pct 0 current_ua 0 cin_pct 0]
+            set misses {}
+            dict for {name point} [dict get $section points] {
+                set result [comparator_point $spec $sizes $point]
+                dict set figures $name $result
+                foreach share {corner_pct current_ua cin_pct} figure {trip_pct current_ua cin_pct} {
+                    set value [expr {abs([dict get $result $figure])}]
+                    if {$value > [dict get $worst $share]} {
+                        dict set worst $share $value
+                        dict set worst ${share}_at $name
+                    }
+                    if {$value > [dict get $shares $share] && ![dict exists $misses $share]} {
+                        dict set misses $share $name
+                    }
+                }
+            }
+            set sigma [comparator_sigma $spec $sizes]
+            set mismatch [expr {300.0 * $sigma / ([dict get $spec vdd] / 2.0)}]
+            dict set worst mismatch_pct $mismatch
+            if {$mismatch > [dict get $shares mismatch_pct]} {
+                dict set misses mismatch_pct tt
+            }
+            set blocking [dict filter $misses script {share at} {expr {![dict exists $reach $share]}}]
+            if {[dict size $blocking] > 0} {
+                dict for {share at} $blocking {
+                    lappend failures [list $share $at $units $ratio]
+                }
+                continue
+            }
+            # Nearest to the slope shares first, then the lower current
+            set cost [expr {[dict get $worst corner_pct] + $mismatch}]
+            if {$best eq "" || $cost < [dict get $best cost] - 1e-6 ||
+                    (abs($cost - [dict get $best cost]) <= 1e-6 && [dict get $worst current_ua] < [dict get $best worst current_ua])} {
+                set best [dict create sizes $sizes figures $figures worst $worst misses $misses cost $cost sigma_mv [expr {1e3 * $sigma}]]
+            }
+        }
+    }
+    if {$best eq ""} {
+        lassign [lindex $failures 0] share at units ratio
+        return -code error "sizing: size_comparator finds no tail and mirror ratio that meets the $share share\
+            ([dict get $shares $share]) at $at; the first candidate tried, $units tail units and ratio $ratio, misses it there"
+    }
+    return $best
+}
+
+# Zeroing loop: the comparator is a unity-gain follower onto the stored gate. o1 drives the
+# store through the feedback switch as a current, so the store sets the dominant pole and
+# the switch only splits o1's own capacitance off (a pole at 1/(R C_o1)). The mirror nodes
+# give the other poles, the far half of the pair through two of them.
+proc kuslope::sizing::loop_point {spec sizes store feedback point} {
+    set section [dict get $spec comparator]
+    dict with point {}
+    set ratio [dict get $sizes ratio]
+    set op [balance $section $sizes $process $temp $vdd]
+    set nodes [comparator_nodes $section $ratio]
+    set capacitance [expr {([kuslope::design::mim_fF $store $store] + [dict get $nodes o1]) * 1e-15}]
+    set transconductance [expr {$ratio * [dict get $op gm]}]
+    set gain [expr {$transconductance / [dict get $op gds]}]
+    set ugf [expr {$transconductance / (2.0 * acos(-1) * $capacitance)}]
+
+    set level [expr {$vdd / 2.0}]
+    set switch [device nfet_01v8_lvt $process $temp $feedback vgs [expr {$vdd - $level}] vds 0.1]
+    set switch_ohm [expr {0.1 / [id $switch]}]
+    set poles [dict create \
+        d1 [expr {[dict get $op gm_load] / (2.0 * acos(-1) * [dict get $nodes d1] * 1e-15)}] \
+        d2 [expr {[dict get $op gm_load] / (2.0 * acos(-1) * [dict get $nodes d2] * 1e-15)}] \
+        d5 [expr {[dict get $op gm_sink] / (2.0 * acos(-1) * [dict get $nodes d5] * 1e-15)}] \
+        switch [expr {1.0 / (2.0 * acos(-1) * $switch_ohm * [dict get $nodes o1] * 1e-15)}]]
+    set degrees [expr {180.0 / acos(-1)}]
+    set lag [expr {0.5 * atan($ugf / [dict get $poles d1]) + 0.5 * (atan($ugf / [dict get $poles d2]) + atan($ugf / [dict get $poles d5])) \
+        + atan($ugf / [dict get $poles switch])}]
+    set margin [expr {90.0 - $degrees * $lag}]
+
+    # Charge of the feedback switch's channel, half of it left on the store when it opens
+    set charge [expr {$kuslope::sizing::cox * [dict get $feedback w] * [dict get $feedback l] * max($vdd - $level - 0.45, 0) / 2.0 \
+        + $kuslope::sizing::overlap * [dict get $feedback w] * $vdd}]
+    set injection [expr {$charge / [kuslope::design::mim_fF $store $store]}]
+    dict create loop_gain_db [expr {20.0 * log10($gain)}] ugf_mhz [expr {$ugf / 1e6}] pm_deg $margin \
+        settle_ns [expr {1e9 / (2.0 * acos(-1) * $ugf)}] injection_mv [expr {1e3 * $injection}]
+}
+
+proc kuslope::sizing::size_stabiliser {spec comparator} {
+    set section [comparator_spec $spec]
+    set shares [dict get $section shares]
+    set sizes [dict get $comparator sizes]
+    set feedback [dict get $section feedback]
+    set window [expr {[dict get $section coarse_ns] + [dict get $section fine_ns]}]
+    set nearest {}
+    foreach store [lsort -real [dict get $section store]] {
+        set figures {}
+        set fail {}
+        dict for {name point} [dict get $section points] {
+            set result [loop_point $spec $sizes $store $feedback $point]
+            dict set figures $name $result
+            if {$fail ne ""} {
+                continue
+            }
+            if {[dict get $result pm_deg] < [dict get $shares margin_deg]} {
+                set fail [list margin_deg $name [format "a phase margin of %.1f degrees against %s" [dict get $result pm_deg] [dict get $shares margin_deg]]]
+            } elseif {[dict get $result settle_ns] * [dict get $shares settle_tau] > $window} {
+                set fail [list settle_tau $name [format "a loop time constant of %.2f ns, %s of which exceed the %.0f ns of zeroing" \
+                    [dict get $result settle_ns] [dict get $shares settle_tau] $window]]
+            } elseif {[dict get $result injection_mv] > [dict get $shares injection_mv]} {
+                set fail [list injection_mv $name [format "%.2f mV of switch charge on the store against %s mV" \
+                    [dict get $result injection_mv] [dict get $shares injection_mv]]]
+            }
+        }
+        if {$fail eq ""} {
+            return [dict create store [dict create w $store l $store] feedback $feedback figures $figures]
+        }
+        set nearest $fail
+    }
+    lassign $nearest share at words
+    return -code error "sizing: size_stabiliser finds no store from [lindex [lsort -real [dict get $section store]] 0] to\
+        [lindex [lsort -real [dict get $section store]] end] um that meets $share at $at; the largest gives $words"
+}
+
+proc kuslope::sizing::comparator_report {comparator stabiliser} {
+    set sizes [dict get $comparator sizes]
+    set lines [list "" [format "comparator: %d tail units, output mirror %d:1, offset sigma %.2f mV after zeroing" \
+        [dict get $sizes tail_units] [dict get $sizes ratio] [dict get $comparator sigma_mv]]]
+    lappend lines "point delay_ns trip_pct trip_mv current_ua cin_95_ff cin_75_ff cin_55_ff cin_pct loop_gain_db ugf_mhz pm_deg injection_mv"
+    dict for {name figures} [dict get $comparator figures] {
+        set loop [dict get $stabiliser figures $name]
+        lappend lines [format "%s %.3f %.3f %.2f %.2f %.2f %.2f %.2f %.3f %.1f %.1f %.1f %.2f" $name \
+            [dict get $figures delay_ns] [dict get $figures trip_pct] [dict get $figures trip_mv] [dict get $figures current_ua] \
+            [dict get $figures cin_95_ff] [dict get $figures cin_75_ff] [dict get $figures cin_55_ff] [dict get $figures cin_pct] \
+            [dict get $loop loop_gain_db] [dict get $loop ugf_mhz] [dict get $loop pm_deg] [dict get $loop injection_mv]]
+    }
+    dict for {share at} [dict get $comparator misses] {
+        lappend lines "misses the $share share at $at (out of reach in the sizing input)"
+    }
+    return $lines
+}
+
+# PREDICTION AGAINST THE STUDY
+# make check-sizing runs the study on the design file's comparator block at the study's
+# points and compares delay, current and phase margin with the prediction for the same
+# sizes. Each miss is a row sizing:comparator:POINT:FIGURE on signoff/pending.
+
+namespace eval kuslope::comparator {
+    variable limits {delay_ns {relative 0.15} current_ua {relative 0.15} pm_deg {absolute 10.0}}
+    variable simulated_names {delay_ns delay_slave_ns current_ua current_ua pm_deg pm_deg}
+}
+
+proc kuslope::comparator::predict {spec design tables} {
+    kuslope::tables::use $tables
+    check $design
+    set sizes [dict create tail_units [dict get $design comparator tail units] ratio [dict get $design comparator ratio]]
+    set store [dict get $design stabiliser store w]
+    set feedback [dict get $design stabiliser feedback]
+    set section [kuslope::sizing::comparator_spec $spec]
+    set predicted {}
+    dict for {name point} [dict get $section points] {
+        set figures [kuslope::sizing::comparator_point $spec $sizes $point]
+        set loop [kuslope::sizing::loop_point $spec $sizes $store $feedback $point]
+        dict set predicted $name [dict create delay_ns [dict get $figures delay_ns] \
+            current_ua [dict get $figures current_ua] pm_deg [dict get $loop pm_deg]]
+    }
+    return $predicted
+}
+
+# Figures of one attempt from the study's figures.csv: point to figure to value, and the
+# error rows as point to message
+proc kuslope::comparator::read_study {path attempt} {
+    if {![file readable $path]} {
+        return -code error "comparator: cannot read the study's figures $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "attempt,point,figure,value"} {
+        return -code error "comparator: $path does not start with the study's header"
+    }
+    set figures {}
+    set errors {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^([^,]+),([^,]+),([^,]+),(.*)$} $line -> row point figure value]} {
+            return -code error "comparator: $path has the unreadable row '$line'"
+        }
+        if {$row ne $attempt} {
+            continue
+        }
+        if {[string match *_error $figure]} {
+            dict lappend errors $point [string trim $value \"]
+        } elseif {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            return -code error "comparator: $path gives $figure at $point as '$value'"
+        } else {
+            dict set figures $point $figure $value
+        }
+    }
+    return [dict create figures $figures errors $errors]
+}
+
+proc kuslope::comparator::compare {points predicted study pending} {
+    variable limits
+    variable simulated_names
+    set lines [list [format "%-14s %8s %8s %7s  %8s %8s %7s  %7s %7s %6s" point \
+        "pred ns" "sim ns" "diff %" "pred uA" "sim uA" "diff %" "pred deg" "sim deg" "diff"]]
+    set failures {}
+    set misses {}
+    set compared {}
+    foreach name $points {
+        if {[dict exists $study errors $name]} {
+            lappend failures "$name: the study run failed: [join [dict get $study errors $name] {; }]"
+            continue
+        }
+        if {![dict exists $predicted $name]} {
+            lappend failures "$name: no prediction"
+            continue
+        }
+        set row [format %-14s $name]
+        set complete 1
+        set pairs {}
+        foreach {figure simulated_name} $simulated_names {
+            if {![dict exists $study figures $name $simulated_name]} {
+                lappend failures "$name: the study gives no $simulated_name"
+                set complete 0
+                continue
+            }
+            if {![dict exists $predicted $name $figure]} {
+                lappend failures "$name: the prediction has no $figure"
+                set complete 0
+                continue
+            }
+            dict set pairs $figure [list [dict get $predicted $name $figure] [dict get $study figures $name $simulated_name]]
+        }
+        if {!$complete} {
+            continue
+        }
+        dict set compared $name 1
+        dict for {figure pair} $pairs {
+            lassign $pair value simulated
+            lassign [dict get $limits $figure] kind limit
+            if {$kind eq "relative"} {
+                if {!($simulated > 0)} {
+                    lappend failures "$name: the simulated $figure is $simulated"
+                    set difference inf
+                } else {
+                    set difference [expr {($value - $simulated) / $simulated}]
+                }
+                append row [format " %8.3f %8.3f %+7.1f " $value $simulated [expr {100 * $difference}]]
+            } else {
+                set difference [expr {$value - $simulated}]
+                append row [format " %7.1f %7.1f %+6.1f" $value $simulated $difference]
+            }
+            if {abs($difference) > $limit} {
+                dict set misses sizing:comparator:$name:$figure [format "predicted %.3f, study %.3f" $value $simulated]
+            }
+        }
+        lappend lines $row
+    }
+    if {[dict size $misses]} {
+        lappend lines "" "misses:"
+    }
+    dict for {key words} $misses {
+        lappend lines "$key  $words"
+        if {![dict exists $pending $key]} {
+            lappend failures "$key is a miss that signoff/pending does not list"
+        }
+    }
+    foreach key [dict keys $pending sizing:comparator:*] {
+        if {![regexp {^sizing:comparator:([^:]+):(\w+)$} $key -> name figure] || $name ni $points || ![dict exists $limits $figure]} {
+            lappend failures "$key in signoff/pending names no point and figure of the comparator check"
+        } elseif {[dict exists $compared $name] && ![dict exists $misses $key]} {
+            lappend failures "$key is listed but met: drop it"
+        }
+    }
+    return [dict create lines $lines failures $failures misses [dict size $misses] points [llength $points]]
+}
+
+proc kuslope::comparator::check_text {result} {
+    set lines [dict get $result lines]
+    set failures [dict get $result failures]
+    if {[llength $failures]} {
+        lappend lines ""
+        foreach failure $failures {
+            lappend lines "check-comparator: $failure"
+        }
+        lappend lines "check-comparator: failed, [llength $failures] problem[expr {[llength $failures] == 1 ? "" : "s"}]"
+        return [list 1 [join $lines \n]]
+    }
+    lappend lines "" "check-comparator: [dict get $result points] points, [dict get $result misses] misses, all listed"
+    return [list 0 [join $lines \n]]
 }

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set kuslope_root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {design xschem bench tables tables_check sizing check_sizing} {
+foreach module {design xschem bench tables tables_check comparator sizing check_sizing} {
     set path [file join $kuslope_root tool $module.tcl]
     if {[file exists $path]} {
         source $path
@@ -15,7 +15,8 @@ proc kuslope::usage {} {
        tclsh tool/kuslope.tcl compare \[-corners LIST\] \[-temps LIST\] \[-tables DIR\]\n\
        tclsh tool/kuslope.tcl lookups \[-count N\] \[-tables DIR\]\n\
        tclsh tool/kuslope.tcl size \[-spec FILE\] \[-tables DIR\] \[-out FILE\] \[-report FILE\]\n\
-       tclsh tool/kuslope.tcl check-sizing \[-grid 0|1\] \[-tables DIR\] \[-out DIR\] \[-signoff PROGRAM\]"
+       tclsh tool/kuslope.tcl check-sizing \[-grid 0|1\] \[-tables DIR\] \[-out DIR\] \[-signoff PROGRAM\]\n\
+       tclsh tool/kuslope.tcl check-comparator \[-tables DIR\] \[-spec FILE\] \[-design FILE\] \[-out DIR\] \[-jobs N\]"
 }
 
 # Options after the step, each with a value, over the step's defaults
@@ -89,6 +90,28 @@ proc kuslope::main {argv} {
                 -out [file join $build check_sizing] -signoff signoff] [lrange $argv 1 end]]
             set code [kuslope::check_sizing::main [dict get $options -grid] [dict get $options -tables] \
                 [dict get $options -out] [dict get $options -signoff]]
+            if {$code} {
+                exit $code
+            }
+        }
+        check-comparator {
+            set options [options [dict create -tables [file join $build tables] -spec [file join $kuslope_root design spec.tcl] \
+                -design [file join $kuslope_root design tile.tcl] -out [file join $build check_sizing comparator] -jobs 2] \
+                [lrange $argv 1 end]]
+            set out [file normalize [dict get $options -out]]
+            set study [file join $kuslope_root doc studies comparator.tcl]
+            puts "check-comparator: tclsh $study -attempts design -samples 0 -out $out"
+            exec [info nameofexecutable] $study -attempts design -samples 0 -out $out \
+                -design [dict get $options -design] -jobs [dict get $options -jobs] >@ stdout 2>@ stderr
+            set spec [kuslope::sizing::load_spec [dict get $options -spec]]
+            set design [kuslope::design::load [dict get $options -design]]
+            set predicted [kuslope::comparator::predict $spec $design [dict get $options -tables]]
+            set study [kuslope::comparator::read_study [file join $out figures.csv] design]
+            set corners [kuslope::check_sizing::corners [file join $kuslope_root signoff kuslope.limits.toml]]
+            set points [dict keys $corners]
+            set pending [kuslope::check_sizing::read_pending [file join $kuslope_root signoff pending]]
+            lassign [kuslope::comparator::check_text [kuslope::comparator::compare $points $predicted $study $pending]] code text
+            puts $text
             if {$code} {
                 exit $code
             }

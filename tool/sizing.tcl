@@ -811,7 +811,23 @@ proc kuslope::sizing::size {spec} {
     dict set design regs ctrl_tt [format %.4f [dict get $lock ctrl_v]]
     dict set design regs trim_offset [format %.4f [dict get $lock trim_offset]]
     set current [predict_current $spec $register $slave]
-    return [dict create design $design register $register slave $slave switches $switches current $current]
+
+    set comparator [size_comparator $spec]
+    set stabiliser [size_stabiliser $spec $comparator]
+    set section [dict get $spec comparator]
+    set sizes [dict get $comparator sizes]
+    dict set design comparator [dict create \
+        pair [dict get $section pair] load [dict get $section load] sink [dict get $section sink] \
+        ratio [dict get $sizes ratio] \
+        tail [dict merge [dict get $section tail] [dict create units [dict get $sizes tail_units]]] \
+        input [dict get $section input] zero [dict get $section zero] bias_ua [dict get $section bias_ua]]
+    dict set design stabiliser [dict create \
+        store [dict get $stabiliser store] feedback [dict get $stabiliser feedback] \
+        decouple [dict get $section decouple] level_divider [dict get $section level_divider] \
+        coarse_divider [dict get $section coarse_divider] \
+        coarse_ns [dict get $section coarse_ns] fine_ns [dict get $section fine_ns]]
+    return [dict create design $design register $register slave $slave switches $switches current $current \
+        comparator $comparator stabiliser $stabiliser]
 }
 
 # Lock CTRL, master current and nominal trim of a sized design at any point
@@ -869,6 +885,16 @@ proc kuslope::sizing::design_text {result source} {
         lappend lines [format "    %-11s %s" $key [dict get $design regs $key]]
     }
     lappend lines "\}"
+    foreach section {comparator stabiliser} {
+        lappend lines "" "$section \{"
+        dict for {key value} [dict get $design $section] {
+            if {[llength $value] > 1} {
+                set value "{$value}"
+            }
+            lappend lines [format "    %-14s %s" $key $value]
+        }
+        lappend lines "\}"
+    }
     return "[join $lines \n]\n"
 }
 
@@ -891,6 +917,9 @@ proc kuslope::sizing::report_text {result} {
             [dict get $switches pre_slave recharge_ns] [dict get $switches pre_slave leakage_share]] \
         [format "m2_master turn-on step %.2f mV, m2_slave %.2f mV (model, worst point)" \
             [dict get $switches m2_master step_mv] [dict get $switches m2_slave step_mv]]
+    if {[dict exists $result comparator]} {
+        lappend lines {*}[comparator_report [dict get $result comparator] [dict get $result stabiliser]]
+    }
     return "[join $lines \n]\n"
 }
 

@@ -33,6 +33,8 @@ namespace eval study {
         5 {file attempt5.spice loop held name "zeroed current-mirror comparator, 3 uA tail, input gate, 2 % delay offset in the zeroing level"}
         6 {file attempt6.spice loop held name "zeroed current-mirror comparator, shorter input gate"}
         7 {file attempt7.spice loop held name "zeroed current-mirror comparator, split input gate"}
+        8 {file attempt8.spice loop held name "zeroed current-mirror comparator, split input gate, wide zeroing divider"}
+        9 {file attempt9.spice loop held name "attempt 8 with a wider coarse switch"}
         design {file "" loop held name "the design file's comparator block"}
     }
 
@@ -295,7 +297,7 @@ proc study::main {argv} {
     variable attempts
     variable shares
     variable written
-    set options [dict create -jobs 6 -attempts {1 2 3 4 5 6 7} -samples 40 \
+    set options [dict create -jobs 6 -attempts {1 2 3 4 5 6 7 8 9} -samples 40 \
         -out [file join $root build studies comparator] -design [file join $root design tile.tcl]]
     foreach {name value} $argv {
         if {![dict exists $options $name]} {
@@ -378,6 +380,7 @@ proc study::main {argv} {
 
         # Mismatch at tt, the slave's slope-equivalent trip
         set trips {}
+        set levels {}
         set missing 0
         for {set seed 1} {$seed <= $samples} {incr seed} {
             set folder [file join $out $attempt mc seed_$seed]
@@ -386,7 +389,10 @@ proc study::main {argv} {
                 continue
             }
             lappend trips [dict get $figures trip_slave_pct]
-            puts $csv "$attempt,seed_$seed,trip_slave_pct,[format %.6g [dict get $figures trip_slave_pct]]"
+            lappend levels [dict get $figures level_v]
+            foreach name {trip_slave_pct level_v held_v} {
+                puts $csv "$attempt,seed_$seed,$name,[format %.6g [dict get $figures $name]]"
+            }
         }
         if {$samples > 0} {
             if {$missing > 0 || [llength $trips] < 2} {
@@ -395,6 +401,9 @@ proc study::main {argv} {
             } else {
                 set spread [kuslope::study::spread $trips]
                 set three [expr {3.0 * [dict get $spread sigma]}]
+                set level [kuslope::study::spread $levels]
+                lappend report [format "zeroing level over the samples: mean %.4f V, sigma %.2f mV" \
+                    [dict get $level mean] [expr {1000.0 * [dict get $level sigma]}]]
                 lappend report [format "mismatch at tt over %d samples: slave trip mean %.3f %%, sigma %.3f %%, 3 sigma %.3f %% (share %.2f %%)" \
                     $samples [dict get $spread mean] [dict get $spread sigma] $three [dict get $shares mismatch_pct]]
                 puts $csv "$attempt,mc,trip_slave_sigma_pct,[format %.6g [dict get $spread sigma]]"
