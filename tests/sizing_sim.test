@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 namespace eval sizing_sim_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach module {design tables sizing} {
+foreach module {design tables comparator sizing} {
     source [file join $sizing_sim_test::root tool $module.tcl]
 }
 

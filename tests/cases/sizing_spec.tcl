@@ -36,3 +36,37 @@ start {
     pre_master {w 1.5 l 0.35}
     pre_slave  {w 0.84 l 0.35}
 }
+comparator {
+    bias_ua 0.5
+    period_ns 200
+    coarse_ns 13
+    fine_ns 7
+    after_ns 23
+    slave_ff 270
+    delay_fit 0.657
+    level_sigma_mv 4.8
+    shares {corner_pct 0.50 mismatch_pct 0.70 current_ua 13.0 cin_pct 0.10 margin_deg 60 settle_tau 5 injection_mv 2.0}
+    out_of_reach {
+        corner_pct "test case"
+        current_ua "test case"
+        cin_pct "test case"
+    }
+    points {
+        tt           {process tt temp 27 vdd 1.80 res typical}
+        ss_cold_low  {process ss temp -40 vdd 1.62 res high}
+    }
+    pair           {w 1.0 l 0.5}
+    load           {w 0.42 l 0.5}
+    sink           {w 0.42 l 0.5}
+    input          {w 0.84 l 0.35}
+    zero           {w 0.42 l 0.15}
+    tail           {w 1.0 l 2}
+    tail_units     {8}
+    ratio          {2}
+    store          {10}
+    feedback       {w 0.42 l 0.15}
+    decouple       {w 10 l 10}
+    level_divider  {w 1.41 l 400}
+    coarse_divider {w 0.35 l 100}
+    xhigh          {sheet {typical 2000 low 1700 high 2300} tc1 -1.47e-3 tc2 2.7e-6}
+}
