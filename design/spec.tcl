@@ -64,9 +64,9 @@ start {
 # Comparators: the circuit of the sizing study's attempt 8 (doc/tr_comp.md). The steps
 # choose the tail, the output mirror ratio and the stored-gate MIM, and predict at the
 # study's points. after_ns is the time from the crossing to the precharge in the study's
-# ramp (20 ns of ramp past VDD/2 and 3 ns of hold). delay_fit scales the delay model to the study run at tt, and
-# level_sigma_mv is the zeroing level's sigma that the study measured on a 0.35 by
-# 100 um divider (attempt 7, 40 samples).
+# ramp (20 ns of ramp past VDD/2 and 3 ns of hold). delay_fit scales the delay model to the
+# study run at tt. xhigh holds the kit's res_xhigh_po numbers (sheet per corner, width and
+# length loss, head, temperature coefficients) from its combined model files.
 comparator {
     bias_ua 0.5
     period_ns 200
@@ -75,7 +75,6 @@ comparator {
     after_ns 23
     slave_ff 270
     delay_fit 0.657
-    level_sigma_mv 4.8
     shares {corner_pct 0.50 mismatch_pct 0.70 current_ua 13.0 cin_pct 0.10 margin_deg 60 settle_tau 5 injection_mv 2.0}
     out_of_reach {
         corner_pct "nine recorded attempts; the best, attempt 8, spans -0.32 to 2.44 %"
@@ -105,5 +104,6 @@ comparator {
     decouple       {w 10 l 10}
     level_divider  {w 1.41 l 400}
     coarse_divider {w 0.35 l 100}
-    xhigh          {sheet {typical 2000 low 1700 high 2300} tc1 -1.47e-3 tc2 2.7e-6}
+    xhigh          {sheet {typical 2000 low 1700 high 2300} width_loss 0.056 length_loss 0.0592 head 188.2
+                    tc1 {-0.00147 -0.0000005} tc2 0.0000027 head_tc {-0.00043 -0.000013}}
 }

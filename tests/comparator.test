@@ -267,23 +267,28 @@ test comparator-4.7 {a candidate count that is no whole number fails} -body {
 
 # HAND CALCULATIONS
 
-test comparator-5.0 {the level divider half at 25 C and res typical is 2000 ohm/sq over 400/1.41 squares} -body {
+test comparator-5.0 {the level divider half at 25 C and res typical: body on the effective length and width, and two heads} -body {
     set half [kuslope::sizing::divider_half [comparator_test::spec] {w 1.41 l 400} typical 25]
-    expr {abs($half / (2000.0 * 400 / 1.41) - 1) < 1e-3}
+    set weff [expr {1.41 - 0.056}]
+    set hand [expr {2000.0 * (400 - 0.0592) / $weff + 2 * 188.2 / ($weff + 1.41)}]
+    expr {abs($half / $hand - 1) < 1e-3}
 } -result 1
 
 test comparator-5.1 {the coarse divider half at 0.35 um takes the narrowed width} -body {
     set half [kuslope::sizing::divider_half [comparator_test::spec] {w 0.35 l 100} typical 25]
-    set narrowed [expr {2000.0 * 100 / (0.35 - 0.0672 * (0.69 - 0.35))}]
+    set weff [expr {0.35 - 0.056 - 0.0672 * (0.69 - 0.35)}]
+    set narrowed [expr {2000.0 * (100 - 0.0592) / $weff + 2 * 188.2 / ($weff + 1.41)}]
     list [expr {abs($half / $narrowed - 1) < 1e-3}] [expr {abs($half / (2000.0 * 100 / 0.35) - 1) > 0.05}]
 } -result {1 1}
 
-test comparator-5.2 {at 125 C and res high a divider half scales with the sheet and the body coefficients} -body {
+test comparator-5.2 {at 125 C and res high the body scales with the sheet and the kit's sheet-dependent tc1} -body {
     set spec [comparator_test::spec]
-    set cold [kuslope::sizing::divider_half $spec {w 1.41 l 400} typical 25]
     set hot [kuslope::sizing::divider_half $spec {w 1.41 l 400} high 125]
-    set factor [expr {2300.0 / 2000 * (1 - 1.47e-3 * 100 + 2.7e-6 * 100 * 100)}]
-    expr {abs($hot / $cold / $factor - 1) < 1e-3}
+    set weff [expr {1.41 - 0.056}]
+    set tc1 [expr {-1.47e-3 - 5e-7 * 2300}]
+    set body [expr {2300.0 * (400 - 0.0592) / $weff * (1 + $tc1 * 100 + 2.7e-6 * 100 * 100)}]
+    set heads [expr {2 * 188.2 / ($weff + 1.41) * (1 - 4.3e-4 * 100 - 1.3e-5 * 100 * 100)}]
+    expr {abs($hot / ($body + $heads) - 1) < 1e-3}
 } -result 1
 
 test comparator-5.3 {a divider half against the kit's res_xhigh_po body and head equations at tt} -body {
@@ -350,12 +355,12 @@ test comparator-5.7 {o1 falls later on a larger node, and a node far too large s
     list [expr {$small > 0 && $large > $small}] $message
 } -result {1 {sizing: o1 does not fall to the NOR threshold within 100 ns of the crossing}}
 
-test comparator-5.8 {the zeroed offset is the level divider's 4.8 mV scaled to its area with the output offset over the loop gain} -body {
+test comparator-5.8 {the zeroed offset is the level divider's kit mismatch with the output offset over the loop gain} -body {
     set spec [comparator_test::spec]
     set section [dict get $spec comparator]
     set sizes {tail_units 8 ratio 2}
     set sigma [kuslope::sizing::comparator_sigma $spec $sizes]
-    set level [expr {4.8e-3 * sqrt(35.0 / (1.41 * 400))}]
+    set level [expr {0.9 * sqrt(2.0) * 0.0464 / sqrt(1.41 * 400) / 2.0}]
     set op [kuslope::sizing::balance $section $sizes tt 27 1.80]
     set output [expr {[kuslope::sizing::sigma_vt 0.84 0.35] * [dict get $op gds] / (2 * [dict get $op gm])}]
     list [expr {abs($sigma / sqrt($level * $level + $output * $output) - 1) < 0.01}] \

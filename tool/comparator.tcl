@@ -161,19 +161,31 @@ proc kuslope::sizing::drain_fF {sizes} {
     expr {$junction * [dict get $sizes w]}
 }
 
-# One half of a res_xhigh_po divider at a point, in ohm, from the kit's sheet and body coefficients
+# One half of a res_xhigh_po divider at a point, in ohm, by the kit's equations: the body
+# on the effective length and width (narrowed below 0.69 um for current crowding) with
+# its temperature coefficients, and a head at each end
 proc kuslope::sizing::divider_half {spec sizes res temp} {
     variable xhigh_weff_loss
     set w [dict get $sizes w]
-    set weff [expr {$w - $xhigh_weff_loss * max(0.69 - $w, 0)}]
-    set sheet [dict get $spec comparator xhigh sheet $res]
+    set l [dict get $sizes l]
+    set xhigh [dict get $spec comparator xhigh]
+    set width [expr {$w - [dict get $xhigh width_loss] - $xhigh_weff_loss * max(0.69 - $w, 0)}]
+    set length [expr {$l - [dict get $xhigh length_loss]}]
+    if {$width <= 0 || $length <= 0} {
+        return -code error "sizing: a res_xhigh_po of $w by $l um has no effective width or length"
+    }
+    set sheet [dict get $xhigh sheet $res]
     set delta [expr {$temp - 25.0}]
-    set factor [expr {1.0 + [dict get $spec comparator xhigh tc1] * $delta + [dict get $spec comparator xhigh tc2] * $delta * $delta}]
-    expr {$sheet * [dict get $sizes l] / $weff * $factor}
+    lassign [dict get $xhigh tc1] base per_sheet
+    set tc1 [expr {$base + $per_sheet * $sheet}]
+    set body [expr {$sheet * $length / $width * (1.0 + $tc1 * $delta + [dict get $xhigh tc2] * $delta * $delta)}]
+    lassign [dict get $xhigh head_tc] head_tc1 head_tc2
+    set head [expr {[dict get $xhigh head] / ($width + 1.41) * (1.0 + $head_tc1 * $delta + $head_tc2 * $delta * $delta)}]
+    expr {$body + 2.0 * $head}
 }
 
 proc kuslope::sizing::comparator_spec {spec} {
-    set keys {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit level_sigma_mv shares out_of_reach points
+    set keys {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit shares out_of_reach points
               pair load sink input zero tail tail_units ratio store feedback decouple level_divider coarse_divider xhigh}
     if {![dict exists $spec comparator] || [catch {dict size [dict get $spec comparator]}]} {
         return -code error "sizing: the sizing input has no dict comparator"
@@ -184,7 +196,7 @@ proc kuslope::sizing::comparator_spec {spec} {
             return -code error "sizing: the sizing input has no entry comparator $key"
         }
     }
-    foreach key {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit level_sigma_mv} {
+    foreach key {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit} {
         number "comparator $key" [dict get $section $key] 1e-3 1e4
     }
     foreach key {pair load sink input zero tail feedback decouple level_divider coarse_divider} {
@@ -237,7 +249,18 @@ proc kuslope::sizing::comparator_spec {spec} {
         number "comparator point $name temp" [dict get $point temp] -55 175
     }
     foreach key {typical low high} {
+        if {![dict exists $section xhigh sheet $key]} {
+            return -code error "sizing: the sizing input has no entry comparator xhigh sheet $key"
+        }
         number "comparator xhigh sheet $key" [dict get $section xhigh sheet $key] 100 10000
+    }
+    foreach {key count} {width_loss 1 length_loss 1 head 1 tc1 2 tc2 1 head_tc 2} {
+        if {![dict exists $section xhigh $key] || [llength [dict get $section xhigh $key]] != $count} {
+            return -code error "sizing: the sizing input has no entry comparator xhigh $key of $count numbers"
+        }
+        foreach value [dict get $section xhigh $key] {
+            number "comparator xhigh $key" $value -1e4 1e4
+        }
     }
     return $section
 }
@@ -379,15 +402,34 @@ proc kuslope::sizing::comparator_point {spec sizes point} {
         gds_us [expr {1e6 * [dict get $op gds]}]
 }
 
-# Offset left after zeroing, referred to the input, in V: the zeroing level's divider and
-# the output node's offset over the loop gain. The kit's resistor mismatch is taken from
-# the study's samples of the 0.35 by 100 um divider (4.8 mV) and scaled with the area.
+# The kit's mismatch of res_xhigh_po: sigma(dR/R) = coefficient / sqrt(W L), W and L in um
+proc kuslope::sizing::xhigh_mismatch {} {
+    variable xhigh_mm
+    if {![info exists xhigh_mm]} {
+        set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
+        if {![file readable $path]} {
+            return -code error "sizing: cannot read the kit's mismatch parameters $path"
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^\+\s*sw_mm_sky130_fd_pr__res_xhigh_po\s*=\s*(\S+)} $text -> value]} {
+            return -code error "sizing: no sw_mm of res_xhigh_po in $path"
+        }
+        set xhigh_mm $value
+    }
+    return $xhigh_mm
+}
+
+# Offset left after zeroing, referred to the input, in V: the zeroing level, whose two
+# resistors each vary by the kit's mismatch, and the output node's offset over the loop gain
 proc kuslope::sizing::comparator_sigma {spec sizes} {
     set section [dict get $spec comparator]
     set divider [dict get $section level_divider]
-    set area [expr {[dict get $divider w] * [dict get $divider l]}]
-    set level [expr {[dict get $section level_sigma_mv] * 1e-3 * sqrt(35.0 / $area)}]
-    set op [balance $section $sizes tt 27 [dict get $spec vdd]]
+    set vdd [dict get $spec vdd]
+    set resistor [expr {[xhigh_mismatch] / sqrt([dict get $divider w] * [dict get $divider l])}]
+    set level [expr {$vdd / 2.0 * sqrt(2.0) * $resistor / 2.0}]
+    set op [balance $section $sizes tt 27 $vdd]
     set gain [expr {[dict get $sizes ratio] * [dict get $op gm] / [dict get $op gds]}]
     set output [expr {[sigma_vt 0.84 0.35] / $gain}]
     expr {sqrt($level * $level + $output * $output)}
@@ -395,7 +437,7 @@ proc kuslope::sizing::comparator_sigma {spec sizes} {
 
 # A share that no candidate meets stops the step, unless the sizing input records it as out
 # of reach (with the study's best figure); then the candidate nearest to it is kept.
-proc kuslope::sizing::size_comparator {spec {register {}}} {
+proc kuslope::sizing::size_comparator {spec} {
     set section [comparator_spec $spec]
     set shares [dict get $section shares]
     set reach [dict get $section out_of_reach]
@@ -410,15 +452,14 @@ proc kuslope::sizing::size_comparator {spec {register {}}} {
             dict for {name point} [dict get $section points] {
                 set result [comparator_point $spec $sizes $point]
                 dict set figures $name $result
-                foreach share {corner_pct current_ua cin_pct} figure {trip_pct current_ua cin_pct} {
-                    set value [expr {abs([dict get $result $figure])}]
-                    if {$value > [dict get $worst $share]} {
-                        dict set worst $share $value
-                        dict set worst ${share}_at $name
-                    }
-                    if {$value > [dict get $shares $share] && ![dict exists $misses $share]} {
-                        dict set misses $share $name
-                    }
+            }
+            foreach share {corner_pct current_ua cin_pct} figure {trip_pct current_ua cin_pct} {
+                set magnitudes [dict map {name result} $figures {dict create value [expr {abs([dict get $result $figure])}]}]
+                set at [worst_point $magnitudes value 1]
+                dict set worst $share [dict get $magnitudes $at value]
+                dict set worst ${share}_at $at
+                if {[dict get $worst $share] > [dict get $shares $share]} {
+                    dict set misses $share $at
                 }
             }
             set sigma [comparator_sigma $spec $sizes]
@@ -486,6 +527,19 @@ proc kuslope::sizing::loop_point {spec sizes store feedback point} {
         settle_ns [expr {1e9 / (2.0 * acos(-1) * $ugf)}] injection_mv [expr {1e3 * $injection}]
 }
 
+# The point whose figure is largest (sense 1) or least (sense -1); of equal figures the
+# name that sorts first wins, so the order of the points does not matter
+proc kuslope::sizing::worst_point {figures key sense} {
+    set best {}
+    foreach name [lsort [dict keys $figures]] {
+        set value [expr {$sense * [dict get $figures $name $key]}]
+        if {$best eq "" || $value > [lindex $best 1] + 1e-12} {
+            set best [list $name $value]
+        }
+    }
+    return [lindex $best 0]
+}
+
 proc kuslope::sizing::size_stabiliser {spec comparator} {
     set section [comparator_spec $spec]
     set shares [dict get $section shares]
@@ -495,22 +549,22 @@ proc kuslope::sizing::size_stabiliser {spec comparator} {
     set nearest {}
     foreach store [lsort -real [dict get $section store]] {
         set figures {}
-        set fail {}
         dict for {name point} [dict get $section points] {
-            set result [loop_point $spec $sizes $store $feedback $point]
-            dict set figures $name $result
-            if {$fail ne ""} {
-                continue
-            }
-            if {[dict get $result pm_deg] < [dict get $shares margin_deg]} {
-                set fail [list margin_deg $name [format "a phase margin of %.1f degrees against %s" [dict get $result pm_deg] [dict get $shares margin_deg]]]
-            } elseif {[dict get $result settle_ns] * [dict get $shares settle_tau] > $window} {
-                set fail [list settle_tau $name [format "a loop time constant of %.2f ns, %s of which exceed the %.0f ns of zeroing" \
-                    [dict get $result settle_ns] [dict get $shares settle_tau] $window]]
-            } elseif {[dict get $result injection_mv] > [dict get $shares injection_mv]} {
-                set fail [list injection_mv $name [format "%.2f mV of switch charge on the store against %s mV" \
-                    [dict get $result injection_mv] [dict get $shares injection_mv]]]
-            }
+            dict set figures $name [loop_point $spec $sizes $store $feedback $point]
+        }
+        set least [worst_point $figures pm_deg -1]
+        set slowest [worst_point $figures settle_ns 1]
+        set largest [worst_point $figures injection_mv 1]
+        set fail {}
+        if {[dict get $figures $least pm_deg] < [dict get $shares margin_deg]} {
+            set fail [list margin_deg $least [format "a phase margin of %.1f degrees against %s" \
+                [dict get $figures $least pm_deg] [dict get $shares margin_deg]]]
+        } elseif {[dict get $figures $slowest settle_ns] * [dict get $shares settle_tau] > $window} {
+            set fail [list settle_tau $slowest [format "a loop time constant of %.2f ns, %s of which exceed the %.0f ns of zeroing" \
+                [dict get $figures $slowest settle_ns] [dict get $shares settle_tau] $window]]
+        } elseif {[dict get $figures $largest injection_mv] > [dict get $shares injection_mv]} {
+            set fail [list injection_mv $largest [format "%.2f mV of switch charge on the store against %s mV" \
+                [dict get $figures $largest injection_mv] [dict get $shares injection_mv]]]
         }
         if {$fail eq ""} {
             return [dict create store [dict create w $store l $store] feedback $feedback figures $figures]

@@ -368,7 +368,11 @@ proc study::main {argv} {
             }
             set row [format %-13s $point]
             foreach name {delay_slave_ns trip_slave_mv trip_slave_pct trip_master_mv current_ua loop_gain_db ugf_mhz pm_deg held_v level_v cin_pct} {
-                append row [expr {[dict exists $figures $name] ? [format " %9.3f" [dict get $figures $name]] : [format " %9s" -]}]
+                if {[dict exists $figures $name]} {
+                    append row [format " %9.3f" [dict get $figures $name]]
+                } else {
+                    append row [format " %9s" -]
+                }
             }
             lappend report $row
             dict for {name value} $figures {

@@ -44,7 +44,6 @@ comparator {
     after_ns 23
     slave_ff 270
     delay_fit 0.657
-    level_sigma_mv 4.8
     shares {corner_pct 0.50 mismatch_pct 0.70 current_ua 13.0 cin_pct 0.10 margin_deg 60 settle_tau 5 injection_mv 2.0}
     out_of_reach {
         corner_pct "test case"
@@ -68,5 +67,6 @@ comparator {
     decouple       {w 10 l 10}
     level_divider  {w 1.41 l 400}
     coarse_divider {w 0.35 l 100}
-    xhigh          {sheet {typical 2000 low 1700 high 2300} tc1 -1.47e-3 tc2 2.7e-6}
+    xhigh          {sheet {typical 2000 low 1700 high 2300} width_loss 0.056 length_loss 0.0592 head 188.2
+                    tc1 {-0.00147 -0.0000005} tc2 0.0000027 head_tc {-0.00043 -0.000013}}
 }
