@@ -61,7 +61,7 @@ start {
     pre_slave  {w 0.84 l 0.35}
 }
 
-# Comparators: the circuit of the sizing study's attempt 8 (doc/tr_comp.md). The steps
+# Comparators: the circuit of the sizing study's attempt 13 (doc/tr_comp.md). The steps
 # choose the tail, the output mirror ratio and the stored-gate MIM, and predict at the
 # study's points. after_ns is the time from the crossing to the precharge in the study's
 # ramp (20 ns of ramp past VDD/2 and 3 ns of hold). delay_fit scales the delay model to the
@@ -70,16 +70,15 @@ start {
 comparator {
     bias_ua 0.5
     period_ns 200
-    coarse_ns 13
-    fine_ns 7
+    coarse_ns 10
+    fine_ns 20
     after_ns 23
     slave_ff 270
-    delay_fit 0.657
+    delay_fit 0.752
     shares {corner_pct 0.50 mismatch_pct 0.70 current_ua 13.0 cin_pct 0.10 margin_deg 60 settle_tau 5 injection_mv 2.0}
     out_of_reach {
-        corner_pct "nine recorded attempts; the best, attempt 8, spans -0.32 to 2.44 %"
-        current_ua "the best attempt draws 12.2 to 19.8 uA with its dividers"
-        cin_pct "the input switches' drains give 0.06 to 0.20 % on the 270 fF slave node"
+        current_ua "attempt 13 draws 12.6 to 19.9 uA with its dividers"
+        cin_pct "attempt 13 gives 0.06 to 0.19 % on the 270 fF slave node"
     }
     points {
         tt           {process tt temp 27 vdd 1.80 res typical}
@@ -95,15 +94,18 @@ comparator {
     load           {w 0.42 l 0.5}
     sink           {w 0.42 l 0.5}
     input          {w 0.84 l 0.35}
-    zero           {w 0.42 l 0.15}
+    hold           {w 0.42 l 0.5}
+    coarse_switch  {w 1.0 l 0.15}
+    fine_switch    {w 2.0 l 0.15}
     tail           {w 1.0 l 2}
     tail_units     {4 6 8}
     ratio          {2}
     store          {5 7 10 14}
     feedback       {w 0.42 l 0.15}
     decouple       {w 10 l 10}
-    level_divider  {w 1.41 l 400}
-    coarse_divider {w 0.35 l 100}
+    level_divider  {w 1.41 l 800}
+    level_offset_pct 2.50
+    coarse_divider {w 0.35 l 200}
     xhigh          {sheet {typical 2000 low 1700 high 2300} width_loss 0.056 length_loss 0.0592 head 188.2
                     tc1 {-0.00147 -0.0000005} tc2 0.0000027 head_tc {-0.00043 -0.000013}}
 }

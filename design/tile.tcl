@@ -27,7 +27,9 @@ comparator {
     ratio          2
     tail           {w 1.0 l 2 units 8}
     input          {w 0.84 l 0.35}
-    zero           {w 0.42 l 0.15}
+    hold           {w 0.42 l 0.5}
+    coarse_switch  {w 1.0 l 0.15}
+    fine_switch    {w 2.0 l 0.15}
     bias_ua        0.5
 }
 
@@ -35,8 +37,9 @@ stabiliser {
     store          {w 10 l 10}
     feedback       {w 0.42 l 0.15}
     decouple       {w 10 l 10}
-    level_divider  {w 1.41 l 400}
-    coarse_divider {w 0.35 l 100}
-    coarse_ns      13
-    fine_ns        7
+    level_divider  {w 1.41 l 800}
+    level_offset_pct 2.50
+    coarse_divider {w 0.35 l 200}
+    coarse_ns      10
+    fine_ns        20
 }

@@ -3,7 +3,7 @@ namespace eval kuslope::comparator {
 
     # Entries of the comparator and stabiliser sections, each {w l} in um unless named
     variable devices {
-        comparator {pair load sink input zero}
+        comparator {pair load sink input hold coarse_switch fine_switch}
         stabiliser {store feedback decouple level_divider coarse_divider}
     }
 }
@@ -47,10 +47,13 @@ proc kuslope::comparator::check {design} {
     foreach name {level_divider coarse_divider} {
         divider_model [dict get $design stabiliser $name w]
     }
-    foreach name {bias_ua} {
-        set value [dict get $design comparator $name]
-        if {![string is double -strict $value] || $value <= 0} {
-            return -code error "comparator: comparator $name is not a positive number"
+    foreach {section name low high} {comparator bias_ua 0.01 100 stabiliser level_offset_pct -10 10} {
+        if {![dict exists $design $section $name]} {
+            return -code error "comparator: the design has no $section $name"
+        }
+        set value [dict get $design $section $name]
+        if {![string is double -strict $value] || $value < $low || $value > $high} {
+            return -code error "comparator: $section $name = $value is not a number from $low to $high"
         }
     }
     return $design
@@ -84,13 +87,22 @@ proc kuslope::comparator::units {prefix count drain gate source body kind sizes}
     return $lines
 }
 
+# The two halves of a zeroing level that sits offset_pct above VDD/2, each half l long on average
+proc kuslope::comparator::level_halves {divider offset_pct} {
+    set total [expr {2.0 * [dict get $divider l]}]
+    set share [expr {$offset_pct / 100.0}]
+    list [format %.1f [expr {$total * (1.0 - $share) / 2.0}]] [format %.1f [expr {$total * (1.0 + $share) / 2.0}]]
+}
+
 proc kuslope::comparator::netlist {design} {
     check $design
     set pair [size $design comparator pair]
     set load [size $design comparator load]
     set sink [size $design comparator sink]
     set input [size $design comparator input]
-    set zero [size $design comparator zero]
+    set hold [size $design comparator hold]
+    set coarse_switch [size $design comparator coarse_switch]
+    set fine_switch [size $design comparator fine_switch]
     set tail [size $design comparator tail]
     set ratio [dict get $design comparator ratio]
     set store [size $design stabiliser store]
@@ -98,18 +110,17 @@ proc kuslope::comparator::netlist {design} {
     set decouple [size $design stabiliser decouple]
     set level_divider [size $design stabiliser level_divider]
     set coarse_divider [size $design stabiliser coarse_divider]
-    set logic_n {w 0.42 l 0.15}
-    set logic_p {w 0.42 l 0.15}
+    set logic {w 0.42 l 0.15}
     set nor_p {w 0.84 l 0.15}
 
     set lines [list "* Chosen comparator block, written by tool/comparator.tcl from the design file" ""]
     lappend lines ".subckt zeroed vdd vss in level coarse zc zf out nb g2 g2store"
-    lappend lines [device_line XO1 zp1 zc vdd vdd pfet $logic_p] [device_line XO2 zn zf zp1 vdd pfet $logic_p]
-    lappend lines [device_line XO3 zn zc vss vss nfet $logic_n] [device_line XO4 zn zf vss vss nfet $logic_n]
-    lappend lines [device_line XO5 zany zn vdd vdd pfet $logic_p] [device_line XO6 zany zn vss vss nfet $logic_n]
+    lappend lines [device_line XO1 zp1 zc vdd vdd pfet $logic] [device_line XO2 zn zf zp1 vdd pfet $logic]
+    lappend lines [device_line XO3 zn zc vss vss nfet $logic] [device_line XO4 zn zf vss vss nfet $logic]
+    lappend lines [device_line XO5 zany zn vdd vdd pfet $logic] [device_line XO6 zany zn vss vss nfet $logic]
     lappend lines [device_line XTI1 in zany mid vdd plvt $input] [device_line XTI2 mid zany g1 vdd plvt $input]
-    lappend lines [device_line XTM coarse zany mid vss nlvt $zero]
-    lappend lines [device_line XZC coarse zc g1 vss nlvt $zero] [device_line XZF level zf g1 vss nlvt $zero]
+    lappend lines [device_line XTM mid zany vss vss nfet $hold]
+    lappend lines [device_line XZC coarse zc g1 vss nlvt $coarse_switch] [device_line XZF level zf g1 vss nlvt $fine_switch]
     lappend lines [device_line XM1 d1 g1 t vss nlvt $pair] [device_line XM2 d2 g2 t vss nlvt $pair]
     lappend lines [device_line XM3 d1 d1 vdd vdd plvt $load] [device_line XM4 d2 d2 vdd vdd plvt $load]
     lappend lines [device_line XM5 d5 d2 vdd vdd plvt $load]
@@ -119,21 +130,23 @@ proc kuslope::comparator::netlist {design} {
     lappend lines {*}[units XT [dict get $tail units] t nb vss vss nfet $tail]
     lappend lines [device_line XF o1 zany g2store vss nlvt $feedback]
     lappend lines "XCZ g2store vss sky130_fd_pr__cap_mim_m3_1 w=[dict get $store w] l=[dict get $store l]"
-    lappend lines [device_line XN1a o2 o1 vss vss nlvt $logic_n] [device_line XN1b o2 zany vss vss nfet $logic_n]
+    lappend lines [device_line XN1a o2 o1 vss vss nlvt $logic] [device_line XN1b o2 zany vss vss nfet $logic]
     lappend lines [device_line XP1a p1 zany vdd vdd pfet $nor_p] "XP1b o2 o1 p1 vdd plvt w=0.84 l=0.35"
-    lappend lines "XI2P o3 o2 vdd vdd pfet w=0.84 l=0.15" [device_line XI2N o3 o2 vss vss nfet $logic_n]
-    lappend lines "XI3P out o3 vdd vdd pfet w=0.84 l=0.15" [device_line XI3N out o3 vss vss nfet $logic_n]
+    lappend lines "XI2P o3 o2 vdd vdd pfet w=0.84 l=0.15" [device_line XI2N o3 o2 vss vss nfet $logic]
+    lappend lines "XI3P out o3 vdd vdd pfet w=0.84 l=0.15" [device_line XI3N out o3 vss vss nfet $logic]
     lappend lines ".ends" ""
 
-    set fine "[divider_model [dict get $level_divider w]] l=[dict get $level_divider l]"
+    lassign [level_halves $level_divider [dict get $design stabiliser level_offset_pct]] top bottom
+    set fine [divider_model [dict get $level_divider w]]
     set rough "[divider_model [dict get $coarse_divider w]] l=[dict get $coarse_divider l]"
     set cap "sky130_fd_pr__cap_mim_m3_1 w=[dict get $decouple w] l=[dict get $decouple l]"
-    lappend lines ".subckt cmpblock vdd vss vcap_m vcap_s zc zf nb out_m out_s loop_out loop_in level"
+    lappend lines ".subckt cmpblock vdd vss vcap_m vcap_s zc_m zf_m zc_s zf_s nb out_m out_s loop_out loop_in level"
     lappend lines "XB nb nb vss vss nfet w=[dict get $tail w] l=[dict get $tail l]"
-    lappend lines "XR1 vdd level vss $fine" "XR2 level vss vss $fine" "XCL level vss $cap"
+    lappend lines "XR1 vdd level vss $fine l=$top" "XR2 level vss vss $fine l=$bottom" "XCL level vss $cap"
+    lappend lines "XR5 vdd level_m vss $fine l=$top" "XR6 level_m vss vss $fine l=$bottom" "XCLM level_m vss $cap"
     lappend lines "XR3 vdd coarse vss $rough" "XR4 coarse vss vss $rough" "XCC coarse vss $cap"
-    lappend lines "XCM vdd vss vcap_m level coarse zc zf out_m nb g2m g2m zeroed"
-    lappend lines "XCS vdd vss vcap_s level coarse zc zf out_s nb loop_in loop_out zeroed"
+    lappend lines "XCM vdd vss vcap_m level_m coarse zc_m zf_m out_m nb g2m g2m zeroed"
+    lappend lines "XCS vdd vss vcap_s level coarse zc_s zf_s out_s nb loop_in loop_out zeroed"
     lappend lines ".ends"
     return [join $lines \n]
 }
@@ -185,8 +198,9 @@ proc kuslope::sizing::divider_half {spec sizes res temp} {
 }
 
 proc kuslope::sizing::comparator_spec {spec} {
-    set keys {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit shares out_of_reach points
-              pair load sink input zero tail tail_units ratio store feedback decouple level_divider coarse_divider xhigh}
+    set keys {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit level_offset_pct shares out_of_reach points
+              pair load sink input hold coarse_switch fine_switch tail tail_units ratio store feedback decouple
+              level_divider coarse_divider xhigh}
     if {![dict exists $spec comparator] || [catch {dict size [dict get $spec comparator]}]} {
         return -code error "sizing: the sizing input has no dict comparator"
     }
@@ -199,7 +213,8 @@ proc kuslope::sizing::comparator_spec {spec} {
     foreach key {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit} {
         number "comparator $key" [dict get $section $key] 1e-3 1e4
     }
-    foreach key {pair load sink input zero tail feedback decouple level_divider coarse_divider} {
+    number "comparator level_offset_pct" [dict get $section level_offset_pct] -10 10
+    foreach key {pair load sink input hold coarse_switch fine_switch tail feedback decouple level_divider coarse_divider} {
         foreach side {w l} {
             if {![dict exists $section $key $side]} {
                 return -code error "sizing: the sizing input has no entry comparator $key $side"
@@ -299,13 +314,13 @@ proc kuslope::sizing::comparator_nodes {section ratio} {
     set load [dict get $section load]
     set sink [dict get $section sink]
     set input [dict get $section input]
-    set zero [dict get $section zero]
     set d1 [expr {(1 + $ratio) * [gate_fF $load] + [drain_fF $load] + [drain_fF $pair]}]
     set d2 [expr {2 * [gate_fF $load] + [drain_fF $load] + [drain_fF $pair]}]
     set d5 [expr {(1 + $ratio) * [gate_fF $sink] + [drain_fF $sink] + [drain_fF $load]}]
     set o1 [expr {$ratio * ([drain_fF $load] + [drain_fF $sink]) + [gate_fF {w 0.42 l 0.15}] + [gate_fF {w 0.84 l 0.35}] \
         + [drain_fF [dict get $section feedback]]}]
-    set g1 [expr {[gate_fF $pair] + [drain_fF $input] + 2 * [drain_fF $zero]}]
+    set g1 [expr {[gate_fF $pair] + [drain_fF $input] + [drain_fF [dict get $section coarse_switch]] \
+        + [drain_fF [dict get $section fine_switch]]}]
     dict create d1 $d1 d2 $d2 d5 $d5 o1 $o1 g1 $g1
 }
 
@@ -365,20 +380,21 @@ proc kuslope::sizing::comparator_point {spec sizes point} {
         + [dict get $nodes d5] / [dict get $op gm_sink]) / 2.0}]
     set switch [expr {[dict get $op input_ohm] * [dict get $nodes g1] * 1e-15}]
     set delay [expr {[dict get $section delay_fit] * ($integrate + $mirrors + $switch)}]
-    set trip_pct [expr {100.0 * $delay / $tref}]
+    set offset [expr {[dict get $section level_offset_pct] / 100.0}]
+    set trip_pct [expr {100.0 * ($delay / $tref - $offset)}]
 
     # Mean current over a REF cycle: each comparator idles at its tail, is balanced while
     # zeroing and near the trip, and once past the trip the far half's mirror carries the
-    # whole tail until the precharge; the two dividers draw through the whole cycle
+    # whole tail until the precharge; the two zeroing levels and the coarse level draw
+    # through the whole cycle
     set tail [dict get $op tail]
     set balanced_ns [expr {[dict get $section coarse_ns] + [dict get $section fine_ns] + 2e9 * $delay}]
     set past_ns [expr {[dict get $section after_ns] - 1e9 * $delay}]
     set comparator [expr {$tail * (1.0 + ((0.5 + $ratio / 2.0) * $balanced_ns + $past_ns) / [dict get $section period_ns]) \
         + [dict get $op leak]}]
-    set dividers 0.0
-    foreach key {level_divider coarse_divider} {
-        set dividers [expr {$dividers + $vdd / (2.0 * [divider_half $spec [dict get $section $key] $res $temp])}]
-    }
+    set level [expr {$vdd / (2.0 * [divider_half $spec [dict get $section level_divider] $res $temp])}]
+    set coarse [expr {$vdd / (2.0 * [divider_half $spec [dict get $section coarse_divider] $res $temp])}]
+    set dividers [expr {2.0 * $level + $coarse}]
     set current [expr {1e6 * (2.0 * $comparator + $dividers)}]
 
     # Input capacitance: the input switches' channels and drains, and the pair's gate, whose
@@ -396,7 +412,7 @@ proc kuslope::sizing::comparator_point {spec sizes point} {
     set curvature [expr {([dict get $cin 95] + [dict get $cin 55] - 2.0 * [dict get $cin 75]) / 0.08}]
     set cin_pct [expr {100.0 * (($slave + [dict get $cin 75] + $curvature * 0.0625 / 3.0) / ($slave + [dict get $cin 75] + $curvature * 0.04 / 3.0) - 1.0)}]
 
-    dict create delay_ns [expr {$delay * 1e9}] trip_pct $trip_pct trip_mv [expr {-1e3 * $rate * $delay}] \
+    dict create delay_ns [expr {$delay * 1e9}] trip_pct $trip_pct trip_mv [expr {1e3 * ($offset * $vdd / 2.0 - $rate * $delay)}] \
         current_ua $current cin_95_ff [dict get $cin 95] cin_75_ff [dict get $cin 75] cin_55_ff [dict get $cin 55] \
         cin_pct $cin_pct tail_ua [expr {1e6 * $tail}] gm_us [expr {1e6 * [dict get $op gm]}] \
         gds_us [expr {1e6 * [dict get $op gds]}]

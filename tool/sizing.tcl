@@ -820,11 +820,13 @@ proc kuslope::sizing::size {spec} {
         pair [dict get $section pair] load [dict get $section load] sink [dict get $section sink] \
         ratio [dict get $sizes ratio] \
         tail [dict merge [dict get $section tail] [dict create units [dict get $sizes tail_units]]] \
-        input [dict get $section input] zero [dict get $section zero] bias_ua [dict get $section bias_ua]]
+        input [dict get $section input] hold [dict get $section hold] \
+        coarse_switch [dict get $section coarse_switch] fine_switch [dict get $section fine_switch] \
+        bias_ua [dict get $section bias_ua]]
     dict set design stabiliser [dict create \
         store [dict get $stabiliser store] feedback [dict get $stabiliser feedback] \
         decouple [dict get $section decouple] level_divider [dict get $section level_divider] \
-        coarse_divider [dict get $section coarse_divider] \
+        level_offset_pct [dict get $section level_offset_pct] coarse_divider [dict get $section coarse_divider] \
         coarse_ns [dict get $section coarse_ns] fine_ns [dict get $section fine_ns]]
     return [dict create design $design register $register slave $slave switches $switches current $current \
         comparator $comparator stabiliser $stabiliser]

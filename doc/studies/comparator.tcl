@@ -1,6 +1,6 @@
 # Comparator sizing study: every attempt on the REF-cycle ramp at the study's points, its
 # loop in AC, its input capacitance and 40 mismatch samples at tt.
-# Usage: tclsh doc/studies/comparator.tcl ?-jobs N? ?-attempts {1 2 design}? ?-samples N? ?-out DIR? ?-design FILE?
+# Usage: tclsh doc/studies/comparator.tcl ?-jobs N? ?-attempts {1 2 design}? ?-samples N? ?-out DIR? ?-design FILE? ?-offset NS?
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tool study.tcl]
@@ -35,12 +35,17 @@ namespace eval study {
         7 {file attempt7.spice loop held name "zeroed current-mirror comparator, split input gate"}
         8 {file attempt8.spice loop held name "zeroed current-mirror comparator, split input gate, wide zeroing divider"}
         9 {file attempt9.spice loop held name "attempt 8 with a wider coarse switch"}
-        design {file "" loop held name "the design file's comparator block"}
+        10 {file attempt10.spice loop held phases split name "attempt 9 with a wider fine switch, the split input switch's middle held at VSS, a zeroing level of its own for each comparator, zeroing early in REF low"}
+        11 {file attempt11.spice loop held phases split name "attempt 10 with its zeroing levels 2.66 % above VDD/2"}
+        12 {file attempt12.spice loop held phases long name "attempt 11 with a 2 um fine switch and phases of 10 and 20 ns"}
+        13 {file attempt13.spice loop held phases long name "attempt 12 with its zeroing levels 2.50 % above VDD/2"}
+        design {file "" loop held phases long name "the design file's comparator block"}
     }
 
     # Tile timing: REF high from 100 and 300 ns, ramps to 0.4 VDD, precharge 3 ns after
     # REF falls, coarse zeroing 75 to 88 ns and fine zeroing 88 to 95 ns of each REF low
     variable bias_ua 0.5
+    variable slave_offset_ns 0
     variable slave_ff 270                   ;# slave MIM and wiring, for the capacitance share
     variable tref_ns 100
     variable shares {corner_pct 0.50 mismatch_pct 0.70 current_ua 13.0 cin_pct 0.10}
@@ -86,27 +91,57 @@ proc study::netlist {attempt} {
 
 # BENCHES
 
-proc study::common {} {
+# Zeroing phases: the first attempts share one pair of phases, late in REF low; from
+# attempt 10 each comparator has its own, starting 35 ns after REF falls (13 and 7 ns, or
+# 10 and 20 ns when long), and the slave's may be moved against the master's (a user
+# write zeroes the slave at any phase)
+proc study::phases {attempt} {
+    variable attempts
+    expr {[dict exists $attempts $attempt phases] ? [dict get $attempts $attempt phases] : "shared"}
+}
+
+proc study::pulse {name node starts length} {
+    set points {0 0}
+    foreach start $starts {
+        lappend points ${start}n 0 [expr {$start + 0.2}]n {{vdd}} [expr {$start + $length}]n {{vdd}} [expr {$start + $length + 0.2}]n 0
+    }
+    return "$name $node 0 PWL([join $points])"
+}
+
+proc study::common {attempt} {
     variable bias_ua
-    return [join [list \
-        "VDD vdd 0 {vdd}" \
-        "VB vb 0 {vdd}" \
-        "IB vb nb ${bias_ua}u" \
-        "VZC zc 0 PWL(0 0 75n 0 75.2n {vdd} 88n {vdd} 88.2n 0 275n 0 275.2n {vdd} 288n {vdd} 288.2n 0)" \
-        "VZF zf 0 PWL(0 0 88n 0 88.2n {vdd} 95n {vdd} 95.2n 0 288n 0 288.2n {vdd} 295n {vdd} 295.2n 0)" \
-        ".subckt load vdd vss in" \
-        "XP out in vdd vdd pfet w=0.84 l=0.15" \
-        "XN out in vss vss nfet w=0.42 l=0.15" \
-        ".ends" \
-        "XLM vdd 0 out_m load" \
-        "XLS vdd 0 out_s load"] \n]
+    variable slave_offset_ns
+    set lines [list "VDD vdd 0 {vdd}" "VB vb 0 {vdd}" "IB vb nb ${bias_ua}u"]
+    if {[phases $attempt] eq "shared"} {
+        lappend lines [pulse VZC zc {75 275} 13] [pulse VZF zf {88 288} 7]
+    } else {
+        set offset $slave_offset_ns
+        lassign [expr {[phases $attempt] eq "long" ? {10 20} : {13 7}}] coarse fine
+        set fine_start [expr {35 + $coarse}]
+        lappend lines [pulse VZCM zc_m {35 235} $coarse] [pulse VZFM zf_m [list $fine_start [expr {200 + $fine_start}]] $fine]
+        lappend lines [pulse VZCS zc_s [list [expr {35 + $offset}] [expr {235 + $offset}]] $coarse]
+        lappend lines [pulse VZFS zf_s [list [expr {$fine_start + $offset}] [expr {200 + $fine_start + $offset}]] $fine]
+    }
+    lappend lines ".subckt load vdd vss in" "XP out in vdd vdd pfet w=0.84 l=0.15" \
+        "XN out in vss vss nfet w=0.42 l=0.15" ".ends" "XLM vdd 0 out_m load" "XLS vdd 0 out_s load"
+    return [join $lines \n]
+}
+
+# The block's ports, with the zeroing phase nodes that the attempt has
+proc study::dut {attempt vcap_m vcap_s {zero ""}} {
+    if {[phases $attempt] eq "shared"} {
+        set phases [expr {$zero eq "" ? "zc zf" : $zero}]
+    } else {
+        set phases [expr {$zero eq "" ? "zc_m zf_m zc_s zf_s" : "$zero $zero"}]
+    }
+    return "XDUT vdd 0 $vcap_m $vcap_s $phases nb out_m out_s loop_out loop_in level cmpblock"
 }
 
 proc study::ramp_deck {attempt point {seed ""}} {
-    set lines [list [header $point $seed] [netlist $attempt] [common]]
+    set lines [list [header $point $seed] [netlist $attempt] [common $attempt]]
     lappend lines "VIN vcap 0 PWL(0 {vdd} 100n {vdd} 220n {0.4*vdd} 223n {0.4*vdd} 228n {vdd} 300n {vdd} 420n {0.4*vdd} 423n {0.4*vdd} 428n {vdd})"
     lappend lines "VLOOP loop_out loop_in 0"
-    lappend lines "XDUT vdd 0 vcap vcap zc zf nb out_m out_s loop_out loop_in level cmpblock"
+    lappend lines [dut $attempt vcap vcap]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=10"
     lappend lines "tran 20p 430n 0 50p"
     lappend lines "wrdata ramp.data v(vcap) v(out_m) v(out_s) i(vdd) v(level) v(loop_out)"
@@ -117,10 +152,10 @@ proc study::ramp_deck {attempt point {seed ""}} {
 # The loop opens at loop_in: a large inductor closes it for the operating point and a
 # large capacitor feeds the test signal. The return ratio is -v(loop_out)/v(loop_in).
 proc study::ac_deck {attempt point} {
-    set lines [list [header $point] [netlist $attempt] [common]]
+    set lines [list [header $point] [netlist $attempt] [common $attempt]]
     lappend lines "VIN vcap 0 {vdd}" "VZCD zcd 0 0" "VZFD zfd 0 {vdd}"
     lappend lines "LBREAK loop_out loop_in 1G" "CFEED feed loop_in 1" "VFEED feed 0 DC 0 AC 1"
-    lappend lines "XDUT vdd 0 vcap vcap zcd zfd nb out_m out_s loop_out loop_in level cmpblock"
+    lappend lines [dut $attempt vcap vcap "zcd zfd"]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=10"
     lappend lines "ac dec 20 100 10G"
     lappend lines "let ratio = -v(loop_out)/v(loop_in)" "let ratio_re = real(ratio)" "let ratio_im = imag(ratio)"
@@ -133,14 +168,14 @@ proc study::ac_deck {attempt point} {
 proc study::cin_deck {attempt point} {
     variable attempts
     set vdd [dict get $study::points $point vdd]
-    set lines [list [header $point] [netlist $attempt] [common]]
+    set lines [list [header $point] [netlist $attempt] [common $attempt]]
     lappend lines "VSET vcap_s 0 DC {0.95*vdd} AC 1" "VM vcap_m 0 {vdd}" "VZCD zcd 0 0" "VZFD zfd 0 0"
     switch [dict get $attempts $attempt loop] {
         closed { lappend lines "VLOOP loop_out loop_in 0" }
         held   { lappend lines "VHOLD loop_in 0 {vdd/2}" "RSTORE loop_out loop_in 1G" }
         none   { lappend lines "RLOOP loop_out loop_in 1G" "RHOLD loop_in 0 1G" }
     }
-    lappend lines "XDUT vdd 0 vcap_m vcap_s zcd zfd nb out_m out_s loop_out loop_in level cmpblock"
+    lappend lines [dut $attempt vcap_m vcap_s "zcd zfd"]
     lappend lines ".control" "set numdgt=10"
     foreach share {0.95 0.75 0.55} {
         set level [format %.4f [expr {$share * $vdd}]]
@@ -297,7 +332,8 @@ proc study::main {argv} {
     variable attempts
     variable shares
     variable written
-    set options [dict create -jobs 6 -attempts {1 2 3 4 5 6 7 8 9} -samples 40 \
+    variable slave_offset_ns
+    set options [dict create -offset 0 -jobs 6 -attempts {1 2 3 4 5 6 7 8 9 10 11 12 13} -samples 40 \
         -out [file join $root build studies comparator] -design [file join $root design tile.tcl]]
     foreach {name value} $argv {
         if {![dict exists $options $name]} {
@@ -307,6 +343,10 @@ proc study::main {argv} {
     }
     set out [dict get $options -out]
     set samples [dict get $options -samples]
+    set slave_offset_ns [dict get $options -offset]
+    if {![string is double -strict $slave_offset_ns]} {
+        return -code error "study: -offset is '$slave_offset_ns', not a number of ns"
+    }
     file mkdir $out
     if {"design" in [dict get $options -attempts]} {
         set written [file join $out design.spice]

@@ -39,11 +39,11 @@ start {
 comparator {
     bias_ua 0.5
     period_ns 200
-    coarse_ns 13
-    fine_ns 7
+    coarse_ns 10
+    fine_ns 20
     after_ns 23
     slave_ff 270
-    delay_fit 0.657
+    delay_fit 0.752
     shares {corner_pct 0.50 mismatch_pct 0.70 current_ua 13.0 cin_pct 0.10 margin_deg 60 settle_tau 5 injection_mv 2.0}
     out_of_reach {
         corner_pct "test case"
@@ -58,15 +58,18 @@ comparator {
     load           {w 0.42 l 0.5}
     sink           {w 0.42 l 0.5}
     input          {w 0.84 l 0.35}
-    zero           {w 0.42 l 0.15}
+    hold           {w 0.42 l 0.5}
+    coarse_switch  {w 1.0 l 0.15}
+    fine_switch    {w 2.0 l 0.15}
     tail           {w 1.0 l 2}
     tail_units     {8}
     ratio          {2}
     store          {10}
     feedback       {w 0.42 l 0.15}
     decouple       {w 10 l 10}
-    level_divider  {w 1.41 l 400}
-    coarse_divider {w 0.35 l 100}
+    level_divider  {w 1.41 l 800}
+    level_offset_pct 2.50
+    coarse_divider {w 0.35 l 200}
     xhigh          {sheet {typical 2000 low 1700 high 2300} width_loss 0.056 length_loss 0.0592 head 188.2
                     tc1 {-0.00147 -0.0000005} tc2 0.0000027 head_tc {-0.00043 -0.000013}}
 }
