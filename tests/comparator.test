@@ -136,9 +136,9 @@ namespace eval comparator_test {
 
 # COMPARATOR SHARES
 
-test comparator-1.0 {the excerpt sizes 8 tail units at ratio 2 and records the two out-of-reach misses at tt} -body {
+test comparator-1.0 {the excerpt sizes 8 tail units at ratio 2 and records the out-of-reach current miss at tt} -body {
     list [dict get $comparator_test::sized sizes] [dict get $comparator_test::sized misses]
-} -result {{tail_units 8 ratio 2} {corner_pct tt current_ua tt}}
+} -result {{tail_units 8 ratio 2} {current_ua tt}}
 
 test comparator-1.1 {corner_pct just above the worst trip is met, just below stops the step or records the miss at tt} -body {
     comparator_test::share_cases corner_pct
@@ -182,8 +182,9 @@ test comparator-2.2 {a planted tt at 125 C trips latest and draws the most, in e
 } -result {{tt tt ss_cold_low} {tt tt ss_cold_low}}
 
 test comparator-2.3 {a share that both points miss is recorded at the worst point, in either order} -body {
-    # corner_pct 0.50 lies below the trip at both points; tt trips later
-    lmap variant [list [comparator_test::spec] [comparator_test::reversed [comparator_test::spec]]] {
+    # A corner_pct of 0.001 lies below the trip at both points; tt trips later
+    set spec [comparator_test::spec {comparator shares corner_pct} 0.001 {comparator out_of_reach corner_pct} "test case"]
+    lmap variant [list $spec [comparator_test::reversed $spec]] {
         dict get [kuslope::sizing::size_comparator $variant] misses corner_pct
     }
 } -result {tt tt}
@@ -204,11 +205,11 @@ test comparator-3.1 {margin_deg just below the least phase margin passes, just a
 
 test comparator-3.2 {settle_tau just below the zeroing window over the slowest loop passes, just above fails at that point} -body {
     lassign [comparator_test::extreme $comparator_test::loop settle_ns largest] point value
-    set limit [expr {(13.0 + 7.0) / $value}]
+    set limit [expr {(10.0 + 20.0) / $value}]
     list $point [dict get [kuslope::sizing::size_stabiliser [comparator_test::spec {comparator shares settle_tau} \
         [comparator_test::near $limit -0.001]] $comparator_test::sized] store] \
         [comparator_test::stabiliser_message {comparator shares settle_tau} [comparator_test::near $limit 0.001]]
-} -match glob -result {tt {w 10 l 10} {*meets settle_tau at tt; the largest gives a loop time constant of * ns, * of which exceed the 20 ns of zeroing}}
+} -match glob -result {tt {w 10 l 10} {*meets settle_tau at tt; the largest gives a loop time constant of * ns, * of which exceed the 30 ns of zeroing}}
 
 test comparator-3.3 {injection_mv just above the largest switch charge step passes, just below fails at that point} -body {
     lassign [comparator_test::extreme $comparator_test::loop injection_mv largest] point value
@@ -322,16 +323,19 @@ test comparator-5.4 {the loop's unity-gain frequency at tt is ratio gm over 2 pi
     list [expr {abs([dict get $loop ugf_mhz] / $hand - 1) < 0.01}] [expr {[dict get $nodes o1] < 0.1 * [kuslope::design::mim_fF 10 10]}]
 } -result {1 1}
 
-test comparator-5.5 {a late trip is a positive share of Tref and a negative step below the level} -body {
+test comparator-5.5 {a late trip is a positive share of Tref less the level's offset, and a step below the level} -body {
     set spec [comparator_test::spec]
+    set offset [expr {[dict get $spec comparator level_offset_pct] / 100.0}]
     lmap name {tt ss_cold_low} {
         set point [dict get $spec comparator points $name]
         set figures [dict get $comparator_test::sized figures $name]
         set delay [expr {[dict get $figures delay_ns] * 1e-9}]
-        set rate [expr {[dict get $point vdd] / 2.0 / 100e-9}]
-        list [expr {abs([dict get $figures trip_pct] / (100.0 * $delay / 100e-9) - 1) < 1e-6}] \
-            [expr {abs([dict get $figures trip_mv] / (-1e3 * $rate * $delay) - 1) < 1e-6}] \
-            [expr {[dict get $figures trip_pct] > 0 && [dict get $figures trip_mv] < 0}]
+        set vdd [dict get $point vdd]
+        set rate [expr {$vdd / 2.0 / 100e-9}]
+        set above [expr {1e3 * $offset * $vdd / 2.0}]
+        list [expr {abs([dict get $figures trip_pct] - 100.0 * ($delay / 100e-9 - $offset)) < 1e-6}] \
+            [expr {abs([dict get $figures trip_mv] - ($above - 1e3 * $rate * $delay)) < 1e-6}] \
+            [expr {[dict get $figures trip_pct] + 100.0 * $offset > 0 && [dict get $figures trip_mv] - $above < 0}]
     }
 } -result {{1 1 1} {1 1 1}}
 
@@ -360,7 +364,7 @@ test comparator-5.8 {the zeroed offset is the level divider's kit mismatch with 
     set section [dict get $spec comparator]
     set sizes {tail_units 8 ratio 2}
     set sigma [kuslope::sizing::comparator_sigma $spec $sizes]
-    set level [expr {0.9 * sqrt(2.0) * 0.0464 / sqrt(1.41 * 400) / 2.0}]
+    set level [expr {0.9 * sqrt(2.0) * 0.0464 / sqrt(1.41 * 800) / 2.0}]
     set op [kuslope::sizing::balance $section $sizes tt 27 1.80]
     set output [expr {[kuslope::sizing::sigma_vt 0.84 0.35] * [dict get $op gds] / (2 * [dict get $op gm])}]
     list [expr {abs($sigma / sqrt($level * $level + $output * $output) - 1) < 0.01}] \
@@ -369,17 +373,18 @@ test comparator-5.8 {the zeroed offset is the level divider's kit mismatch with 
 
 # STUDY NETLIST
 
-test comparator-6.0 {the design's block has both comparators, its tail units, its mirror ratio and the 1.41 um level divider} -body {
+test comparator-6.0 {the design's block has both comparators, its tail units, its mirror ratio and a 1.41 um zeroing level 2.5 % above VDD/2 for each} -body {
     set design [comparator_test::design]
     set lines [split [kuslope::comparator::netlist $design] \n]
     set first [lsearch $lines ".subckt zeroed *"]
     set zeroed [lrange $lines $first [lsearch -start $first $lines .ends]]
-    set level [lsearch -all -inline -regexp $lines {^XR[12] }]
+    set level [lsearch -all -inline -regexp $lines {^XR[1256] }]
     list [llength [lsearch -all -regexp $lines {^XCM }]] [llength [lsearch -all -regexp $lines {^XCS }]] \
         [llength [lsearch -all -regexp $zeroed {^XT\d+ }]] [dict get $design comparator tail units] \
         [llength [lsearch -all -regexp $zeroed {^XM6_\d+ }]] [llength [lsearch -all -regexp $zeroed {^XM8_\d+ }]] \
-        [dict get $design comparator ratio] [llength [lsearch -all $level "* sky130_fd_pr__res_xhigh_po_1p41 l=400"]]
-} -result {1 1 8 8 2 2 2 2}
+        [dict get $design comparator ratio] [llength [lsearch -all $level "* sky130_fd_pr__res_xhigh_po_1p41 l=780.0"]] \
+        [llength [lsearch -all $level "* sky130_fd_pr__res_xhigh_po_1p41 l=820.0"]]
+} -result {1 1 8 8 2 2 2 2 2}
 
 test comparator-6.1 {a level divider 1.0 um wide has no kit model} -body {
     set design [comparator_test::design]
