@@ -31,7 +31,7 @@ First review of the plan
    * - R3
      - Master and slave comparators do not cancel. Trip sigma is 7 to 14 mV with small inputs and kickback into 1 pF and 0.25 pF differs by about 0.5 ns.
      - serious
-     - The slave trims itself against Tref through its own comparator while CAL_S is high. Comparator inputs are sized for a trip sigma of at most 3 mV.
+     - The slave trims itself against Tref through its own comparator while CAL_S is high. Each comparator zeroes its own offset before every discharge (C3). The comparator sizing study gives a slave trip sigma of 1.4 mV at tt after zeroing (attempt 13, 40 samples).
      - ``trip`` bench Monte Carlo (tr_comp), tile ``stored_time`` with the trim (tr_trim, tr_tile).
      - open
    * - R4
@@ -122,10 +122,141 @@ These cases were found by reading the plan. Each was checked with the shortest r
    * - S3
      - The slope budget shares add to 1.70 %, and a 3 mV trip sigma adds 1.1 % at 3 sigma at 1.62 V, which the trim cannot remove. Nothing samples the slope over mismatch.
      - Total trip mismatch, stabiliser and replica included, must get a share inside the 2 % slope budget, with offset cancellation if sizing cannot reach it, and a project row for the 3-sigma slope over mismatch.
-     - tr_comp sizing and a tile Monte Carlo slope row.
-     - open
+     - tr_comp sizing and a tile Monte Carlo slope row. The comparator sizing study meets the 0.70 % share with zeroing: 0.47 % at 3 sigma over 40 samples at tt (attempt 13).
+     - share met in the study; trip bench and tile row open
    * - S4
      - Leakage of about 0.7 nA at 125 C on a 1 pF C_TRIM moves TRIM_S by 0.7 mV/us. With M3T at 10 % of the slave current and 4 to 5 per volt that is about 0.03 ns of stored time per us, so the error passes 1 ns after about 35 us of CAL_S low, while the tile bench ends about 11 us after CAL_S falls.
      - The port table must state the longest CAL_S-low time, C_TRIM droop must be budgeted for it at 125 C, and a bench must read stored time at the end of that hold.
      - tr_trim and a tile bench that holds CAL_S low for the stated time.
      - open
+
+Comparator reviews
+------------------
+
+The first comparator review (C1 to C5) and the second (C6 to C9) read the plan's preamplifier, starved inverter and trip stabiliser. The comparator sizing study (``tclsh doc/studies/comparator.tcl``, doc/studies/comparator.md) ran that plan as its attempt 1 and replaced it by a zeroed current-mirror comparator (doc/tr_comp.md). The figures in the state column are the study's, attempt 13, at the eight study points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25 7
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - state
+   * - C1
+     - The standard pfet_01v8 is nearly off at a VDD/2 trip, so a self-biased inverter trips at 0.66 V at tt and the ramp trip is -182 to -455 mV.
+     - critical
+     - lvt devices wherever a device must conduct near VDD/2: the pair, the loads and mirrors, the input and zeroing switches and the NOR's input.
+     - Study ramp runs at every point; the trip bench (tr_comp).
+     - fixed in the circuit; trip bench open
+   * - C2
+     - The starved inverter's ramp trip shift is -67 to -199 mV over the corners against a 4.0 to 5.0 mV share.
+     - critical
+     - No starved inverter. The current-mirror output trips where the two halves of the pair carry equal current, the offset is zeroed, and the zeroing level sits 2.5 % above VDD/2 to centre the delay. The plan's chain (attempt 1) gave 1.9 to 10.7 % at seven points and a trip of +419 mV at ff_hot_high.
+     - Study: slave slope-equivalent trip at every point. Trip bench own row at 0.50 % (tr_comp).
+     - -0.48 to +0.38 %, met in the study
+   * - C3
+     - Trip sigma of the starved inverter is 6.6 to 100 mV at the budget current.
+     - critical
+     - The whole chain of each comparator is zeroed before every discharge. Without zeroing (attempt 2) the slave trip is 5.9 % at 3 sigma.
+     - Study Monte Carlo, 40 fixed-seed samples at tt. Trip bench own row at 0.70 % (tr_comp).
+     - 0.47 % at 3 sigma, met in the study
+   * - C4
+     - A replica at equal current density adds its own mismatch before the amplifier and the divider.
+     - major
+     - No replica. The zeroing level's resistors set most of the residue: 4.8 mV sigma with two res_xhigh_po of 0.35 by 100 um (attempt 7), 0.86 mV with 1.41 by 800 um (attempt 13). ``size_comparator`` takes the kit's resistor mismatch and predicts 0.90 mV.
+     - Study Monte Carlo; the sigma prediction against the trip Monte Carlo (tr_comp).
+     - fixed in the circuit
+   * - C5
+     - The input capacitance changes with the node voltage, a 0.43 % slope error against its 0.10 % share.
+     - major
+     - Small input gate; the capacitance is reported at 0.95, 0.75 and 0.55 VDD and its effect over the slope window computed.
+     - Study input-capacitance runs; the tile slope row.
+     - 0.06 to 0.19 %, over the share at 4 of 8 points
+   * - C6
+     - The planned preamplifier lags 11 to 13 ns on the ramp.
+     - critical
+     - Replaced by the current-mirror comparator. The plan's chain in attempt 1 lags 2.5 to 11 ns.
+     - Study delay at every point.
+     - replaced
+   * - C7
+     - The preamplifier's single-ended gain of 1.0 to 1.6 passes the inverter's offset to the input.
+     - serious
+     - The output node is a high-gain integrator and the zeroing loop stores the whole chain's offset. Loop gain 31 to 34 dB.
+     - Study AC run of the zeroing loop.
+     - replaced
+   * - C8
+     - Even a fast preamplifier gives 2.6 to 3.5 ns of delay, +2.6 % of slope, for more than the current item.
+     - critical
+     - The delay is 2.2 to 3.5 ns and is centred by the zeroing level's 2.5 % offset. No boost is needed with a constant tail.
+     - Study delay and current at every point; tile idd_ua and slope rows.
+     - slope share met; current 12.6 to 19.9 uA against 13 uA, over at 7 of 8 points
+   * - C9
+     - A 4/4 pair's input capacitance falls from 80 to 32 fF over the window.
+     - serious
+     - A 2/0.5 pair behind a split input switch: 10.7 to 17.5 fF, most of it the switches' drains.
+     - As C5.
+     - as C5
+
+A fresh review of the changed plan (doc/tr_comp.md with the netlist of attempt 8) ran short ngspice decks at up to seven corners, with 1 pF and 250 fF registers and ideal sinks, and no Monte Carlo, loop AC run or tile. Its findings were fixed in attempts 10 to 13 of the study. What it checked and found to hold: the comparator adds at most 0.2 mV to a register over a 500 ns hold at 125 C, at most 0.10 ns of stored time with a fixed zeroing phase, and 0.07 mV of kick at the write start when the precharge outlasts the zeroing by 5 ns. A read leaves o1 low, and the feedback switch then lets g2 fall about 5.8 mV in 5 us at ff_hot_low, which one zeroing recovers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25 7
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - state
+   * - C10
+     - At ss_cold_low the 0.42 um nlvt zeroing switches barely pass 0.82 V. g1 is still at 1.35 to 1.41 V after the 13 ns coarse phase and 0.88 to 0.97 V after the 7 ns fine phase, o1 stays at the rail, and the slave trip is +36 to +44 mV.
+     - critical
+     - Coarse switch 1.0 um and fine switch 2.0 um wide, phases of 10 and 20 ns (attempts 9 and 12). The first two or three master decisions after EN are taken before g2 has settled, which tr_pd's arming count must cover.
+     - Study at ss_cold_low: a trip of 0.38 %, with the zeroing level 4.7 mV above its divider's value from what the fine phase leaves (2.5 mV at tt). The review's convergence bench (g2 started at -50 and +50 mV, trip within 0.5 mV after one zeroing at every locked corner) comes with the trip bench (tr_comp).
+     - fixed in the circuit; convergence bench open
+   * - C11
+     - The split input switch's middle, held by the coarse divider, cannot sink the outer switch's 0.84 uA of leakage at fs_hot_low. The inner switch leaks 0.16 uA into g1 and the shared level, and the trip follows leakage and timing (+46 mV with a 42 ns fine phase).
+     - critical
+     - The middle is held at VSS by an nfet_01v8 0.42/0.5 while zeroing (attempt 10 on). The inner switch then has -VDD/2 on its gate.
+     - Study at the hot corners: fs_hot_low trips at -0.47 % with 32.6 dB of loop gain. The review's operating-point check (g1 current below 1 nA while zeroing) and the comparison of fine phases of 7, 14 and 42 ns come with the trip bench (tr_comp).
+     - fixed in the circuit; checks open
+   * - C12
+     - Both comparators zero on one pair of 368 kOhm levels. The slave's trip when it zeroes with the master (CAL_S high) differs from a zeroing 100 ns away (a user write) by 4.1 to 17.8 mV, up to 2.2 ns of stored time.
+     - critical
+     - Each comparator has its own zeroing level, and the coarse level is shared.
+     - ``tclsh doc/studies/comparator.tcl -attempts 13 -samples 0 -offset 30`` against the coincident run: the slave trip moves at most 0.006 % at seven points and 0.26 % (2.1 mV) at ss_cold_low through the shared coarse level. The full sweep of the SET_S phase against REF comes with the trip bench (tr_comp).
+     - open at ss_cold_low
+   * - C13
+     - The study netlist has one pair of zeroing phases for both comparators, so every master zeroing disturbs a slave hold: 25 mV per zeroing on the slave register, +9.2 ns of stored time at tt.
+     - serious
+     - Separate ZC_M, ZF_M and ZC_S, ZF_S ports from attempt 10 on, and in the design's netlist.
+     - Study benches drive the two pairs separately. The tile bench with a 500 ns hold across master zeroings (tr_tile).
+     - fixed in the netlist; tile bench open
+   * - C14
+     - Phases at the end of REF low and the end of SET_S need delays of 75 to 95 ns after REF falls and 15 to 35 ns after SET_S rises, which spread with the corner. A fine phase that ends after the precharge drops the slave register by 36 to 43 mV.
+     - serious
+     - The phases start from leading edges: the master's 35 ns after REF falls, the slave's 2 ns after SET_S rises, each 10 ns coarse and 20 ns fine, so the slave's ends 8 ns before SET_S falls. The input switch closes onto a register that is still precharged.
+     - Phase generators in tr_pd and tr_trim at the seven corners, and a slave bench with a 40 ns SET_S at the slow corner (register within 0.5 mV of VDD at the write start).
+     - open
+   * - C15
+     - With the zeroing feedback cut (amp_output_open), g2 from the operating point sits near 0 V and the comparator never trips, which fails only if a missing crossing is a failure. Started at VDD/2, the faulted trip is -23.9 mV at fs_hot_low and -24.5 mV at sf_cold_high and passes the 45 mV row.
+     - serious
+     - The trip measurement gives no figure and fails when the output does not rise (study-2.2 in tests/study.test). The fault run and its must-fail are set with the trip bench from both start states, and a zeroing-recovery figure is added if one start state passes.
+     - amp_output_open fault run at sf_cold_high and fs_hot_low (tr_comp).
+     - open
+   * - C16
+     - The block draws 12.2 to 18.2 uA at the locked corners against its 13 uA item, and the tile estimate becomes 37.1 of 40 uA.
+     - moderate
+     - Budget at the seven locked corners; the study figure is recorded as out of reach in the sizing input, and ``size_comparator`` keeps the 8-unit tail because fewer units move the corner trip.
+     - Study current at every point; the tile's supply_current row.
+     - 12.6 to 18.4 uA at the locked corners, over at 6 of 7
+   * - C17
+     - The input capacitance's change over the slope window gives 0.15 % at tt and 0.11 % at ff_hot_low.
+     - moderate
+     - As C5.
+     - As C5.
+     - as C5

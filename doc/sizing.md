@@ -1,4 +1,4 @@
-# Sizing of the registers
+# Sizing of the registers and comparators
 
 The sizes of tr_regs come from `tclsh tool/kuslope.tcl size` (`make design`), which reads the sizing input `design/spec.tcl` and the device tables and writes `design/tile.tcl`. Every view of tr_regs is built from that file. A fresh result is written to `build/design/tile.tcl` by `make`, with a per-point report in `build/design/sizing.txt`, and sign-off checks that the committed file equals it.
 
@@ -75,6 +75,70 @@ The step model was reached in three recorded attempts, each checked with `signof
 Attempt 1 showed that the overlap charge does not cancel against the channel charge, so a wide pair raises the step at every corner. Attempt 2 keeps the pair narrow and long, which lowers the VT mismatch at little overlap. own_step_mc is still 0.32 mV over its row and stays on the pending list. A half-size dummy switch on each register, driven in antiphase, would cancel the overlap part and leave the mismatch part.
 
 In attempt 2 own_pause at ss_cold_low rose from 0.011 ns to 0.099 ns, still inside 0.2 ns. The slave's 36.4 ns recharge in its 40 ns SET_S window is the likely cause and is the tightest margin of the result.
+
+## Comparators and the zeroing loop
+
+The comparator's circuit is the study's attempt 13 (doc/tr_comp.md). The sizing input's
+`comparator` section holds its fixed devices, the candidates and the shares, and two steps
+in `tool/comparator.tcl` choose the rest and predict the figures at the study's eight points.
+
+| step | chooses | constraint at every point | picks |
+|---|---|---|---|
+| `size_comparator` | tail units (4, 6 or 8 of 1/2 um at 0.5 uA) and output mirror ratio | slave slope-equivalent trip within 0.50 %, current within 13 uA, input capacitance within 0.10 % of slope, 3-sigma trip within 0.70 % at tt | least worst trip plus 3-sigma trip, then the lower current |
+| `size_stabiliser` | stored-gate MIM (5 to 14 um square) | phase margin at least 60 degrees, 5 loop time constants inside the 30 ns of zeroing, switch charge on the store at most 2 mV | smallest MIM |
+
+A share that no candidate meets stops the step with the share and the point, unless the
+sizing input lists it under `out_of_reach` with the study's figure. Then the step keeps the
+candidate nearest to the slope shares and reports the miss. The current and the input
+capacitance shares are listed there.
+
+- **Delay.** o1 starts at VDD and falls to the NOR's threshold (solved on the tables). The
+  pair's current difference is the tail times tanh(gm x / tail), with gm from the tables
+  at balance, and each output mirror stops within about 0.1 V of its rail. The mirror nodes
+  and the input switch add their time constants. The sum is scaled by `delay_fit`, 0.752,
+  which makes tt equal the study.
+- **Trip.** The delay as a share of Tref, less the zeroing level's 2.5 % offset.
+- **Current.** Each tail idles at 4 uA, is balanced (2.5 times the tail with a ratio of 2)
+  while zeroing and for twice the delay near the trip, and the far half carries the whole
+  tail from the trip until the precharge. The off lvt pfet of the NOR adds its leakage. The
+  divider currents follow the kit's res_xhigh_po equations at the point's resistor corner
+  and temperature.
+- **Mismatch.** The zeroing level's two resistors with the kit's mismatch coefficient over
+  sqrt(WL), and the output node's offset over the loop gain. 0.90 mV is predicted and the
+  study's 40 samples give 1.42 mV for the trip and 0.86 mV for the level alone. The kit's
+  coefficient gives 4.97 mV for the 0.35 by 100 um divider of attempt 7, where the study
+  measured 4.8 mV.
+- **Loop.** The store sets the dominant pole, because o1 drives it through the feedback
+  switch as a current. The mirror nodes give the next poles, the far half of the pair
+  through two of them, and the switch splits o1's own capacitance off.
+- **Input capacitance.** The input switches' channels and drains and the pair's gate, whose
+  gate-source part the tail bootstraps while the pair is steered.
+
+`make check-sizing` ends with `tclsh tool/kuslope.tcl check-comparator`, which runs the
+study on the design file's block (`-attempts design -samples 0`) and compares delay and
+current within 15 % and phase margin within 10 degrees at the seven locked corners. Each
+miss must be a `sizing:comparator:POINT:FIGURE` row on signoff/pending. The run on commit
+40ba2c3 gave:
+
+| corner | predicted delay, ns | study delay, ns | predicted current, uA | study current, uA | predicted margin, degrees | study margin, degrees |
+|---|---|---|---|---|---|---|
+| tt | 2.700 | 2.701 | 13.09 | 14.75 | 79.0 | 81.1 |
+| ss_cold_low | 2.694 | 3.476 | 12.35 | 12.58 | 74.9 | 77.0 |
+| ss_hot_low | 2.892 | 3.047 | 13.18 | 14.08 | 78.2 | 81.2 |
+| ff_hot_low | 2.858 | 2.481 | 15.36 | 17.87 | 79.5 | 80.8 |
+| ff_cold_high | 2.527 | 2.229 | 13.30 | 16.04 | 79.2 | 80.1 |
+| sf_cold_high | 2.746 | 2.854 | 12.67 | 14.59 | 80.1 | 83.5 |
+| fs_hot_low | 2.651 | 2.287 | 16.37 | 18.37 | 77.0 | 77.6 |
+
+Four figures miss and are on signoff/pending: the delay at ss_cold_low (-22.5 %), ff_hot_low
+(+15.2 %) and fs_hot_low (+15.9 %), and the current at ff_cold_high (-17.1 %).
+
+The delay model is fitted at tt and follows the study within 15 % at four corners. It puts
+ss_cold_low level with tt where the study is 0.8 ns slower, and makes ff_hot_low and
+fs_hot_low slower than tt where the study makes them faster. The current model has no crowbar current in the NOR
+and the inverters and is 2 to 17 % low. The input capacitance model gives 8.4 to 9.1 fF
+against the study's 10.7 to 17.5 fF and misses the rise at 0.95 VDD, so its window figure
+(0.02 %) is far below the study's 0.06 to 0.19 %.
 
 ## Limits
 

@@ -4,8 +4,9 @@ The master and slave comparators decide where every discharge ends. Each one is 
 current-mirror comparator whose offset is zeroed on a divider level before every
 discharge. This note replaces the comparator part of the plan (a preamplifier with
 diode loads, a starved inverter and a trip stabiliser with a replica and an amplifier).
-The sizing study in doc/studies/comparator.md ran that plan and eight other attempts. The
-circuit below is its attempt 8, and its figures are that study's.
+The sizing study in doc/studies/comparator.md ran that plan and twelve other attempts. The
+circuit below is its attempt 13, and its figures are that study's. A fresh review of
+attempt 8 (C10 to C17 in doc/design_review.rst) led to attempts 10 to 13.
 
 ## Circuit
 
@@ -18,34 +19,32 @@ the trip. A NOR with the zeroing phase, then two inverters, make the output rise
 the register falls through the trip. The tail is 8 units of nfet_01v8 1/2 um, mirrored
 from the bias port (0.5 uA into a 1/2 um diode, 4 uA in the tail).
 
-The offset is zeroed in two phases at the end of each precharge, with the register at VDD.
+The offset is zeroed in two phases while the register is precharged.
 
 | phase | input gate g1 | stored gate g2 |
 |---|---|---|
 | compare | on the register through the split input switch | holds its charge on a 200 fF MIM |
-| coarse (zc) | on the coarse level | o1 drives it through the feedback switch |
-| fine (zf) | on the zeroing level | o1 drives it through the feedback switch |
+| coarse (zc), 10 ns | on the shared coarse level | o1 drives it through the feedback switch |
+| fine (zf), 20 ns | on the comparator's own zeroing level | o1 drives it through the feedback switch |
 
 During both zeroing phases the comparator is a unity-gain follower from g1 to o1, and g2
 settles where the two halves balance. The whole chain's offset is stored, and the mirrors'
-systematic offset with it. The coarse level, a divider of its own, takes the charge of g1
-swinging down from VDD, so the zeroing level only sees the small step between the two
-levels. A single level on a 1.1 MOhm divider moved 20 to 40 mV with every zeroing in the
-first runs of the study.
+systematic offset with it. The coarse level takes the charge of g1 swinging down from
+VDD, so the zeroing level only sees the small step between the two levels.
 
 The input switch is two pfet_01v8_lvt (0.84/0.35) in series. While zeroing, their middle
-is held at the coarse level. Without this, the leakage of an off lvt switch with VDD on
-one side reaches g1 at 125 C. In attempts 4 to 6 this leakage opened the zeroing loop at
-fs_hot_low and ff_hot_low. A long single switch (0.42/0.5, attempt 3) does not leak, but it
-conducts so little at ss, -40 C, 1.62 V that the delay there is 4.7 ns. The zeroing and
-feedback switches are nfet_01v8_lvt 0.42/0.15. Their terminals sit at or above VDD/2 while
-they are off, so their gate-source voltage is about -VDD/2 and they do not leak.
+is held at VSS by an nfet_01v8 (0.42/0.5), so the leakage of the outer half at 125 C goes
+to VSS and the inner half, with -VDD/2 on its gate, does not leak into g1. The coarse
+switch is an nfet_01v8_lvt 1.0/0.15 and the fine switch 2.0/0.15, wide enough to settle at
+ss, -40 C, 1.62 V, where 0.42 um switches left g1 tens of mV off. The feedback switch is
+an nfet_01v8_lvt 0.42/0.15.
 
-The zeroing level is a divider of two sky130_fd_pr__res_xhigh_po_1p41 of 400 um, and the
-coarse level one of two sky130_fd_pr__res_xhigh_po_0p35 of 100 um. Each level has 200 fF of
-MIM to VSS. The zeroing level sets the trip of both comparators, so its resistors are large
-for matching. With the narrow divider of attempt 7 the level alone had a sigma of 4.8 mV
-over 40 samples, which was nearly all of the slave's trip sigma.
+Each comparator has its own zeroing level, a divider of two
+sky130_fd_pr__res_xhigh_po_1p41 of 780 and 820 um, which puts it 2.5 % above VDD/2.
+That offset centres the comparator's delay (2.2 to 3.5 ns, about 2.5 % of Tref), so
+that the trip lies on VDD/2. The resistors are large because the level sets the trip of
+its comparator after zeroing. The shared coarse level is two res_xhigh_po_0p35 of 200 um.
+Each level has 200 fF of MIM to VSS.
 
 ## Ports
 
@@ -53,46 +52,45 @@ over 40 samples, which was nearly all of the slave's trip sigma.
 |---|---|---|
 | VDD, VSS | supply | |
 | VCAP_M, VCAP_S | in | master and slave register nodes |
-| ZC_M, ZF_M | in | master coarse and fine zeroing, high for 13 and 7 ns at the end of REF low |
-| ZC_S, ZF_S | in | slave zeroing, the same phases at the end of SET_S, and at the end of REF low while CAL_S is high |
+| ZC_M, ZF_M | in | master coarse and fine zeroing, 10 and 20 ns from 35 ns after REF falls |
+| ZC_S, ZF_S | in | slave zeroing, the same phases from 2 ns after SET_S rises, and from 35 ns after REF falls while CAL_S is high |
 | NB | in | 0.5 uA bias into the cell's diode |
 | OUT_M, OUT_S | out | rise when the register falls through the trip |
 
-The fine phase must end while the register is still precharged, so tr_pd ends it 5 ns
-before REF rises and tr_trim ends it before SET_S falls. The output is held low while
-zeroing, after the master flip-flop has taken its decision at the falling edge of REF.
+The phases start from leading edges, so the timing does not depend on the length of REF
+low or SET_S. The slave's fine phase ends 8 ns before SET_S falls, and the input switch
+closes onto a register that is still precharged. The output is held low while zeroing,
+after the master flip-flop has taken its decision at the falling edge of REF.
 
 ## What the study shows
 
-All figures below are from `tclsh doc/studies/comparator.tcl` (attempt 8). The trip is
+All figures below are from `tclsh doc/studies/comparator.tcl` (attempt 13). The trip is
 the register at the output's mid-rail crossing less VDD/2. Its slope equivalent,
 -trip/(VDD/2), is what the slope row sees.
 
-| share | limit | attempt 8 | status |
+| share | limit | attempt 13 | status |
 |---|---|---|---|
-| slave effective trip at a corner | 0.50 % | -0.32 % (fs_hot_low) to 2.44 % (sf_cold_high) | unmet at 7 of 8 points |
-| slave trip over mismatch, 3 sigma, tt | 0.70 % | 0.66 % | met |
-| comparators, zeroing loop and dividers | 13 uA | 12.2 (ss_cold_low) to 19.8 uA (ff_hot_high) | unmet at 7 of 8 points |
-| input capacitance over the slope window | 0.10 % | 0.06 to 0.20 % | unmet at 4 of 8 points |
-| zeroing loop phase margin | 60 degrees | 69 to 83 degrees | met |
+| slave effective trip at a corner | 0.50 % | -0.48 % (ff_cold_high) to +0.38 % (ss_cold_low) | met |
+| slave trip over mismatch, 3 sigma, tt | 0.70 % | 0.47 % | met |
+| comparators, zeroing levels and coarse level | 13 uA | 12.6 (ss_cold_low) to 19.9 uA (ff_hot_high) | unmet at 7 of 8 points |
+| input capacitance over the slope window | 0.10 % | 0.06 to 0.19 % | unmet at 4 of 8 points |
+| zeroing loop phase margin | 60 degrees | 77 to 84 degrees | met |
 
-The trip is far inside the 45 mV trip row (at most 24 mV). The delay from the zeroing
-level to the output runs from 0.9 ns (fs_hot_low) to 3.9 ns (ss_cold_low), and this spread
-is what misses the corner share. A fixed offset of about 1 % in the zeroing level would
-centre it at about 1.4 % each side, so it was not built. At ss_cold_low the coarse switch
-does not finish before the fine phase, and the step that is left raises the zeroing level by
-13 mV, which hides 1.6 ns of the delay there. Attempt 9 widens that switch, and
-ss_cold_low then reads 3.65 %. The slope row stays open with these figures on
-signoff/pending.
+The trip is far inside the 45 mV trip row (at most 4.7 mV). The corner margin is thin:
+ff_cold_high and fs_hot_low lie within 0.04 % of the share. The slope row stays open on
+signoff/pending until the tile measures it.
 
 ## Changes to the rest of the plan
 
 - tr_comp has no replica, no stabiliser amplifier and no compensation capacitor. The
   zeroing loop takes the stabiliser's place, and its loop gain and phase margin are the
   ones that `size_stabiliser` predicts.
-- tr_pd makes ZC_M and ZF_M from REF, and tr_trim makes ZC_S and ZF_S from SET_S and
-  CAL_S.
+- tr_pd makes ZC_M and ZF_M from the falling edge of REF, and tr_trim makes ZC_S and ZF_S
+  from the rising edge of SET_S or, with CAL_S high, from REF. The first two or three
+  master decisions after EN come before g2 has settled, and the reversal detector's arming
+  count must cover them.
 - The fault amp_output_open cuts the feedback wire from o1 to the feedback switch of both
-  comparators in the layout generator. g2 then keeps whatever charge it has, so the trip
-  row must fail.
+  comparators in the layout generator. g2 then keeps whatever charge it has. The trip
+  measurement fails when the output never rises, and the fault's must-fail is set with the
+  trip bench from both start states of g2 (C15).
 - The comparators need no preamplifier boost, because the tail is constant.

@@ -1,0 +1,108 @@
+# Comparator sizing study
+
+The study runs each comparator circuit at transistor level on the REF cycle of the locked
+loop, and measures what the slope budget gives the comparators: the slave's effective trip
+at each corner (0.50 %), its trip over mismatch at 3 sigma (0.70 %), and the input
+capacitance's effect over the slope window (0.10 %). It also measures the mean current of
+the whole block against its 13 uA item and the zeroing or stabiliser loop with its real
+loads. `tclsh doc/studies/comparator.tcl` runs every attempt (about 10 minutes on six
+cores) and writes `build/studies/comparator/report.txt` and `figures.csv`. The figures
+below are from that run at commit 40ba2c3.
+
+## Benches
+
+Each attempt is a netlist in `doc/studies/comparator/` with the block's ports: both
+register inputs, the zeroing phases, the bias, both outputs and the slave's loop break.
+The bench header is the kit's combined model set at the point's process, resistor and
+capacitor corner. The only ideal elements are the supplies, the 0.5 uA bias into the
+block's own diode, the register ramp and the phase sources.
+
+| bench | what it does | figures |
+|---|---|---|
+| ramp | two REF cycles; both inputs fall from VDD at (VDD/2)/Tref from 100 and 300 ns, run 20 ns past VDD/2 and are precharged 3 ns after REF falls; outputs loaded by an inverter | delay from the zeroing level's crossing to the output's mid-rail crossing, trip (input at that crossing less VDD/2) in mV and as -trip/(VDD/2), mean VDD current over 223 to 423 ns |
+| loop | operating point in the zeroing state, loop opened at the stored gate (1 GH to close it for DC, 1 F to feed it) | DC loop gain, unity-gain frequency, phase margin |
+| input capacitance | compare mode, slave input at 0.95, 0.75 and 0.55 VDD with 1 V of AC at 1 MHz | capacitance, and its effect over the slope window on a 270 fF slave node |
+| mismatch | the ramp bench at tt with the kit's mismatch models, seeds 1 to 40 | slave trip mean and sigma, the zeroing level's sigma |
+
+The trim aligns the slave's full scale (VDD to VDD/2) to Tref, so a linear change of the
+input capacitance with voltage cancels over the 0.95 to 0.55 VDD window and only the
+curvature counts. The capacitance share is computed from a parabola through the three
+points.
+
+The points are the seven locked corners and ff, 125 C, 1.98 V. The measurement procs are
+in `tool/study.tcl` and tested on a behavioural stand-in in `tests/study.test`.
+
+## Attempts
+
+| attempt | circuit | slave trip at the points, % | 3 sigma at tt, % | current, uA | phase margin, degrees |
+|---|---|---|---|---|---|
+| 1 | the plan: preamplifier with diode loads, starved inverter, stabiliser with replicas, fixed 4 uA tail | -42.36 to 10.71 | 11.89 | 20.5 to 112.5 | 73 to 117, loop gain below 1 at ss_cold_low |
+| 2 | current-mirror comparator, no zeroing | 2.41 to 3.18 | 5.94 | 10.4 to 16.8 | no loop |
+| 3 | attempt 2 zeroed on a coarse and a fine level, long single input switch (0.42/0.5) | 0.47 to 3.67 | 1.37 | 12.1 to 19.4 | 71 to 83 |
+| 4 | attempt 3 with a 2 uA tail, 4:1 output mirrors, a wider input switch and a 2 % offset in the level | -8.96 to 2.05 | 1.10 | 6.8 to 13.9 | 62 to 108, loop gain below 1 at fs_hot_low |
+| 5 | attempt 3 with a 3 uA tail, the wider input switch and the 2 % offset | -7.42 to 3.69 | 6.72 | 8.8 to 15.4 | 73 to 110, loop gain below 1 at fs_hot_low |
+| 6 | attempt 3 with a shorter input switch (0.42/0.35) | -8.59 to 2.58 | 1.37 | 12.1 to 19.4 | 74 to 83, loop gain below 1 at fs_hot_low |
+| 7 | attempt 3 with the split input switch, its middle on the coarse level | -0.60 to 2.34 | 1.51 | 11.9 to 19.4 | 68 to 83 |
+| 8 | attempt 7 with a 1.41 by 400 um zeroing divider | -0.32 to 2.44 | 0.66 | 12.2 to 19.8 | 69 to 83 |
+| 9 | attempt 8 with a 1.0 um coarse switch | 0.06 to 3.65 | 0.72 | 12.5 to 19.8 | 69 to 83 |
+| 10 | attempt 9 with a 1.0 um fine switch, the split switch's middle held at VSS, a zeroing level for each comparator, zeroing 35 ns after REF falls | 1.84 to 3.48 | 0.36 | 12.1 to 19.2 | 77 to 83 |
+| 11 | attempt 10 with the zeroing levels 2.66 % above VDD/2 | -0.51 to 2.93 | 0.37 | 12.1 to 19.3 | 76 to 83 |
+| 12 | attempt 11 with a 2.0 um fine switch and phases of 10 and 20 ns | -0.63 to 0.30 | 0.47 | 12.6 to 19.9 | 77 to 84 |
+| 13 | attempt 12 with the zeroing levels 2.50 % above VDD/2 | -0.48 to 0.38 | 0.47 | 12.6 to 19.9 | 77 to 84 |
+
+The slope shares are met together only from attempt 12 on, and attempt 13 centres the
+corner spread. The current item and the capacitance share are met by no attempt. In
+attempt 1 the stabiliser runs out of range at ff_hot_high, where the trip is +419 mV.
+
+## Attempt 13
+
+| point | delay, ns | trip, mV | slope equivalent, % | master trip, mV | current, uA | loop gain, dB | unity gain, MHz | phase margin, degrees | input C at 0.95/0.75/0.55 VDD, fF | C share, % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.70 | 0.6 | -0.07 | 0.6 | 14.7 | 33.8 | 55 | 81 | 15.5 / 11.2 / 11.8 | 0.167 |
+| ss_cold_low | 3.48 | -3.0 | 0.38 | -3.0 | 12.6 | 34.3 | 37 | 77 | 17.5 / 11.8 / 10.7 | 0.155 |
+| ss_hot_low | 3.05 | -1.9 | 0.24 | -1.9 | 14.1 | 33.5 | 37 | 81 | 16.8 / 11.8 / 12.4 | 0.184 |
+| ff_hot_low | 2.48 | 2.2 | -0.27 | 2.2 | 17.9 | 31.2 | 54 | 81 | 12.7 / 11.1 / 12.1 | 0.086 |
+| ff_cold_high | 2.23 | 4.7 | -0.48 | 4.7 | 16.0 | 32.7 | 77 | 80 | 12.8 / 10.7 / 11.1 | 0.086 |
+| sf_cold_high | 2.85 | -1.0 | 0.10 | -1.0 | 14.6 | 33.8 | 57 | 84 | 17.3 / 11.1 / 10.7 | 0.194 |
+| fs_hot_low | 2.29 | 3.8 | -0.47 | 3.8 | 18.4 | 32.6 | 48 | 78 | 12.2 / 11.5 / 12.6 | 0.059 |
+| ff_hot_high | 2.54 | 1.5 | -0.16 | 1.5 | 19.9 | 32.0 | 58 | 80 | 11.9 / 10.9 / 11.7 | 0.059 |
+
+Over 40 samples at tt the slave's trip has a mean of -0.021 % and a sigma of 0.158 % (0.47 % at 3 sigma, 4.3 mV), and the zeroing level a sigma of 0.86 mV.
+
+Moving the slave's zeroing 30 ns after the master's
+(`tclsh doc/studies/comparator.tcl -attempts 13 -samples 0 -offset 30`) moves its trip by
+at most 0.006 % at seven points and by 0.26 % at ss_cold_low, where both zeroings share
+the coarse level.
+
+## What the attempts showed
+
+- The plan's chain (attempt 1) has its trip set by the starved inverter against a replica,
+  and the stabiliser runs out of range at ff, 125 C, 1.98 V. Its delay is 2.5 to 11 ns and
+  its 3-sigma trip is 11.9 %.
+- Mirroring both halves of the pair onto one node (attempt 2) takes the inverter threshold
+  out of the trip and gives the tightest delay spread of the early attempts (2.4 to 3.2 %),
+  but 5.9 % at 3 sigma without zeroing.
+- Zeroing the whole chain (attempt 3) needs the input gate to leave the register, and each
+  zeroing then kicks the level that it zeroes on. A coarse level of its own takes that kick.
+- lvt switches leak at 125 C. A stronger input switch (wider in attempts 4 and 5, shorter in 6) opened the zeroing
+  loop at fs_hot_low, and a long one (attempt 3) conducts too little at ss, -40 C, 1.62 V.
+  The split input switch with its middle held at VSS (attempt 10) does both.
+- The zeroing level's divider sets the trip sigma once the comparator is zeroed: 4.8 mV
+  with 0.35 by 100 um resistors (attempt 7), 1.2 mV at 1.41 by 400 um (attempt 8).
+- At ss_cold_low the 0.42 um nlvt zeroing switches do not settle in 13 and 7 ns. The step
+  that the fine phase leaves raises the zeroing level and hides part of the delay there
+  (attempt 8 against attempt 9). Wider switches and phases of 10 and 20 ns (attempt 12)
+  settle it.
+- The delay itself, 2.2 to 3.5 ns, is centred by placing the zeroing levels 2.5 % above
+  VDD/2 (attempt 13). What is left is the spread over the points, inside 0.50 %.
+
+## Not done
+
+- The bias is the bench's fixed 0.5 uA; the tile's VGS/R bias moves about 10 % at the
+  corners (R11), and the delay moves with it.
+- The register is an ideal ramp, so kickback into the 250 fF slave node and the kit's
+  layout parasitics are not in these figures. The trip bench on the extracted tr_comp
+  (the next issue) measures both.
+- The phase dependence of C12 was run at one offset, not swept over the REF cycle.
+- The slave's user mode (SET_S, write, hold, read) is not run here; the current is that of
+  both comparators in REF cycles, the case with CAL_S high.
