@@ -34,6 +34,17 @@ in `tool/study.tcl` and tested on a behavioural stand-in in `tests/study.test`.
 
 ## Attempts
 
+Attempt 1 was first run as the plan has it, with the early-threshold detector raising the
+preamplifier tail from 0.5 uA to 4 uA. The replica preamplifier sits on the reference and
+is always boosted, while a comparator idles at 0.5 uA with its register at VDD, so its
+output idles above the boosted balanced level that the stabiliser holds the inverter at.
+Every output was already high when the ramp started, at all eight points. The recorded
+attempt 1 runs a fixed 4 uA tail instead. The plan's zeroing of the slave was not built on
+this chain, because its corner figures already miss by a factor of 4 or more and zeroing
+removes offset, not delay. Zeroing is built from attempt 3 on. Before the study script
+existed, short decks on the kit's sky130.lib.spice chose this direction; they are not
+kept, and no figure here comes from them.
+
 | attempt | circuit | slave trip at the points, % | 3 sigma at tt, % | current, uA | phase margin, degrees |
 |---|---|---|---|---|---|
 | 1 | the plan: preamplifier with diode loads, starved inverter, stabiliser with replicas, fixed 4 uA tail | -42.36 to 10.71 | 11.89 | 20.5 to 112.5 | 73 to 117, loop gain below 1 at ss_cold_low |
@@ -68,6 +79,11 @@ attempt 1 the stabiliser runs out of range at ff_hot_high, where the trip is +41
 | ff_hot_high | 2.54 | 1.5 | -0.16 | 1.5 | 19.9 | 32.0 | 58 | 80 | 11.9 / 10.9 / 11.7 | 0.059 |
 
 Over 40 samples at tt the slave's trip has a mean of -0.021 % and a sigma of 0.158 % (0.47 % at 3 sigma, 4.3 mV), and the zeroing level a sigma of 0.86 mV.
+
+The zeroing loop's output, the stored gate, sits 0 to 8 mV above its zeroing level
+(0.837 to 1.020 V over the points), which is the comparator's own offset. The output
+node o1 sits at the same voltage while zeroing, well inside the range where its mirrors
+stay saturated.
 
 Moving the slave's zeroing 30 ns after the master's
 (`tclsh doc/studies/comparator.tcl -attempts 13 -samples 0 -offset 30`) moves its trip by
