@@ -392,9 +392,9 @@ proc kuslope::sizing::comparator_point {spec sizes point} {
     set past_ns [expr {[dict get $section after_ns] - 1e9 * $delay}]
     set comparator [expr {$tail * (1.0 + ((0.5 + $ratio / 2.0) * $balanced_ns + $past_ns) / [dict get $section period_ns]) \
         + [dict get $op leak]}]
-    set level [expr {$vdd / (2.0 * [divider_half $spec [dict get $section level_divider] $res $temp])}]
-    set coarse [expr {$vdd / (2.0 * [divider_half $spec [dict get $section coarse_divider] $res $temp])}]
-    set dividers [expr {2.0 * $level + $coarse}]
+    set level_current [expr {$vdd / (2.0 * [divider_half $spec [dict get $section level_divider] $res $temp])}]
+    set coarse_current [expr {$vdd / (2.0 * [divider_half $spec [dict get $section coarse_divider] $res $temp])}]
+    set dividers [expr {2.0 * $level_current + $coarse_current}]
     set current [expr {1e6 * (2.0 * $comparator + $dividers)}]
 
     # Input capacitance: the input switches' channels and drains, and the pair's gate, whose
