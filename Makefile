@@ -18,7 +18,7 @@ COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 MODELS := $(COMBINED)/sky130.lib.spice $(COMBINED)/continuous/models_fet.spice \
     $(wildcard $(COMBINED)/continuous/parameters_fet_*.spice) $(wildcard $(COMBINED)/corners/*.spice)
 
-.PHONY: all schematics layouts benches tables sizing design excerpt check-tables time-lookups views test check check-sizing clean
+.PHONY: all schematics layouts benches tables sizing design excerpt check-tables time-lookups bench-tables views test check check-sizing clean
 .DELETE_ON_ERROR:
 
 all: schematics layouts benches tables sizing
@@ -84,6 +84,11 @@ check-tables: build/tables/stamp
 
 time-lookups: build/tables/stamp
 	$(TCLSH) tool/kuslope.tcl lookups
+
+# Wall time and peak memory of the table build, of sizing and of the lookups,
+# three runs each; not part of CI
+bench-tables:
+	$(TCLSH) tool/bench_tables.tcl
 
 # TESTS AND SIGN-OFF
 test:

@@ -515,6 +515,232 @@ test tables-7.1 {an excerpt that wants a value that is no node fails} -body {
     kuslope::tables::excerpt [kuslope::tables::load nfet_01v8 tt] {temp {11} vsb {0} vds {0.2} l {1} w {0.5} vgs_every 1}
 } -returnCodes error -result "tables: the excerpt wants temp = 11, which is no node of the table"
 
+# TABLE STORE
+# Stores of the excerpt's tables, or of some of them, in a fresh folder
+proc tables_test::stores {name {corners {tt ss}} {devices {nfet_01v8 pfet_01v8_lvt}}} {
+    variable excerpt
+    set folder [fresh $name]
+    foreach corner $corners {
+        foreach device $devices {
+            set table [kuslope::tables::read_table [file join $excerpt $corner $device.tcl]]
+            kuslope::tables::write_store $table [kuslope::tables::store_path $folder $device $corner]
+        }
+    }
+    return $folder
+}
+
+# A store's file cut short or lengthened by a number of bytes
+proc tables_test::resize {path bytes} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    if {$bytes < 0} {
+        set data [string range $data 0 end-[expr {-$bytes}]]
+    } else {
+        append data [string repeat \x00 $bytes]
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+}
+
+proc tables_test::values_count {path} {
+    set table [kuslope::tables::open_store $path]
+    dict get $table count
+}
+
+test tables-9.0 {a store of the excerpt gives the text form's lookups to the last digit at five points} -body {
+    set points {
+        {device nfet_01v8 corner tt temp 27 l 1 w 1 vgs 0.9 vds 0.9 vsb 0}
+        {device nfet_01v8 corner ss temp -12.5 l 2.7 w 0.55 vgs 0.613 vds 0.37 vsb 0}
+        {device nfet_01v8 corner tt temp 125 l 0.15 w 0.42 vgs 1.9 vds 1.98 vsb 0}
+        {device pfet_01v8_lvt corner tt temp 80 l 12 w 0.8 vgs 0.455 vds 0.15 vsb 0}
+        {device pfet_01v8_lvt corner ss temp -40 l 0.5 w 0.7 vgs 1.234 vds 1.5 vsb 0}
+    }
+    set forms {}
+    foreach folder [list $tables_test::excerpt [tables_test::stores same]] {
+        kuslope::tables::use $folder
+        set figures {}
+        foreach point $points {
+            foreach quantity {id gm gds vth} {
+                lappend figures [format %.17g [kuslope::tables::lookup $point $quantity]]
+            }
+            lappend figures [format %.17g [kuslope::tables::vgs_for_id $point \
+                [expr {0.8 * [kuslope::tables::lookup $point id]}]]]
+        }
+        lappend forms $figures
+    }
+    list [llength [lindex $forms 0]] [expr {[lindex $forms 0] eq [lindex $forms 1]}] \
+        [dict get [kuslope::tables::load nfet_01v8 tt] form]
+} -result {25 1 store}
+
+test tables-9.1 {a store one value short fails, naming the quantity that is short} -body {
+    set folder [tables_test::stores short_vth tt nfet_01v8]
+    set path [kuslope::tables::store_path $folder nfet_01v8 tt]
+    set count [tables_test::values_count $path]
+    tables_test::resize $path -8
+    kuslope::tables::use $folder
+    list [catch {kuslope::tables::load nfet_01v8 tt} message] \
+        [string match "tables: *nfet_01v8.tbl: vth holds [expr {$count - 1}] values, not $count" $message]
+} -result {1 1}
+
+test tables-9.2 {a store cut into its third quantity fails, naming that one} -body {
+    set folder [tables_test::stores short_gds tt nfet_01v8]
+    set path [kuslope::tables::store_path $folder nfet_01v8 tt]
+    set count [tables_test::values_count $path]
+    tables_test::resize $path [expr {-8 * ($count + 3)}]
+    kuslope::tables::use $folder
+    list [catch {kuslope::tables::load nfet_01v8 tt} message] \
+        [string match "tables: *nfet_01v8.tbl: gds holds [expr {$count - 3}] values, not $count" $message]
+} -result {1 1}
+
+test tables-9.3 {a store with a value too many fails} -body {
+    set folder [tables_test::stores long tt nfet_01v8]
+    tables_test::resize [kuslope::tables::store_path $folder nfet_01v8 tt] 8
+    kuslope::tables::use $folder
+    kuslope::tables::load nfet_01v8 tt
+} -returnCodes error -match glob -result "tables: *nfet_01v8.tbl holds * bytes after its header, not *"
+
+test tables-9.4 {a changed byte fails the lookup that reads its slice, naming the quantity and the slice} -body {
+    set folder [tables_test::stores flipped tt nfet_01v8]
+    set path [kuslope::tables::store_path $folder nfet_01v8 tt]
+    set table [kuslope::tables::open_store $path]
+    # The first gm value at the second temperature node
+    set at [expr {[dict get $table start] + 8 * ([dict get $table count] + [dict get $table slice_size])}]
+    set channel [open $path r+b]
+    seek $channel $at
+    puts -nonewline $channel \x01
+    close $channel
+    kuslope::tables::use $folder
+    list [catch {kuslope::tables::lookup [tables_test::point temp 27] gm} message] $message \
+        [catch {kuslope::tables::lookup [tables_test::point temp 27] id}] \
+        [catch {kuslope::tables::lookup [tables_test::point temp -40] gm}]
+} -match glob -result {1 {tables: *nfet_01v8.tbl: gm at temp = 27 does not match its checksum} 0 0}
+
+test tables-9.5 {a file that is no store, a header that is no dict and a header without an axis fail} -body {
+    set folder [tables_test::stores headers tt nfet_01v8]
+    set path [kuslope::tables::store_path $folder nfet_01v8 tt]
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set messages {}
+    foreach {from to} {
+        "kuslope-table-store 1" "kuslope-table-store 2"
+        "device nfet_01v8" "device \{nfet_01v8"
+        "\nvsb 0\n" "\nvsx 0\n"
+    } {
+        set changed [string map [list $from $to] $data]
+        if {$changed eq $data} {
+            error "the change $from left the store as it was"
+        }
+        set channel [open $path wb]
+        puts -nonewline $channel $changed
+        close $channel
+        kuslope::tables::use $folder
+        catch {kuslope::tables::load nfet_01v8 tt} message
+        lappend messages [string range $message [string first .tbl $message] end]
+    }
+    set messages
+} -result {{.tbl does not start with the line of a table store} {.tbl: its header is not a Tcl dict} {.tbl has no entry vsb}}
+
+test tables-9.6 {a lookup just outside each axis of a store fails as on the text form} -body {
+    kuslope::tables::use [tables_test::stores outside tt nfet_01v8]
+    set messages {}
+    foreach {axis value} {vgs 1.91 vgs -0.01 l 0.14 l 16.1 w 0.41 w 1.01 temp 126 temp -41 vsb 0.01 vds 0.09 vds 1.99} {
+        catch {kuslope::tables::lookup [tables_test::point l 1 $axis $value] id} message
+        lappend messages [string match "tables: $axis = $value lies outside the grid's *" $message]
+    }
+    set messages
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test tables-9.7 {on unequal spacings a store gives VT and ID exactly, with the axes in both orders} -body {
+    set results {}
+    foreach rising {1 0} {
+        set folder [tables_test::fresh planted_store$rising]
+        kuslope::tables::write_store [tables_test::planted [tables_test::axes $rising]] \
+            [kuslope::tables::store_path $folder nfet_01v8 tt]
+        kuslope::tables::use $folder
+        set point [tables_test::point temp 50 vsb 0.25 vds 0.25 vgs 0.32 l 0.55 w 0.45]
+        lappend results [tables_test::near [kuslope::tables::lookup $point vth] \
+            [tables_test::planted_vth 50 0.25 0.25 0.32 0.55 0.45] 1e-9]
+        lappend results [tables_test::near [kuslope::tables::lookup $point id] \
+            [tables_test::planted_id 50 0.25 0.25 0.32 0.55 0.45] 1e-9]
+    }
+    set results
+} -result {1 1 1 1}
+
+test tables-9.8 {a lookup kept from one folder is not given for another} -body {
+    set point [tables_test::point temp 50 vsb 0.25 vds 0.25 vgs 0.32 l 0.55 w 0.45]
+    tables_test::write_planted kept [tables_test::axes 1]
+    set first [kuslope::tables::lookup $point vth]
+    set folder [tables_test::fresh kept_other]
+    set table [tables_test::planted [tables_test::axes 1]]
+    dict set table vth [lmap line [dict get $table vth] {lmap value $line {expr {$value + 0.1}}}]
+    kuslope::tables::spill [file join $folder tt nfet_01v8.tcl] [kuslope::tables::format_table $table]
+    kuslope::tables::use $folder
+    format %.6f [expr {[kuslope::tables::lookup $point vth] - $first}]
+} -result 0.100000
+
+test tables-9.9 {a table whose axes run in another order fails} -body {
+    tables_test::broken turned nfet_01v8 {"order {temp vsb vds vgs l w}" "order {vsb temp vds vgs l w}"}
+    kuslope::tables::load nfet_01v8 tt
+} -returnCodes error -match glob -result "tables: *nfet_01v8.tcl: order is 'vsb temp vds vgs l w', not temp vsb vds vgs l w"
+
+test tables-9.10 {a store is not written from a table with a value that is not a number or a value short} -body {
+    set table [kuslope::tables::read_table [file join $tables_test::excerpt tt nfet_01v8.tcl]]
+    set folder [tables_test::fresh refused]
+    set garbled [dict replace $table gm [lreplace [concat {*}[dict get $table gm]] 5 5 1.0x]]
+    set short [dict replace $table gds [lrange [concat {*}[dict get $table gds]] 1 end]]
+    list [catch {kuslope::tables::write_store $garbled [file join $folder a.tbl]} first] $first \
+        [catch {kuslope::tables::write_store $short [file join $folder b.tbl]} second] $second \
+        [glob -nocomplain -directory $folder *]
+} -match glob -result {1 {tables: */a.tbl: gm holds a value that is not a number} 1 {tables: */b.tbl: gds has 1439 values, not 1440} {}}
+
+test tables-9.12 {a node of ID at zero makes the lookup blend linearly, and vgs_for_id fail} -body {
+    set axes [tables_test::axes 1]
+    set table [tables_test::planted $axes]
+    # The first node of the first line: temp -40, vsb 0, vds 0.05, vgs 0, l 0.15, w 0.42
+    set lines [dict get $table id]
+    lset lines 0 0 0.0
+    dict set table id $lines
+    set folder [tables_test::fresh zero_node]
+    kuslope::tables::write_store $table [kuslope::tables::store_path $folder nfet_01v8 tt]
+    kuslope::tables::use $folder
+    set point [tables_test::point temp -40 vsb 0 vds 0.05 vgs 0.1 l 0.15 w 0.42]
+    # Linear in vgs between the zero node and the node at 0.3 V, a third of the way
+    set expected [expr {[tables_test::planted_id -40 0 0.05 0.3 0.15 0.42] / 3.0}]
+    list [tables_test::near [kuslope::tables::lookup $point id] $expected 1e-9] \
+        [catch {kuslope::tables::vgs_for_id $point 1e-12} message] $message
+} -result {1 1 {tables: ID of nfet_01v8 at tt is not positive at a grid node}}
+
+# A stand-in ngspice that writes the small grid's run data into its folder
+proc tables_test::ngspice_standin {name} {
+    set data [fresh ${name}_data]
+    run_data $data
+    set path [file join [fresh $name] ngspice]
+    kuslope::tables::spill $path "#!/bin/sh\ncp [file join $data run]*.data .\n"
+    file attributes $path -permissions 0755
+    return $path
+}
+
+test tables-9.11 {a corner's build leaves its stores, read back, and no run folder or text table} -body {
+    tables_test::small_grid {
+        set ngspice [tables_test::ngspice_standin standin_build]
+        set out [tables_test::fresh build]
+        set written [kuslope::tables::build_corner tt $out $ngspice]
+        set text [tables_test::fresh build_text]
+        tables_test::run_data $text
+        kuslope::tables::convert tt $text $text
+        set table [kuslope::tables::read_table [file join $text tt pfet_01v8.tcl]]
+        set store [kuslope::tables::open_store [kuslope::tables::store_path $out pfet_01v8 tt]]
+        set offsets {0 5 23}
+        list [lmap path $written {file tail $path}] [file exists [file join $out run tt]] \
+            [glob -nocomplain -directory [file join $out tt] *.tcl] \
+            [lmap value [kuslope::tables::values $store id $offsets] {format %.6g $value}] \
+            [lmap offset $offsets {lindex [dict get $table id] $offset}] [kuslope::tables::values $store vth {0 23}]
+    }
+} -result {{nfet_01v8.tbl pfet_01v8.tbl nfet_01v8_lvt.tbl pfet_01v8_lvt.tbl} 0 {} {0.000259524 5.5e-05 0.000106} {0.000259524 5.5e-05 0.000106} {-0.000121 -0.000224}}
+
 # COMPARISON WITH NGSPICE
 test tables-8.0 {ID 1.99 % off passes and 2.01 % fails, above and below} -body {
     lmap table {1.0199 1.0201 0.9801 0.9799} {lindex [kuslope::tables_check::judge id $table 1.0] 2}

@@ -30,7 +30,16 @@ namespace eval kuslope::tables {
 
     variable folder [file join $root build tables]
     variable cache
+    variable slices
+    variable brackets
+    variable frames
+    variable results
+    variable serial 0
     array set cache {}
+    array set slices {}
+    array set brackets {}
+    array set frames {}
+    array set results {}
 }
 
 # NAMES AND PATHS
@@ -38,8 +47,16 @@ namespace eval kuslope::tables {
 proc kuslope::tables::use {path} {
     variable folder
     variable cache
+    variable slices
+    variable brackets
+    variable frames
+    variable results
     set folder [file normalize $path]
     array unset cache
+    array unset slices
+    array unset brackets
+    array unset frames
+    array unset results
 }
 
 proc kuslope::tables::check_corner {corner} {
@@ -244,8 +261,9 @@ proc kuslope::tables::read_run {path vds vsb} {
     return $rows
 }
 
-# Tables of one corner from its run folder, one file a device
-proc kuslope::tables::convert {corner run out} {
+# Tables of one corner from its run folder, a dict a device with each quantity
+# as a list of lines
+proc kuslope::tables::assemble {corner run} {
     variable devices
     variable widths
     variable quantities
@@ -259,7 +277,7 @@ proc kuslope::tables::convert {corner run out} {
         set rows($number) [read_run [file join $run run$number.data] $vds $vsb]
     }
 
-    set written {}
+    set tables {}
     set start 0
     dict for {device info} $devices {
         set lengths [dict get $info lengths]
@@ -287,7 +305,16 @@ proc kuslope::tables::convert {corner run out} {
             dict set table $quantity $lines
             set start [expr {$end + 1}]
         }
-        set path [table_path $out $device $corner]
+        lappend tables $table
+    }
+    return $tables
+}
+
+# Text tables of one corner from its run folder, one file a device
+proc kuslope::tables::convert {corner run out} {
+    set written {}
+    foreach table [assemble $corner $run] {
+        set path [table_path $out [dict get $table device] $corner]
         spill $path [format_table $table]
         lappend written $path
     }
@@ -336,27 +363,13 @@ proc kuslope::tables::garbled_line {text quantity} {
     return "unknown"
 }
 
-# Read and check a table, with its axes also in the coordinates of the
-# interpolation
-proc kuslope::tables::read_table {path} {
+# Axes of a table in the order and in the coordinates of the interpolation,
+# with each axis' stride; returns the table and its number of points
+proc kuslope::tables::check_axes {table path} {
     variable order
-    variable quantities
-    if {![file readable $path]} {
-        return -code error "tables: cannot read $path"
-    }
-    set text [slurp $path]
-    if {[catch {dict size $text}]} {
-        return -code error "tables: $path is not a Tcl dict"
-    }
-    set table $text
-    foreach key [concat device corner order $order $quantities] {
-        if {![dict exists $table $key]} {
-            return -code error "tables: $path has no entry $key"
-        }
-    }
     set axes [dict get $table order]
-    if {[catch {lsort $axes} sorted] || $sorted ne [lsort $order]} {
-        return -code error "tables: $path: order is '$axes', not the axes $order"
+    if {$axes ne $order} {
+        return -code error "tables: $path: order is '$axes', not $order"
     }
 
     set count 1
@@ -382,7 +395,40 @@ proc kuslope::tables::read_table {path} {
             return -code error "tables: $path: axis vds holds a voltage that is not positive"
         }
         dict set table coord_$axis [lmap value $values {coordinate $axis $value}]
+        set low [expr {min([lindex $values 0], [lindex $values end])}]
+        set high [expr {max([lindex $values 0], [lindex $values end])}]
+        dict set table limits_$axis [list $low $high [expr {1e-9 * max(1.0, abs($low), abs($high))}]]
     }
+    dict set table strides $strides
+    dict set table path $path
+    variable serial
+    dict set table serial [incr serial]
+    set first [lindex $axes 0]
+    dict set table slice_axis $first
+    dict set table slice_size [dict get $strides $first]
+    return [list $table $count]
+}
+
+# Read and check a text table, with its axes also in the coordinates of the
+# interpolation
+proc kuslope::tables::read_table {path} {
+    variable order
+    variable quantities
+    if {![file readable $path]} {
+        return -code error "tables: cannot read $path"
+    }
+    set text [slurp $path]
+    if {[catch {dict size $text}]} {
+        return -code error "tables: $path is not a Tcl dict"
+    }
+    set table $text
+    foreach key [concat device corner order $order $quantities] {
+        if {![dict exists $table $key]} {
+            return -code error "tables: $path has no entry $key"
+        }
+    }
+    lassign [check_axes $table $path] table count
+    set axes [dict get $table order]
 
     # Each line of a block holds every point of the last two axes
     set width [expr {[llength [dict get $table [lindex $axes end]]] * [llength [dict get $table [lindex $axes end-1]]]}]
@@ -406,9 +452,213 @@ proc kuslope::tables::read_table {path} {
                 $quantity holds a value that is not a number"
         }
     }
-    dict set table strides $strides
-    dict set table path $path
+    dict set table form text
     return $table
+}
+
+# TABLE STORE
+# One file a table: a first line "kuslope-table-store 1 N", a header of N bytes
+# that is a Tcl dict of the table's names, units and axes and of a CRC-32 for
+# each slice, then each quantity as little-endian doubles. A slice holds one
+# node of the first axis, and a lookup reads only the slices that it needs.
+
+proc kuslope::tables::store_path {folder device corner} {
+    return [file join $folder $corner $device.tbl]
+}
+
+proc kuslope::tables::write_store {table path} {
+    variable quantities
+    lassign [check_axes $table $path] checked count
+    set size [dict get $checked slice_size]
+    set header [dict create]
+    foreach key [concat device corner generator source units order [dict get $table order]] {
+        if {[dict exists $table $key]} {
+            dict set header $key [dict get $table $key]
+        }
+    }
+    dict set header quantities $quantities
+
+    set data {}
+    set sums {}
+    foreach quantity $quantities {
+        set values [concat {*}[dict get $table $quantity]]
+        if {[llength $values] != $count} {
+            return -code error "tables: $path: $quantity has [llength $values] values, not $count"
+        }
+        if {[catch {::tcl::mathop::+ {*}$values} sum] || [string match -nocase *n* $sum]} {
+            return -code error "tables: $path: $quantity holds a value that is not a number"
+        }
+        set bytes [binary format q* $values]
+        set crcs {}
+        for {set first 0} {$first < $count} {incr first $size} {
+            lappend crcs [zlib crc32 [string range $bytes [expr {8 * $first}] [expr {8 * ($first + $size) - 1}]]]
+        }
+        dict set sums $quantity $crcs
+        lappend data $bytes
+    }
+    dict set header checksums $sums
+
+    set lines ""
+    dict for {key value} $header {
+        append lines [list $key $value] \n
+    }
+    set text [encoding convertto utf-8 $lines]
+    file mkdir [file dirname $path]
+    set channel [open $path.part wb]
+    puts -nonewline $channel "kuslope-table-store 1 [string length $text]\n"
+    puts -nonewline $channel $text
+    foreach bytes $data {
+        puts -nonewline $channel $bytes
+    }
+    close $channel
+    file rename -force $path.part $path
+    return $path
+}
+
+# Header of a store, checked against the file's length
+proc kuslope::tables::open_store {path} {
+    variable order
+    variable quantities
+    if {![file readable $path]} {
+        return -code error "tables: cannot read $path"
+    }
+    set channel [open $path rb]
+    set first [gets $channel]
+    if {![regexp {^kuslope-table-store 1 ([0-9]+)$} $first -> length]} {
+        close $channel
+        return -code error "tables: $path does not start with the line of a table store"
+    }
+    set bytes [read $channel $length]
+    set start [tell $channel]
+    close $channel
+    if {[string length $bytes] != $length} {
+        return -code error "tables: $path ends inside its header"
+    }
+    set header [encoding convertfrom utf-8 $bytes]
+    if {[catch {dict size $header}]} {
+        return -code error "tables: $path: its header is not a Tcl dict"
+    }
+    foreach key [concat device corner order $order quantities checksums] {
+        if {![dict exists $header $key]} {
+            return -code error "tables: $path has no entry $key"
+        }
+    }
+    if {[dict get $header quantities] ne $quantities} {
+        return -code error "tables: $path holds the quantities '[dict get $header quantities]', not $quantities"
+    }
+    lassign [check_axes $header $path] table count
+    set slices [llength [dict get $table [dict get $table slice_axis]]]
+    foreach quantity $quantities {
+        set crcs [dict get $table checksums $quantity]
+        if {[catch {llength $crcs} found] || $found != $slices
+            || [lsearch -not -regexp $crcs {^[0-9]+$}] >= 0} {
+            return -code error "tables: $path: the checksums of $quantity are not $slices counts"
+        }
+    }
+
+    # Each quantity must be there in full
+    set stored [expr {[file size $path] - $start}]
+    set whole [expr {8 * $count}]
+    set expected [expr {$whole * [llength $quantities]}]
+    if {$stored < $expected} {
+        set index [expr {$stored / $whole}]
+        return -code error "tables: $path: [lindex $quantities $index] holds\
+            [expr {($stored - $index * $whole) / 8}] values, not $count"
+    }
+    if {$stored > $expected} {
+        return -code error "tables: $path holds $stored bytes after its header, not $expected"
+    }
+    dict set table start $start
+    dict set table count $count
+    dict set table form store
+    return $table
+}
+
+# One slice of a quantity as a binary string of doubles, read once
+proc kuslope::tables::slice {table quantity k} {
+    variable slices
+    set serial [dict get $table serial]
+    if {[info exists slices($serial,$quantity,$k)]} {
+        return $slices($serial,$quantity,$k)
+    }
+    variable quantities
+    set path [dict get $table path]
+    set size [dict get $table slice_size]
+    set offset [expr {[dict get $table start] + 8 * ([lsearch -exact $quantities $quantity] * [dict get $table count] + $k * $size)}]
+    set where "$quantity at [dict get $table slice_axis] = [lindex [dict get $table [dict get $table slice_axis]] $k]"
+    if {[catch {open $path rb} channel]} {
+        return -code error "tables: cannot read $path"
+    }
+    seek $channel $offset
+    set bytes [read $channel [expr {8 * $size}]]
+    close $channel
+    if {[string length $bytes] != 8 * $size} {
+        return -code error "tables: $path: $where is cut short"
+    }
+    if {[zlib crc32 $bytes] != [lindex [dict get $table checksums $quantity] $k]} {
+        return -code error "tables: $path: $where does not match its checksum"
+    }
+    set slices($serial,$quantity,$k) $bytes
+    return $bytes
+}
+
+# A text table's quantities as the slices of a store, held in memory
+proc kuslope::tables::hold_text {table} {
+    variable slices
+    variable quantities
+    set serial [dict get $table serial]
+    set size [dict get $table slice_size]
+    foreach quantity $quantities {
+        set values [concat {*}[dict get $table $quantity]]
+        set k 0
+        for {set first 0} {$first < [llength $values]} {incr first $size} {
+            set slices($serial,$quantity,$k) [binary format q* [lrange $values $first [expr {$first + $size - 1}]]]
+            incr k
+        }
+    }
+}
+
+# Values of a quantity at offsets into the table
+proc kuslope::tables::values {table quantity offsets} {
+    set size [dict get $table slice_size]
+    set result {}
+    foreach offset $offsets {
+        set k [expr {$offset / $size}]
+        binary scan [slice $table $quantity $k] @[expr {8 * ($offset - $k * $size)}]q value
+        lappend result $value
+    }
+    return $result
+}
+
+# The store where there is one, else the text table
+proc kuslope::tables::open_table {folder device corner} {
+    set store [store_path $folder $device $corner]
+    set path [table_path $folder $device $corner]
+    if {[file exists $store]} {
+        set table [open_store $store]
+    } elseif {[file exists $path]} {
+        set table [read_table $path]
+        hold_text $table
+    } else {
+        return -code error "tables: no table of $device at $corner: $path is missing, and so is the store $store\
+            (tclsh tool/kuslope.tcl tables builds it)"
+    }
+    if {[dict get $table device] ne $device || [dict get $table corner] ne $corner} {
+        return -code error "tables: [dict get $table path] holds [dict get $table device] at [dict get $table corner],\
+            not $device at $corner"
+    }
+    return $table
+}
+
+# Slices held in memory are let go
+proc kuslope::tables::forget {table} {
+    variable slices
+    set prefix [dict get $table serial],
+    foreach name [array names slices] {
+        if {[string first $prefix $name] == 0} {
+            unset slices($name)
+        }
+    }
 }
 
 proc kuslope::tables::load {device corner} {
@@ -419,16 +669,8 @@ proc kuslope::tables::load {device corner} {
     }
     check_device $device
     check_corner $corner
-    set path [table_path $folder $device $corner]
-    if {![file exists $path]} {
-        return -code error "tables: no table of $device at $corner: $path is missing (tclsh tool/kuslope.tcl tables builds it)"
-    }
-    set table [read_table $path]
-    if {[dict get $table device] ne $device || [dict get $table corner] ne $corner} {
-        return -code error "tables: $path holds [dict get $table device] at [dict get $table corner], not $device at $corner"
-    }
-    set cache($device,$corner) $table
-    return $table
+    set cache($device,$corner) [open_table $folder $device $corner]
+    return $cache($device,$corner)
 }
 
 # INTERPOLATION
@@ -440,9 +682,11 @@ proc kuslope::tables::bracket {axis x} {
     set last [expr {[llength $axis] - 1}]
     set first [lindex $axis 0]
     set end [lindex $axis $last]
-    set low [expr {min($first, $end)}]
-    set high [expr {max($first, $end)}]
-    set tolerance [expr {1e-9 * max(1.0, abs($low), abs($high))}]
+    # Conditions in place of min() and max(), which are procs in Tcl 8.6
+    set low [expr {$end < $first ? $end : $first}]
+    set high [expr {$end > $first ? $end : $first}]
+    set largest [expr {abs($low) > 1.0 ? abs($low) : 1.0}]
+    set tolerance [expr {1e-9 * (abs($high) > $largest ? abs($high) : $largest)}]
     if {$x < $low - $tolerance || $x > $high + $tolerance} {
         return -code error "outside"
     }
@@ -451,17 +695,27 @@ proc kuslope::tables::bracket {axis x} {
     }
     set sense [expr {$end > $first ? 1.0 : -1.0}]
 
-    # Largest i with axis(i) at or before x, in the axis' own direction
-    set i 0
-    set j $last
-    while {$j - $i > 1} {
-        set middle [expr {($i + $j) / 2}]
-        if {$sense * ([lindex $axis $middle] - $x) <= $tolerance} {
-            set i $middle
-        } else {
-            set j $middle
-        }
+    # Largest i below the last with axis(i) at or before x, in the axis' own
+    # direction. The list search finds it, and the test of the tolerance
+    # settles the node at the edge.
+    if {$sense > 0} {
+        set i [lsearch -bisect -real -increasing $axis [expr {$x + $tolerance}]]
+    } else {
+        set i [lsearch -bisect -real -decreasing $axis [expr {$x - $tolerance}]]
     }
+    while {$i >= 0 && $sense * ([lindex $axis $i] - $x) > $tolerance} {
+        incr i -1
+    }
+    while {$i < $last && $sense * ([lindex $axis $i+1] - $x) <= $tolerance} {
+        incr i
+    }
+    if {$i > $last - 1} {
+        set i [expr {$last - 1}]
+    }
+    if {$i < 0} {
+        set i 0
+    }
+    set j [expr {$i + 1}]
     if {abs([lindex $axis $j] - $x) <= $tolerance} {
         return [list $j 0.0]
     }
@@ -482,73 +736,167 @@ proc kuslope::tables::coordinate {axis x} {
     }
 }
 
-# Base offset, {offset weight ...} of the grid nodes around a point over the
-# given axes, and the weighted mean of ln L over the L nodes
-proc kuslope::tables::nodes {table point axes} {
-    set strides [dict get $table strides]
+# Bracket of one coordinate of a point on a table's axis: {i f stride ln_l},
+# where ln_l is the weighted mean of ln L over the L nodes, for the l axis only
+proc kuslope::tables::place {table axis x} {
+    if {![string is double -strict $x] || [string match -nocase *n* $x]} {
+        return -code error "tables: $axis is '$x', not a number"
+    }
+    set values [dict get $table $axis]
+    lassign [dict get $table limits_$axis] low high tolerance
+    if {$x < $low - $tolerance || $x > $high + $tolerance} {
+        return -code error "tables: $axis = $x lies outside the grid's $low to $high\
+            for [dict get $table device] at [dict get $table corner]"
+    }
+    if {$low > $x} {
+        set x $low
+    }
+    if {$high < $x} {
+        set x $high
+    }
+    lassign [bracket [dict get $table coord_$axis] [coordinate $axis $x]] i f
+    set log_length 0.0
+    if {$axis eq "l"} {
+        set log_length [expr {log([lindex $values $i])}]
+        if {$f > 0} {
+            set log_length [expr {(1.0 - $f) * $log_length + $f * log([lindex $values $i+1])}]
+        }
+    }
+    return [list $i $f [dict get $table strides $axis] $log_length]
+}
+
+# The nodes of the axes that stay put while a sizing step sweeps VGS and VDS:
+# the base offset, {offset weight ...} of the temp and vsb nodes, {offset
+# factor factor ...} of the L and W nodes in the block that one binary scan
+# reads, that block's length, and the weighted mean of ln L
+proc kuslope::tables::frame {table point} {
     set base 0
     set nodes {0 1.0}
     set log_length 0.0
+    set splits {}
+    foreach axis {temp vsb l w} {
+        lassign [place $table $axis [dict get $point $axis]] i f stride ln_l
+        incr base [expr {$i * $stride}]
+        if {$axis eq "l"} {
+            set log_length $ln_l
+        }
+        if {$f > 0} {
+            if {$axis in {l w}} {
+                lappend splits $stride $f
+            } else {
+                set next {}
+                foreach {offset weight} $nodes {
+                    lappend next $offset [expr {$weight * (1.0 - $f)}] [expr {$offset + $stride}] [expr {$weight * $f}]
+                }
+                set nodes $next
+            }
+        }
+    }
+    # A factor of 1.0 stands for an axis on a node; it leaves the product as it is
+    switch -- [llength $splits] {
+        0 {
+            set inner {0 1.0 1.0}
+        }
+        2 {
+            lassign $splits stride f
+            set inner [list 0 [expr {1.0 - $f}] 1.0 $stride $f 1.0]
+        }
+        default {
+            lassign $splits outer_stride outer_f inner_stride inner_f
+            set inner [list \
+                0 [expr {1.0 - $outer_f}] [expr {1.0 - $inner_f}] \
+                $inner_stride [expr {1.0 - $outer_f}] $inner_f \
+                $outer_stride $outer_f [expr {1.0 - $inner_f}] \
+                [expr {$outer_stride + $inner_stride}] $outer_f $inner_f]
+        }
+    }
+    return [list $base $nodes $inner [expr {[lindex $inner end-2] + 1}] $log_length]
+}
+
+# The grid nodes around a point, as the frame gives them with the vds and,
+# unless left out, the vgs nodes added. The nodes run in the order of the
+# axes (temp vsb vds vgs l w) with the last fastest, and each weight is the
+# product of its axes' factors in that order. Brackets and frames are kept
+# for the next point that has them.
+proc kuslope::tables::locate {table point {axes {vds vgs}}} {
+    variable frames
+    variable brackets
+    set serial [dict get $table serial]
+    foreach axis {temp vsb l w} {
+        if {![dict exists $point $axis]} {
+            return -code error "tables: the point has no $axis"
+        }
+    }
+    set key $serial,[dict get $point temp],[dict get $point vsb],[dict get $point l],[dict get $point w]
+    if {![info exists frames($key)]} {
+        set frames($key) [frame $table $point]
+    }
+    lassign $frames($key) base nodes inner length log_length
     foreach axis $axes {
         if {![dict exists $point $axis]} {
             return -code error "tables: the point has no $axis"
         }
         set x [dict get $point $axis]
-        if {![string is double -strict $x] || [string match -nocase *n* $x]} {
-            return -code error "tables: $axis is '$x', not a number"
+        if {![info exists brackets($serial,$axis,$x)]} {
+            set brackets($serial,$axis,$x) [place $table $axis $x]
         }
-        set values [dict get $table $axis]
-        set low [expr {min([lindex $values 0], [lindex $values end])}]
-        set high [expr {max([lindex $values 0], [lindex $values end])}]
-        set tolerance [expr {1e-9 * max(1.0, abs($low), abs($high))}]
-        if {$x < $low - $tolerance || $x > $high + $tolerance} {
-            return -code error "tables: $axis = $x lies outside the grid's $low to $high\
-                for [dict get $table device] at [dict get $table corner]"
-        }
-        set x [expr {min(max($x, $low), $high)}]
-        lassign [bracket [dict get $table coord_$axis] [coordinate $axis $x]] i f
-        set stride [dict get $strides $axis]
+        lassign $brackets($serial,$axis,$x) i f stride
         incr base [expr {$i * $stride}]
-        if {$axis eq "l"} {
-            set log_length [expr {log([lindex $values $i])}]
-        }
         if {$f > 0} {
             set next {}
             foreach {offset weight} $nodes {
-                lappend next $offset [expr {$weight * (1.0 - $f)}] \
-                    [expr {$offset + $stride}] [expr {$weight * $f}]
+                lappend next $offset [expr {$weight * (1.0 - $f)}] [expr {$offset + $stride}] [expr {$weight * $f}]
             }
             set nodes $next
-            if {$axis eq "l"} {
-                set log_length [expr {(1.0 - $f) * $log_length + $f * log([lindex $values $i+1])}]
-            }
         }
     }
-    return [list $base $nodes $log_length]
+    return [list $base $nodes $inner $length $log_length]
 }
 
-proc kuslope::tables::blend {data base nodes} {
+# Weighted sum over the nodes, read block by block from the slices: of the
+# values (linear) or of their logarithms (log, or strict for ID). ID, gm and
+# gds run exponentially below threshold, so their ln is interpolated where
+# every node is positive. Where one is not, log falls back to ln of the
+# linear sum and strict fails.
+proc kuslope::tables::blend {table quantity where mode {extra 0}} {
+    variable slices
+    lassign $where base nodes inner length
+    set size [dict get $table slice_size]
+    set serial [dict get $table serial]
+    set k -1
     set sum 0.0
     foreach {offset weight} $nodes {
-        set sum [expr {$sum + $weight * [lindex $data [expr {$base + $offset}]]}]
-    }
-    return $sum
-}
-
-# ln of the weighted value. ID, gm and gds run exponentially below threshold,
-# so their ln is interpolated where every node is positive.
-proc kuslope::tables::blend_log {data base nodes} {
-    set sum 0.0
-    foreach {offset weight} $nodes {
-        set value [lindex $data [expr {$base + $offset}]]
-        if {$value <= 0} {
-            set sum [blend $data $base $nodes]
-            if {$sum <= 0} {
-                return -code error "tables: the grid nodes around the point give no positive value"
+        set at [expr {$base + $offset + $extra}]
+        if {$at / $size != $k} {
+            set k [expr {$at / $size}]
+            if {[info exists slices($serial,$quantity,$k)]} {
+                set data $slices($serial,$quantity,$k)
+            } else {
+                set data [slice $table $quantity $k]
             }
-            return [expr {log($sum)}]
         }
-        set sum [expr {$sum + $weight * log($value)}]
+        binary scan $data @[expr {8 * ($at - $k * $size)}]q$length block
+        if {$mode eq "linear"} {
+            foreach {within first second} $inner {
+                set sum [expr {$sum + $weight * $first * $second * [lindex $block $within]}]
+            }
+            continue
+        }
+        foreach {within first second} $inner {
+            set value [lindex $block $within]
+            if {$value <= 0} {
+                if {$mode eq "strict"} {
+                    return -code error "tables: ID of [dict get $table device] at [dict get $table corner]\
+                        is not positive at a grid node"
+                }
+                set sum [blend $table $quantity $where linear $extra]
+                if {$sum <= 0} {
+                    return -code error "tables: the grid nodes around the point give no positive value"
+                }
+                return [expr {log($sum)}]
+            }
+            set sum [expr {$sum + $weight * $first * $second * log($value)}]
+        }
     }
     return $sum
 }
@@ -570,14 +918,20 @@ proc kuslope::tables::lookup {point quantity} {
     if {$quantity ni $quantities} {
         return -code error "tables: unknown quantity $quantity (known: $quantities)"
     }
-    set table [point_table $point]
-    lassign [nodes $table $point [dict get $table order]] base nodes log_length
-    set data [dict get $table $quantity]
-    if {$quantity eq "vth"} {
-        return [blend $data $base $nodes]
+    variable results
+    if {[info exists results($quantity,$point)]} {
+        return $results($quantity,$point)
     }
-    set value [blend_log $data $base $nodes]
-    return [expr {exp($value + $log_length - log([dict get $point l])) * [dict get $point w]}]
+    set table [point_table $point]
+    set where [locate $table $point]
+    if {$quantity eq "vth"} {
+        set value [blend $table vth $where linear]
+    } else {
+        set value [expr {exp([blend $table $quantity $where log] + [lindex $where end] - log([dict get $point l]))\
+            * [dict get $point w]}]
+    }
+    set results($quantity,$point) $value
+    return $value
 }
 
 # VGS at which the drain current is id, the point's vgs left out. Exact
@@ -586,10 +940,18 @@ proc kuslope::tables::vgs_for_id {point id} {
     if {![string is double -strict $id] || [string match -nocase *n* $id] || $id <= 0} {
         return -code error "tables: id = $id is not a positive current"
     }
+    variable results
+    if {[info exists results(vgs_for_id,$id,$point)]} {
+        return $results(vgs_for_id,$id,$point)
+    }
+    set results(vgs_for_id,$id,$point) [solve_vgs $point $id]
+    return $results(vgs_for_id,$id,$point)
+}
+
+proc kuslope::tables::solve_vgs {point id} {
     set table [point_table $point]
-    set axes [lsearch -all -inline -not -exact [dict get $table order] vgs]
-    lassign [nodes $table $point $axes] base nodes log_length
-    set data [dict get $table id]
+    set where [locate $table $point vds]
+    set log_length [lindex $where end]
     set stride [dict get $table strides vgs]
     set vgs [dict get $table vgs]
     set last [expr {[llength $vgs] - 1}]
@@ -597,8 +959,8 @@ proc kuslope::tables::vgs_for_id {point id} {
     set describe "[dict get $table device] at [dict get $table corner]"
 
     # Node indices run with VGS or against it; either way ID must rise with VGS
-    set first [node_log $data $base $nodes 0 $stride $describe]
-    set final [node_log $data $base $nodes $last $stride $describe]
+    set first [blend $table id $where strict 0]
+    set final [blend $table id $where strict [expr {$last * $stride}]]
     set sense [expr {[lindex $vgs $last] > [lindex $vgs 0] ? 1.0 : -1.0}]
     if {$sense * ($final - $first) <= 0} {
         return -code error "tables: ID of $describe does not rise with VGS at this point"
@@ -616,7 +978,7 @@ proc kuslope::tables::vgs_for_id {point id} {
     set high $final
     while {$j - $i > 1} {
         set middle [expr {($i + $j) / 2}]
-        set value [node_log $data $base $nodes $middle $stride $describe]
+        set value [blend $table id $where strict [expr {$middle * $stride}]]
         if {($value - $target) * ($final - $first) <= 0} {
             set i $middle
             set low $value
@@ -633,18 +995,6 @@ proc kuslope::tables::vgs_for_id {point id} {
     }
     set left [lindex $vgs $i]
     return [expr {$left + ($target - $low) / ($high - $low) * ([lindex $vgs $j] - $left)}]
-}
-
-proc kuslope::tables::node_log {data base nodes index stride describe} {
-    set sum 0.0
-    foreach {offset weight} $nodes {
-        set value [lindex $data [expr {$base + $offset + $index * $stride}]]
-        if {$value <= 0} {
-            return -code error "tables: ID of $describe is not positive at a grid node"
-        }
-        set sum [expr {$sum + $weight * log($value)}]
-    }
-    return $sum
 }
 
 # gm/ID in 1/V at the VGS that gives id
@@ -724,8 +1074,7 @@ proc kuslope::tables::excerpt {table selection} {
         dict set result $axis [lmap k [dict get $picked $axis] {lindex [dict get $table $axis] $k}]
     }
     foreach quantity $quantities {
-        set data [dict get $table $quantity]
-        set values [lmap offset $offsets {lindex $data $offset}]
+        set values [values $table $quantity $offsets]
         set lines {}
         for {set i 0} {$i < [llength $values]} {incr i $width} {
             lappend lines [lrange $values $i [expr {$i + $width - 1}]]
@@ -742,9 +1091,18 @@ proc kuslope::tables::write_excerpt {from out} {
     set written {}
     foreach corner $corners {
         dict for {device info} $devices {
-            set table [read_table [table_path $from $device $corner]]
+            set table [open_table $from $device $corner]
             set path [table_path $out $device $corner]
-            spill $path [format_table [excerpt $table $excerpt_grid]]
+            set cut [excerpt $table $excerpt_grid]
+            # The digits of the run data: ID, gm and gds as the conversion
+            # wrote them, VT as ngspice does
+            foreach {quantity digits} {id %.6g gm %.6g gds %.6g vth %.6e} {
+                dict set cut $quantity [lmap line [dict get $cut $quantity] {
+                    lmap value $line {format $digits $value}
+                }]
+            }
+            spill $path [format_table $cut]
+            forget $table
             lappend written $path
         }
     }
@@ -753,7 +1111,8 @@ proc kuslope::tables::write_excerpt {from out} {
 
 # BUILD
 
-# One corner: deck, ngspice in the corner's own run folder, then the tables
+# One corner: deck, ngspice in the corner's own run folder, then the stores.
+# The run folder is removed once every store has been read back.
 proc kuslope::tables::build_corner {corner out ngspice} {
     variable devices
     check_corner $corner
@@ -761,7 +1120,7 @@ proc kuslope::tables::build_corner {corner out ngspice} {
     set run [file join $out run $corner]
     file delete -force $run
     foreach device [dict keys $devices] {
-        file delete -force [table_path $out $device $corner]
+        file delete -force [table_path $out $device $corner] [store_path $out $device $corner]
     }
     file mkdir $run
     spill [file join $run tables.sp] [deck $corner]
@@ -776,12 +1135,39 @@ proc kuslope::tables::build_corner {corner out ngspice} {
         return -code error "tables: ngspice failed at $corner ($message); see $log"
     }
     set simulated [clock milliseconds]
-    set written [convert $corner $run $out]
+    set written {}
+    foreach table [assemble $corner $run] {
+        set path [write_store $table [store_path $out [dict get $table device] $corner]]
+        check_store $path $table
+        lappend written $path
+    }
+    file delete -force $run
     set done [clock milliseconds]
     puts [format "tables: %s in %.1f s (ngspice %.1f s, conversion %.1f s)" $corner \
         [expr {($done - $started) / 1000.0}] [expr {($simulated - $started) / 1000.0}] \
         [expr {($done - $simulated) / 1000.0}]]
     return $written
+}
+
+# A store read back through its header and checksums holds the table's values
+proc kuslope::tables::check_store {path table} {
+    variable quantities
+    set store [open_store $path]
+    if {[dict get $store device] ne [dict get $table device] || [dict get $store corner] ne [dict get $table corner]} {
+        return -code error "tables: $path holds [dict get $store device] at [dict get $store corner],\
+            not [dict get $table device] at [dict get $table corner]"
+    }
+    set slices [llength [dict get $store [dict get $store slice_axis]]]
+    foreach quantity $quantities {
+        set bytes {}
+        for {set k 0} {$k < $slices} {incr k} {
+            append bytes [slice $store $quantity $k]
+        }
+        forget $store
+        if {$bytes ne [binary format q* [concat {*}[dict get $table $quantity]]]} {
+            return -code error "tables: $path does not read back the values of $quantity"
+        }
+    }
 }
 
 # Every corner at once, each in a tclsh of its own, at most jobs at a time
@@ -808,6 +1194,9 @@ proc kuslope::tables::build {corners out ngspice jobs} {
     }
     if {[llength $failures] > 0} {
         return -code error "tables: [llength $failures] of [llength $corners] corners failed\n[join $failures \n]"
+    }
+    if {[glob -nocomplain -directory [file join $out run] *] eq ""} {
+        file delete [file join $out run]
     }
     puts [format "tables: %d corners in %.1f s" [llength $corners] [expr {([clock milliseconds] - $started) / 1000.0}]]
 }

@@ -175,12 +175,15 @@ proc kuslope::tables_check::report {rows} {
     return [join $lines \n]
 }
 
-# Time per lookup over count points drawn with a fixed seed inside the grid
-# of nfet_01v8 at tt, with the table loaded before the clock starts
+# Time per lookup of ID and per vgs_for_id over count points drawn with a
+# fixed seed inside the grid of nfet_01v8 at tt. Each timing starts from
+# fresh caches with the table opened before the clock starts, and
+# vgs_for_id is asked for the ID that the lookup gives at the same point.
 proc kuslope::tables_check::time_lookups {count} {
     if {![string is integer -strict $count] || $count < 1} {
         return -code error "tables_check: -count is '$count', not a count"
     }
+    set folder $kuslope::tables::folder
     set table [kuslope::tables::load nfet_01v8 tt]
     expr {srand(1)}
     set points {}
@@ -194,10 +197,24 @@ proc kuslope::tables_check::time_lookups {count} {
         }
         lappend points $point
     }
+    set currents [lmap point $points {kuslope::tables::lookup $point id}]
+
+    kuslope::tables::use $folder
+    kuslope::tables::load nfet_01v8 tt
     set started [clock microseconds]
     foreach point $points {
         kuslope::tables::lookup $point id
     }
-    set elapsed [expr {[clock microseconds] - $started}]
-    return [format "%d lookups of ID in %.2f s, %.1f us each" $count [expr {$elapsed / 1e6}] [expr {double($elapsed) / $count}]]
+    set lookups [expr {[clock microseconds] - $started}]
+
+    kuslope::tables::use $folder
+    kuslope::tables::load nfet_01v8 tt
+    set started [clock microseconds]
+    foreach point $points current $currents {
+        kuslope::tables::vgs_for_id $point $current
+    }
+    set inverses [expr {[clock microseconds] - $started}]
+    return [format "%d lookups of ID in %.2f s, %.1f us each\n%d vgs_for_id in %.2f s, %.1f us each" \
+        $count [expr {$lookups / 1e6}] [expr {double($lookups) / $count}] \
+        $count [expr {$inverses / 1e6}] [expr {double($inverses) / $count}]]
 }

@@ -1,6 +1,6 @@
 # Device tables
 
-The sizing tool starts from tables of the kit's 1.8 V transistors, so that a sizing step is a lookup and not a fresh simulation. `tool/tables.tcl` writes one ngspice deck per process corner from `tool/tables.sp.in`, runs the five decks at once, each in its own folder `build/tables/run/CORNER` with one ngspice thread, and converts the runs into one table per device and corner, `build/tables/CORNER/DEVICE.tcl`. Make rebuilds them when the deck template, the grid in `tool/tables.tcl` or the kit's FET model and corner files change.
+The sizing tool starts from tables of the kit's 1.8 V transistors, so that a sizing step is a lookup and not a fresh simulation. `tool/tables.tcl` writes one ngspice deck per process corner from `tool/tables.sp.in`, runs the five decks at once, each in its own folder `build/tables/run/CORNER` with one ngspice thread, and converts the runs into one table store per device and corner, `build/tables/CORNER/DEVICE.tbl`. A corner's run folder is removed once its stores have been written and read back, so `build/tables` holds only what the lookups read (420 MB). Make rebuilds them when the deck template, the grid in `tool/tables.tcl` or the kit's FET model and corner files change.
 
 The tables hold nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt. The comparator's preamplifier and starved inverter use the lvt devices, so they are tabled with the same grid as the standard ones.
 
@@ -26,7 +26,19 @@ The kit's models are binned, and inside a bin every binned parameter is linear i
 
 ## Table files
 
-Each table is a Tcl dict that `dict get` reads directly. It names its device, corner, generator and source deck, the units, and the axis order `temp vsb vds vgs l w`. Each quantity (`id`, `gm`, `gds`, `vth`) is a block of lines, one line for each (temp, vsb, vds, vgs) point holding every (L, W) node. The loader checks every axis for numbers in strict order, every line for its count and every value for a number, and names the file and line of the first fault. A missing table, an unknown device or corner, and a table of another device at the path each stop with a message.
+A table exists in two forms, which give the same lookups to the last digit.
+
+The text form is a Tcl dict that `dict get` reads directly. It names its device, corner, generator and source deck, the units, and the axis order `temp vsb vds vgs l w`, which is the only order accepted. Each quantity (`id`, `gm`, `gds`, `vth`) is a block of lines, one line for each (temp, vsb, vds, vgs) point holding every (L, W) node. The committed excerpt and the tests' planted tables are text tables. The loader checks every axis for numbers in strict order, every line for its count and every value for a number, and names the file and line of the first fault. A whole text table of the build would take 1.5 s to read and about 270 MB of Tcl objects.
+
+The build writes the store, `DEVICE.tbl`. Its first line is `kuslope-table-store 1 N`, and the N bytes after it are a header in the same dict form, with the axes but without the blocks, and a CRC-32 for each slice. The values follow as little-endian doubles, quantity by quantity in the order `id gm gds vth`, each in the text form's order. A slice is one temperature node of one quantity (238,800 values, 1.9 MB for the standard devices). Opening a store reads only its header, checks the axes as for text and checks that the file holds every value of every quantity. A lookup reads the slices that its nodes lie in, once per process, and checks each against its CRC. The store holds exactly the doubles that the text form's numbers parse to, so the conversion still writes ID, gm and gds with six digits.
+
+| fault | message names |
+|---|---|
+| missing store and text table | both paths |
+| first line or header garbled, entry missing | the file and the entry |
+| file short by any number of bytes | the quantity that is short and its count |
+| file too long | the byte counts |
+| a changed byte | the quantity and the temperature of the slice, when a lookup reads it |
 
 ## Lookups
 
@@ -41,6 +53,8 @@ Each table is a Tcl dict that `dict get` reads directly. It names its device, co
 ID, gm and gds are interpolated as ln of the value times the node's L, because below threshold they run exponentially with VGS and above it they go with W/L. VT is interpolated linearly. Where a node holds a value that is not positive, the lookup falls back to a linear blend. The bracket search works on rising and falling axes alike. A point outside any axis, even by a little, is an error and is never extrapolated.
 
 `vgs_for_id` returns the VGS that gives an ID at a point. Because ln ID is linear in VGS between two nodes, it is the exact inverse of `lookup`. `gm_over_id` returns gm/ID at the VGS that gives an ID.
+
+A sizing run asks for the same points many times over: `make design` makes 955,599 lookups of 231,514 different points and 39,127 `vgs_for_id` calls of 20,767 (`doc/studies/lookup_counts.tcl` at the commit that brought the store). A process therefore keeps every result, each axis coordinate's bracket, and the nodes and weights of the temperature, VSB, L and W of a point (its frame), which a bisection over VGS and VDS leaves as they are. `kuslope::tables::use` clears all of them. The weights still multiply in the order of the axes and the sum runs over the nodes in the same order as before the store, so `make design` writes the same `design/tile.tcl` as it did from the text tables, which sign-off's `[[rebuilt]]` check compares.
 
 ## Accuracy against ngspice
 
