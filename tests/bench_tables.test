@@ -40,7 +40,7 @@ test bench_tables-1.2 {a row prints least, median and greatest of wall time and 
 } -result "| size                           |    8.70 |    8.90 |    9.10 |    300 |    310 |    320 |"
 
 # MEASUREMENT AGAINST A SECOND CLOCK AND A KNOWN ALLOCATION
-test bench_tables-2.0 {a 0.4 s sleep measures 0.4 to 0.7 s, and 100 MB of string 100 to 130 MB} -body {
+test bench_tables-2.0 {a 0.4 s sleep measures 0.4 to 0.7 s, and a string of 10^8 bytes (95.4 MiB) 95.4 to 130 MiB} -body {
     set out [bench_tables_test::folder measure]
     set script [file join $out allocate.tcl]
     set channel [open $script w]
@@ -49,7 +49,7 @@ test bench_tables-2.0 {a 0.4 s sleep measures 0.4 to 0.7 s, and 100 MB of string
     lassign [kuslope::bench_tables::measure 0 [list sleep 0.4] [file join $out sleep.log]] wall
     lassign [kuslope::bench_tables::measure 0 [list [info nameofexecutable] $script] [file join $out allocate.log]] \
         - memory printed
-    list [expr {$wall >= 0.4 && $wall < 0.7}] [expr {$memory > 100 && $memory < 130}] [string trim $printed]
+    list [expr {$wall >= 0.4 && $wall < 0.7}] [expr {$memory > 1e8 / 1048576.0 && $memory < 130}] [string trim $printed]
 } -result {1 1 100000000}
 
 test bench_tables-2.1 {a command that fails fails the measurement, naming it} -body {
@@ -82,6 +82,23 @@ test bench_tables-3.1 {a lookup timing without the vgs_for_id line fails} -body 
 test bench_tables-3.2 {a count that is not a count fails the lookup timing} -body {
     kuslope::tables_check::time_lookups 0
 } -returnCodes error -result "tables_check: -count is '0', not a count"
+
+# THE SCRIPT
+test bench_tables-4.0 {the script times the lookups of the excerpt and prints both figures} -body {
+    set out [bench_tables_test::folder script]
+    file link -symbolic [file join $out tables] [file join $bench_tables_test::root tests cases tables]
+    set printed [exec [info nameofexecutable] [file join $bench_tables_test::root tool bench_tables.tcl] \
+        -only lookups -runs 1 -count 20 -cores 0 -out $out]
+    list [regexp -line {^\| 20 lookups and inverses, core 0 +\|} $printed] \
+        [regexp -line {^lookup over 20 points, us per call: least [0-9.]+, median [0-9.]+, greatest [0-9.]+$} $printed] \
+        [regexp -line {^vgs_for_id over 20 points, us per call: } $printed]
+} -result {1 1 1}
+
+test bench_tables-4.1 {the script without built tables to look up in fails} -body {
+    set out [bench_tables_test::folder empty]
+    exec [info nameofexecutable] [file join $bench_tables_test::root tool bench_tables.tcl] \
+        -only lookups -runs 1 -count 20 -cores 0 -out $out
+} -returnCodes error -match glob -result "bench_tables: no tables in */tables to size from or look up in; run with -only tables first"
 
 file delete -force [file join [temporaryDirectory] bench_tables]
 kuslope::tables::use [file join $bench_tables_test::root build tables]

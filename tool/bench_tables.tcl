@@ -32,7 +32,7 @@ proc kuslope::bench_tables::spread {values} {
     return [list [lindex $sorted 0] $median [lindex $sorted end]]
 }
 
-# One run under GNU time on the given cores: wall seconds, peak resident MB
+# One run under GNU time on the given cores: wall seconds, peak resident MiB
 # of the largest process, and what the command printed
 proc kuslope::bench_tables::measure {cores command log} {
     variable time
@@ -118,7 +118,7 @@ proc kuslope::bench_tables::main {argv} {
 
     puts "project $root at [exec git -C $root rev-parse --short HEAD], $runs runs, cores $cores"
     puts ""
-    puts "| step | wall s, least | median | greatest | peak MB, least | median | greatest |"
+    puts "| step | wall s, least | median | greatest | peak MiB, least | median | greatest |"
     puts "|---|---|---|---|---|---|---|"
 
     # TABLE BUILD
@@ -161,7 +161,7 @@ proc kuslope::bench_tables::main {argv} {
             [list source [file join $root tool tables.tcl]] \
             [list source [file join $here tool tables_check.tcl]] \
             [list kuslope::tables::use $tables] \
-            [list puts "\[kuslope::tables_check::time_lookups $count\]"]] \n]
+            "puts \[kuslope::tables_check::time_lookups $count\]"] \n]
         close $channel
         set walls {}
         set memories {}

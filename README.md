@@ -19,7 +19,7 @@ The tests end with a line `N passed, N failed, N skipped`. A failing test that i
 
 ## Device tables
 
-`make tables` runs one ngspice deck per process corner, all five at once, and writes a table of ID, gm, gds and VT for nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt to `build/tables/CORNER/DEVICE.tcl`. The tables are rebuilt when the deck template `tool/tables.sp.in`, the grid in `tool/tables.tcl` or the kit's model files change. The whole build takes about three minutes on two cores. The grid, the interpolation and their accuracy are described in `doc/tables.md`.
+`make tables` runs one ngspice deck per process corner, all five at once, and writes a table of ID, gm, gds and VT for nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt to `build/tables/CORNER/DEVICE.tbl`, a binary store that the lookups read a slice at a time. The tables are rebuilt when the deck template `tool/tables.sp.in`, the grid in `tool/tables.tcl` or the kit's model files change. The whole build takes about three minutes on two cores. The grid, the interpolation and their accuracy are described in `doc/tables.md`.
 
 ```
 % source tool/tables.tcl
@@ -31,7 +31,8 @@ The tests end with a line `N passed, N failed, N skipped`. A failing test that i
 |---|---|
 | `make tables` | builds the tables |
 | `make check-tables` | prints lookups against direct ngspice operating points at ff and ss, -40 and 125 C |
-| `make time-lookups` | times 100,000 lookups |
+| `make time-lookups` | times 100,000 lookups and as many `vgs_for_id` calls |
+| `make bench-tables` | wall time and peak memory of the table build, of `size` and of the lookups, three runs each (`tool/bench_tables.tcl`, not part of CI) |
 | `make excerpt` | rewrites the excerpt in `tests/cases/tables`, which the unit tests read |
 
 ## Sizing

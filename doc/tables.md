@@ -88,6 +88,16 @@ The unit tests in `tests/tables.test` need no ngspice run. They use the excerpt 
 
 ## Build and lookup time
 
-The whole build, `taskset -c 0,1 make tables` after a change of the grid on this machine, took 181 s on two cores (2026-12-24). That misses the 2-minute goal. Each corner spends about 60 s of CPU in ngspice, which evaluates 230 device instances at 199 VGS points in 60 runs, and about 12 s converting the run data. In CI the tables build beside the layouts and schematics, and the build stage took 201 s with the grid before the 0.75 um node. The nodes that the accuracy needs are what cost the time. During development a grid of three widths (0.42, 1 and 5 um) and eleven VDS nodes, interpolated in ln L, 1/W and linear VDS, built in about 110 s, but it missed the ID limit in triode and across the width bins for every device. That run's script was not kept. We kept the accuracy and left the goal unmet.
+`make bench-tables` (`tool/bench_tables.tcl`) runs each of these three times and prints the least, median and greatest wall time and the peak resident memory of the largest process: the build of all five corners on two cores, `size` from the built tables on one core, and one process that times 10,000 lookups of ID and 10,000 `vgs_for_id` calls at points drawn with a fixed seed inside the grid of nfet_01v8 at tt, every axis between nodes, each kind from fresh caches. With `-root` it measures another checkout, whose lookups it times with this checkout's timing step. The figures below are the medians of one run of the script on each commit, made at the same time on this 8-core machine, the earlier commit on cores 2 and 3 and the store on cores 4 and 5.
 
-`make time-lookups` timed 100,000 lookups of ID at points drawn with a fixed seed inside the grid of nfet_01v8 at tt, every axis between nodes: 12.7 s, 127 us a lookup, on one core (`taskset -c 2`). Loading a table from its file takes about 1.5 s, once per device and corner in a process.
+| step | text tables, f157ba7 | store, d5a802b | goal |
+|---|---|---|---|
+| table build, two cores | 178.2 s, 1054 MiB | 192.9 s, 1230 MiB | 120 s (the plan's item), missed |
+| `size` from built tables, one core | 111.5 s, 5422 MiB | 9.4 s, 308 MiB | 10 s and 500 MB, met |
+| lookup of ID at a new off-node point | 121.0 us | 98.9 us | |
+| `vgs_for_id` at a new off-node point | 193.8 us | 274.0 us | |
+| process of the lookup timing | 8.6 s, 761 MiB | 4.8 s, 64 MiB | |
+
+Both runs of `size` wrote the committed `design/tile.tcl`. Sizing gains from the lookups that it repeats and from the frames, and above all from not reading the tables whole. A lookup at a new point costs about the same as before, because the interpolation still runs in Tcl over up to 64 nodes. `vgs_for_id` at a new point is slower than it was, because each step of its bisection scans a block of the store for every outer node, where the text form's values were one list lookup away. Sizing asks it for 20,767 different points, so this costs sizing at most about 1.7 s.
+
+The build misses the plan's 2 minutes. Each corner spends about 53 s of CPU in ngspice, which evaluates 230 device instances at 199 VGS points in 60 runs, so five corners take at least 133 s on two cores before any conversion. The conversion of one corner on one core (`taskset -c 7`) took 10.7 s to read and check the run data, 3.1 s to write the four stores and 1.9 s to read them back. In `make tables` with all five corners at once on eight cores it took 15.3 to 16.3 s a corner with the text form and 17.2 to 18.1 s with the store. During development a grid of three widths (0.42, 1 and 5 um) and eleven VDS nodes, interpolated in ln L, 1/W and linear VDS, built in about 110 s, but it missed the ID limit in triode and across the width bins for every device. That run's script was not kept. We kept the accuracy and left the goal unmet.
