@@ -32,6 +32,8 @@ The text form is a Tcl dict that `dict get` reads directly. It names its device,
 
 The build writes the store, `DEVICE.tbl`. Its first line is `kuslope-table-store 1 N`, and the N bytes after it are a header in the same dict form, with the axes but without the blocks, and a CRC-32 for each slice. The values follow as little-endian doubles, quantity by quantity in the order `id gm gds vth`, each in the text form's order. A slice is one temperature node of one quantity (238,800 values, 1.9 MB for the standard devices). Opening a store reads only its header, checks the axes as for text and checks that the file holds every value of every quantity. A lookup reads the slices that its nodes lie in, once per process, and checks each against its CRC. The store holds exactly the doubles that the text form's numbers parse to, so the conversion still writes ID, gm and gds with six digits.
 
+We measured an SQLite file through Debian's Tcl binding against the store before choosing. With one slice in a table keyed by offset, reading the four blocks of a lookup with VDS, VGS, L and W between nodes took 60.7 us with one query a block and 14.5 us with binary scans, and the slice took 4.1 MB in SQLite against 1.9 MB (`doc/studies/store_sqlite.tcl`, one run on one core).
+
 | fault | message names |
 |---|---|
 | missing store and text table | both paths |
