@@ -246,6 +246,11 @@ test check_sizing-3.4 {a listed row that names no point or no figure fails} -bod
         [check_sizing_test::printed $text {^check-sizing: sizing:tt:slope_pct in signoff/pending names no point}]
 } -result {1 1 1}
 
+test check_sizing-3.4.1 {a row of the tables' build time is left to the table notes} -body {
+    set pending [check_sizing_test::pending "sizing:tables:build_s  192.9 s against 120 s"]
+    check_sizing_test::outcome 0 locked.txt -pending $pending
+} -result {0 {check-sizing: 7 points, 0 misses, all listed}}
+
 test check_sizing-3.5 {a missing pending list fails} -body {
     lassign [check_sizing_test::run 0 locked.txt -pending [file join $check_sizing_test::scratch no_pending]] code last text
     list $code [check_sizing_test::printed $text {^check-sizing: cannot read the pending list }]

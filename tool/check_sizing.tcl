@@ -291,8 +291,9 @@ proc kuslope::check_sizing::compare {points runs predict pending {known {}}} {
         }
     }
     set names [lmap entry $points {dict get $entry name}]
+    # The comparator's rows and the tables' build time are judged elsewhere
     foreach key [dict keys $pending sizing:*] {
-        if {[string match sizing:comparator:* $key]} {
+        if {[string match sizing:comparator:* $key] || [string match sizing:tables:* $key]} {
             continue
         }
         if {![regexp {^sizing:([^:]+):(\w+)$} $key -> name figure] || $figure ni $figures
