@@ -95,9 +95,9 @@ proc kuslope::tables::slurp {path} {
 }
 
 # Write through a temporary file, so a failed run leaves no half table
-proc kuslope::tables::spill {path text} {
+proc kuslope::tables::spill {path text {mode w}} {
     file mkdir [file dirname $path]
-    set channel [open $path.part w]
+    set channel [open $path.part $mode]
     puts -nonewline $channel $text
     close $channel
     file rename -force $path.part $path
@@ -401,6 +401,7 @@ proc kuslope::tables::check_axes {table path} {
     }
     dict set table strides $strides
     dict set table path $path
+    dict set table count $count
     variable serial
     dict set table serial [incr serial]
     set first [lindex $axes 0]
@@ -466,10 +467,29 @@ proc kuslope::tables::store_path {folder device corner} {
     return [file join $folder $corner $device.tbl]
 }
 
+# A quantity's values as binary strings of doubles, one a slice
+proc kuslope::tables::cut {table quantity} {
+    set path [dict get $table path]
+    set count [dict get $table count]
+    set size [dict get $table slice_size]
+    set values [concat {*}[dict get $table $quantity]]
+    if {[llength $values] != $count} {
+        return -code error "tables: $path: $quantity has [llength $values] values, not $count"
+    }
+    if {[catch {::tcl::mathop::+ {*}$values} sum] || [string match -nocase *n* $sum]} {
+        return -code error "tables: $path: $quantity holds a value that is not a number"
+    }
+    set bytes [binary format q* $values]
+    set pieces {}
+    for {set first 0} {$first < $count} {incr first $size} {
+        lappend pieces [string range $bytes [expr {8 * $first}] [expr {8 * ($first + $size) - 1}]]
+    }
+    return $pieces
+}
+
 proc kuslope::tables::write_store {table path} {
     variable quantities
-    lassign [check_axes $table $path] checked count
-    set size [dict get $checked slice_size]
+    lassign [check_axes $table $path] checked
     set header [dict create]
     foreach key [concat device corner generator source units order [dict get $table order]] {
         if {[dict exists $table $key]} {
@@ -478,23 +498,15 @@ proc kuslope::tables::write_store {table path} {
     }
     dict set header quantities $quantities
 
-    set data {}
+    set data ""
     set sums {}
     foreach quantity $quantities {
-        set values [concat {*}[dict get $table $quantity]]
-        if {[llength $values] != $count} {
-            return -code error "tables: $path: $quantity has [llength $values] values, not $count"
-        }
-        if {[catch {::tcl::mathop::+ {*}$values} sum] || [string match -nocase *n* $sum]} {
-            return -code error "tables: $path: $quantity holds a value that is not a number"
-        }
-        set bytes [binary format q* $values]
         set crcs {}
-        for {set first 0} {$first < $count} {incr first $size} {
-            lappend crcs [zlib crc32 [string range $bytes [expr {8 * $first}] [expr {8 * ($first + $size) - 1}]]]
+        foreach piece [cut $checked $quantity] {
+            lappend crcs [zlib crc32 $piece]
+            append data $piece
         }
         dict set sums $quantity $crcs
-        lappend data $bytes
     }
     dict set header checksums $sums
 
@@ -503,15 +515,7 @@ proc kuslope::tables::write_store {table path} {
         append lines [list $key $value] \n
     }
     set text [encoding convertto utf-8 $lines]
-    file mkdir [file dirname $path]
-    set channel [open $path.part wb]
-    puts -nonewline $channel "kuslope-table-store 1 [string length $text]\n"
-    puts -nonewline $channel $text
-    foreach bytes $data {
-        puts -nonewline $channel $bytes
-    }
-    close $channel
-    file rename -force $path.part $path
+    spill $path "kuslope-table-store 1 [string length $text]\n$text$data" wb
     return $path
 }
 
@@ -569,7 +573,6 @@ proc kuslope::tables::open_store {path} {
         return -code error "tables: $path holds $stored bytes after its header, not $expected"
     }
     dict set table start $start
-    dict set table count $count
     dict set table form store
     return $table
 }
@@ -607,12 +610,10 @@ proc kuslope::tables::hold_text {table} {
     variable slices
     variable quantities
     set serial [dict get $table serial]
-    set size [dict get $table slice_size]
     foreach quantity $quantities {
-        set values [concat {*}[dict get $table $quantity]]
         set k 0
-        for {set first 0} {$first < [llength $values]} {incr first $size} {
-            set slices($serial,$quantity,$k) [binary format q* [lrange $values $first [expr {$first + $size - 1}]]]
+        foreach piece [cut $table $quantity] {
+            set slices($serial,$quantity,$k) $piece
             incr k
         }
     }
