@@ -703,20 +703,31 @@ proc tr_regs::draw {design} {
     # the kit's extraction, beyond which Magic couples nothing.
     set xd [lindex [dict get $geom XM3S d] 0]
     set ystrip2 [expr {$ytop + [rule m3w] / 2.0 + [rule row_clear] + 0.115}]
+    # A register's dummy switch sits beside its M2, in the same orientation
     set slave_row [list \
         XPS   $pfet pre_slave 1 {VCAP_S PRE_SB VDD VDD} 0 \
-        XM2S  $nfet m2_slave  0 {VCAP_S DIS_S SINK_S VSS} $group \
-        XM2BS $nfet m2_slave  1 {DUMP_S DIS_SB SINK_S VSS} $gap]
-    set left [expr {$xd - $gap / 2.0 - [row_width $regs [lrange $slave_row 0 11]]}]
+        XM2S  $nfet m2_slave  0 {VCAP_S DIS_S SINK_S VSS} $group]
+    set slave_group {XPS XM2S XM2BS}
+    if {[dict exists $regs m2d_slave]} {
+        lappend slave_row XM2DS $nfet m2d_slave 0 {VCAP_S DIS_SB VCAP_S VSS} $gap
+        set slave_group {XPS XM2S XM2DS XM2BS}
+    }
+    set left [expr {$xd - $gap / 2.0 - [row_width $regs $slave_row]}]
+    lappend slave_row XM2BS $nfet m2_slave  1 {DUMP_S DIS_SB SINK_S VSS} $gap
     if {$left < [rule dev_x0]} {
         return -code error -errorcode [list TR_REGS ROOM [expr {[rule dev_x0] - $left}]] \
             "the slave's precharge and steering find no room left of its M3 drain"
     }
     set slave_right [place_row $regs $slave_row $left $ystrip2]
-    set master_row [list \
-        XM2BM $nfet m2_master  0 {VDD DIS_MB SINK_M VSS} 0 \
+    set master_row [list XM2BM $nfet m2_master  0 {VDD DIS_MB SINK_M VSS} 0]
+    set master_group {XM2BM XM2M XPM}
+    if {[dict exists $regs m2d_master]} {
+        lappend master_row XM2DM $nfet m2d_master 1 {VCAP_M DIS_MB VCAP_M VSS} $gap
+        set master_group {XM2BM XM2DM XM2M XPM}
+    }
+    lappend master_row \
         XM2M  $nfet m2_master  1 {VCAP_M DIS_M SINK_M VSS} $gap \
-        XPM   $pfet pre_master 0 {VCAP_M PRE_MB VDD VDD} $group]
+        XPM   $pfet pre_master 0 {VCAP_M PRE_MB VDD VDD} $group
     set master_left [expr {$slave_right + [rule halo]}]
     set master_right [place_row $regs $master_row $master_left $ystrip2]
     foreach inst {XPS XPM} {
@@ -727,7 +738,7 @@ proc tr_regs::draw {design} {
 
     # The trim device above the slave's group, its drain over the slave unit's. A short
     # one would meet the group's gate risers there, so it goes left of the group.
-    set ystrip3 [expr {[via_top {XPS XM2S XM2BS}] + [rule stack_clear] + 0.115}]
+    set ystrip3 [expr {[via_top $slave_group] + [rule stack_clear] + 0.115}]
     set key m3_trim
     set w [dict get $regs $key w]
     set l [dict get $regs $key l]
@@ -735,7 +746,7 @@ proc tr_regs::draw {design} {
     set jog [expr {$sdx > [rule gate_jog] + 0.3 ? 0 : -[rule gate_jog]}]
     set x [expr {$xd - $sdx}]
     set clash 0
-    foreach inst {XPS XM2S XM2BS} {
+    foreach inst $slave_group {
         set gx [expr {[lindex [dict get $geom $inst gate_top] 0] + [gate_jog $inst]}]
         foreach mx [list [expr {$x - $sdx}] [expr {$x + $jog}]] {
             if {abs($gx - $mx) < 0.7} { set clash 1 }
@@ -754,10 +765,10 @@ proc tr_regs::draw {design} {
     # met2 under the MIM sheet. The slave's gates run left in order of x, so that no
     # riser crosses a track; the master's go right, then down over XMD2 to the low
     # channel, nested the same way.
-    set ygate [expr {max([via_top XM3T], [via_top {XM2BM XM2M XPM}]) + \
+    set ygate [expr {max([via_top XM3T], [via_top $master_group]) + \
         [rule stack_clear] + [rule m2w] / 2.0 + 0.1}]
     set risers {}
-    foreach inst {XPS XM2S XM2BS} {
+    foreach inst $slave_group {
         lassign [gate_up $inst [gate_jog $inst]] gx gy
         lappend risers [list [lindex [dict get $geom $inst nets] 1] $gx $gy]
     }
@@ -784,28 +795,50 @@ proc tr_regs::draw {design} {
     if {[lindex $order end] eq "SHIELD_GATE"} {
         set order [lrange $order 0 end-1]
     }
+    # A dummy's gate rises next to its M2B's, so both share one track
     set level 0
     set shields {}
+    set previous ""
     foreach riser $order {
+        if {![string match SHIELD* $riser] && [lindex $riser 0] eq $previous} {
+            lassign $riser net x y0
+            to_track $net $x $y0
+            continue
+        }
         set y [expr {$ygate + $level * [rule gate_pitch]}]
         incr level
         if {[string match SHIELD* $riser]} {
             track $riser VSS m2 $y
             lappend shields $riser
+            set previous ""
             continue
         }
         lassign $riser net x y0
+        if {[dict exists $tracks $net]} {
+            return -code error "the gate of $net rises twice apart, across another gate's track"
+        }
         track $net $net m2 $y
         to_track $net $x $y0
+        set previous $net
     }
     set ygate_top [expr {$ygate + ($level - 1) * [rule gate_pitch]}]
 
     set risers {}
-    foreach inst {XM2BM XM2M XPM} {
+    foreach inst $master_group {
         lassign [gate_up $inst [gate_jog $inst]] gx gy
         lappend risers [list [lindex [dict get $geom $inst nets] 1] $gx $gy]
     }
-    set count [llength $risers]
+    # Neighbouring gates of one net (a dummy's and its M2B's) share one route
+    set groups {}
+    foreach riser [lsort -real -index 1 $risers] {
+        lassign $riser net x y0
+        if {[llength $groups] && [lindex $groups end 0] eq $net} {
+            lset groups end 1 [concat [lindex $groups end 1] [list [list $x $y0]]]
+        } else {
+            lappend groups [list $net [list [list $x $y0]]]
+        }
+    }
+    set count [llength $groups]
     set gpitch [rule gate_pitch]
     set dummy_pads [lsort -real [list [lindex [dict get $geom XMD2 d] 0] [lindex [dict get $geom XMD2 s] 0]]]
     set xv0 [expr {max($master_right + 0.8, [lindex $dummy_pads 0] + 0.6)}]
@@ -814,12 +847,19 @@ proc tr_regs::draw {design} {
     }
     set index 0
     set h [expr {[rule m2w] / 2.0}]
-    foreach riser [lsort -real -index 1 $risers] slot $slots {
-        lassign $riser net x y0
+    if {$count > [llength $slots]} {
+        return -code error "the master's $count gate routes find [llength $slots] slots in the low channel"
+    }
+    foreach group $groups slot [lrange $slots 0 [expr {$count - 1}]] {
+        lassign $group net feet
         set outer [expr {$count - 1 - $index}]
         set yl [expr {$ygate + $outer * $gpitch}]
         set xv [expr {$xv0 + $outer * $gpitch}]
-        vwire m2 $net $x $y0 $yl [rule m2w] "$net riser"
+        foreach foot $feet {
+            lassign $foot x y0
+            vwire m2 $net $x $y0 $yl [rule m2w] "$net riser"
+        }
+        set x [lindex $feet 0 0]
         hwire m2 $net $yl [expr {$x - $h}] [expr {$xv + $h}] [rule m2w] "$net across"
         vwire m2 $net $xv $yl $slot [rule m2w] "$net down"
         track $net $net m3 $slot
@@ -841,7 +881,7 @@ proc tr_regs::draw {design} {
     # and of the risers that pass the device
     set rb [dict get $geom XM3T ring_bot]
     set busy [list [lindex [dict get $geom XM3T d] 0] [lindex [dict get $geom XM3T s] 0] $xtrim]
-    foreach inst {XPS XM2S XM2BS} {
+    foreach inst $slave_group {
         lappend busy [expr {[lindex [dict get $geom $inst gate_top] 0] + [gate_jog $inst]}]
     }
     set trim_tie ""
@@ -887,7 +927,8 @@ proc tr_regs::draw {design} {
     # the trim drain meet on the short sink track
     foreach {inst term name} {XPS d VCAP_S XM2S d VCAP_S XM2S s SINK_S XM2BS s SINK_S \
             XM2M s SINK_M_UP XM2M d VCAP_M_UP XPM d VCAP_M_UP XM2BM s SINK_M_UP XM2BM d VDD \
-            XM3T d SINK_S} {
+            XM3T d SINK_S XM2DS d VCAP_S XM2DS s VCAP_S XM2DM d VCAP_M_UP XM2DM s VCAP_M_UP} {
+        if {![dict exists $geom $inst]} continue
         lassign [dict get $geom $inst $term] px py
         via1_on [dict get $tracks $name net] $px $py y "$inst $term via"
         to_track $name $px $py

@@ -100,4 +100,34 @@ test design-2.2 {an unknown corner fails} -body {
     kuslope::design::mim_fF 11 11 nokit
 } -returnCodes error -match glob -result "design: cannot read the kit's capacitor parameters*"
 
+# DUMMY SWITCHES, optional
+test design-2.1 {a design without dummy switches loads without them} -body {
+    set design [kuslope::design::load [file join $root design tile.tcl]]
+    list [dict exists $design regs m2d_master] [dict exists $design regs m2d_slave]
+} -result {0 0}
+
+test design-2.2 {a dummy switch of the least width loads} -body {
+    set design [good_design]
+    dict set design regs m2d_slave {w 0.42 l 0.15}
+    dict get [kuslope::design::load [write_design dummy.tcl $design]] regs m2d_slave
+} -result {w 0.42 l 0.15}
+
+test design-2.3 {a dummy switch just under the least width fails} -body {
+    set design [good_design]
+    dict set design regs m2d_master {w 0.41 l 0.5}
+    kuslope::design::load [write_design dummy_narrow.tcl $design]
+} -returnCodes error -match glob -result "*regs m2d_master w = 0.41 lies outside 0.42 to 100"
+
+test design-2.4 {a garbled dummy switch is named} -body {
+    set design [good_design]
+    dict set design regs m2d_slave {w 0.42 l x}
+    kuslope::design::load [write_design dummy_garbled.tcl $design]
+} -returnCodes error -match glob -result "*regs m2d_slave l is 'x', not a number"
+
+test design-2.5 {a dummy switch without its length is named} -body {
+    set design [good_design]
+    dict set design regs m2d_slave {w 0.42}
+    kuslope::design::load [write_design dummy_nol.tcl $design]
+} -returnCodes error -match glob -result "*has no entry regs m2d_slave l"
+
 cleanupTests

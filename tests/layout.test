@@ -180,4 +180,51 @@ test layout-3.3 {the gap measure takes unequal offsets in both orders} -body {
         [layout_test::gap {0 0 2 2} {1 1 3 3}]
 } -result {5.0 5.0 0.0}
 
+# DUMMY SWITCHES
+proc layout_test::dummies {} {
+    variable dummies
+    if {![info exists dummies]} {
+        set out [fresh layout_dummies]
+        lassign [run [case design_dummies.tcl] $out] status output
+        set dummies [list $status $output $out]
+    }
+    return $dummies
+}
+
+# The sign of the x scale in an instance's transform: -1 where it is mirrored
+proc layout_test::mirrored {mag inst} {
+    if {![regexp "use \\S+ +$inst\\ntimestamp \\S+\\ntransform (\\S+)" $mag -> a]} {
+        error "no instance $inst"
+    }
+    return [expr {$a < 0 ? -1 : 1}]
+}
+
+test layout-4.1 {each dummy switch sits beside its M2, M2 and dummy in one orientation} -constraints magic -body {
+    lassign [layout_test::dummies] status output out
+    set mag [layout_test::slurp [file join $out mag tr_regs.mag]]
+    set boxes [layout_test::instances $mag]
+    set order [lmap inst [lsort -real -index 1 [lmap inst {XPS XM2S XM2DS XM2BS} \
+        {list $inst [lindex [dict get $boxes $inst] 0]}]] {lindex $inst 0}]
+    set master [lmap inst [lsort -real -index 1 [lmap inst {XM2BM XM2DM XM2M XPM} \
+        {list $inst [lindex [dict get $boxes $inst] 0]}]] {lindex $inst 0}]
+    list $status $order $master \
+        [expr {[layout_test::mirrored $mag XM2DS] == [layout_test::mirrored $mag XM2S]}] \
+        [expr {[layout_test::mirrored $mag XM2DM] == [layout_test::mirrored $mag XM2M]}]
+} -result {0 {XPS XM2S XM2DS XM2BS} {XM2BM XM2DM XM2M XPM} 1 1}
+
+test layout-4.2 {with the dummy switches the master group still keeps the 8 um halo from the slave's} -constraints magic -body {
+    lassign [layout_test::dummies] status output out
+    set boxes [layout_test::instances [layout_test::slurp [file join $out mag tr_regs.mag]]]
+    set near {}
+    foreach master {XM2M XM2DM XM2BM XPM} {
+        foreach slave {XM2S XM2DS XM2BS XPS XM3T} {
+            set gap [layout_test::gap [dict get $boxes $master] [dict get $boxes $slave]]
+            if {$gap < 8.0} {
+                lappend near $master $slave [format %.2f $gap]
+            }
+        }
+    }
+    list $status $near
+} -result {0 {}}
+
 cleanupTests

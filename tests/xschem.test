@@ -532,5 +532,37 @@ test xschem-6.0 {xschem netlists the views into the devices, sizes and port orde
     return same
 } -result same
 
+# DUMMY SWITCHES
+test xschem-5.1 {a design with dummy switches puts each on its register with its gate on DIS_xB} -body {
+    set design [kuslope::design::load [file join $xschem_test::root tests cases design_dummies.tcl]]
+    set folder [xschem_test::emit_into $design dummies]
+    set text [xschem_test::slurp [file join $folder tr_regs.sch]]
+    set nets [xschem_test::trace $text]
+    set instances [xschem_test::instances $text]
+    set found {}
+    foreach {name key} {M2DM m2d_master M2DS m2d_slave} {
+        set properties [lindex [dict get $instances $name] 5]
+        lappend found $name [dict get $nets $name] \
+            [xschem_test::property $properties W] [xschem_test::property $properties L]
+    }
+    list $found [dict size $nets]
+} -result {{M2DM {VCAP_M DIS_MB VCAP_M VSS} 0.42 0.5 M2DS {VCAP_S DIS_SB VCAP_S VSS} 0.42 0.5} 21}
+
+test xschem-5.2 {a design with one dummy switch draws only that one} -body {
+    set design [xschem_test::tile]
+    dict set design regs m2d_slave {w 0.42 l 0.15}
+    set folder [xschem_test::emit_into $design one_dummy]
+    set nets [xschem_test::trace [xschem_test::slurp [file join $folder tr_regs.sch]]]
+    list [dict exists $nets M2DS] [dict exists $nets M2DM] [dict size $nets]
+} -result {1 0 20}
+
+test xschem-5.3 {a garbled dummy switch handed to the emitter fails and writes nothing} -body {
+    set design [xschem_test::tile]
+    dict set design regs m2d_master {w abc l 0.5}
+    set folder [xschem_test::fresh garbled_dummy]
+    set code [catch {kuslope::xschem::emit $design $folder} message]
+    list $code [xschem_test::leftovers $folder]
+} -result {1 {}}
+
 cleanupTests
 namespace delete xschem_test

@@ -4,6 +4,9 @@ namespace eval kuslope::design {
     # DEVICE KEYS OF tr_regs
     variable devices {cap_unit m3_unit m3_slave m3_trim m2_master m2_slave pre_master pre_slave}
 
+    # Dummy switches on the registers, gate on DIS_xB; a register without one has no entry
+    variable dummies {m2d_master m2d_slave}
+
     # Smallest W and L that the kit draws for each device kind, in um; cap_mim_m3_1 stops at 30 um
     variable least {
         cap_unit   {w 2.0 l 2.0}
@@ -12,6 +15,8 @@ namespace eval kuslope::design {
         m3_trim    {w 0.42 l 0.15}
         m2_master  {w 0.42 l 0.15}
         m2_slave   {w 0.42 l 0.15}
+        m2d_master {w 0.42 l 0.15}
+        m2d_slave  {w 0.42 l 0.15}
         pre_master {w 0.42 l 0.15}
         pre_slave  {w 0.42 l 0.15}
     }
@@ -46,6 +51,7 @@ proc kuslope::design::number {path key value low high} {
 # Read the sizing result and check every entry that the views use
 proc kuslope::design::load {path} {
     variable devices
+    variable dummies
     variable least
     set text [read_text $path]
     if {[catch {dict size $text}]} {
@@ -72,8 +78,9 @@ proc kuslope::design::load {path} {
     if {[catch {dict size $regs}]} {
         return -code error "design: $path: regs is not a dict"
     }
-    foreach device $devices {
+    foreach device [concat $devices $dummies] {
         if {![dict exists $regs $device]} {
+            if {$device in $dummies} continue
             return -code error "design: $path has no entry regs $device"
         }
         set sizes [dict get $regs $device]

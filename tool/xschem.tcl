@@ -7,6 +7,7 @@ namespace eval kuslope::xschem {
     variable inputs {CTRL CTRL_S TRIM_S DIS_M DIS_MB PRE_MB DIS_S DIS_SB PRE_SB}
     variable outputs {VCAP_M VCAP_S}
     variable devices {cap_unit m3_unit m3_slave m3_trim m2_master m2_slave pre_master pre_slave}
+    variable dummies {m2d_master m2d_slave}
 
     # Pin offsets of the kit symbols at rotation 0, in pinlist order
     variable pins {
@@ -166,12 +167,19 @@ proc kuslope::xschem::tr_regs_schematic {design source} {
     variable header
     variable ports
     variable devices
+    variable dummies
     variable pitch
 
     set n [ratio $design]
     set half [expr {$n / 2}]
     foreach key $devices {
         set size($key) [device $design $key]
+    }
+    # A register's dummy switch is optional: no entry, no device
+    foreach key $dummies {
+        if {[dict exists $design regs $key]} {
+            set size($key) [device $design $key]
+        }
     }
 
     begin
@@ -219,15 +227,18 @@ proc kuslope::xschem::tr_regs_schematic {design source} {
     }
     mos nfet M3T [expr {$x + $pitch / 2}] -720 $size(m3_trim) {SINK_S TRIM_S VSS VSS}
 
-    # Steering pairs
-    text "Steering pairs (M2 to the register, M2B to the dump)" 0 -540
+    # Steering pairs, each register's dummy switch beside its M2
+    text "Steering pairs (M2 to the register, M2B to the dump, M2D the dummy on the register)" 0 -540
     set x 40
     foreach {name key nets} {
-        M2M  m2_master {VCAP_M DIS_M SINK_M VSS}
-        M2BM m2_master {VDD DIS_MB SINK_M VSS}
-        M2S  m2_slave  {VCAP_S DIS_S SINK_S VSS}
-        M2BS m2_slave  {DUMP_S DIS_SB SINK_S VSS}
+        M2M  m2_master  {VCAP_M DIS_M SINK_M VSS}
+        M2DM m2d_master {VCAP_M DIS_MB VCAP_M VSS}
+        M2BM m2_master  {VDD DIS_MB SINK_M VSS}
+        M2S  m2_slave   {VCAP_S DIS_S SINK_S VSS}
+        M2DS m2d_slave  {VCAP_S DIS_SB VCAP_S VSS}
+        M2BS m2_slave   {DUMP_S DIS_SB SINK_S VSS}
     } {
+        if {![info exists size($key)]} continue
         mos nfet $name $x -380 $size($key) $nets
         incr x $pitch
     }
