@@ -124,7 +124,8 @@ proc pause_ns {} {
     return [expr {1e9 * [worst_magnitude $errors]}]
 }
 
-proc step_mv {} {
+# Step of every discharge start long enough for the fit: {kind start value ...}
+proc start_steps {} {
     global events times step_lead step_fit
     lassign $step_fit fit_from fit_to
     set steps {}
@@ -134,15 +135,24 @@ proc step_mv {} {
         if {[dict get $start stop] - $on < $fit_to + 2e-9} {
             continue
         }
-        lappend steps [step $times [wave [dict get $start node]] $on $step_lead $fit_from $fit_to]
-        dict set kinds [dict get $start kind] 1
+        lappend kinds [dict get $start kind]
+        lappend steps [dict get $start kind] $on \
+            [step $times [wave [dict get $start node]] $on $step_lead $fit_from $fit_to]
     }
     foreach kind {master write read} {
-        if {![dict exists $kinds $kind]} {
+        if {$kind ni $kinds} {
             error "no $kind start is long enough for a step"
         }
     }
-    return [expr {1e3 * [worst_magnitude $steps]}]
+    return $steps
+}
+
+proc step_mv {} {
+    set values {}
+    foreach {kind on value} [start_steps] {
+        lappend values $value
+    }
+    return [expr {1e3 * [worst_magnitude $values]}]
 }
 
 # Change of CTRL and CTRL_S across each switch event, up to the next event
@@ -215,6 +225,20 @@ foreach figure [dict get $events figures] {
         continue
     }
     puts [format "%s = %.6g" $figure $value]
+}
+
+# The step of every start, one line each, into the file that KUSLOPE_STEP_STARTS names:
+# for studies of the step, never read by sign-off
+if {[info exists env(KUSLOPE_STEP_STARTS)]} {
+    if {[catch {use lock; start_steps} steps]} {
+        lappend failures "step starts: $steps"
+    } else {
+        set channel [open $env(KUSLOPE_STEP_STARTS) w]
+        foreach {kind on value} $steps {
+            puts $channel [format "%s %.4f ns %.4f mV" $kind [expr {1e9 * $on}] [expr {1e3 * $value}]]
+        }
+        close $channel
+    }
 }
 if {[llength $failures]} {
     fail [join $failures "\nregs_post: "]

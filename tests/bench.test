@@ -354,6 +354,33 @@ test bench-2.12 {a slave step at write and read starts reads back, and costs its
         [bench_test::near [bench_test::figure bench_test::run_c pause_ns] [expr {1.3 / 9.0}] 0.004]
 } -result {1 1}
 
+test bench-2.12.1 {KUSLOPE_STEP_STARTS lists every start's step with its sign: the stand-in's kick of -1.3 mV on writes and reads, none on the master} -body {
+    set folder [lindex [bench_test::standin c_starts {standin_master -0.4 standin_step_s 1.3e-3}] 0]
+    set list [file join $folder starts.txt]
+    exec env SIGNOFF_DIR=$folder KUSLOPE_STEP_STARTS=$list tclsh \
+        [file join $bench_test::root benches regs_post.tcl] [file join [bench_test::deck] regs.events]
+    set reads {}
+    set writes {}
+    set masters {}
+    foreach line [split [string trim [bench_test::read $list]] \n] {
+        lassign $line kind on - value
+        switch -- $kind {
+            read    { lappend reads [bench_test::near $value -1.3 0.02] }
+            write   { lappend writes [bench_test::near $value -1.3 0.02] }
+            master  { lappend masters [bench_test::near $value 0.0 0.02] }
+        }
+    }
+    list [lsort -unique $reads] [lsort -unique $writes] [lsort -unique $masters] \
+        [expr {[llength $reads] + [llength $writes] > 2}]
+} -result {1 1 1 1}
+
+test bench-2.12.2 {KUSLOPE_STEP_STARTS on a run without the locked waveforms fails} -body {
+    set folder [bench_test::folder starts_missing]
+    set code [catch {exec env SIGNOFF_DIR=$folder KUSLOPE_STEP_STARTS=[file join $folder starts.txt] tclsh \
+        [file join $bench_test::root benches regs_post.tcl] [file join [bench_test::deck] regs.events] 2>@1} message]
+    list $code [file exists [file join $folder starts.txt]]
+} -result {1 0}
+
 test bench-2.13 {a window that stops short of 0.55 VDD at the fixed CTRL leaves out the fixed slopes and exits 0} -body {
     lassign [bench_test::run_c] code figures
     list $code [lsort [dict keys [dict remove $figures unparsed]]] [string match "*left out: measure: no fall through *" [dict get $figures unparsed]]
