@@ -72,7 +72,9 @@ PY
     make -s build/gds/tr_regs.gds build/xschem/tr_regs.spice build/benches/regs.sp \
         build/benches/regs.events > build.txt 2>&1
     area=$(grep -o "tr_regs: spans .*" build.txt | grep -o "[0-9.]* um2")
-    signoff sim signoff/kuslope.toml regs --corner tt --samples 40 > mc.txt 2>&1
+    # sim exits 1 when a row is missed; a run without its rows stops the study
+    signoff sim signoff/kuslope.toml regs --corner tt --samples 40 > mc.txt 2>&1 || true
+    grep -q "^row own_step_mc" mc.txt || { echo "step_attempts: $name gave no own_step_mc" >&2; exit 1; }
     runs=build/signoff/kuslope.sim.regs/spec/regs
     for folder in $runs/tt $runs/tt_sample_*; do
         SIGNOFF_DIR=$folder KUSLOPE_STEP_STARTS=$folder/starts.txt \
@@ -87,7 +89,8 @@ PY
     nominal=$(awk '{printf "%s %s, ", $1, $4}' $runs/tt/starts.txt)
     mc=$(grep -E "^row own_(step|pause)_mc" mc.txt | sed 's/(at most [^)]*) //')
     mkdir -p corners
-    signoff sim signoff/kuslope.toml regs > corners/all.txt 2>&1
+    signoff sim signoff/kuslope.toml regs > corners/all.txt 2>&1 || true
+    test "$(grep -cE "^regs [a-z_]+: " corners/all.txt)" -eq 7 || { echo "step_attempts: $name lacks a corner" >&2; exit 1; }
     corners=$(grep -E "^regs [a-z_]+:" corners/all.txt | sed -E 's/^regs ([a-z_]+):.*, pause_ns=([^,]*),.*, step_mv=([^,]*),.*, i_master_ua=(.*)$/\1 step \3 pause \2 i_master \4/')
     {
         echo "== $name: m2_slave {$slave}, m2d_slave {$dummy_s}, m2d_master {$dummy_m}, DIS edge $edge ns, DIS_xB delay $delay ns, area $area"
