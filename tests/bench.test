@@ -214,6 +214,51 @@ test bench-1.1 {the events cover the planned operations inside the run} -body {
     list $operations $inside $windows
 } -result {{{1e-08 2e-08} {5e-08 2e-08} {9e-08 2e-08} {1e-08 5e-07} {5e-08 5e-07} {9e-08 5e-07}} 1 {1e-07 1.3e-07 1.3e-07 1.3e-07 1.3e-07}}
 
+# The PWL of one source of the deck: {time level ...}, times in ns, with the
+# search probes' master_stretch at the locked run's 0
+proc bench_test::pwl_of {text source} {
+    set joined [string map [list "\n+ " " "] $text]
+    if {![regexp -line "^$source \\S+ \\S+ PWL\\((\[^)\]*)\\)" $joined -> points]} {
+        error "no PWL source $source"
+    }
+    return [string map {+master_stretch "" n "" "{" "" "}" ""} $points]
+}
+
+# Each change of a PWL: {midpoint duration ...} in ns
+proc bench_test::edges {points} {
+    set edges {}
+    foreach {t0 v0 t1 v1} [lrange $points 2 end] {
+        if {$v0 ne $v1} {
+            lappend edges [format %.4f [expr {($t0 + $t1) / 2.0}]] [format %.4f [expr {$t1 - $t0}]]
+        }
+    }
+    return $edges
+}
+
+test bench-1.1.1 {DIS_S and DIS_SB change in 0.4 ns and DIS_M in 0.2 ns, each midpoint on an event time} -body {
+    set text [bench_test::read [file join [bench_test::deck] regs.sp]]
+    set events [kuslope::bench::schedule 100e-9]
+    set moments [lmap time [dict get $events switches] {format %.4f [expr {$time * 1e9}]}]
+    set found {}
+    foreach source {VDISS VDISSB VDISM} {
+        set durations {}
+        set off 0
+        foreach {middle duration} [bench_test::edges [bench_test::pwl_of $text $source]] {
+            lappend durations $duration
+            if {$middle ni $moments} {
+                incr off
+            }
+        }
+        lappend found $source [lsort -unique $durations] $off
+    }
+    set found
+} -result {VDISS 0.4000 0 VDISSB 0.4000 0 VDISM 0.2000 0}
+
+test bench-1.1.2 {the edge reader takes rises and falls, and a source that is not there fails} -body {
+    list [bench_test::edges {0 0 1.0 0 1.4 1.8 5.0 1.8 5.2 0}] \
+        [catch {bench_test::pwl_of "VX a b PWL(0 0)" VDISS}]
+} -result {{1.2000 0.4000 5.1000 0.2000} 1}
+
 test bench-1.2 {a missing design entry fails and writes nothing} -body {
     set design $bench_test::design
     dict unset design regs ctrl_tt

@@ -5,6 +5,7 @@ namespace eval kuslope::bench {
 
     # TIMING OF THE regs BENCH, in seconds
     variable edge 0.2e-9
+    variable slave_edge 0.4e-9             ;# DIS_S and DIS_SB: sets the slave's break gap (doc/tr_regs.md, "Turn-on step")
     variable period 200e-9                 ;# REF-like master cycle
     variable window 100e-9                 ;# master discharge of an ordinary cycle
     variable measure_window 130e-9         ;# one uninterrupted discharge for a slope, and a search probe
@@ -56,12 +57,15 @@ proc kuslope::bench::moments {times} {
 
 # Edge list {time level ...} to PWL points; each change takes one edge.
 # A change at one of the stretched times moves by the deck's master_stretch.
-proc kuslope::bench::pwl {start changes {stretched {}}} {
+proc kuslope::bench::pwl {start changes {stretched {}} {rate ""}} {
     variable edge
+    if {$rate eq ""} {
+        set rate $edge
+    }
     set points [list 0 $start]
     set level $start
     foreach {time next} $changes {
-        set pair [list [ns $time] [ns [expr {$time + $edge}]]]
+        set pair [list [ns $time] [ns [expr {$time + $rate}]]]
         if {[moments $time] in $stretched} {
             set pair [lmap point $pair {string cat "{" $point "+master_stretch}"}]
         }
@@ -241,6 +245,8 @@ proc kuslope::bench::schedule {tref} {
 # WRITE ONE DECK AND ITS EVENTS
 
 proc kuslope::bench::emit {design name outdir} {
+    variable edge
+    variable slave_edge
     variable root
     variable figures
     variable step_time
@@ -303,6 +309,11 @@ proc kuslope::bench::emit {design name outdir} {
     }
     set data $name.data
     set fixed_data ${name}_fixed.data
+    # The slave's DIS edges keep their midpoints, the event times, at any edge time
+    set dis_s {}
+    foreach {time level} [dict get $waves dis_s] {
+        lappend dis_s [expr {$time + ($edge - $slave_edge) / 2.0}] $level
+    }
     set deck [string map [list \
         @NAME@ $name \
         @VDD@ $vdd \
@@ -325,8 +336,8 @@ proc kuslope::bench::emit {design name outdir} {
         @DIS_M@ [pwl 0 [dict get $waves dis_m] $stretched] \
         @DIS_MB@ [pwl "{vdd}" [invert [dict get $waves dis_m]] $stretched] \
         @PRE_MB@ [pwl 0 [dict get $waves pre_m] $stretched] \
-        @DIS_S@ [pwl 0 [dict get $waves dis_s]] \
-        @DIS_SB@ [pwl "{vdd}" [invert [dict get $waves dis_s]]] \
+        @DIS_S@ [pwl 0 $dis_s {} $slave_edge] \
+        @DIS_SB@ [pwl "{vdd}" [invert $dis_s] {} $slave_edge] \
         @PRE_SB@ [pwl 0 [dict get $waves pre_s]] \
         @TSTEP@ [ns $step_time] \
         @TSTOP@ [ns [dict get $plan end]] \

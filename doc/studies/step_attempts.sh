@@ -8,23 +8,27 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 
-# name: m2_slave, m2d_slave, m2d_master ("-" for none), DIS edge in ns, DIS_xB delay in ns
+# name: m2_slave, m2d_slave, m2d_master ("-" for none), DIS edge in ns, DIS_xB delay in ns,
+# edge of DIS_S and DIS_SB in ns
 declare -A attempts=(
-    [base]="w 0.5 l 0.5|-|-|0.2|0"
-    [half_dummy]="w 0.84 l 0.5|w 0.42 l 0.5|w 0.42 l 0.5|0.2|0"
-    [short_dummy]="w 0.84 l 0.5|w 0.42 l 0.15|-|0.2|0"
-    [wide_dummy]="w 2.0 l 0.5|w 0.42 l 0.15|-|0.2|0"
-    [narrow]="w 0.42 l 0.5|-|-|0.2|0"
-    [narrow_short]="w 0.42 l 0.25|-|-|0.2|0"
-    [narrow_long]="w 0.42 l 1.0|-|-|0.2|0"
-    [long]="w 0.5 l 1.0|-|-|0.2|0"
-    [wide]="w 0.84 l 0.5|-|-|0.2|0"
-    [slow_edges]="w 0.5 l 0.5|-|-|1.0|0"
-    [make_before_break]="w 0.5 l 0.5|-|-|0.2|0.3"
+    [base]="w 0.5 l 0.5|-|-|0.2|0|0.2"
+    [half_dummy]="w 0.84 l 0.5|w 0.42 l 0.5|w 0.42 l 0.5|0.2|0|0.2"
+    [short_dummy]="w 0.84 l 0.5|w 0.42 l 0.15|-|0.2|0|0.2"
+    [wide_dummy]="w 2.0 l 0.5|w 0.42 l 0.15|-|0.2|0|0.2"
+    [narrow]="w 0.42 l 0.5|-|-|0.2|0|0.2"
+    [narrow_short]="w 0.42 l 0.25|-|-|0.2|0|0.2"
+    [narrow_long]="w 0.42 l 1.0|-|-|0.2|0|0.2"
+    [long]="w 0.5 l 1.0|-|-|0.2|0|0.2"
+    [wide]="w 0.84 l 0.5|-|-|0.2|0|0.2"
+    [slow_edges]="w 0.5 l 0.5|-|-|1.0|0|1.0"
+    [make_before_break]="w 0.5 l 0.5|-|-|0.2|0.3|0.2"
+    [slave_edge]="w 0.5 l 0.5|-|-|0.2|0|0.4"
+    [long_slave_edge]="w 0.5 l 1.0|-|-|0.2|0|0.6"
 )
 names=("$@")
 if [ ${#names[@]} -eq 0 ]; then
-    names=(base half_dummy short_dummy wide_dummy narrow narrow_short narrow_long long wide slow_edges make_before_break)
+    names=(base half_dummy short_dummy wide_dummy narrow narrow_short narrow_long long wide slow_edges make_before_break
+        slave_edge long_slave_edge)
 fi
 for name in "${names[@]}"; do
     if [ -z "${attempts[$name]+set}" ]; then
@@ -35,15 +39,15 @@ done
 test -f "$root/build/tables/stamp" || { echo "step_attempts: run make tables first" >&2; exit 1; }
 
 for name in "${names[@]}"; do
-    IFS='|' read -r slave dummy_s dummy_m edge delay <<< "${attempts[$name]}"
+    IFS='|' read -r slave dummy_s dummy_m edge delay slave_edge <<< "${attempts[$name]}"
     run="$root/build/attempts/$name"
     rm -rf "$run"
     git clone -q "$root" "$run"
     mkdir -p "$run/build"
     ln -s "$root/build/tables" "$run/build/tables"
-    python3 - "$run" "$slave" "$dummy_s" "$dummy_m" "$edge" "$delay" <<'PY'
+    python3 - "$run" "$slave" "$dummy_s" "$dummy_m" "$edge" "$delay" "$slave_edge" <<'PY'
 import re, sys
-run, slave, dummy_s, dummy_m, edge, delay = sys.argv[1:]
+run, slave, dummy_s, dummy_m, edge, delay, slave_edge = sys.argv[1:]
 path = run + '/design/tile.tcl'
 text = open(path).read()
 text, count = re.subn(r'(\n    m2_slave\s+)\{[^}]*\}', r'\1{%s}' % slave, text)
@@ -59,6 +63,8 @@ path = run + '/tool/bench.tcl'
 text = open(path).read()
 text, count = re.subn(r'variable edge \S+', 'variable edge %se-9' % edge, text)
 assert count == 1, 'no edge in tool/bench.tcl'
+text, count = re.subn(r'variable slave_edge \S+', 'variable slave_edge %se-9' % slave_edge, text)
+assert count == 1, 'no slave_edge in tool/bench.tcl'
 if float(delay) != 0:
     # DIS_xB falls late and rises early by the delay: both switches conduct at each change
     old = '        lappend inverted $time [expr {$level eq "0" ? "{vdd}" : "0"}]'
@@ -91,9 +97,9 @@ PY
     mkdir -p corners
     signoff sim signoff/kuslope.toml regs > corners/all.txt 2>&1 || true
     test "$(grep -cE "^regs [a-z_]+: " corners/all.txt)" -eq 7 || { echo "step_attempts: $name lacks a corner" >&2; exit 1; }
-    corners=$(grep -E "^regs [a-z_]+:" corners/all.txt | sed -E 's/^regs ([a-z_]+):.*, pause_ns=([^,]*),.*, step_mv=([^,]*),.*, i_master_ua=(.*)$/\1 step \3 pause \2 i_master \4/')
+    corners=$(grep -E "^regs [a-z_]+:" corners/all.txt | sed -E 's/^regs ([a-z_]+):.*, pause_ns=([^,]*), step_mv=([^,]*),.*, i_master_ua=(.*)$/\1 step \3 pause \2 i_master \4/')
     {
-        echo "== $name: m2_slave {$slave}, m2d_slave {$dummy_s}, m2d_master {$dummy_m}, DIS edge $edge ns, DIS_xB delay $delay ns, area $area"
+        echo "== $name: m2_slave {$slave}, m2d_slave {$dummy_s}, m2d_master {$dummy_m}, DIS edge $edge ns, DIS_xB delay $delay ns, slave DIS edge $slave_edge ns, area $area"
         echo "$mc"
         echo "$spread"
         echo "tt starts: $nominal"
