@@ -21,7 +21,7 @@ First review of the plan
      - serious
      - M3 never stops. Each register steers it with M2 and M2B, the slave dump DUMP_S follows VCAP_S and the master dump is VDD.
      - ``regs`` bench rows ``own_pause`` (at most 0.2 ns over Tin of 10, 50 and 90 ns and holds of 20 and 500 ns) and ``own_step`` (at most 1.6 mV) at every locked corner, and the same two over 40 mismatch samples (``own_pause_mc``, ``own_step_mc``). Measurement tests in ``tests/measure.test`` and ``tests/bench.test`` plant a pause error just inside and just outside 0.2 ns and steps on a behavioural stand-in.
-     - covered at the corners. Over mismatch the step misses (2.14 mV at 3 sigma) and is on the pending list
+     - covered at the corners and over mismatch; the step's own row is R1.1
    * - R2
      - A slave M3 of 0.5/4 against four such units gives a current-ratio sigma of 1.6 to 1.8 %, so stored time fails in about a quarter of parts. CI sampled only the trip row.
      - serious
@@ -94,6 +94,28 @@ First review of the plan
      - A write that trips the comparator counts as a stored-time miss.
      - ``slave_m3_doubled`` fault and a measurement test with a tripping write (tr_tile).
      - open
+
+Turn-on step of tr_regs
+-----------------------
+
+The hand calculation and the attempts are in the tr_regs notes, section "Turn-on step". The study is ``bash doc/studies/step_attempts.sh``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25 7
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - state
+   * - R1.1
+     - With the sizing tool's pairs (master 0.84/0.5, slave 0.5/0.5 um) and 0.2 ns DIS edges, the register step is 1.92 mV at 3 sigma over 40 samples at tt, extracted, against the 1.6 mV of own_step_mc. The slave sits 0.85 mV high with a sigma of 0.35 mV. That sigma is the VT difference of M2 and M2B on the sink's 5.7 fF, 70 % of which is wiring.
+     - moderate
+     - The slave's DIS_S and DIS_SB change in 0.4 ns, the master's in 0.2 ns. The longer break between the slave's complementary edges takes 0.8 mV more from the slave's register, which cancels its overlap and channel charge. The break costs a stop what it costs a start, so own_pause keeps its figure. Dummy switches on the registers were tried first: each moved the slave's step past zero and broke own_pause by 0.1 to 0.2 ns.
+     - ``regs`` bench at every locked corner and over 40 samples in ``signoff run``: own_step 0.19 to 0.57 mV and own_step_mc 1.06 mV. ``tests/bench.test`` bench-1.1.1 checks the edge times in the deck. The 0.4 ns edge time of the slave driver is checked when tr_trim is built.
+     - met in tr_regs; driver open
 
 Second review of the plan
 -------------------------

@@ -72,7 +72,7 @@ The step model was reached in three recorded attempts, each checked with `signof
 | 1 | overlap and channel charge cancelling, plus mismatch | 1.2/0.25, 1.2/0.25 | 1.48 to 2.58 mV, five corners over 1.6 mV | 3.17 mV |
 | 2 | overlap and channel charge adding, step before mismatch limited to 1.6 mV | 0.84/0.5, 0.5/0.5 | 0.59 to 1.09 mV | 1.92 mV |
 
-Attempt 1 showed that the overlap charge does not cancel against the channel charge, so a wide pair raises the step at every corner. Attempt 2 keeps the pair narrow and long, which lowers the VT mismatch at little overlap. own_step_mc is still 0.32 mV over its row and stays on the pending list. A half-size dummy switch on each register, driven in antiphase, would cancel the overlap part and leave the mismatch part.
+Attempt 1 showed that the overlap charge does not cancel against the channel charge, so a wide pair raises the step at every corner. Attempt 2 keeps the pair narrow and long, which lowers the VT mismatch at little overlap. own_step_mc was still 0.32 mV over its row. The tr_regs notes, section "Turn-on step", give a hand calculation of the step from its parts and the attempts that followed. The model here lacks two of those parts: the wiring from DIS onto the register, and the break between the complementary DIS edges, which costs the slope times about 0.09 ns at 0.2 ns edges. The slave's DIS edges of 0.4 ns met the row, so the steering pairs are unchanged. No dummy switch is written, because every attempt with one broke own_pause.
 
 In attempt 2 own_pause at ss_cold_low rose from 0.011 ns to 0.099 ns, still inside 0.2 ns. The slave's 36.4 ns recharge in its 40 ns SET_S window is the likely cause and is the tightest margin of the result.
 
