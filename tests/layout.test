@@ -9,6 +9,7 @@ namespace eval layout_test {
         sky130A libs.tech magic sky130A.magicrc]
     variable magic [expr {[info exists ::env(MAGIC)] ? $::env(MAGIC) : "magic"}]
 }
+source [file join $layout_test::root tool design.tcl]
 testConstraint magic [expr {[auto_execok $layout_test::magic] ne "" && [file exists $layout_test::rc]}]
 
 # An empty output folder of this name
@@ -181,11 +182,19 @@ test layout-3.3 {the gap measure takes unequal offsets in both orders} -body {
 } -result {5.0 5.0 0.0}
 
 # DUMMY SWITCHES
+# The project's design with the slave pair widened to 0.84/0.5 um and a dummy switch of
+# half M2's width on each register (half_dummy of the step study), written at test time
 proc layout_test::dummies {} {
+    variable root
     variable dummies
     if {![info exists dummies]} {
+        set design [kuslope::design::read_text [file join $root design tile.tcl]]
+        dict set design regs m2_slave {w 0.84 l 0.5}
+        dict set design regs m2d_master {w 0.42 l 0.5}
+        dict set design regs m2d_slave {w 0.42 l 0.5}
+        set path [makeFile $design design_dummies.tcl]
         set out [fresh layout_dummies]
-        lassign [run [case design_dummies.tcl] $out] status output
+        lassign [run $path $out] status output
         set dummies [list $status $output $out]
     }
     return $dummies

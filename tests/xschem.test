@@ -534,7 +534,10 @@ test xschem-6.0 {xschem netlists the views into the devices, sizes and port orde
 
 # DUMMY SWITCHES
 test xschem-5.1 {a design with dummy switches puts each on its register with its gate on DIS_xB} -body {
-    set design [kuslope::design::load [file join $xschem_test::root tests cases design_dummies.tcl]]
+    set design [xschem_test::tile]
+    dict set design regs m2_slave {w 0.84 l 0.5}
+    dict set design regs m2d_master {w 0.42 l 0.5}
+    dict set design regs m2d_slave {w 0.42 l 0.5}
     set folder [xschem_test::emit_into $design dummies]
     set text [xschem_test::slurp [file join $folder tr_regs.sch]]
     set nets [xschem_test::trace $text]
