@@ -228,7 +228,11 @@ proc kuslope::xschem::tr_regs_schematic {design source} {
     mos nfet M3T [expr {$x + $pitch / 2}] -720 $size(m3_trim) {SINK_S TRIM_S VSS VSS}
 
     # Steering pairs, each register's dummy switch beside its M2
-    text "Steering pairs (M2 to the register, M2B to the dump, M2D the dummy on the register)" 0 -540
+    set title "Steering pairs (M2 to the register, M2B to the dump"
+    if {[info exists size(m2d_master)] || [info exists size(m2d_slave)]} {
+        append title ", M2D the dummy on the register"
+    }
+    text "$title)" 0 -540
     set x 40
     foreach {name key nets} {
         M2M  m2_master  {VCAP_M DIS_M SINK_M VSS}
