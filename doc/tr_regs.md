@@ -59,17 +59,17 @@ The dump current differs from the discharge current only through the output resi
 
 ## Results
 
-The figures below come from `signoff run signoff/kuslope.toml` on commit b865d02 (extracted layout with wiring capacitance, seven locked corners and 40 mismatch samples at tt).
+The figures below come from `signoff run signoff/kuslope.toml` on commit 5ff69bf: the extracted layout with wiring capacitance, the seven locked corners and 40 mismatch samples at tt, with the slave's DIS edges of 0.4 ns. The figures of the earlier run on b865d02 with 0.2 ns edges are the base attempt under "Turn-on step". step_mv moved. pause_ns and ctrl_step_mv moved by at most 0.001 ns and 0.001 mV, and nothing else moved.
 
 | corner | ctrl_lock_v | slope_master_pct | ratio_pct | trim_low % | trim_high % | pause_ns | step_mv | ctrl_step_mv | i_master_ua |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.975 | -0.22 | 0.01 | -11.0 | 12.9 | 0.005 | 0.82 | 0.16 | 9.50 |
-| ss_cold_low | 0.993 | -9.1 | -1.68 | -10.8 | 12.0 | 0.099 | 0.59 | 0.12 | 9.70 |
-| ss_hot_low | 1.039 | -20.5 | 2.67 | -10.5 | 12.9 | 0.011 | 0.72 | 0.39 | 9.66 |
-| ff_hot_low | 0.904 | 30.4 | 1.08 | -11.0 | 14.2 | 0.024 | 1.09 | 0.25 | 7.55 |
-| ff_cold_high | 0.924 | 29.8 | -2.73 | -11.5 | 13.2 | 0.007 | 1.03 | 0.13 | 9.22 |
-| sf_cold_high | 0.967 | 3.4 | -0.16 | -10.7 | 13.7 | 0.007 | 0.72 | 0.15 | 11.78 |
-| fs_hot_low | 0.972 | 0.98 | 0.40 | -11.2 | 12.5 | 0.092 | 1.05 | 0.23 | 7.55 |
+| tt | 0.975 | -0.22 | 0.01 | -11.0 | 12.9 | 0.005 | 0.25 | 0.16 | 9.50 |
+| ss_cold_low | 0.993 | -9.1 | -1.68 | -10.8 | 12.0 | 0.099 | 0.36 | 0.12 | 9.70 |
+| ss_hot_low | 1.039 | -20.5 | 2.67 | -10.5 | 12.9 | 0.011 | 0.19 | 0.39 | 9.66 |
+| ff_hot_low | 0.904 | 30.4 | 1.08 | -11.0 | 14.2 | 0.025 | 0.41 | 0.25 | 7.55 |
+| ff_cold_high | 0.924 | 29.8 | -2.73 | -11.5 | 13.2 | 0.007 | 0.22 | 0.13 | 9.22 |
+| sf_cold_high | 0.967 | 3.4 | -0.16 | -10.7 | 13.7 | 0.006 | 0.57 | 0.15 | 11.78 |
+| fs_hot_low | 0.972 | 0.98 | 0.40 | -11.2 | 12.5 | 0.093 | 0.41 | 0.23 | 7.55 |
 
 slope_master_pct is taken at the fixed tt CTRL, so it shows the spread that the loop removes (-20 to +30 %). The lock CTRL spans 0.904 to 1.039 V. At tt the bench's 9.50 uA is 0.1 % above the hand value above.
 
@@ -79,7 +79,7 @@ slope_master_pct is taken at the fixed tt CTRL, so it shows the spread that the 
 | ratio_trim_low_pct | -13.0 % | -8.9 % | met |
 | ratio_trim_high_pct | 10.5 % | 15.3 % | met |
 | pause_ns | -0.04 ns | 0.11 ns | met |
-| step_mv | -0.07 mV | 1.92 mV | missed |
+| step_mv | -0.09 mV | 1.06 mV | met |
 
 ## Turn-on step
 
