@@ -115,7 +115,7 @@ The hand calculation and the attempts are in the tr_regs notes, section "Turn-on
      - moderate
      - The slave's DIS_S and DIS_SB change in 0.4 ns, the master's in 0.2 ns. The longer break between the slave's complementary edges takes 0.8 mV more from the slave's register, which cancels its overlap and channel charge. The break costs a stop what it costs a start, so own_pause keeps its figure. Dummy switches on the registers were tried first: each moved the slave's step past zero and broke own_pause by 0.1 to 0.2 ns.
      - ``regs`` bench at every locked corner and over 40 samples in ``signoff run``: own_step 0.19 to 0.57 mV and own_step_mc 1.06 mV. ``tests/bench.test`` bench-1.1.1 checks the edge times in the deck. The 0.4 ns edge time of the slave driver is checked when tr_trim is built.
-     - met in tr_regs; driver open
+     - met in tr_regs; the driver is open (``unbuilt:case:slave_dis_edge``)
 
 Second review of the plan
 -------------------------
