@@ -113,7 +113,7 @@ The slow_edges attempt below checks the break gap at a second point. With 1 ns e
 
 The two registers' steps cancel in their own ways:
 - The master's overlap and channel charge nearly cancel its break gap.
-- The slave's part per femtofarad is 3.9 times the master's, because its M2 is 0.6 times as wide on a register a quarter the size. So the slave is left 0.75 mV high.
+- The slave's overlap, wiring and channel charge come to 1.42 mV, against the master's 0.68 mV: its M2 is 0.6 times as wide, on a register a quarter the size. So the same break gap leaves the slave 0.62 mV high by hand, and 0.75 mV on the bench.
 
 ### Mismatch part
 
@@ -176,12 +176,12 @@ The first change from base is in the name, and the table sets it apart:
 
 What the attempts show:
 - **The dummy switches (half_dummy, short_dummy, wide_dummy).** Each took more from the slave than the overlap calculation gives:
-  - half_dummy's 0.42/0.5 dummy moved the slave 3.8 mV down, against the 2.4 mV of its two overlaps. On the master the same dummy moved it 0.46 mV, close to its two overlaps.
+  - half_dummy's 0.42/0.5 dummy moved the slave's first write at tt 3.84 mV down (from +1.59 mV in wide, the same pair without a dummy), or 1.03 fC. Its two overlaps give 1.38 mV, 0.37 fC. On the master the same dummy moved the first start 0.51 mV, or 0.54 fC: 1.5 times its overlaps.
   - short_dummy's 0.42/0.15 moved the slave 4.4 mV.
   - The least width that the kit draws, 0.42 um, is already twice the width that would cancel a 0.5 um M2. So a dummy needs a wider M2 beside it, and a wider M2 adds its own overlap and channel charge.
   - Every attempt with a dummy on the slave broke own_pause, at 0.30 to 0.41 ns against 0.2 ns. The dummy's charge at a stop does not return what it took at the start.
   - wide_dummy meets own_step_mc at 1.30 mV but not own_pause. Its 2.0 um pair also puts three met3 spacing errors (met3.2) near the SINK_S track, in a `signoff run --only drc,lvs` on the attempt's layout. half_dummy's layout was clean in that run.
-  - What makes the slave's dummy take more than its overlaps was not found. The hand calculation above has no part for it, and the slave's and master's dummies differ by a factor of 1.5 in fC.
+  - What makes the slave's dummy take more than its overlaps was not found. The hand calculation above has no part for it, and the slave's dummy takes 2.8 times its overlaps' charge against the master's 1.5 times.
 - **The pair alone (narrow, narrow_short, narrow_long, long, wide).** A longer or wider slave pair lowers the sigma but raises the mean through its channel charge and overlap. A shorter one does the opposite. The least figure is narrow's, 1.89 mV.
 - **The edges (slow_edges, make_before_break).**
   - Slower edges move both registers down together, which tests the break-gap part of the hand calculation.
@@ -212,7 +212,7 @@ The master's step of -0.10 mV shifts the master's 900 mV ramp by 0.011 %, which 
 
 - The turn-on step's sigma is the VT difference of M2 and M2B on the sink, and 70 % of the slave's sink is wiring, mostly the two met2 risers (see "Mismatch part"). A floorplan that brings the slave's steering pair nearer its M3 unit would lower own_step_mc further. own_step_mc is met without it.
 - The slave's step rests on the 0.4 ns edge time of DIS_S and DIS_SB, which the tile's slave driver must hold (see the port notes).
-- The dummy switch on the slave takes about 1.6 times the charge that its overlaps give, and the cause is not known (see "Attempts"). The layout generator and the schematic emitter still place a dummy when the design lists one, and the tests cover that.
+- The dummy switch on the slave takes 2.8 times the charge that its overlaps give, and the master's 1.5 times, and the cause is not known (see "Attempts"). The layout generator and the schematic emitter still place a dummy when the design lists one, and the tests cover that.
 - In a fixed-CTRL probe far from tt a register can miss 0.55 VDD inside its window, so the post leaves out slope_master_pct and slope_slave_pct there and prints a line that says so. own_slope_master is judged at tt only, where a missing figure still fails.
 - The precharge PMOS releases its channel charge when it turns off, 1 to 2 mV on the master with the hand size of 1.5/0.35 um. This is a fixed offset of the start level, which the loop absorbs for the master and the trim for the slave. The bench ends the master precharge 2 ns before the discharge, as the control logic must, so that it is not counted as a turn-on step.
 - VCAP_S carries 8.0 % of wiring capacitance against 6.0 % on VCAP_M (19.8 fF and 59.6 fF to all nets). The difference is inside the trim range, and the sizing tool sizes the slave with it.
