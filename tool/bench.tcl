@@ -110,7 +110,10 @@ proc kuslope::bench::schedule {tref} {
     variable holds
     variable dump_window
     variable set_recovery
+    variable slave_edge
     set half [expr {$edge / 2}]
+    # The slave's longer edges start this much earlier and end this much later
+    set reach [expr {max(0.0, ($slave_edge - $edge) / 2)}]
 
     # SLAVE
     set pre_s {}
@@ -154,7 +157,7 @@ proc kuslope::bench::schedule {tref} {
         if {$kind eq "measure"} {
             set stop [expr {$write + $measure_window}]
             lappend dis_s $write "{vdd}" $stop 0
-            lappend busy [list $write [expr {$stop + $edge}]]
+            lappend busy [list [expr {$write - $reach}] [expr {$stop + $edge + $reach}]]
             lappend switches [expr {$write + $half}] [expr {$stop + $half}]
             dict set measures $first [list start [expr {$write + $half}] stop [expr {$stop + $half}]]
             lappend starts [list node vcap_s kind write start [expr {$write + $half}] stop [expr {$stop + $half}]]
@@ -164,7 +167,8 @@ proc kuslope::bench::schedule {tref} {
             set read [expr {$write + $tin + $hold}]
             set stop [expr {$read + $tref - $tin + $read_margin}]
             lappend dis_s $write "{vdd}" [expr {$write + $tin}] 0 $read "{vdd}" $stop 0
-            lappend busy [list $write [expr {$write + $tin + $edge}]] [list $read [expr {$stop + $edge}]]
+            lappend busy [list [expr {$write - $reach}] [expr {$write + $tin + $edge + $reach}]] \
+                [list [expr {$read - $reach}] [expr {$stop + $edge + $reach}]]
             foreach moment [list $write [expr {$write + $tin}] $read $stop] {
                 lappend switches [expr {$moment + $half}]
             }
