@@ -295,4 +295,81 @@ test study-6.5 {no corners, a missing key and a value that is not a number fail}
         [catch {kuslope::study::worst_of {{trip_pct 0.1} {trip_pct -}} trip_pct} message] $message
 } -result {1 {study: no corners to take the worst trip_pct of} 1 {study: corner 1 has no trip_pct} 1 {study: trip_pct of corner 1 is not a number: '-'}}
 
+# CONVERGENCE AND USER MODE
+
+# A trip that halves its distance to 0.25 % every cycle from 2.25 %: steps of 1, 0.5,
+# 0.25 ... %, of which the step into cycle 8 (0.0156 %) is the first below 0.02 %
+proc study_test::halving {count} {
+    set trips {}
+    set distance 2.0
+    for {set i 0} {$i < $count} {incr i} {
+        lappend trips [expr {0.25 + $distance}]
+        set distance [expr {$distance / 2.0}]
+    }
+    return $trips
+}
+
+test study-7.0 {a trip that converges on a planted cycle reads back that cycle and its trip} -body {
+    set result [kuslope::study::converge [study_test::halving 12] 0.02]
+    list [dict get $result cycles] [format %.5f [dict get $result trip]]
+} -result {8 0.26562}
+
+test study-7.1 {a trip that still moves by the step on the last cycle has not converged} -body {
+    kuslope::study::converge [study_test::halving 6] 0.02
+} -returnCodes error -match glob -result {study: not converged: the trip still moves 0.0625 on cycle 6 of 6}
+
+test study-7.2 {a pause in the movement before the last cycles is not taken for convergence} -body {
+    dict get [kuslope::study::converge {1.0 0.5 0.49 0.2 0.1 0.1 0.1} 0.02] cycles
+} -result {6}
+
+test study-7.3 {one cycle, a garbled trip and a zero step fail} -body {
+    list [catch {kuslope::study::converge {0.3} 0.02} a] $a \
+        [catch {kuslope::study::converge {0.3 x 0.2} 0.02} b] $b \
+        [catch {kuslope::study::converge {0.3 0.2} 0} c] $c
+} -result {1 {study: converge needs the trips of at least 2 cycles, not '0.3'} 1 {study: a trip of converge is not a number: 'x'} 1 {study: the convergence step must be above 0, not 0}}
+
+test study-7.4 {power-up counts the cycles until the trip stays within the band, from below and from above} -body {
+    list [kuslope::study::settle {-3.0 -1.0 0.19 0.27 0.24 0.25} 0.25 0.05] \
+        [kuslope::study::settle {3.0 1.0 0.29 0.2 0.26 0.25} 0.25 0.05]
+} -result {4 3}
+
+test study-7.5 {a trip outside the band on the last cycle has not settled} -body {
+    kuslope::study::settle {3.0 1.0 0.27 0.24 0.31} 0.25 0.05
+} -returnCodes error -match glob -result {study: not settled: the trip on cycle 5 lies 0.06 from the reference*}
+
+test study-7.6 {a register 0.4 mV below VDD at the write start meets 0.5 mV, 0.6 mV below does not} -body {
+    list [dict get [kuslope::study::user_mode 1.8 1.7996 0.1 0.1 0.5 0.1] start_met] \
+        [dict get [kuslope::study::user_mode 1.8 1.7994 0.1 0.1 0.5 0.1] start_met] \
+        [format %.2f [dict get [kuslope::study::user_mode 1.8 1.7994 0.1 0.1 0.5 0.1] start_mv]]
+} -result {1 0 0.60}
+
+test study-7.7 {the isolated trip less the steady trip keeps its sign in either order, and 0.11 % misses 0.1 %} -body {
+    set high [kuslope::study::user_mode 1.8 1.8 0.36 0.25 0.5 0.1]
+    set low [kuslope::study::user_mode 1.8 1.8 0.25 0.36 0.5 0.1]
+    set inside [kuslope::study::user_mode 1.8 1.8 0.34 0.25 0.5 0.1]
+    list [format %.2f [dict get $high difference_pct]] [dict get $high difference_met] \
+        [format %.2f [dict get $low difference_pct]] [dict get $low difference_met] [dict get $inside difference_met]
+} -result {0.11 0 -0.11 0 1}
+
+test study-7.8 {a register start that is not a number fails} -body {
+    kuslope::study::user_mode 1.8 - 0.1 0.1 0.5 0.1
+} -returnCodes error -result {study: the register at the write start is not a number: '-'}
+
+test study-7.9 {the worst trip is the master's when it is larger, the slave's when it is, in either order of the samples} -body {
+    set master_worse {{master_mv -12.5 slave_mv 3.0} {master_mv 2.0 slave_mv -4.0}}
+    set slave_worse {{master_mv 2.0 slave_mv -4.0} {master_mv 1.0 slave_mv 9.5}}
+    set a [kuslope::study::worst_trip $master_worse]
+    set b [kuslope::study::worst_trip [lreverse $master_worse]]
+    set c [kuslope::study::worst_trip $slave_worse]
+    set d [kuslope::study::worst_trip [lreverse $slave_worse]]
+    list [dict get $a side] [dict get $a trip_mv] [dict get $a sample] [dict get $b side] [dict get $b sample] \
+        [dict get $c side] [dict get $c trip_mv] [dict get $c sample] [dict get $d side] [dict get $d sample]
+} -result {master -12.5 0 master 1 slave 9.5 1 slave 0}
+
+test study-7.10 {no samples, a missing trip and a garbled trip fail} -body {
+    list [catch {kuslope::study::worst_trip {}} a] $a \
+        [catch {kuslope::study::worst_trip {{master_mv 1}}} b] $b \
+        [catch {kuslope::study::worst_trip {{master_mv 1 slave_mv nan}}} c] $c
+} -result {1 {study: no samples to take the worst trip of} 1 {study: sample 0 has no slave_mv} 1 {study: slave_mv of sample 0 is not a number: 'nan'}}
+
 cleanupTests

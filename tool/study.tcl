@@ -1,7 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval kuslope::study {
-    namespace export ramp_trip mean_current loop_margin capacitance spread worst_of
+    namespace export ramp_trip mean_current loop_margin capacitance spread worst_of \
+        converge settle user_mode worst_trip
 
     variable pi [expr {acos(-1)}]
 }
@@ -244,6 +245,107 @@ proc kuslope::study::worst_of {dicts key} {
         if {abs($value) > $largest} {
             set largest [expr {abs($value)}]
             set worst $entry
+        }
+        incr index
+    }
+    return $worst
+}
+
+# CONVERGENCE OVER REF CYCLES
+
+proc kuslope::study::trips {name values} {
+    if {[catch {llength $values} count] || $count < 2} {
+        return -code error "study: $name needs the trips of at least 2 cycles, not '$values'"
+    }
+    foreach value $values {
+        number "a trip of $name" $value
+    }
+    return $count
+}
+
+# First cycle (counted from 1) that the trip reaches with a move of less than step from
+# the cycle before, every later move staying below step, and the trip there. A trip that
+# still moves by step or more on the last cycle has not converged within the count, and
+# gives no figure.
+proc kuslope::study::converge {values step} {
+    set count [trips converge $values]
+    number "the convergence step" $step
+    if {!($step > 0)} {
+        return -code error "study: the convergence step must be above 0, not $step"
+    }
+    set cycle ""
+    for {set i [expr {$count - 1}]} {$i >= 1} {incr i -1} {
+        if {abs([lindex $values $i] - [lindex $values [expr {$i - 1}]]) >= $step} {
+            break
+        }
+        set cycle [expr {$i + 1}]
+    }
+    if {$cycle eq ""} {
+        return -code error "study: not converged: the trip still moves [format %.4g [expr {abs([lindex $values end] - [lindex $values end-1])}]] on cycle $count of $count"
+    }
+    return [dict create cycles $cycle trip [lindex $values [expr {$cycle - 1}]]]
+}
+
+# Cycles (counted from 1) until the trip stays within band of a reference through the
+# last cycle; a trip outside it on the last cycle gives no figure
+proc kuslope::study::settle {values reference band} {
+    set count [trips settle $values]
+    number "the reference trip" $reference
+    number "the band" $band
+    if {!($band > 0)} {
+        return -code error "study: the band must be above 0, not $band"
+    }
+    set cycle ""
+    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $values $i] - $reference) >= $band} {
+            break
+        }
+        set cycle [expr {$i + 1}]
+    }
+    if {$cycle eq ""} {
+        return -code error "study: not settled: the trip on cycle $count lies [format %.4g [expr {[lindex $values end] - $reference}]] from the reference, beyond $band"
+    }
+    return $cycle
+}
+
+# USER MODE
+
+# The slave's user operation against its steady state: how far below VDD the register
+# starts the write, in mV, and the trip after the isolated zeroing less the converged
+# trip, both in % of slope, each held to its limit
+proc kuslope::study::user_mode {vdd start isolated_pct steady_pct start_limit_mv difference_limit_pct} {
+    foreach {name value} [list vdd $vdd "the register at the write start" $start \
+                              "the isolated trip" $isolated_pct "the steady trip" $steady_pct \
+                              "the start limit" $start_limit_mv "the difference limit" $difference_limit_pct] {
+        number $name $value
+    }
+    if {!($vdd > 0)} {
+        return -code error "study: vdd must be above 0 V, not $vdd"
+    }
+    set below [expr {($vdd - $start) * 1000.0}]
+    set difference [expr {$isolated_pct - $steady_pct}]
+    return [dict create start_mv $below difference_pct $difference \
+        start_met [expr {abs($below) <= $start_limit_mv}] \
+        difference_met [expr {abs($difference) <= $difference_limit_pct}]]
+}
+
+# Worst trip in mV of a list of samples, each a dict with master_mv and slave_mv; gives
+# the signed trip, which comparator it is and the sample's index
+proc kuslope::study::worst_trip {samples} {
+    if {[catch {llength $samples} count] || $count == 0} {
+        return -code error "study: no samples to take the worst trip of"
+    }
+    set worst ""
+    set index 0
+    foreach sample $samples {
+        foreach side {master slave} {
+            if {[catch {dict get $sample ${side}_mv} value]} {
+                return -code error "study: sample $index has no ${side}_mv"
+            }
+            number "${side}_mv of sample $index" $value
+            if {$worst eq "" || abs($value) > abs([dict get $worst trip_mv])} {
+                set worst [dict create trip_mv $value side $side sample $index]
+            }
         }
         incr index
     }

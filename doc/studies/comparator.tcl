@@ -45,10 +45,27 @@ namespace eval study {
     # Tile timing: REF high from 100 and 300 ns, ramps to 0.4 VDD, precharge 3 ns after
     # REF falls, coarse zeroing 75 to 88 ns and fine zeroing 88 to 95 ns of each REF low
     variable bias_ua 0.5
+    variable bias_netlist ""
     variable slave_offset_ns 0
     variable slave_ff 270                   ;# slave MIM and wiring, for the capacitance share
     variable tref_ns 100
     variable shares {corner_pct 0.50 mismatch_pct 0.70 current_ua 13.0 cin_pct 0.10}
+
+    # Cycles bench: REF cycles with CAL_S high, the idle before the user operation, its
+    # write, hold and read, and the node capacitance beside the slave's MIM (comparator
+    # input, precharge drain and wiring)
+    variable cycles 12
+    variable idle_ns 2000
+    variable tin_ns 50
+    variable hold_ns 20
+    variable read_ns 80
+    variable node_ff 20
+    variable max_step 50p
+    variable converge_pct 0.02
+    variable powerup_pct 0.05
+    variable start_limit_mv 0.5
+    variable difference_limit_pct 0.1
+    variable regs {cap_unit {w 11.0 l 11.0} pre_slave {w 0.6 l 0.25}}
 }
 
 # MODELS
@@ -108,10 +125,23 @@ proc study::pulse {name node starts length} {
     return "$name $node 0 PWL([join $points])"
 }
 
-proc study::common {attempt} {
+# Supplies, bias and the output loads
+proc study::supplies {} {
     variable bias_ua
+    variable bias_netlist
+    if {$bias_netlist eq ""} {
+        set lines [list "VDD vdd 0 {vdd}" "VB vb 0 {vdd}" "IB vb nb ${bias_ua}u"]
+    } else {
+        set lines [list "VDD vdd 0 {vdd}" "VDDB vddb 0 {vdd}" $bias_netlist "XBIAS vddb 0 nbo bias" "VNB nbo nb 0"]
+    }
+    lappend lines ".subckt load vdd vss in" "XP out in vdd vdd pfet w=0.84 l=0.15" \
+        "XN out in vss vss nfet w=0.42 l=0.15" ".ends" "XLM vdd 0 out_m load" "XLS vdd 0 out_s load"
+    return [join $lines \n]
+}
+
+proc study::common {attempt} {
     variable slave_offset_ns
-    set lines [list "VDD vdd 0 {vdd}" "VB vb 0 {vdd}" "IB vb nb ${bias_ua}u"]
+    set lines [list [supplies]]
     if {[phases $attempt] eq "shared"} {
         lappend lines [pulse VZC zc {75 275} 13] [pulse VZF zf {88 288} 7]
     } else {
@@ -122,8 +152,6 @@ proc study::common {attempt} {
         lappend lines [pulse VZCS zc_s [list [expr {35 + $offset}] [expr {235 + $offset}]] $coarse]
         lappend lines [pulse VZFS zf_s [list [expr {$fine_start + $offset}] [expr {200 + $fine_start + $offset}]] $fine]
     }
-    lappend lines ".subckt load vdd vss in" "XP out in vdd vdd pfet w=0.84 l=0.15" \
-        "XN out in vss vss nfet w=0.42 l=0.15" ".ends" "XLM vdd 0 out_m load" "XLS vdd 0 out_s load"
     return [join $lines \n]
 }
 
@@ -185,12 +213,134 @@ proc study::cin_deck {attempt point} {
     return [join $lines \n]
 }
 
+# CYCLES BENCH
+# REF cycles with CAL_S high, both comparators zeroed in every REF low, the master on an
+# ideal ramp and the slave on its register (the MIM and precharge device of the design
+# file, discharged by an ideal sink while REF is high). Then CAL_S low: the master keeps
+# cycling, the slave idles without zeroing and does one user operation, SET_S with its
+# zeroing inside, a write, a hold and a read. g2 of both comparators starts at a given level.
+
+proc study::phase_lengths {attempt} {
+    variable attempts
+    set entry [dict get $attempts $attempt]
+    if {[dict exists $entry coarse]} {
+        return [list [dict get $entry coarse] [dict get $entry fine]]
+    }
+    expr {[phases $attempt] eq "long" ? {10 20} : {13 7}}
+}
+
+proc study::set_ns {attempt} {
+    variable attempts
+    expr {[dict exists $attempts $attempt set] ? [dict get $attempts $attempt set] : 40}
+}
+
+proc study::user_times {attempt} {
+    variable cycles
+    variable idle_ns
+    variable tin_ns
+    variable hold_ns
+    variable read_ns
+    lassign [phase_lengths $attempt] coarse fine
+    set last_zero [expr {200.0 * ($cycles - 1) + 35 + $coarse + $fine}]
+
+    # SET_S rises 70 ns into a REF high, the first such time after the idle
+    set period [expr {int(ceil(($last_zero + $idle_ns - 70.0) / 200.0))}]
+    set set_on [expr {200.0 * $period + 70}]
+    set write [expr {$set_on + [set_ns $attempt] + 1.0}]
+    set read [expr {$write + $tin_ns + $hold_ns}]
+    return [dict create set_on $set_on write $write read $read end [expr {$read + $read_ns}]]
+}
+
+proc study::levels {name node spans} {
+    set points {0 0}
+    foreach {from to} $spans {
+        lappend points ${from}n 0 [expr {$from + 0.2}]n {{vdd}} ${to}n {{vdd}} [expr {$to + 0.2}]n 0
+    }
+    return "$name $node 0 PWL([join $points])"
+}
+
+proc study::cycles_deck {attempt point g2 {seed ""}} {
+    variable cycles
+    variable tin_ns
+    variable regs
+    set p [dict get $study::points $point]
+    set vdd [dict get $p vdd]
+    lassign [phase_lengths $attempt] coarse fine
+    set user [user_times $attempt]
+    set end [dict get $user end]
+    set lines [list [header $point $seed] [netlist $attempt] [supplies]]
+
+    # Master: a ramp in every REF high, zeroed 35 ns after each REF fall
+    set ramp [list 0 "{vdd}"]
+    set zc {}
+    set zf {}
+    for {set start 100.0} {$start - 65.0 < $end} {set start [expr {$start + 200.0}]} {
+        lappend ramp ${start}n "{vdd}" [expr {$start + 120}]n "{0.4*vdd}" [expr {$start + 123}]n "{0.4*vdd}" [expr {$start + 128}]n "{vdd}"
+        lappend zc [expr {$start - 65}] [expr {$start - 65 + $coarse}]
+        lappend zf [expr {$start - 65 + $coarse}] [expr {$start - 65 + $coarse + $fine}]
+    }
+    lappend lines "VRAMP vcap_m 0 PWL([join $ramp])" [levels VZCM zc_m $zc] [levels VZFM zf_m $zf]
+
+    # Slave: REF cycles while CAL_S is high, then one user operation
+    set set_on [dict get $user set_on]
+    set zc [lrange $zc 0 [expr {2 * $cycles - 1}]]
+    set zf [lrange $zf 0 [expr {2 * $cycles - 1}]]
+    lappend zc [expr {$set_on + 2}] [expr {$set_on + 2 + $coarse}]
+    lappend zf [expr {$set_on + 2 + $coarse}] [expr {$set_on + 2 + $coarse + $fine}]
+    lappend lines [levels VZCS zc_s $zc] [levels VZFS zf_s $zf]
+    set precharge {0 98}
+    set sink {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set start [expr {100.0 + 200.0 * $k}]
+        lappend precharge [expr {$start + 123}] [expr {$start + 198}]
+        lappend sink $start [expr {$start + 120}]
+    }
+    lappend precharge $set_on [expr {$set_on + [set_ns $attempt]}]
+    lappend sink [dict get $user write] [expr {[dict get $user write] + $tin_ns}] [dict get $user read] $end
+    set bar {}
+    foreach {from to} $precharge {
+        if {$from > 0} {
+            lappend bar ${from}n "{vdd}" [expr {$from + 0.2}]n 0
+        } else {
+            set bar {0 0}
+        }
+        lappend bar ${to}n 0 [expr {$to + 0.2}]n "{vdd}"
+    }
+    lappend lines "VPRE pre_sb 0 PWL([join $bar])"
+
+    # The sink discharges the MIM and what the node carries besides, at (VDD/2)/Tref
+    set mim [dict get $regs cap_unit]
+    set cap [dict get {typical nom low low high high} [dict get $p cap]]
+    set farads [expr {([kuslope::design::mim_fF [dict get $mim w] [dict get $mim l] $cap] + $study::node_ff) * 1e-15}]
+    set amps [format %.6g [expr {$farads * $vdd / 2.0 / 100e-9}]]
+    set wave {0 0}
+    foreach {from to} $sink {
+        lappend wave ${from}n 0 [expr {$from + 0.2}]n $amps ${to}n $amps [expr {$to + 0.2}]n 0
+    }
+    lappend lines "ISINK vcap_s 0 PWL([join $wave])"
+    set pre [dict get $regs pre_slave]
+    lappend lines "XCREG vcap_s 0 sky130_fd_pr__cap_mim_m3_1 w=[dict get $mim w] l=[dict get $mim l]"
+    lappend lines "XPRE vcap_s pre_sb vdd vdd pfet w=[dict get $pre w] l=[dict get $pre l]"
+
+    lappend lines "VLOOP loop_out loop_in 0" [dut $attempt vcap_m vcap_s]
+    lappend lines ".ic v(loop_in)=[lindex $g2 1] v(xdut.g2m)=[lindex $g2 0]"
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=10"
+    lappend lines "tran 20p [format %.1f $end]n 0 $study::max_step"
+    set saved "v(vcap_m) v(vcap_s) v(out_m) v(out_s) i(vdd) v(level) v(loop_in) v(xdut.g2m)"
+    if {$study::bias_netlist ne ""} {
+        append saved " i(vnb) i(vddb)"
+    }
+    lappend lines "wrdata cycles.data $saved"
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
 # RUNS
 # One ngspice thread per run, each started in its own folder; at most jobs runs at once
 
 proc study::prepare {folder deck} {
     file mkdir $folder
-    foreach name [glob -nocomplain -directory $folder *.data run.log] {
+    foreach name [glob -nocomplain -directory $folder *.data run.log figures.txt figures.log] {
         file delete $name
     }
     set channel [open [file join $folder .spiceinit] w]
@@ -203,14 +353,15 @@ proc study::prepare {folder deck} {
     return $folder
 }
 
-proc study::run_all {folders jobs} {
+proc study::run_all {folders jobs {command {ngspice -b deck.sp}} {log run.log}} {
     variable pending $folders
     variable running 0
     variable failures {}
+    variable log_name $log
     while {[llength $pending] > 0 || $running > 0} {
         while {$running < $jobs && [llength $pending] > 0} {
             set pending [lassign $pending folder]
-            set channel [open |[list env -C $folder ngspice -b deck.sp 2>@1] r]
+            set channel [open |[list env -C $folder {*}$command 2>@1] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list study::drain $channel $folder]
             incr running
@@ -232,7 +383,7 @@ proc study::drain {channel folder} {
     if {[catch {close $channel}]} {
         lappend failures $folder
     }
-    set log [open [file join $folder run.log] w]
+    set log [open [file join $folder $study::log_name] w]
     puts -nonewline $log $logs($folder)
     close $log
     unset logs($folder)
@@ -287,6 +438,96 @@ proc study::ramp_figures {folder vdd} {
         trip_slave_pct [dict get $slave trip_pct] \
         delay_master_ns [dict get $master delay_ns] trip_master_mv [dict get $master trip_mv] \
         current_ua $current]
+}
+
+# Trips of every REF cycle, the converged trip, the first ramp and the user operation.
+# A cycle without a trip leaves a gap, and convergence is counted over the cycles after it.
+proc study::cycles_figures {folder vdd attempt} {
+    variable cycles
+    variable converge_pct
+    variable start_limit_mv
+    variable difference_limit_pct
+    set names {time v(vcap_m) v(vcap_s) v(out_m) v(out_s) i(vdd) v(level) v(loop_in) v(xdut.g2m)}
+    set channel [open [file join $folder cycles.data] r]
+    set header [string tolower [gets $channel]]
+    close $channel
+    if {"i(vnb)" in $header} {
+        lappend names i(vnb) i(vddb)
+    }
+    set waves [kuslope::measure::read_wrdata [file join $folder cycles.data] $names]
+    set times [dict get $waves time]
+    set figures [dict create master_mv {} slave_mv {} slave_pct {} delay_ns {} held_v {} gaps {}]
+    lassign [phase_lengths $attempt] coarse fine
+    for {set k 0} {$k < $cycles} {incr k} {
+        set start [expr {100e-9 + 200e-9 * $k}]
+        set level [kuslope::measure::value_at $times [dict get $waves v(level)] [expr {$start - 1e-9}]]
+        dict lappend figures held_v [kuslope::measure::value_at $times [dict get $waves v(loop_in)] [expr {$start - 1e-9}]]
+        foreach side {m s} name {master slave} {
+            if {[catch {kuslope::study::ramp_trip $times [dict get $waves v(vcap_$side)] [dict get $waves v(out_$side)] \
+                            $vdd $level $start [expr {$start + 130e-9}]} trip]} {
+                dict lappend figures gaps "$name cycle [expr {$k + 1}]: $trip"
+                dict lappend figures ${name}_mv ""
+                if {$name eq "slave"} {
+                    dict lappend figures slave_pct ""
+                    dict lappend figures delay_ns ""
+                }
+                continue
+            }
+            dict lappend figures ${name}_mv [dict get $trip trip_mv]
+            if {$name eq "slave"} {
+                dict lappend figures slave_pct [dict get $trip trip_pct]
+                dict lappend figures delay_ns [dict get $trip delay_ns]
+            }
+        }
+    }
+
+    # Converged slave trip, counted after the last gap
+    set trips [dict get $figures slave_pct]
+    set after [expr {[lsearch -exact -all $trips ""] eq "" ? 0 : [lindex [lsearch -exact -all $trips ""] end] + 1}]
+    if {[catch {kuslope::study::converge [lrange $trips $after end] $converge_pct} steady]} {
+        dict set figures steady_error $steady
+    } else {
+        dict set figures cycles [expr {[dict get $steady cycles] + $after}]
+        dict set figures trip_pct [dict get $steady trip]
+        set last [expr {[dict get $figures cycles] - 1}]
+        dict set figures trip_mv [lindex [dict get $figures slave_mv] $last]
+        dict set figures delay_last_ns [lindex [dict get $figures delay_ns] end]
+    }
+    dict set figures master_last_mv [lindex [dict get $figures master_mv] end]
+    dict set figures held_last_v [lindex [dict get $figures held_v] end]
+    dict set figures master_g2_v [kuslope::measure::value_at $times [dict get $waves v(xdut.g2m)] [expr {200e-9 * $cycles - 101e-9}]]
+    set from [expr {200e-9 * ($cycles - 2) + 223e-9}]
+    set to [expr {200e-9 * ($cycles - 1) + 223e-9}]
+    dict set figures current_ua [kuslope::study::mean_current $times [dict get $waves i(vdd)] $from $to]
+    if {[dict exists $waves i(vnb)]} {
+        # VNB's current flows from the bias circuit into the cell's diode
+        dict set figures bias_ua [expr {-[kuslope::study::mean_current $times [dict get $waves i(vnb)] $from $to]}]
+        dict set figures bias_supply_ua [kuslope::study::mean_current $times [dict get $waves i(vddb)] $from $to]
+    }
+
+    # User operation
+    set user [user_times $attempt]
+    set write [expr {[dict get $user write] * 1e-9}]
+    set read [expr {[dict get $user read] * 1e-9}]
+    set end [expr {[dict get $user end] * 1e-9}]
+    set start [kuslope::measure::value_at $times [dict get $waves v(vcap_s)] $write]
+    set level [kuslope::measure::value_at $times [dict get $waves v(level)] $write]
+    if {![catch {kuslope::measure::cross $times [dict get $waves v(out_s)] [expr {$vdd / 2.0}] rise $write $read}]} {
+        dict set figures user_error "the write trips the slave"
+    } elseif {[catch {kuslope::study::ramp_trip $times [dict get $waves v(vcap_s)] [dict get $waves v(out_s)] \
+                           $vdd $level $read $end} trip]} {
+        dict set figures user_error $trip
+    } else {
+        dict set figures user_trip_mv [dict get $trip trip_mv]
+        dict set figures user_trip_pct [dict get $trip trip_pct]
+        dict set figures start_mv [expr {($vdd - $start) * 1000.0}]
+        if {[dict exists $figures trip_pct]} {
+            set check [kuslope::study::user_mode $vdd $start [dict get $trip trip_pct] [dict get $figures trip_pct] \
+                $start_limit_mv $difference_limit_pct]
+            dict set figures user_difference_pct [dict get $check difference_pct]
+        }
+    }
+    return $figures
 }
 
 proc study::ac_figures {folder} {
