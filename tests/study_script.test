@@ -88,7 +88,127 @@ test study_script-3.1 {an attempt that the study does not have fails} -body {
     study::main [list -attempts 99 -samples 0 -out [file join [temporaryDirectory] study_script_none]]
 } -returnCodes error -result {study: no attempt 99}
 
-foreach name {table short garbled one cin cin_short none} {
+# CYCLES BENCH FIGURES
+# A stand-in for the cycles bench's waveforms at 1.8 V: each REF cycle's ramps at
+# (VDD/2)/Tref, each output rising where its ramp passes VDD/2 plus a planted trip, and
+# the user operation of attempt 13 with a planted register start and read trip
+
+proc study_script_test::pwl {points t} {
+    set previous ""
+    foreach {time value} $points {
+        if {$t <= $time} {
+            if {$previous eq ""} {
+                return $value
+            }
+            lassign $previous t0 v0
+            return [expr {$v0 + ($value - $v0) * ($t - $t0) / ($time - $t0)}]
+        }
+        set previous [list $time $value]
+    }
+    return [lindex $points end]
+}
+
+proc study_script_test::cycles_data {name master slave start_mv user_mv {rising 1}} {
+    set vdd 1.8
+    set rate 9e6
+    set user [study::user_times 13]
+    set times {0}
+    foreach side {m s} {
+        set vcap($side) [list 0 $vdd]
+        set out($side) {0 0}
+    }
+    set low [expr {$rising ? 0.0 : $vdd}]
+    set high [expr {$rising ? $vdd : 0.0}]
+    foreach side {m s} trips [list $master $slave] {
+        set out($side) [list 0 $low]
+    }
+    for {set k 0} {$k < 12} {incr k} {
+        set start [expr {(100 + 200 * $k) * 1e-9}]
+        foreach side {m s} trips [list $master $slave] {
+            set trip [expr {[lindex $trips $k] / 1000.0}]
+            set cross [expr {$start + ($vdd / 2.0 - $trip) / $rate}]
+            lappend vcap($side) $start $vdd [expr {$start + 120e-9}] [expr {$vdd - 120e-9 * $rate}] \
+                [expr {$start + 123e-9}] [expr {$vdd - 120e-9 * $rate}] [expr {$start + 128e-9}] $vdd
+            lappend out($side) [expr {$cross - 5e-11}] $low [expr {$cross + 5e-11}] $high \
+                [expr {$start + 130e-9}] $high [expr {$start + 131e-9}] $low
+            lappend times $start [expr {$cross - 5e-11}] $cross [expr {$cross + 5e-11}] [expr {$start + 120e-9}] \
+                [expr {$start + 123e-9}] [expr {$start + 128e-9}] [expr {$start + 130e-9}] [expr {$start + 131e-9}]
+        }
+    }
+    set write [expr {[dict get $user write] * 1e-9}]
+    set read [expr {[dict get $user read] * 1e-9}]
+    set end [expr {[dict get $user end] * 1e-9}]
+    set top [expr {$vdd - $start_mv / 1000.0}]
+    set held [expr {$top - 50e-9 * $rate}]
+    set cross [expr {$read + ($held - $vdd / 2.0 - $user_mv / 1000.0) / $rate}]
+    lappend vcap(s) [expr {$write - 10e-9}] $top $write $top [expr {$write + 50e-9}] $held $read $held \
+        $end [expr {$held - ($end - $read) * $rate}]
+    lappend out(s) [expr {$cross - 5e-11}] $low [expr {$cross + 5e-11}] $high $end $high
+    lappend vcap(m) $end $vdd
+    lappend out(m) $end $low
+    lappend times [expr {$write - 10e-9}] $write [expr {$write + 50e-9}] $read [expr {$cross - 5e-11}] $cross [expr {$cross + 5e-11}] $end
+    set times [lsort -real -unique $times]
+    set text "time v(vcap_m) v(vcap_s) v(out_m) v(out_s) i(vdd) v(level) v(loop_in) v(xdut.g2m)\n"
+    foreach t $times {
+        append text [format "%.6e %.8f %.8f %.6f %.6f -1.4e-05 0.9225 0.93 0.94\n" $t \
+            [pwl $vcap(m) $t] [pwl $vcap(s) $t] [pwl $out(m) $t] [pwl $out(s) $t]]
+    }
+    return [folder $name [list cycles.data $text]]
+}
+
+# Slave trips that halve their distance to -2 mV from +14 mV, so that the step into cycle 8
+# (0.125 mV, 0.0139 % at 1.8 V) is the first below 0.02 %; the master sits at +3 mV
+proc study_script_test::planted {} {
+    set trips {}
+    set distance 16.0
+    for {set k 0} {$k < 12} {incr k} {
+        lappend trips [expr {-2.0 + $distance}]
+        set distance [expr {$distance / 2.0}]
+    }
+    return $trips
+}
+
+test study_script-4.0 {planted trips read back by cycle, with the converged cycle, its trip and the user operation} -body {
+    set folder [study_script_test::cycles_data planted [lrepeat 12 3.0] [study_script_test::planted] 0.4 -1.0]
+    set figures [study::cycles_figures $folder 1.8 13]
+    list [format %.3f [lindex [dict get $figures slave_mv] 0]] [format %.3f [dict get $figures master_last_mv]] \
+        [dict get $figures cycles] [format %.4f [dict get $figures trip_mv]] [format %.5f [dict get $figures trip_pct]] \
+        [format %.3f [dict get $figures start_mv]] [format %.3f [dict get $figures user_trip_mv]] \
+        [format %.4f [dict get $figures user_difference_pct]] [format %.2f [dict get $figures current_ua]]
+} -result {14.000 3.000 8 -1.8750 0.20833 0.400 -1.000 -0.0972 14.00}
+
+test study_script-4.1 {outputs that fall instead of rising give no trip on any cycle and no convergence} -body {
+    set folder [study_script_test::cycles_data falling [lrepeat 12 3.0] [study_script_test::planted] 0.4 -1.0 0]
+    set figures [study::cycles_figures $folder 1.8 13]
+    list [llength [dict get $figures gaps]] [dict exists $figures trip_pct] [dict exists $figures steady_error] \
+        [dict exists $figures user_trip_pct]
+} -result {24 0 1 0}
+
+test study_script-4.2 {a missing waveform file and a garbled row fail} -body {
+    set missing [study_script_test::folder cycles_none {}]
+    set folder [study_script_test::cycles_data garbled [lrepeat 12 3.0] [study_script_test::planted] 0.4 -1.0]
+    set path [file join $folder cycles.data]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    lset lines 40 [string map {e-0 x-0} [lindex $lines 40]]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    list [catch {study::cycles_figures $missing 1.8 13} a] [string match *cycles.data* $a] \
+        [catch {study::cycles_figures $folder 1.8 13} b] [string match {*line 41 has a field that is not a number*} $b]
+} -result {1 1 1 1}
+
+test study_script-4.3 {a trip that still moves on the last cycle gives no converged figure} -body {
+    set slave {}
+    for {set k 0} {$k < 12} {incr k} {
+        lappend slave [expr {$k % 2 ? 1.0 : -1.0}]
+    }
+    set figures [study::cycles_figures [study_script_test::cycles_data moving [lrepeat 12 3.0] $slave 0.4 -1.0] 1.8 13]
+    list [dict exists $figures trip_pct] [string match {study: not converged*} [dict get $figures steady_error]]
+} -result {0 1}
+
+foreach name {table short garbled one cin cin_short none planted falling cycles_none moving} {
     file delete -force [file join [temporaryDirectory] study_script_$name]
 }
 cleanupTests
