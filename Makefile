@@ -69,7 +69,7 @@ build/tables/stamp: tool/tables.sp.in tool/tables.tcl $(MODELS)
 # copies a fresh result there, and sign-off checks that the two agree
 sizing: build/design/tile.tcl
 
-build/design/tile.tcl build/design/sizing.txt &: design/spec.tcl tool/sizing.tcl tool/comparator.tcl tool/tables.tcl tool/design.tcl build/tables/stamp
+build/design/tile.tcl build/design/sizing.txt &: design/spec.tcl tool/sizing.tcl tool/comparator.tcl tool/bias.tcl tool/tables.tcl tool/design.tcl build/tables/stamp
 	$(TCLSH) tool/kuslope.tcl size >/dev/null
 
 design: build/design/tile.tcl

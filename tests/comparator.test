@@ -7,7 +7,7 @@ namespace eval comparator_test {
     variable cases [file join $root tests cases]
     variable points {tt ss_cold_low}
 }
-foreach module {design tables comparator sizing} {
+foreach module {design tables comparator sizing bias} {
     source [file join $comparator_test::root tool $module.tcl]
 }
 

@@ -6,7 +6,7 @@ namespace eval sizing_test {
     variable excerpt [file join $root tests cases tables]
     variable cases [file join $root tests cases]
 }
-foreach module {design tables comparator sizing} {
+foreach module {design tables comparator sizing bias} {
     source [file join $sizing_test::root tool $module.tcl]
 }
 
@@ -303,7 +303,7 @@ test sizing-7.0 {the command line writes a design that the loader reads} -body {
         [llength [split [string trim [sizing_test::slurp $report]] \n]]
 } -cleanup {
     file delete $out $report
-} -result {0 {w 1.0 l 8} 1 27}
+} -result {0 {w 1.0 l 8} 1 31}
 
 test sizing-7.1 {an unknown corner stops the command line and writes nothing} -body {
     set spec [file join [temporaryDirectory] nokit_spec.tcl]

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 namespace eval sizing_sim_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach module {design tables comparator sizing} {
+foreach module {design tables comparator sizing bias} {
     source [file join $sizing_sim_test::root tool $module.tcl]
 }
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set kuslope_root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {design xschem bench tables tables_check comparator sizing check_sizing} {
+foreach module {design xschem bench tables tables_check comparator sizing bias check_sizing} {
     set path [file join $kuslope_root tool $module.tcl]
     if {[file exists $path]} {
         source $path

@@ -828,8 +828,10 @@ proc kuslope::sizing::size {spec} {
         decouple [dict get $section decouple] level_divider [dict get $section level_divider] \
         level_offset_pct [dict get $section level_offset_pct] coarse_divider [dict get $section coarse_divider] \
         coarse_ns [dict get $section coarse_ns] fine_ns [dict get $section fine_ns]]
+    set bias [size_bias $spec]
+    dict set design bias [dict get $bias sizes]
     return [dict create design $design register $register slave $slave switches $switches current $current \
-        comparator $comparator stabiliser $stabiliser]
+        comparator $comparator stabiliser $stabiliser bias $bias]
 }
 
 # Lock CTRL, master current and nominal trim of a sized design at any point
@@ -887,7 +889,10 @@ proc kuslope::sizing::design_text {result source} {
         lappend lines [format "    %-11s %s" $key [dict get $design regs $key]]
     }
     lappend lines "\}"
-    foreach section {comparator stabiliser} {
+    foreach section {comparator stabiliser bias} {
+        if {![dict exists $design $section]} {
+            continue
+        }
         lappend lines "" "$section \{"
         dict for {key value} [dict get $design $section] {
             if {[llength $value] > 1} {
@@ -921,6 +926,14 @@ proc kuslope::sizing::report_text {result} {
             [dict get $switches m2_master step_mv] [dict get $switches m2_slave step_mv]]
     if {[dict exists $result comparator]} {
         lappend lines {*}[comparator_report [dict get $result comparator] [dict get $result stabiliser]]
+    }
+    if {[dict exists $result bias]} {
+        set bias [dict get $result bias]
+        lappend lines "" [format "bias: VGS/R, output current over the points within %.1f %% of the target (resistor with its temperature coefficient; flat_ua without it, as ngspice runs the kit's model)" [dict get $bias spread_pct]]
+        dict for {name figures} [dict get $bias points] {
+            lappend lines [format "  %-14s current_ua %.3f flat_ua %.3f supply_ua %.3f" $name \
+                [dict get $figures current_ua] [dict get $figures flat_ua] [dict get $figures supply_ua]]
+        }
     }
     return "[join $lines \n]\n"
 }

@@ -73,3 +73,24 @@ comparator {
     xhigh          {sheet {typical 2000 low 1700 high 2300} width_loss 0.056 length_loss 0.0592 head 188.2
                     tc1 {-0.00147 -0.0000005} tc2 0.0000027 head_tc {-0.00043 -0.000013}}
 }
+
+# Bias: VGS/R on the high-sheet poly (R11). The step chooses the VGS device among the
+# candidates and the resistor length that gives target_ua at tt, 27 C and vdd, and predicts
+# the output at the comparator points. headroom is the least voltage across the follower,
+# the mirror leg into the VGS device and the output device. startup_share bounds the sense
+# pull-up's current in the on state as a share of the bias. The compensation MOS capacitor
+# on the VGS device's drain holds the loop's phase margin above 60 degrees in simulation.
+bias {
+    target_ua     0.5
+    headroom      0.10
+    startup_share 0.02
+    vgs           {w {1 3 7} l {0.5 1 2} units {1 2 4}}
+    follower      {w 1 l 1}
+    mirror        {w 1 l 2}
+    output_units  1
+    sense_up      {w 0.42 l 16}
+    sense_down    {w 0.42 l 1}
+    injector      {w 0.42 l 1}
+    compensation  {w 5 l 5}
+    resistor      {w 0.35 grid 0.1 l_max 1000}
+}
