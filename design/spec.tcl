@@ -72,6 +72,8 @@ comparator {
     period_ns 200
     coarse_ns 10
     fine_ns 20
+    start_ns 2
+    write_start_mv 0.5
     after_ns 23
     slave_ff 270
     delay_fit 0.752

@@ -42,6 +42,7 @@ stabiliser {
     coarse_divider {w 0.35 l 200}
     coarse_ns      10
     fine_ns        20
+    set_min_ns     55
 }
 
 bias {

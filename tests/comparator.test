@@ -505,4 +505,33 @@ test comparator-8.9 {a simulated current of 0 fails} -body {
     list [lindex [kuslope::comparator::check_text $result] 0] [lindex [dict get $result failures] 0]
 } -result {1 {tt: the simulated current_ua is 0}}
 
+# SET_S WIDTH
+
+# At ss_cold_low the input gate (pair 1.0/0.5 and three switch drains, 5.379 fF) holds
+# the level 2.5 % above 0.81 V and joins 11 by 11 um of MIM at its high corner (281.98 fF)
+# with 8 % of wiring, and the two input switches (0.84/0.35) give half their channel
+# charge at 8.33 fF/um2 and 1.62 - 0.45 V
+test comparator-9.0 {the register's kick at the end of the slave's zeroing against the hand calculation} -body {
+    set regs {cap_unit {w 11.0 l 11.0} pre_slave {w 0.6 l 0.25}}
+    set result [kuslope::sizing::set_width [comparator_test::spec] $regs]
+    set gate [expr {2.0 / 3.0 * 8.33 * 1.0 * 0.5 + 2 * 0.245 * 1.0 + 0.55 * (0.84 + 1.0 + 2.0)}]
+    set channel [expr {8.33 * 0.84 * 0.35 * (1.62 - 0.45)}]
+    set hand [expr {1000.0 * ((1.62 - 0.81 * 1.025) * $gate + $channel) / (281.98 * 1.08 + $gate)}]
+    set kick [dict get $result figures ss_cold_low kick_mv]
+    list [expr {abs($kick / $hand - 1) < 0.01}] [format %.1f $hand] [dict get $result zeroing_ns]
+} -result {1 23.0 32}
+
+test comparator-9.1 {a weaker precharge device needs a longer SET_S, rounded up to 5 ns} -body {
+    set strong [kuslope::sizing::set_width [comparator_test::spec] {cap_unit {w 11.0 l 11.0} pre_slave {w 0.6 l 0.25}}]
+    set weak [kuslope::sizing::set_width [comparator_test::spec] {cap_unit {w 11.0 l 11.0} pre_slave {w 0.42 l 0.5}}]
+    list [dict get $strong set_min_ns] [expr {[dict get $weak set_min_ns] > [dict get $strong set_min_ns]}] \
+        [expr {[dict get $weak set_min_ns] % 5}]
+} -result {50 1 0}
+
+test comparator-9.2 {a sizing input without the zeroing's start after SET_S fails} -body {
+    set spec [comparator_test::spec]
+    dict unset spec comparator start_ns
+    kuslope::sizing::set_width $spec {cap_unit {w 11.0 l 11.0} pre_slave {w 0.6 l 0.25}}
+} -returnCodes error -result {sizing: the sizing input has no entry comparator start_ns}
+
 cleanupTests

@@ -198,7 +198,7 @@ proc kuslope::sizing::divider_half {spec sizes res temp} {
 }
 
 proc kuslope::sizing::comparator_spec {spec} {
-    set keys {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit level_offset_pct shares out_of_reach points
+    set keys {bias_ua period_ns coarse_ns fine_ns start_ns write_start_mv after_ns slave_ff delay_fit level_offset_pct shares out_of_reach points
               pair load sink input hold coarse_switch fine_switch tail tail_units ratio store feedback decouple
               level_divider coarse_divider xhigh}
     if {![dict exists $spec comparator] || [catch {dict size [dict get $spec comparator]}]} {
@@ -210,7 +210,7 @@ proc kuslope::sizing::comparator_spec {spec} {
             return -code error "sizing: the sizing input has no entry comparator $key"
         }
     }
-    foreach key {bias_ua period_ns coarse_ns fine_ns after_ns slave_ff delay_fit} {
+    foreach key {bias_ua period_ns coarse_ns fine_ns start_ns write_start_mv after_ns slave_ff delay_fit} {
         number "comparator $key" [dict get $section $key] 1e-3 1e4
     }
     number "comparator level_offset_pct" [dict get $section level_offset_pct] -10 10
@@ -505,6 +505,35 @@ proc kuslope::sizing::size_comparator {spec} {
             ([dict get $shares $share]) at $at; the first candidate tried, $units tail units and ratio $ratio, misses it there"
     }
     return $best
+}
+
+# SET_S width: the slave's zeroing starts start_ns after SET_S rises, and when it ends the
+# input gate, charged to the zeroing level, joins the precharged register and pulls it
+# down by charge sharing, with half the channel charge of the two input switches. The precharge must then bring it back within write_start_mv of
+# VDD before SET_S falls, at every point; the width is rounded up to 5 ns.
+proc kuslope::sizing::set_width {spec regs} {
+    set section [comparator_spec $spec]
+    set nodes [comparator_nodes $section 1]
+    set gate [expr {[dict get $nodes g1] * 1e-15}]
+    set cap [dict get $regs cap_unit]
+    set pre [dict get $regs pre_slave]
+    set zeroing [expr {[dict get $section start_ns] + [dict get $section coarse_ns] + [dict get $section fine_ns]}]
+    set settle [expr {[dict get $section write_start_mv] / 1000.0}]
+    set figures {}
+    set longest 0.0
+    dict for {name point} [dict get $section points] {
+        dict with point {}
+        set mim [dict get {typical nom low low high high} $res]
+        set register [expr {[kuslope::design::mim_fF [dict get $cap w] [dict get $cap l] $mim] * (1 + [dict get $spec parasitic slave]) * 1e-15}]
+        set level [expr {$vdd / 2.0 * (1.0 + [dict get $section level_offset_pct] / 100.0)}]
+        set channel [expr {2.0 * $kuslope::sizing::cox * [dict get $section input w] * [dict get $section input l] * ($vdd - 0.45) * 1e-15 / 2.0}]
+        set kick [expr {(($vdd - $level) * $gate + $channel) / ($register + $gate)}]
+        set time [expr {1e9 * [recharge_time $pre $process $temp $vdd $register [expr {$vdd - $kick}] $settle]}]
+        dict set figures $name [dict create kick_mv [expr {1000.0 * $kick}] recharge_ns $time]
+        set longest [expr {max($longest, $time)}]
+    }
+    set width [expr {5.0 * ceil(($zeroing + $longest) / 5.0)}]
+    dict create set_min_ns [format %.0f $width] zeroing_ns $zeroing figures $figures
 }
 
 # Zeroing loop: the comparator is a unity-gain follower onto the stored gate. o1 drives the

@@ -827,7 +827,8 @@ proc kuslope::sizing::size {spec} {
         store [dict get $stabiliser store] feedback [dict get $stabiliser feedback] \
         decouple [dict get $section decouple] level_divider [dict get $section level_divider] \
         level_offset_pct [dict get $section level_offset_pct] coarse_divider [dict get $section coarse_divider] \
-        coarse_ns [dict get $section coarse_ns] fine_ns [dict get $section fine_ns]]
+        coarse_ns [dict get $section coarse_ns] fine_ns [dict get $section fine_ns] \
+        set_min_ns [dict get [set_width $spec [dict get $design regs]] set_min_ns]]
     set bias [size_bias $spec]
     dict set design bias [dict get $bias sizes]
     return [dict create design $design register $register slave $slave switches $switches current $current \

@@ -103,7 +103,7 @@ proc study::netlist {attempt} {
     if {$attempt eq "design"} {
         return ".include $folder/devices.spice\n.include $written"
     }
-    return ".include $folder/devices.spice\n.include $folder/$file"
+    return ".include $folder/devices.spice\n.include [file join $folder $file]"
 }
 
 # BENCHES
@@ -114,7 +114,11 @@ proc study::netlist {attempt} {
 # write zeroes the slave at any phase)
 proc study::phases {attempt} {
     variable attempts
-    expr {[dict exists $attempts $attempt phases] ? [dict get $attempts $attempt phases] : "shared"}
+    set entry [dict get $attempts $attempt]
+    if {[dict exists $entry phases]} {
+        return [dict get $entry phases]
+    }
+    expr {[dict exists $entry coarse] ? "long" : "shared"}
 }
 
 proc study::pulse {name node starts length} {

@@ -21,9 +21,12 @@ namespace eval study {
 # Each run's figures are taken in a process of its own beside the others and kept in
 # figures.txt; a mismatch sample's waveform is deleted once its figures are kept.
 
-proc study::figures_main {folder attempt vdd keep} {
+proc study::figures_main {folder attempt entry vdd keep} {
+    variable attempts
+    dict set attempts $attempt $entry
     if {[catch {cycles_figures $folder $vdd $attempt} figures]} {
         set figures [dict create error $figures]
+        set keep 1
     }
     set channel [open [file join $folder figures.txt] w]
     puts $channel $figures
@@ -49,9 +52,11 @@ proc study::figures_of {folder} {
 
 proc study::take_figures {entries jobs} {
     variable script
+    variable attempts
     set pool {}
     foreach {folder attempt vdd keep} $entries {
-        lappend pool [list $folder [list tclsh $script -figures [file normalize $folder] $attempt $vdd $keep]]
+        lappend pool [list $folder [list tclsh $script -figures [file normalize $folder] $attempt \
+            [dict get $attempts $attempt] $vdd $keep]]
     }
     run_commands $pool $jobs
 }
@@ -118,7 +123,7 @@ proc study::main2 {argv} {
     variable current_point
     variable powerup_pct
     set options [dict create -jobs 7 -attempts {13} -samples 40 -bias circuit -points [dict keys $points] \
-        -mc $mc_points -extra {} -out [file join $root build studies round2] -design [file join $root design tile.tcl]]
+        -mc $mc_points -extra {} -run 1 -out [file join $root build studies round2] -design [file join $root design tile.tcl]]
     foreach {name value} $argv {
         if {![dict exists $options $name]} {
             return -code error "study: unknown option $name (known: [dict keys $options])"
@@ -153,6 +158,11 @@ proc study::main2 {argv} {
     set design [kuslope::design::load [dict get $options -design]]
     set regs [dict get $design regs]
     bias_source [dict get $options -bias] $design $out
+
+    if {![dict get $options -run]} {
+        report [dict get $options -attempts] $out $samples {}
+        return
+    }
 
     # Runs from g2 at 0 V, loop and input capacitance, and the mismatch samples
     set folders {}
@@ -344,6 +354,7 @@ proc study::report {chosen out samples failures} {
             set user {}
             set worst {}
             set firsts {}
+            set untripped {}
             set missing {}
             for {set seed 1} {$seed <= $samples} {incr seed} {
                 set folder [file join $out $attempt mc $point seed_$seed]
@@ -355,7 +366,12 @@ proc study::report {chosen out samples failures} {
                 lappend steady [dict get $figures trip_pct]
                 lappend user [dict get $figures user_trip_pct]
                 lappend worst [dict create master_mv [dict get $figures master_last_mv] slave_mv [dict get $figures trip_mv]]
-                lappend firsts [dict create master_mv [lindex [dict get $figures master_mv] 0] slave_mv [lindex [dict get $figures slave_mv] 0]]
+                set first [dict create master_mv [lindex [dict get $figures master_mv] 0] slave_mv [lindex [dict get $figures slave_mv] 0]]
+                if {"" in [dict values $first]} {
+                    lappend untripped $seed
+                } else {
+                    lappend firsts $first
+                }
                 foreach name {trip_pct user_trip_pct trip_mv master_last_mv cycles start_mv} {
                     csv_row $csv $attempt "$point seed_$seed" $name [dict get $figures $name]
                 }
@@ -364,7 +380,12 @@ proc study::report {chosen out samples failures} {
                 continue
             }
             if {[llength $missing] > 0 || [llength $steady] < 2} {
+                set first [figures_of [file join $out $attempt mc $point seed_[lindex $missing 0]]]
+                set reason [expr {[dict exists $first error] ? [dict get $first error] :
+                    [dict exists $first steady_error] ? [dict get $first steady_error] :
+                    [dict exists $first user_error] ? [dict get $first user_error] : "see its run.log"}]
                 lappend report "mismatch at $point: samples [join $missing {, }] gave no converged or user-mode trip; no figure"
+                lappend report "  seed [lindex $missing 0]: $reason"
                 csv_row $csv $attempt "$point mc" mc_error "samples [join $missing { }] gave no figure"
                 continue
             }
@@ -377,7 +398,13 @@ proc study::report {chosen out samples failures} {
                     csv_row $csv $attempt "$point mc $mode" $name [dict get $spread $name]
                 }
             }
+            if {[llength $untripped] > 0} {
+                lappend report "  no trip on the first ramp after power-up in seeds [join $untripped {, }]"
+            }
             foreach {name list} [list converged $worst "first ramp" $firsts] {
+                if {[llength $list] == 0} {
+                    continue
+                }
                 set pick [kuslope::study::worst_trip $list]
                 lappend report [format "  worst %s trip over the samples: %+.2f mV, the %s of seed %d" $name \
                     [dict get $pick trip_mv] [dict get $pick side] [expr {[dict get $pick sample] + 1}]]
