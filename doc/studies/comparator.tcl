@@ -39,6 +39,10 @@ namespace eval study {
         11 {file attempt11.spice loop held phases split name "attempt 10 with its zeroing levels 2.66 % above VDD/2"}
         12 {file attempt12.spice loop held phases long name "attempt 11 with a 2 um fine switch and phases of 10 and 20 ns"}
         13 {file attempt13.spice loop held phases long name "attempt 12 with its zeroing levels 2.50 % above VDD/2"}
+        14 {file attempt13.spice loop held coarse 20 fine 40 set 80 name "attempt 13 with phases of 20 and 40 ns and a SET_S of 80 ns"}
+        15 {file attempt15.spice loop held coarse 20 fine 40 set 80 name "attempt 14 with the coarse level 2.5 % above VDD/2"}
+        16 {file attempt16.spice loop held coarse 20 fine 40 set 80 name "attempt 15 with a 6-unit master tail on a small zeroing level of its own"}
+        17 {file attempt17.spice loop held coarse 20 fine 40 set 80 name "attempt 16 with 14 by 14 um stored-gate MIMs"}
         design {file "" loop held phases long name "the design file's comparator block"}
     }
 

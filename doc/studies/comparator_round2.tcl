@@ -2,6 +2,7 @@
 # cycles, from power-up and in the slave's user mode, with the tile's bias circuit, at the
 # study's points and the two crossings, with 40 mismatch samples at three points.
 # Usage: tclsh doc/studies/comparator_round2.tcl ?-jobs N? ?-attempts {13 14}? ?-samples N? ?-out DIR? ?-bias circuit|ideal?
+#        ?-points {tt ...}? ?-mc {tt ...}? ?-extra {NAME ENTRY ...}? ?-run 0?
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here comparator.tcl]
@@ -122,7 +123,7 @@ proc study::main2 {argv} {
     variable items
     variable current_point
     variable powerup_pct
-    set options [dict create -jobs 7 -attempts {13} -samples 40 -bias circuit -points [dict keys $points] \
+    set options [dict create -jobs 7 -attempts {13 14 15 16 17} -samples 40 -bias circuit -points [dict keys $points] \
         -mc $mc_points -extra {} -run 1 -out [file join $root build studies round2] -design [file join $root design tile.tcl]]
     foreach {name value} $argv {
         if {![dict exists $options $name]} {
@@ -224,7 +225,9 @@ proc study::bias_source {kind design out} {
             set bias_netlist ""
         }
         circuit {
-            source [file join $study::root tool bias.tcl]
+            foreach module {tables sizing bias} {
+                source [file join $study::root tool $module.tcl]
+            }
             set bias_netlist [kuslope::bias::netlist [dict get $design bias]]
         }
         default {
