@@ -40,9 +40,10 @@ stabiliser {
     level_divider  {w 1.41 l 800}
     level_offset_pct 2.50
     coarse_divider {w 0.35 l 200}
-    coarse_ns      10
-    fine_ns        20
-    set_min_ns     55
+    coarse_offset_pct 2.50
+    coarse_ns      20
+    fine_ns        40
+    set_min_ns     85
 }
 
 bias {

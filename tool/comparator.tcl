@@ -47,7 +47,7 @@ proc kuslope::comparator::check {design} {
     foreach name {level_divider coarse_divider} {
         divider_model [dict get $design stabiliser $name w]
     }
-    foreach {section name low high} {comparator bias_ua 0.01 100 stabiliser level_offset_pct -10 10} {
+    foreach {section name low high} {comparator bias_ua 0.01 100 stabiliser level_offset_pct -10 10 stabiliser coarse_offset_pct -10 10} {
         if {![dict exists $design $section $name]} {
             return -code error "comparator: the design has no $section $name"
         }
@@ -138,13 +138,14 @@ proc kuslope::comparator::netlist {design} {
 
     lassign [level_halves $level_divider [dict get $design stabiliser level_offset_pct]] top bottom
     set fine [divider_model [dict get $level_divider w]]
-    set rough "[divider_model [dict get $coarse_divider w]] l=[dict get $coarse_divider l]"
+    lassign [level_halves $coarse_divider [dict get $design stabiliser coarse_offset_pct]] coarse_top coarse_bottom
+    set rough [divider_model [dict get $coarse_divider w]]
     set cap "sky130_fd_pr__cap_mim_m3_1 w=[dict get $decouple w] l=[dict get $decouple l]"
     lappend lines ".subckt cmpblock vdd vss vcap_m vcap_s zc_m zf_m zc_s zf_s nb out_m out_s loop_out loop_in level"
     lappend lines "XB nb nb vss vss nfet w=[dict get $tail w] l=[dict get $tail l]"
     lappend lines "XR1 vdd level vss $fine l=$top" "XR2 level vss vss $fine l=$bottom" "XCL level vss $cap"
     lappend lines "XR5 vdd level_m vss $fine l=$top" "XR6 level_m vss vss $fine l=$bottom" "XCLM level_m vss $cap"
-    lappend lines "XR3 vdd coarse vss $rough" "XR4 coarse vss vss $rough" "XCC coarse vss $cap"
+    lappend lines "XR3 vdd coarse vss $rough l=$coarse_top" "XR4 coarse vss vss $rough l=$coarse_bottom" "XCC coarse vss $cap"
     lappend lines "XCM vdd vss vcap_m level_m coarse zc_m zf_m out_m nb g2m g2m zeroed"
     lappend lines "XCS vdd vss vcap_s level coarse zc_s zf_s out_s nb loop_in loop_out zeroed"
     lappend lines ".ends"
@@ -198,7 +199,7 @@ proc kuslope::sizing::divider_half {spec sizes res temp} {
 }
 
 proc kuslope::sizing::comparator_spec {spec} {
-    set keys {bias_ua period_ns coarse_ns fine_ns start_ns write_start_mv after_ns slave_ff delay_fit level_offset_pct shares out_of_reach points
+    set keys {bias_ua period_ns coarse_ns fine_ns start_ns write_start_mv after_ns slave_ff delay_fit level_offset_pct coarse_offset_pct shares out_of_reach points
               pair load sink input hold coarse_switch fine_switch tail tail_units ratio store feedback decouple
               level_divider coarse_divider xhigh}
     if {![dict exists $spec comparator] || [catch {dict size [dict get $spec comparator]}]} {
@@ -214,6 +215,7 @@ proc kuslope::sizing::comparator_spec {spec} {
         number "comparator $key" [dict get $section $key] 1e-3 1e4
     }
     number "comparator level_offset_pct" [dict get $section level_offset_pct] -10 10
+    number "comparator coarse_offset_pct" [dict get $section coarse_offset_pct] -10 10
     foreach key {pair load sink input hold coarse_switch fine_switch tail feedback decouple level_divider coarse_divider} {
         foreach side {w l} {
             if {![dict exists $section $key $side]} {

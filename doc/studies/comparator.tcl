@@ -154,7 +154,7 @@ proc study::common {attempt} {
         lappend lines [pulse VZC zc {75 275} 13] [pulse VZF zf {88 288} 7]
     } else {
         set offset $slave_offset_ns
-        lassign [expr {[phases $attempt] eq "long" ? {10 20} : {13 7}}] coarse fine
+        lassign [phase_lengths $attempt] coarse fine
         set fine_start [expr {35 + $coarse}]
         lappend lines [pulse VZCM zc_m {35 235} $coarse] [pulse VZFM zf_m [list $fine_start [expr {200 + $fine_start}]] $fine]
         lappend lines [pulse VZCS zc_s [list [expr {35 + $offset}] [expr {235 + $offset}]] $coarse]
@@ -600,8 +600,12 @@ proc study::main {argv} {
     if {"design" in [dict get $options -attempts]} {
         set written [file join $out design.spice]
         set channel [open $written w]
-        puts $channel [kuslope::comparator::netlist [kuslope::design::load [dict get $options -design]]]
+        set design [kuslope::design::load [dict get $options -design]]
+        puts $channel [kuslope::comparator::netlist $design]
         close $channel
+        foreach {key name} {coarse coarse_ns fine fine_ns set set_min_ns} {
+            dict set attempts design $key [dict get $design stabiliser $name]
+        }
     }
 
     set folders {}

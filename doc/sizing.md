@@ -140,6 +140,43 @@ and the inverters and is 2 to 17 % low. The input capacitance model gives 8.4 to
 against the study's 10.7 to 17.5 fF and misses the rise at 0.95 VDD, so its window figure
 (0.02 %) is far below the study's 0.06 to 0.19 %.
 
+## SET_S width
+
+When the slave's zeroing ends, its input gate, charged to the zeroing level, joins the
+precharged register through the input switches and pulls it down. The register must be back
+within 0.5 mV of VDD before SET_S falls, or the write starts low (Z1 in the shared design
+review). `set_width` in `tool/comparator.tcl` takes the kick as charge sharing of the gate
+node (the pair's gate and three switch drains) with the register and wiring, plus half the
+channel charge of the two input switches, and the precharge time from that kick to 0.5 mV
+with the `recharge_time` of the precharge devices. SET_S is the zeroing's start (2 ns),
+both phases and that time, rounded up to 5 ns, at the slowest point. It is written to the
+design file as `stabiliser set_min_ns`.
+
+The kick at ss_cold_low is 31 mV by the model, against 41 mV in the third review's deck.
+With attempt 13's phases, 8 ns remain after the zeroing, and the model takes 7.1 ns to come
+within 6.8 mV of VDD. The study's cycles bench for attempt 13 at ss_cold_low (commit
+886542e, the run of the second round) gives 6.76 mV after 8 ns.
+
+## Bias
+
+The comparator tails come from a VGS/R cell, sized by `size_bias` in `tool/bias.tcl`. An
+nfet_01v8_lvt (4 units of 7/0.5 um) holds its VGS across a res_xhigh_po_0p35 through an
+nfet_01v8 follower, a pfet_01v8_lvt mirror returns the resistor's current to the VGS device
+and copies it into the comparator's diode, and a startup sense pulls the mirror on while
+the follower's gate is low. A 5/5 um MOS capacitor on the VGS device's drain holds the
+loop's phase margin. The step chooses the VGS device among the candidates of the sizing
+input whose output stays nearest 0.5 uA over the comparator points, with the resistor
+length that gives 0.5 uA at tt (100.6 um). The prediction is I = VGS/R, iterated, with VGS
+from the tables and R from the kit's res_xhigh_po equations. A test compares it at tt with
+a hand calculation from the excerpt's numbers.
+
+ngspice does not apply the kit's temperature coefficients to the res_xhigh_po body, which
+is an `r=` expression, so in simulation the resistor keeps its 25 C value at every
+temperature. `size_bias` therefore predicts two currents: with the coefficients, as silicon
+would give (0.40 to 0.64 uA over the points), and without them, as every ngspice run of the
+project gives (0.32 to 0.68 uA). The hot points lose a quarter of their bias in
+simulation. The study and sign-off judge the simulated figure.
+
 ## Limits
 
 - The tables hold channel quantities only, so junction leakage is not in the hold check.
