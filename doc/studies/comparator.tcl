@@ -39,10 +39,10 @@ namespace eval study {
         11 {file attempt11.spice loop held phases split name "attempt 10 with its zeroing levels 2.66 % above VDD/2"}
         12 {file attempt12.spice loop held phases long name "attempt 11 with a 2 um fine switch and phases of 10 and 20 ns"}
         13 {file attempt13.spice loop held phases long name "attempt 12 with its zeroing levels 2.50 % above VDD/2"}
-        14 {file attempt13.spice loop held coarse 20 fine 40 set 80 name "attempt 13 with phases of 20 and 40 ns and a SET_S of 80 ns"}
-        15 {file attempt15.spice loop held coarse 20 fine 40 set 80 name "attempt 14 with the coarse level 2.5 % above VDD/2"}
-        16 {file attempt16.spice loop held coarse 20 fine 40 set 80 name "attempt 15 with a 6-unit master tail on a small zeroing level of its own"}
-        17 {file attempt17.spice loop held coarse 20 fine 40 set 80 name "attempt 16 with 14 by 14 um stored-gate MIMs"}
+        14 {file attempt13.spice loop held coarse 20 fine 40 zero_at 15 set 80 name "attempt 13 with phases of 20 and 40 ns from 15 ns after REF falls and a SET_S of 80 ns"}
+        15 {file attempt15.spice loop held coarse 20 fine 40 zero_at 15 set 80 name "attempt 14 with the coarse level 2.5 % above VDD/2"}
+        16 {file attempt16.spice loop held coarse 20 fine 40 zero_at 15 set 80 name "attempt 15 with a 6-unit master tail on a small zeroing level of its own"}
+        17 {file attempt17.spice loop held coarse 20 fine 40 zero_at 15 set 80 name "attempt 16 with 14 by 14 um stored-gate MIMs"}
         design {file "" loop held phases long name "the design file's comparator block"}
     }
 
@@ -237,6 +237,12 @@ proc study::phase_lengths {attempt} {
     expr {[phases $attempt] eq "long" ? {10 20} : {13 7}}
 }
 
+# Start of the zeroing after REF falls, in ns
+proc study::zero_at {attempt} {
+    variable attempts
+    expr {[dict exists $attempts $attempt zero_at] ? [dict get $attempts $attempt zero_at] : 35}
+}
+
 proc study::set_ns {attempt} {
     variable attempts
     expr {[dict exists $attempts $attempt set] ? [dict get $attempts $attempt set] : 40}
@@ -249,7 +255,7 @@ proc study::user_times {attempt} {
     variable hold_ns
     variable read_ns
     lassign [phase_lengths $attempt] coarse fine
-    set last_zero [expr {200.0 * ($cycles - 1) + 35 + $coarse + $fine}]
+    set last_zero [expr {200.0 * ($cycles - 1) + [zero_at $attempt] + $coarse + $fine}]
 
     # SET_S rises 70 ns into a REF high, the first such time after the idle
     set period [expr {int(ceil(($last_zero + $idle_ns - 70.0) / 200.0))}]
@@ -278,14 +284,15 @@ proc study::cycles_deck {attempt point g2 {seed ""}} {
     set end [dict get $user end]
     set lines [list [header $point $seed] [netlist $attempt] [supplies]]
 
-    # Master: a ramp in every REF high, zeroed 35 ns after each REF fall
+    # Master: a ramp in every REF high, zeroed from zero_at after each REF fall
     set ramp [list 0 "{vdd}"]
     set zc {}
     set zf {}
-    for {set start 100.0} {$start - 65.0 < $end} {set start [expr {$start + 200.0}]} {
+    set lead [expr {100.0 - [zero_at $attempt]}]
+    for {set start 100.0} {$start - $lead < $end} {set start [expr {$start + 200.0}]} {
         lappend ramp ${start}n "{vdd}" [expr {$start + 120}]n "{0.4*vdd}" [expr {$start + 123}]n "{0.4*vdd}" [expr {$start + 128}]n "{vdd}"
-        lappend zc [expr {$start - 65}] [expr {$start - 65 + $coarse}]
-        lappend zf [expr {$start - 65 + $coarse}] [expr {$start - 65 + $coarse + $fine}]
+        lappend zc [expr {$start - $lead}] [expr {$start - $lead + $coarse}]
+        lappend zf [expr {$start - $lead + $coarse}] [expr {$start - $lead + $coarse + $fine}]
     }
     lappend lines "VRAMP vcap_m 0 PWL([join $ramp])" [levels VZCM zc_m $zc] [levels VZFM zf_m $zf]
 
@@ -502,6 +509,8 @@ proc study::cycles_figures {folder vdd attempt} {
         dict set figures delay_last_ns [lindex [dict get $figures delay_ns] end]
     }
     dict set figures master_last_mv [lindex [dict get $figures master_mv] end]
+    dict set figures cal_start_mv [expr {($vdd - [kuslope::measure::value_at $times [dict get $waves v(vcap_s)] \
+        [expr {200e-9 * $cycles - 100.5e-9}]]) * 1000.0}]
     dict set figures held_last_v [lindex [dict get $figures held_v] end]
     dict set figures master_g2_v [kuslope::measure::value_at $times [dict get $waves v(xdut.g2m)] [expr {200e-9 * $cycles - 101e-9}]]
     set from [expr {200e-9 * ($cycles - 2) + 223e-9}]

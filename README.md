@@ -52,6 +52,7 @@ The tests end with a line `N passed, N failed, N skipped`. A failing test that i
 | `make design` | sizes the registers and the comparators and copies the result to `design/tile.tcl` |
 | `make check-sizing` | compares the predicted lock CTRL and master current with the regs bench at the seven locked corners (`GRID=1` for the 45-point grid), then the comparators' predicted delay, current and phase margin with the study |
 | `tclsh doc/studies/comparator.tcl` | the comparator sizing study: every recorded attempt at the eight study points, with 40 mismatch samples (about 10 minutes on six cores) |
+| `tclsh doc/studies/comparator_round2.tcl` | the study's second round: attempts 13 to 17 over consecutive REF cycles from power-up and in the slave's user mode, with the bias cell, at the eight points and two crossings, with 40 mismatch samples at three points (about 100 minutes on eight cores) |
 | `bash doc/studies/step_attempts.sh [NAME ...]` | the attempts at tr_regs's turn-on step, each a clone in `build/attempts/NAME`, extracted at tt with 40 samples and at the seven locked corners (about 1.5 minutes an attempt on eight cores) |
 
 ## Benches
@@ -71,7 +72,8 @@ The specification is `signoff/kuslope.limits.toml`, a locked copy that is never 
 | cell | contents | state |
 |---|---|---|
 | `tr_regs` | master and slave registers with MIM units, steering pairs, precharge and the M3 array with the slave trim device | sized by the sizing tool, drawn (76.3 x 30.8 um), clean in DRC, LVS and extraction, open-loop bench `regs` with every own row met (`doc/tr_regs.md`) |
-| `tr_comp` | zeroed master and slave comparators with their zeroing levels (`doc/tr_comp.md`) | sized by the sizing tool after the comparator study (`doc/studies/comparator.md`); not drawn yet |
+| `tr_comp` | zeroed master and slave comparators with their zeroing levels (`doc/tr_comp.md`) | sized by the sizing tool after the comparator study's two rounds (`doc/studies/comparator.md`); not drawn yet |
+| `tr_bias` | VGS/R bias cell for the comparator tails | sized by `size_bias` and run at schematic level in the comparator study (`doc/sizing.md`, section "Bias"); not drawn yet |
 
 The remaining cells of the tile are listed in `signoff/pending`.
 
