@@ -70,6 +70,7 @@ start {
 comparator {
     bias_ua 0.5
     period_ns 200
+    zero_after_ns 15
     coarse_ns 20
     fine_ns 40
     start_ns 2

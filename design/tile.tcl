@@ -41,6 +41,7 @@ stabiliser {
     level_offset_pct 2.50
     coarse_divider {w 0.35 l 200}
     coarse_offset_pct 2.50
+    zero_after_ns  15
     coarse_ns      20
     fine_ns        40
     set_min_ns     85

@@ -199,7 +199,7 @@ proc kuslope::sizing::divider_half {spec sizes res temp} {
 }
 
 proc kuslope::sizing::comparator_spec {spec} {
-    set keys {bias_ua period_ns coarse_ns fine_ns start_ns write_start_mv after_ns slave_ff delay_fit level_offset_pct coarse_offset_pct shares out_of_reach points
+    set keys {bias_ua period_ns zero_after_ns coarse_ns fine_ns start_ns write_start_mv after_ns slave_ff delay_fit level_offset_pct coarse_offset_pct shares out_of_reach points
               pair load sink input hold coarse_switch fine_switch tail tail_units ratio store feedback decouple
               level_divider coarse_divider xhigh}
     if {![dict exists $spec comparator] || [catch {dict size [dict get $spec comparator]}]} {
@@ -211,7 +211,7 @@ proc kuslope::sizing::comparator_spec {spec} {
             return -code error "sizing: the sizing input has no entry comparator $key"
         }
     }
-    foreach key {bias_ua period_ns coarse_ns fine_ns start_ns write_start_mv after_ns slave_ff delay_fit} {
+    foreach key {bias_ua period_ns zero_after_ns coarse_ns fine_ns start_ns write_start_mv after_ns slave_ff delay_fit} {
         number "comparator $key" [dict get $section $key] 1e-3 1e4
     }
     number "comparator level_offset_pct" [dict get $section level_offset_pct] -10 10

@@ -828,7 +828,7 @@ proc kuslope::sizing::size {spec} {
         decouple [dict get $section decouple] level_divider [dict get $section level_divider] \
         level_offset_pct [dict get $section level_offset_pct] coarse_divider [dict get $section coarse_divider] \
         coarse_offset_pct [dict get $section coarse_offset_pct] \
-        coarse_ns [dict get $section coarse_ns] fine_ns [dict get $section fine_ns] \
+        zero_after_ns [dict get $section zero_after_ns] coarse_ns [dict get $section coarse_ns] fine_ns [dict get $section fine_ns] \
         set_min_ns [dict get [set_width $spec [dict get $design regs]] set_min_ns]]
     set bias [size_bias $spec]
     dict set design bias [dict get $bias sizes]

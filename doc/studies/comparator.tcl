@@ -155,9 +155,10 @@ proc study::common {attempt} {
     } else {
         set offset $slave_offset_ns
         lassign [phase_lengths $attempt] coarse fine
-        set fine_start [expr {35 + $coarse}]
-        lappend lines [pulse VZCM zc_m {35 235} $coarse] [pulse VZFM zf_m [list $fine_start [expr {200 + $fine_start}]] $fine]
-        lappend lines [pulse VZCS zc_s [list [expr {35 + $offset}] [expr {235 + $offset}]] $coarse]
+        set zero [zero_at $attempt]
+        set fine_start [expr {$zero + $coarse}]
+        lappend lines [pulse VZCM zc_m [list $zero [expr {200 + $zero}]] $coarse] [pulse VZFM zf_m [list $fine_start [expr {200 + $fine_start}]] $fine]
+        lappend lines [pulse VZCS zc_s [list [expr {$zero + $offset}] [expr {200 + $zero + $offset}]] $coarse]
         lappend lines [pulse VZFS zf_s [list [expr {$fine_start + $offset}] [expr {200 + $fine_start + $offset}]] $fine]
     }
     return [join $lines \n]
@@ -612,7 +613,7 @@ proc study::main {argv} {
         set design [kuslope::design::load [dict get $options -design]]
         puts $channel [kuslope::comparator::netlist $design]
         close $channel
-        foreach {key name} {coarse coarse_ns fine fine_ns set set_min_ns} {
+        foreach {key name} {coarse coarse_ns fine fine_ns set set_min_ns zero_at zero_after_ns} {
             dict set attempts design $key [dict get $design stabiliser $name]
         }
     }

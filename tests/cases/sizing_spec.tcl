@@ -39,6 +39,7 @@ start {
 comparator {
     bias_ua 0.5
     period_ns 200
+    zero_after_ns 35
     coarse_ns 10
     fine_ns 20
     start_ns 2
