@@ -127,6 +127,11 @@ proc study_script_test::cycles_data {name master slave start_mv user_mv {rising 
         foreach side {m s} trips [list $master $slave] {
             set trip [expr {[lindex $trips $k] / 1000.0}]
             set cross [expr {$start + ($vdd / 2.0 - $trip) / $rate}]
+            if {$side eq "s" && $k == 11} {
+                # the last calibration discharge starts 0.7 mV below VDD
+                lappend vcap(s) [expr {$start - 2e-9}] [expr {$vdd - 0.0007}] [expr {$start - 1e-10}] [expr {$vdd - 0.0007}]
+                lappend times [expr {$start - 2e-9}] [expr {$start - 1e-10}]
+            }
             lappend vcap($side) $start $vdd [expr {$start + 120e-9}] [expr {$vdd - 120e-9 * $rate}] \
                 [expr {$start + 123e-9}] [expr {$vdd - 120e-9 * $rate}] [expr {$start + 128e-9}] $vdd
             lappend out($side) [expr {$cross - 5e-11}] $low [expr {$cross + 5e-11}] $high \
@@ -168,14 +173,15 @@ proc study_script_test::planted {} {
     return $trips
 }
 
-test study_script-4.0 {planted trips read back by cycle, with the converged cycle, its trip and the user operation} -body {
+test study_script-4.0 {planted trips read back by cycle, with the converged cycle, its trip, the user operation and the last calibration start} -body {
     set folder [study_script_test::cycles_data planted [lrepeat 12 3.0] [study_script_test::planted] 0.4 -1.0]
     set figures [study::cycles_figures $folder 1.8 13]
     list [format %.3f [lindex [dict get $figures slave_mv] 0]] [format %.3f [dict get $figures master_last_mv]] \
         [dict get $figures cycles] [format %.4f [dict get $figures trip_mv]] [format %.5f [dict get $figures trip_pct]] \
         [format %.3f [dict get $figures start_mv]] [format %.3f [dict get $figures user_trip_mv]] \
-        [format %.4f [dict get $figures user_difference_pct]] [format %.2f [dict get $figures current_ua]]
-} -result {14.000 3.000 8 -1.8750 0.20833 0.400 -1.000 -0.0972 14.00}
+        [format %.4f [dict get $figures user_difference_pct]] [format %.2f [dict get $figures current_ua]] \
+        [format %.3f [dict get $figures cal_start_mv]]
+} -result {14.000 3.000 8 -1.8750 0.20833 0.400 -1.000 -0.0972 14.00 0.700}
 
 test study_script-4.1 {outputs that fall instead of rising give no trip on any cycle and no convergence} -body {
     set folder [study_script_test::cycles_data falling [lrepeat 12 3.0] [study_script_test::planted] 0.4 -1.0 0]
