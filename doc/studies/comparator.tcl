@@ -65,6 +65,7 @@ namespace eval study {
     variable read_ns 80
     variable node_ff 20
     variable max_step 50p
+    variable mc_max_step 100p              ;# half the run time; moves a trip by about 0.02 %
     variable converge_pct 0.02
     variable powerup_pct 0.05
     variable start_limit_mv 0.5
@@ -341,7 +342,7 @@ proc study::cycles_deck {attempt point g2 {seed ""}} {
     lappend lines "VLOOP loop_out loop_in 0" [dut $attempt vcap_m vcap_s]
     lappend lines ".ic v(loop_in)=[lindex $g2 1] v(xdut.g2m)=[lindex $g2 0]"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=10"
-    lappend lines "tran 20p [format %.1f $end]n 0 $study::max_step"
+    lappend lines "tran 20p [format %.1f $end]n 0 [expr {$seed eq "" ? $study::max_step : $study::mc_max_step}]"
     set saved "v(vcap_m) v(vcap_s) v(out_m) v(out_s) i(vdd) v(level) v(loop_in) v(xdut.g2m)"
     if {$study::bias_netlist ne ""} {
         append saved " i(vnb) i(vddb)"
