@@ -540,6 +540,7 @@ proc study::cycles_figures {folder vdd attempt} {
         dict set figures user_trip_mv [dict get $trip trip_mv]
         dict set figures user_trip_pct [dict get $trip trip_pct]
         dict set figures start_mv [expr {($vdd - $start) * 1000.0}]
+        dict set figures start_vs_cal_mv [expr {[dict get $figures start_mv] - [dict get $figures cal_start_mv]}]
         if {[dict exists $figures trip_pct]} {
             set check [kuslope::study::user_mode $vdd $start [dict get $trip trip_pct] [dict get $figures trip_pct] \
                 $start_limit_mv $difference_limit_pct]

@@ -172,6 +172,7 @@ proc study::main2 {argv} {
         if {![dict exists $attempts $attempt]} {
             return -code error "study: no attempt $attempt"
         }
+        attempt_bias $attempt
         dict for {point values} $run_points {
             set vdd [dict get $values vdd]
             set folder [prepare [file join $out $attempt cycles $point] [cycles_deck $attempt $point {0 0}]]
@@ -196,6 +197,7 @@ proc study::main2 {argv} {
     set folders {}
     set entries {}
     foreach attempt [dict get $options -attempts] {
+        attempt_bias $attempt
         dict for {point values} $run_points {
             set figures [figures_of [file join $out $attempt cycles $point]]
             if {[dict exists $figures error]} {
@@ -220,15 +222,18 @@ proc study::main2 {argv} {
 # The bias: the cell's own diode fed by an ideal 0.5 uA, or the tile's bias circuit
 proc study::bias_source {kind design out} {
     variable bias_netlist
+    variable bias_sizes
     switch -- $kind {
         ideal {
             set bias_netlist ""
+            set bias_sizes ""
         }
         circuit {
             foreach module {tables sizing bias} {
                 source [file join $study::root tool $module.tcl]
             }
-            set bias_netlist [kuslope::bias::netlist [dict get $design bias]]
+            set bias_sizes [dict get $design bias]
+            set bias_netlist [kuslope::bias::netlist $bias_sizes]
         }
         default {
             return -code error "study: -bias is circuit or ideal, not '$kind'"
@@ -421,6 +426,23 @@ proc study::report {chosen out samples failures} {
     puts [join $report \n]
 }
 
+# An attempt may size the bias cell its own way; its entries replace the design's
+proc study::attempt_bias {attempt} {
+    variable attempts
+    variable bias_sizes
+    variable bias_netlist
+    if {$bias_sizes eq ""} {
+        return
+    }
+    set sizes $bias_sizes
+    if {[dict exists $attempts $attempt bias]} {
+        dict for {name entry} [dict get $attempts $attempt bias] {
+            dict set sizes $name [dict merge [dict get $sizes $name] $entry]
+        }
+    }
+    set bias_netlist [kuslope::bias::netlist $sizes]
+}
+
 if {[info script] eq $::argv0} {
     if {[lindex $::argv 0] eq "-figures"} {
         study::figures_main {*}[lrange $::argv 1 end]
@@ -428,3 +450,4 @@ if {[info script] eq $::argv0} {
         study::main2 $::argv
     }
 }
+

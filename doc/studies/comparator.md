@@ -123,7 +123,7 @@ the coarse level.
 - The slave's user mode (SET_S, write, hold, read) is not run here; the current is that of
   both comparators in REF cycles, the case with CAL_S high.
 
-# Second round
+## Second round
 
 A third review of attempt 13, with decks and seeds that the project does not use, found six
 cases where the circuit does not behave as the first round reports (Z1 to Z6 in the shared
@@ -132,9 +132,9 @@ count REF cycles to convergence, start from power-up, run the slave's user opera
 the tails from the tile's bias cell and sample mismatch at three points.
 `tclsh doc/studies/comparator_round2.tcl` runs them (about 100 minutes on eight cores) and
 writes `build/studies/round2/report.txt` and `figures.csv`. The figures below are from that
-run at commit 842dd4b.
+run at commit 207c5b0.
 
-## Benches
+### Benches
 
 The points are the first round's eight and two crossings of the specification's ranges,
 where the resistor and capacitor corner is set against the transistors: ss, -40 C, 1.62 V
@@ -146,10 +146,10 @@ master's ramp, the slave's discharge sink and the phase sources.
 
 | bench | what it does | figures |
 |---|---|---|
-| cycles | 12 REF cycles with CAL_S high, g2 of both comparators from 0 V. Each REF low zeroes both comparators from 35 ns after REF falls, each REF high discharges the master's input (an ideal ramp) and the slave's register (the MIM and precharge device of `design/tile.tcl`, an ideal sink at (VDD/2)/Tref) | the trip of every cycle, the cycle from which the slave's trip moves less than 0.02 % of slope from one cycle to the next (at most 12), the converged trip and the first ramp's |
+| cycles | 12 REF cycles with CAL_S high, g2 of both comparators from 0 V. Each REF low zeroes both comparators (from 35 ns after REF falls in attempt 13, from 15 ns in the later attempts), each REF high discharges the master's input (an ideal ramp) and the slave's register (the MIM and precharge device of `design/tile.tcl`, an ideal sink at (VDD/2)/Tref) | the trip of every cycle, the cycle from which the slave's trip moves less than 0.02 % of slope from one cycle to the next (at most 12), the converged trip and the first ramp's |
 | user mode | the same run goes on with CAL_S low: the master keeps cycling and the slave idles 2 us without zeroing. SET_S then rises 70 ns into a REF high, the slave zeroes from 2 ns after it, and 1 ns after SET_S falls a 50 ns write, a 20 ns hold and a read follow | the register's distance from VDD at the write start (0.5 mV, Z1), the trip of the read against the converged trip (0.1 %, Z2) |
 | power-up | the cycles run again from g2 50 mV below and above each comparator's converged stored gate | cycles until the slave's trip stays within 0.05 % of the converged trip, from each of the three starts |
-| mismatch | the cycles and user-mode run with the kit's mismatch models, seeds 1 to 40, at tt, ss_cold_low and ff_cold_high | mean, sigma and mean plus and minus 3 sigma of the slave's converged and user-mode trip, the worst converged and first-ramp trip of either comparator |
+| mismatch | the cycles and user-mode run with the kit's mismatch models, seeds 1 to 40, at tt, ss_cold_low and ff_cold_high, with a 100 ps step limit instead of 50 ps | mean, sigma and mean plus and minus 3 sigma of the slave's converged and user-mode trip, the worst converged and first-ramp trip of either comparator |
 | loop, input capacitance | the first round's benches, with the bias cell | phase margin, capacitance share |
 
 The block's current is its supply's mean over the last REF cycle of the calibration, read
