@@ -260,8 +260,8 @@ proc study::report {chosen out samples failures} {
     foreach attempt $chosen {
         lappend report "" "# Attempt $attempt: [dict get $attempts $attempt name]" ""
         lappend report "Converged slave trip (cycle to cycle within $converge_pct %), first ramp after power-up from g2 at 0 V, user mode and power-up"
-        lappend report [format "%-19s %9s %9s %6s %9s %9s %9s %9s %9s %9s %9s %9s %9s %9s %9s %12s %9s %9s" point \
-            trip_pct trip_mv cycles first_pct master_mv first_mv delay_ns current bias_ua cal_mv start_mv user_pct diff_pct held_v powerup pm_deg cin_pct]
+        lappend report [format "%-19s %9s %9s %6s %9s %9s %9s %9s %9s %9s %9s %9s %9s %9s %9s %9s %12s %9s %9s" point \
+            trip_pct trip_mv cycles first_pct master_mv first_mv delay_ns current bias_ua cal_mv start_mv st-cal_mv user_pct diff_pct held_v powerup pm_deg cin_pct]
         set corner_trips {}
         set lines {}
         dict for {point values} $study::run_points {
@@ -308,7 +308,7 @@ proc study::report {chosen out samples failures} {
             }
             set row [format %-19s $point]
             foreach {name format} {trip_pct %9.3f trip_mv %9.2f cycles %6d first_pct %9.3f master_last_mv %9.2f first_mv %9.2f
-                                   delay_last_ns %9.2f current_ua %9.2f bias_ua %9.3f cal_start_mv %9.2f start_mv %9.2f user_trip_pct %9.3f
+                                   delay_last_ns %9.2f current_ua %9.2f bias_ua %9.3f cal_start_mv %9.2f start_mv %9.2f start_vs_cal_mv %9.2f user_trip_pct %9.3f
                                    user_difference_pct %9.3f held_last_v %9.4f} {
                 append row " " [cell $figures $name $format]
             }
