@@ -261,7 +261,8 @@ proc kuslope::sizing::bias_points {spec sizes} {
 }
 
 # Of the VGS devices that work at every point, the one whose current stays nearest
-# the target over the points; a smaller gate and resistor break a tie
+# the target over the points, with the resistor's temperature coefficients and without
+# them as ngspice runs it; a smaller gate and resistor break a tie
 proc kuslope::sizing::size_bias {spec} {
     set section [bias_spec $spec]
     comparator_spec $spec
@@ -292,7 +293,9 @@ proc kuslope::sizing::size_bias {spec} {
                 set figures [dict get $outcome figures]
                 set spread 0.0
                 dict for {name result} $figures {
-                    set spread [expr {max($spread, abs(log([dict get $result current_ua] / $target)))}]
+                    foreach key {current_ua flat_ua} {
+                        set spread [expr {max($spread, abs(log([dict get $result $key] / $target)))}]
+                    }
                 }
                 set area [expr {$units * $w * $l + [dict get $section resistor w] * $length}]
                 if {$best eq "" || $spread < [dict get $best spread] - 0.005 ||
