@@ -48,7 +48,7 @@ stabiliser {
 }
 
 bias {
-    vgs            {w 7 l 0.5 units 4}
+    vgs            {w 3 l 2 units 4}
     follower       {w 1 l 1}
     mirror         {w 1 l 2}
     output         {w 1 l 2 units 1}
@@ -56,5 +56,5 @@ bias {
     sense_down     {w 0.42 l 1}
     injector       {w 0.42 l 1}
     compensation   {w 5 l 5}
-    resistor       {model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 100.6}
+    resistor       {model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 113.4}
 }
