@@ -55,6 +55,6 @@ bias {
     sense_up       {w 0.42 l 16}
     sense_down     {w 0.42 l 1}
     injector       {w 0.42 l 1}
-    compensation   {w 5 l 5}
+    compensation   {w 10 l 10}
     resistor       {model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 113.4}
 }

@@ -43,7 +43,7 @@ namespace eval study {
         15 {file attempt15.spice loop held coarse 20 fine 40 zero_at 15 set 80 name "attempt 14 with the coarse level 2.5 % above VDD/2"}
         16 {file attempt16.spice loop held coarse 20 fine 40 zero_at 15 set 80 name "attempt 15 with a 6-unit master tail on a small zeroing level of its own"}
         17 {file attempt17.spice loop held coarse 20 fine 40 zero_at 15 set 80 name "attempt 16 with 14 by 14 um stored-gate MIMs"}
-        18 {file attempt18.spice loop held coarse 20 fine 40 zero_at 15 set 80 bias {vgs {w 3 l 2 units 4} resistor {l 113.4}} name "attempt 15 with a bias cell chosen for the simulated resistor too and the levels 2.80 % above VDD/2"}
+        18 {file attempt18.spice loop held coarse 20 fine 40 zero_at 15 set 80 bias {vgs {w 3 l 2 units 4} resistor {l 113.4} compensation {w 10 l 10}} name "attempt 15 with a bias cell chosen for the simulated resistor too and the levels 2.80 % above VDD/2"}
         design {file "" loop held phases long name "the design file's comparator block"}
     }
 

@@ -95,6 +95,6 @@ bias {
     sense_up      {w 0.42 l 16}
     sense_down    {w 0.42 l 1}
     injector      {w 0.42 l 1}
-    compensation  {w 5 l 5}
+    compensation  {w 10 l 10}
     resistor      {w 0.35 grid 0.1 l_max 1000}
 }

@@ -1,5 +1,6 @@
 * Attempt 18: attempt 15 with the bias cell's VGS device chosen for the simulated resistor
-* as well (4 units of 3/2 um on 113.4 um of res_xhigh_po_0p35), and every level 2.80 %
+* as well (4 units of 3/2 um on 113.4 um of res_xhigh_po_0p35, a 10/10 um MOS capacitor),
+* and every level 2.80 %
 * above VDD/2, the middle of attempt 15's converged trips with that bias.
 .subckt zeroed vdd vss in level coarse zc zf out nb g2 g2store
 * zeroing phases: zany = zc or zf
