@@ -931,7 +931,7 @@ proc kuslope::sizing::report_text {result} {
     }
     if {[dict exists $result bias]} {
         set bias [dict get $result bias]
-        lappend lines "" [format "bias: VGS/R, output current over the points within %.1f %% of the target (resistor with its temperature coefficient; flat_ua without it, as ngspice runs the kit's model)" [dict get $bias spread_pct]]
+        lappend lines "" [format "bias: VGS/R, output current over the points within %.1f %% of the target, the worse of current_ua (resistor with its temperature coefficients) and flat_ua (without them, as ngspice runs the kit's model)" [dict get $bias spread_pct]]
         dict for {name figures} [dict get $bias points] {
             lappend lines [format "  %-14s current_ua %.3f flat_ua %.3f supply_ua %.3f" $name \
                 [dict get $figures current_ua] [dict get $figures flat_ua] [dict get $figures supply_ua]]
