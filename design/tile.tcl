@@ -38,9 +38,9 @@ stabiliser {
     feedback       {w 0.42 l 0.15}
     decouple       {w 10 l 10}
     level_divider  {w 1.41 l 800}
-    level_offset_pct 2.50
+    level_offset_pct 2.80
     coarse_divider {w 0.35 l 200}
-    coarse_offset_pct 2.50
+    coarse_offset_pct 2.80
     zero_after_ns  15
     coarse_ns      20
     fine_ns        40
