@@ -117,26 +117,28 @@ capacitance shares are listed there.
 `make check-sizing` ends with `tclsh tool/kuslope.tcl check-comparator`, which runs the
 study on the design file's block (`-attempts design -samples 0`) and compares delay and
 current within 15 % and phase margin within 10 degrees at the seven locked corners. Each
-miss must be a `sizing:comparator:POINT:FIGURE` row on signoff/pending. The run on commit
-40ba2c3 gave:
+miss must be a `sizing:comparator:POINT:FIGURE` row on signoff/pending. The study's first-round
+ramp bench runs the design's block with the design's phases (20 and 40 ns from 15 ns after
+REF falls) and an ideal 0.5 uA bias. The run on commit 753d9ed gave:
 
 | corner | predicted delay, ns | study delay, ns | predicted current, uA | study current, uA | predicted margin, degrees | study margin, degrees |
 |---|---|---|---|---|---|---|
-| tt | 2.700 | 2.701 | 13.09 | 14.75 | 79.0 | 81.1 |
-| ss_cold_low | 2.694 | 3.476 | 12.35 | 12.58 | 74.9 | 77.0 |
-| ss_hot_low | 2.892 | 3.047 | 13.18 | 14.08 | 78.2 | 81.2 |
-| ff_hot_low | 2.858 | 2.481 | 15.36 | 17.87 | 79.5 | 80.8 |
-| ff_cold_high | 2.527 | 2.229 | 13.30 | 16.04 | 79.2 | 80.1 |
-| sf_cold_high | 2.746 | 2.854 | 12.67 | 14.59 | 80.1 | 83.5 |
-| fs_hot_low | 2.651 | 2.287 | 16.37 | 18.37 | 77.0 | 77.6 |
+| tt | 2.700 | 2.727 | 14.89 | 15.83 | 79.0 | 81.1 |
+| ss_cold_low | 2.694 | 3.195 | 14.15 | 13.97 | 74.9 | 76.8 |
+| ss_hot_low | 2.892 | 3.083 | 14.98 | 15.15 | 78.2 | 81.2 |
+| ff_hot_low | 2.858 | 2.523 | 17.16 | 18.82 | 79.5 | 80.8 |
+| ff_cold_high | 2.527 | 2.268 | 15.10 | 17.21 | 79.2 | 80.1 |
+| sf_cold_high | 2.746 | 2.869 | 14.47 | 15.58 | 80.1 | 83.5 |
+| fs_hot_low | 2.651 | 2.324 | 18.17 | 19.27 | 77.0 | 77.5 |
 
-Four figures miss and are on signoff/pending: the delay at ss_cold_low (-22.5 %), ff_hot_low
-(+15.2 %) and fs_hot_low (+15.9 %), and the current at ff_cold_high (-17.1 %).
+One figure misses and is on signoff/pending: the delay at ss_cold_low (-15.7 %). The rows
+for the delay at ff_hot_low and fs_hot_low and the current at ff_cold_high, which missed
+with the first round's phases, are met and have left the list.
 
 The delay model is fitted at tt and follows the study within 15 % at four corners. It puts
 ss_cold_low level with tt where the study is 0.8 ns slower, and makes ff_hot_low and
 fs_hot_low slower than tt where the study makes them faster. The current model has no crowbar current in the NOR
-and the inverters and is 2 to 17 % low. The input capacitance model gives 8.4 to 9.1 fF
+and the inverters and is 1 to 12 % low. The input capacitance model gives 8.4 to 9.1 fF
 against the study's 10.7 to 17.5 fF and misses the rise at 0.95 VDD, so its window figure
 (0.02 %) is far below the study's 0.06 to 0.19 %.
 

@@ -4,9 +4,9 @@ The master and slave comparators decide where every discharge ends. Each one is 
 current-mirror comparator whose offset is zeroed on a divider level before every
 discharge. This note replaces the comparator part of the plan (a preamplifier with
 diode loads, a starved inverter and a trip stabiliser with a replica and an amplifier).
-The sizing study in doc/studies/comparator.md ran that plan and twelve other attempts. The
-circuit below is its attempt 13, and its figures are that study's. A fresh review of
-attempt 8 (C10 to C17 in doc/design_review.rst) led to attempts 10 to 13.
+The sizing study in doc/studies/comparator.md ran that plan and twelve other attempts in its
+first round, and five more in its second round after the third review (Z1 to Z6). The
+circuit below is its attempt 18, and its figures are the second round's.
 
 ## Circuit
 
@@ -24,8 +24,8 @@ The offset is zeroed in two phases while the register is precharged.
 | phase | input gate g1 | stored gate g2 |
 |---|---|---|
 | compare | on the register through the split input switch | holds its charge on a 200 fF MIM |
-| coarse (zc), 10 ns | on the shared coarse level | o1 drives it through the feedback switch |
-| fine (zf), 20 ns | on the comparator's own zeroing level | o1 drives it through the feedback switch |
+| coarse (zc), 20 ns | on the shared coarse level | o1 drives it through the feedback switch |
+| fine (zf), 40 ns | on the comparator's own zeroing level | o1 drives it through the feedback switch |
 
 During both zeroing phases the comparator is a unity-gain follower from g1 to o1, and g2
 settles where the two halves balance. The whole chain's offset is stored, and the mirrors'
@@ -40,11 +40,17 @@ ss, -40 C, 1.62 V, where 0.42 um switches left g1 tens of mV off. The feedback s
 an nfet_01v8_lvt 0.42/0.15.
 
 Each comparator has its own zeroing level, a divider of two
-sky130_fd_pr__res_xhigh_po_1p41 of 780 and 820 um, which puts it 2.5 % above VDD/2.
-That offset centres the comparator's delay (2.2 to 3.5 ns, about 2.5 % of Tref), so
+sky130_fd_pr__res_xhigh_po_1p41 of 777.6 and 822.4 um, which puts it 2.8 % above VDD/2.
+That offset centres the comparator's delay over the points with the tile's bias cell, so
 that the trip lies on VDD/2. The resistors are large because the level sets the trip of
-its comparator after zeroing. The shared coarse level is two res_xhigh_po_0p35 of 200 um.
-Each level has 200 fF of MIM to VSS.
+its comparator after zeroing. The shared coarse level is two res_xhigh_po_0p35 of 194.4
+and 205.6 um, at the same offset, so that the fine phase moves the input gate by little
+more than the coarse level's mismatch. Each level has 200 fF of MIM to VSS.
+
+The tails are mirrored from NB, which the VGS/R bias cell of `size_bias` feeds (tr_bias,
+doc/sizing.md section "Bias"). In ngspice the cell gives 0.32 to 0.69 uA over the points
+instead of 0.5 uA, because the simulator holds the res_xhigh_po at its 25 C value, and the
+comparator's delay follows it.
 
 ## Ports
 
@@ -52,15 +58,24 @@ Each level has 200 fF of MIM to VSS.
 |---|---|---|
 | VDD, VSS | supply | |
 | VCAP_M, VCAP_S | in | master and slave register nodes |
-| ZC_M, ZF_M | in | master coarse and fine zeroing, 10 and 20 ns from 35 ns after REF falls |
-| ZC_S, ZF_S | in | slave zeroing, the same phases from 2 ns after SET_S rises, and from 35 ns after REF falls while CAL_S is high |
-| NB | in | 0.5 uA bias into the cell's diode |
+| ZC_M, ZF_M | in | master coarse and fine zeroing, 20 and 40 ns from 15 ns after REF falls |
+| ZC_S, ZF_S | in | slave zeroing, the same phases from 2 ns after SET_S rises, and from 15 ns after REF falls while CAL_S is high |
+| NB | in | bias current from tr_bias into the cell's diode, 0.5 uA at tt |
 | OUT_M, OUT_S | out | rise when the register falls through the trip |
 
+| timing | value |
+|---|---|
+| zeroing start after REF falls | 15 ns (`zero_after_ns`) |
+| coarse, fine phase | 20, 40 ns |
+| zeroing end to REF rising | 25 ns |
+| slave zeroing start after SET_S rises | 2 ns |
+| SET_S least width | 85 ns (`set_min_ns`, from `set_width`); the study ran 80 ns |
+
 The phases start from leading edges, so the timing does not depend on the length of REF
-low or SET_S. The slave's fine phase ends 8 ns before SET_S falls, and the input switch
-closes onto a register that is still precharged. The output is held low while zeroing,
-after the master flip-flop has taken its decision at the falling edge of REF.
+low or SET_S. When the zeroing ends, the input gate joins the register and pulls it down
+by charge sharing, so the precharge must outlast the zeroing. It does by 23 ns in REF
+cycles and by at least 23 ns with SET_S at its least width. The output is held low while
+zeroing, after the master flip-flop has taken its decision at the falling edge of REF.
 
 ## What the study shows
 
