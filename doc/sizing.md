@@ -135,8 +135,8 @@ One figure misses and is on signoff/pending: the delay at ss_cold_low (-15.7 %).
 for the delay at ff_hot_low and fs_hot_low and the current at ff_cold_high, which missed
 with the first round's phases, are met and have left the list.
 
-The delay model is fitted at tt and follows the study within 15 % at four corners. It puts
-ss_cold_low level with tt where the study is 0.8 ns slower, and makes ff_hot_low and
+The delay model is fitted at tt and follows the study within 15 % at six corners. It puts
+ss_cold_low level with tt where the study is 0.5 ns slower, and makes ff_hot_low and
 fs_hot_low slower than tt where the study makes them faster. The current model has no crowbar current in the NOR
 and the inverters and is 1 to 12 % low. The input capacitance model gives 8.4 to 9.1 fF
 against the study's 10.7 to 17.5 fF and misses the rise at 0.95 VDD, so its window figure
