@@ -162,22 +162,25 @@ within 6.8 mV of VDD. The study's cycles bench for attempt 13 at ss_cold_low (co
 ## Bias
 
 The comparator tails come from a VGS/R cell, sized by `size_bias` in `tool/bias.tcl`. An
-nfet_01v8_lvt (4 units of 7/0.5 um) holds its VGS across a res_xhigh_po_0p35 through an
+nfet_01v8_lvt (4 units of 3/2 um) holds its VGS across a res_xhigh_po_0p35 through an
 nfet_01v8 follower, a pfet_01v8_lvt mirror returns the resistor's current to the VGS device
 and copies it into the comparator's diode, and a startup sense pulls the mirror on while
-the follower's gate is low. A 5/5 um MOS capacitor on the VGS device's drain holds the
-loop's phase margin. The step chooses the VGS device among the candidates of the sizing
-input whose output stays nearest 0.5 uA over the comparator points, with the resistor
-length that gives 0.5 uA at tt (100.6 um). The prediction is I = VGS/R, iterated, with VGS
-from the tables and R from the kit's res_xhigh_po equations. A test compares it at tt with
-a hand calculation from the excerpt's numbers.
+the follower's gate is low. A 10/10 um MOS capacitor on the VGS device's drain holds the
+loop's phase margin at 77 to 81 degrees over the study's ten points
+(`tclsh doc/studies/bias_loop.tcl` on commit 94d2965). The prediction is I = VGS/R,
+iterated, with VGS from the tables and R from the kit's res_xhigh_po equations. A test
+compares it at tt with a hand calculation from the excerpt's numbers.
 
 ngspice does not apply the kit's temperature coefficients to the res_xhigh_po body, which
 is an `r=` expression, so in simulation the resistor keeps its 25 C value at every
 temperature. `size_bias` therefore predicts two currents: with the coefficients, as silicon
-would give (0.40 to 0.64 uA over the points), and without them, as every ngspice run of the
-project gives (0.32 to 0.68 uA). The hot points lose a quarter of their bias in
-simulation. The study and sign-off judge the simulated figure.
+would give, and without them, as every ngspice run of the project gives. It chooses the
+VGS device among the sizing input's candidates whose worse spread of the two is least,
+with the resistor length that gives 0.5 uA at tt (113.4 um). That gives 0.38 to 0.70 uA
+with the coefficients and 0.36 to 0.65 uA without them over the eight comparator points.
+The first choice, by the silicon figure alone (4 units of 7/0.5 um), gave 0.25 to 0.73 uA in
+the study's runs, and the hot points lost a third of their bias. The study and sign-off
+judge the simulated figure.
 
 ## Limits
 
