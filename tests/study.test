@@ -322,6 +322,10 @@ test study-7.2 {a pause in the movement before the last cycles is not taken for 
     dict get [kuslope::study::converge {1.0 0.5 0.49 0.2 0.1 0.1 0.1} 0.02] cycles
 } -result {6}
 
+test study-7.2.1 {a drift in steps below 0.02 % is not converged until it stays within 0.02 % of its end} -body {
+    dict get [kuslope::study::converge {0.0665 0.0671 0.0822 0.0998 0.1123 0.1165 0.1183 0.1191 0.1196 0.1198 0.1199 0.1199} 0.02] cycles
+} -result {5}
+
 test study-7.3 {one cycle, a garbled trip and a zero step fail} -body {
     list [catch {kuslope::study::converge {0.3} 0.02} a] $a \
         [catch {kuslope::study::converge {0.3 x 0.2} 0.02} b] $b \

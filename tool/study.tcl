@@ -263,27 +263,30 @@ proc kuslope::study::trips {name values} {
     return $count
 }
 
-# First cycle (counted from 1) that the trip reaches with a move of less than step from
-# the cycle before, every later move staying below step, and the trip there. A trip that
-# still moves by step or more on the last cycle has not converged within the count, and
-# gives no figure.
+# First cycle (counted from 1) whose trip lies within step of the cycle before it and of
+# every later cycle, and the trip there, so that a slow drift in small steps is not taken
+# for convergence. A trip that still moves by step or more on the last cycle has not
+# converged within the count, and gives no figure.
 proc kuslope::study::converge {values step} {
     set count [trips converge $values]
     number "the convergence step" $step
     if {!($step > 0)} {
         return -code error "study: the convergence step must be above 0, not $step"
     }
-    set cycle ""
-    for {set i [expr {$count - 1}]} {$i >= 1} {incr i -1} {
-        if {abs([lindex $values $i] - [lindex $values [expr {$i - 1}]]) >= $step} {
-            break
+    for {set k 1} {$k < $count} {incr k} {
+        set trip [lindex $values $k]
+        set within 1
+        foreach value [lrange $values [expr {$k - 1}] end] {
+            if {abs($value - $trip) >= $step} {
+                set within 0
+                break
+            }
         }
-        set cycle [expr {$i + 1}]
+        if {$within} {
+            return [dict create cycles [expr {$k + 1}] trip $trip]
+        }
     }
-    if {$cycle eq ""} {
-        return -code error "study: not converged: the trip still moves [format %.4g [expr {abs([lindex $values end] - [lindex $values end-1])}]] on cycle $count of $count"
-    }
-    return [dict create cycles $cycle trip [lindex $values [expr {$cycle - 1}]]]
+    return -code error "study: not converged: the trip still moves [format %.4g [expr {abs([lindex $values end] - [lindex $values end-1])}]] on cycle $count of $count"
 }
 
 # Cycles (counted from 1) until the trip stays within band of a reference through the

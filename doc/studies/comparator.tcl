@@ -499,18 +499,8 @@ proc study::cycles_figures {folder vdd attempt} {
         }
     }
 
-    # Converged slave trip, counted after the last gap
-    set trips [dict get $figures slave_pct]
-    set after [expr {[lsearch -exact -all $trips ""] eq "" ? 0 : [lindex [lsearch -exact -all $trips ""] end] + 1}]
-    if {[catch {kuslope::study::converge [lrange $trips $after end] $converge_pct} steady]} {
-        dict set figures steady_error $steady
-    } else {
-        dict set figures cycles [expr {[dict get $steady cycles] + $after}]
-        dict set figures trip_pct [dict get $steady trip]
-        set last [expr {[dict get $figures cycles] - 1}]
-        dict set figures trip_mv [lindex [dict get $figures slave_mv] $last]
-        dict set figures delay_last_ns [lindex [dict get $figures delay_ns] end]
-    }
+    set figures [steady_figures $figures]
+    dict set figures delay_last_ns [lindex [dict get $figures delay_ns] end]
     dict set figures master_last_mv [lindex [dict get $figures master_mv] end]
     dict set figures cal_start_mv [expr {($vdd - [kuslope::measure::value_at $times [dict get $waves v(vcap_s)] \
         [expr {200e-9 * $cycles - 100.5e-9}]]) * 1000.0}]
@@ -542,11 +532,33 @@ proc study::cycles_figures {folder vdd attempt} {
         dict set figures user_trip_pct [dict get $trip trip_pct]
         dict set figures start_mv [expr {($vdd - $start) * 1000.0}]
         dict set figures start_vs_cal_mv [expr {[dict get $figures start_mv] - [dict get $figures cal_start_mv]}]
-        if {[dict exists $figures trip_pct]} {
-            set check [kuslope::study::user_mode $vdd $start [dict get $trip trip_pct] [dict get $figures trip_pct] \
-                $start_limit_mv $difference_limit_pct]
-            dict set figures user_difference_pct [dict get $check difference_pct]
-        }
+    }
+    return [steady_figures $figures]
+}
+
+# Converged slave trip from the trips of every cycle, counted after the last gap, and the
+# user operation's trip against it. The study's report takes it again from the kept lists.
+proc study::steady_figures {figures} {
+    variable converge_pct
+    variable start_limit_mv
+    variable difference_limit_pct
+    foreach name {steady_error cycles trip_pct trip_mv user_difference_pct} {
+        dict unset figures $name
+    }
+    set trips [dict get $figures slave_pct]
+    set gaps [lsearch -exact -all $trips ""]
+    set after [expr {$gaps eq "" ? 0 : [lindex $gaps end] + 1}]
+    if {[catch {kuslope::study::converge [lrange $trips $after end] $converge_pct} steady]} {
+        dict set figures steady_error $steady
+        return $figures
+    }
+    dict set figures cycles [expr {[dict get $steady cycles] + $after}]
+    dict set figures trip_pct [dict get $steady trip]
+    dict set figures trip_mv [lindex [dict get $figures slave_mv] [expr {[dict get $figures cycles] - 1}]]
+    if {[dict exists $figures user_trip_pct]} {
+        set check [kuslope::study::user_mode 1.0 1.0 [dict get $figures user_trip_pct] [dict get $figures trip_pct] \
+            $start_limit_mv $difference_limit_pct]
+        dict set figures user_difference_pct [dict get $check difference_pct]
     }
     return $figures
 }

@@ -48,6 +48,9 @@ proc study::figures_of {folder} {
     if {[catch {dict size $text}]} {
         return [dict create error "$path holds no dict"]
     }
+    if {[dict exists $text slave_pct]} {
+        return [steady_figures $text]
+    }
     return $text
 }
 
