@@ -163,3 +163,90 @@ and the tool the same (test area-1.0).
 The measurement procs (`converge`, `settle`, `user_mode`, `worst_trip` in `tool/study.tcl`,
 `cycles_figures` in the study script) are tested on behavioural stand-ins in
 `tests/study.test` and `tests/study_script.test`.
+
+### Attempts
+
+Attempt 13 was rerun first, as the first round left it. Attempts 14 to 17 each change one
+thing that the third review pointed at, and attempt 18 centres the result. No attempt meets
+every share.
+
+| attempt | change and reason | converged slave trip over the ten points, % | 3 sigma at tt, ss_cold_low, ff_cold_high, % | isolated against converged, % | current at ff_hot_high, uA | area, um2 |
+|---|---|---|---|---|---|---|
+| 13 | rerun with the bias cell | -0.74 to +0.89 | 0.71, 1.46, 0.56 | up to 0.21 | 18.8 | 10,048 |
+| 14 | phases of 20 and 40 ns from 15 ns after REF falls and SET_S of 80 ns, so that the coarse phase completes at ss_cold_low and the precharge outlasts the zeroing (Z1, Z6) | -0.49 to +1.30 | 0.74, 1.70, 0.56 | up to 0.08 | 19.5 | 10,048 |
+| 15 | the coarse level 2.5 % above VDD/2 like the fine levels, so that the fine phase moves the input gate less (Z2) | -0.51 to +1.25 | 0.74, 1.58, 0.57 | up to 0.07 | 19.5 | 10,048 |
+| 16 | a master of 6 tail units on a small level of two res_xhigh_po_0p35, because the master is held only to the trip row (Z4, Z5) | -0.51 to +1.24 | 0.80, 1.63, 0.59 | up to 0.06 | 18.1 | 6,389 |
+| 17 | stored-gate MIMs of 14 by 14 um, to halve the feedback switch's charge on the stored gate | -0.60 to +1.21 | 0.79, 2.07, 0.60 | up to 0.08 | 18.1 | 6,389 |
+| 18 | attempt 15 with the bias cell's VGS device chosen for the simulated resistor too, and every level 2.80 % above VDD/2, the middle of attempt 15's trips with that bias (Z3) | -0.77 to +0.71 | 0.74, 1.72, 0.57 | up to 0.06 | 21.6 | 10,048 |
+
+The slope shares are 0.50 % at a corner and 0.70 % at 3 sigma, the isolated zeroing is held
+to 0.1 %, and the plan's items are 19.0 uA and 4,500 um2. The area is the estimate of
+`tool/area.tcl`. The bias cell draws another 1.1 to 1.3 uA at ff_hot_high, which the plan
+counts in its bias item.
+
+## Attempt 18
+
+Attempt 18 is the circuit that tr_comp draws. Its trip, delay and current at the ten points
+(trip on the converged cycle, start and difference in the user operation):
+
+| point | trip, % | trip, mV | cycles | first ramp, % | master, mV | delay, ns | current, uA | bias, uA | write start above VDD, mV | against calibration start, mV | isolated against converged, % | power-up cycles from 0 V, -50 mV, +50 mV | phase margin, degrees |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.127 | 1.15 | 4 | -0.198 | 1.60 | 2.73 | 17.4 | 0.497 | 2.57 | 0.10 | -0.018 | 2/1/1 | 81.1 |
+| ss_cold_low | 0.330 | -2.67 | 5 | 0.545 | -2.01 | 3.20 | 15.6 | 0.497 | 0.75 | 0.65 | 0.011 | 2/1/1 | 76.9 |
+| ss_hot_low | 0.711 | -5.76 | 4 | 0.761 | -5.33 | 3.62 | 13.2 | 0.360 | 1.83 | 0.36 | 0.018 | 1/1/1 | 82.3 |
+| ff_hot_low | -0.120 | 0.97 | 4 | -0.224 | 1.51 | 2.67 | 19.0 | 0.449 | 3.01 | 0.05 | -0.042 | 2/1/1 | 81.1 |
+| ff_cold_high | -0.770 | 7.62 | 4 | -0.867 | 8.12 | 2.01 | 22.8 | 0.651 | 3.24 | 0.03 | -0.047 | 2/2/2 | 79.4 |
+| sf_cold_high | 0.112 | -1.11 | 5 | 0.067 | -0.52 | 2.96 | 16.5 | 0.457 | 2.12 | 0.16 | -0.009 | 1/1/1 | 83.7 |
+| fs_hot_low | -0.603 | 4.89 | 4 | -0.698 | 5.31 | 2.23 | 21.9 | 0.538 | 3.15 | 0.06 | -0.032 | 2/1/1 | 77.5 |
+| ff_hot_high | -0.047 | 0.46 | 4 | -0.153 | 1.11 | 2.68 | 21.6 | 0.461 | 3.99 | 0.03 | -0.063 | 2/2/2 | 80.7 |
+| ss_cold_low_rc_low | 0.025 | -0.20 | 4 | -0.316 | 0.55 | 2.80 | 20.5 | 0.685 | 1.68 | 0.36 | -0.056 | 3/3/3 | 71.5 |
+| ff_hot_low_rc_high | 0.416 | -3.37 | 4 | 0.525 | -2.93 | 3.32 | 15.2 | 0.317 | 2.27 | 0.11 | 0.025 | 2/2/2 | 84.3 |
+
+Over 40 samples the slave's converged trip has a sigma of 0.247 % at tt (0.74 % at 3 sigma),
+0.573 % at ss_cold_low (1.72 %) and 0.190 % at ff_cold_high (0.57 %). In user mode the
+sigmas are 0.232, 0.362 and 0.183 %. At ss_cold_low one sample (seed 7) converges to
+-27.1 mV, 3.34 %, in every attempt from 14 on, with its master at 1.1 mV and its stored gate
+at the level. Without it the sigma there is 0.322 %. Its first ramp is at -60.8 mV, beyond
+the 45 mV trip row, and the converged trips of all samples lie within 27.1 mV. The input
+capacitance share is 0.05 to 0.20 %.
+
+## What the second round showed
+
+- The bias cell moves the trip by about 0.16 % of slope per 10 % of bias. In ngspice the
+  res_xhigh_po keeps its 25 C value, so the first bias cell gave 0.25 to 0.73 uA over the
+  ten points, and the corner spread of attempts 13 to 17 follows it: ss_hot_low and
+  ff_hot_low_rc_high, the two points with the least bias, are the latest. A VGS device
+  chosen for both resistor models (attempt 18) narrows the bias to 0.32 to 0.69 uA and the
+  trips to -0.77 to +0.71 %, still 1.48 % wide against the 1.0 % that the corner share
+  allows.
+- Phases of 20 and 40 ns (attempt 14) settle every point in 2 to 5 REF cycles from g2 at 0 V,
+  and the first ramp after power-up trips at every point and in every sample at tt and
+  ff_cold_high. With 10 and 20 ns (attempt 13) the first ramp does not trip at two points and
+  in two to four samples, and its worst is -208 mV.
+- The isolated zeroing differs from the converged one by up to 0.21 % with attempt 13 and by
+  at most 0.08 % from attempt 14 on, so the level's memory is within its limit once the coarse
+  phase completes.
+- The write starts above VDD in every attempt from 14 on, by 0.75 to 4.0 mV, because the
+  precharge device's gate lifts the register as it turns off. The calibration discharge
+  starts the same way, and the two starts differ by at most 0.65 mV (ss_cold_low). With
+  attempt 13's 40 ns SET_S the write started 6.8 mV below VDD at ss_cold_low.
+- Mismatch at ss_cold_low stays at 1.6 to 2.1 % at 3 sigma in every attempt. The sample
+  that carries most of it is not nulled by the zeroing, whose loop ends at o1, so its
+  excess sits after o1 in the NOR and the inverters. The larger store (attempt 17) does not
+  help and slows the first zeroing, whose first ramp then misses in 11 to 24 of 40 samples.
+- The small master (attempt 16) saves 1.4 uA and 3,660 um2 and keeps the master within
+  13.6 mV over the samples. It is not carried into attempt 18, whose bias cell raises the
+  current at ff_hot_high by 3 uA. Both dividers of the slave's size are still 6,800 um2 as
+  the kit's generator draws them.
+
+## Not done in the second round
+
+- No attempt meets the corner share, the mismatch share at tt and ss_cold_low, the current
+  item or the area item. These stay on signoff/pending with attempt 18's figures.
+- The bias cell's resistor keeps its 25 C value in ngspice. Silicon would give 0.38 to
+  0.70 uA over the eight points by the kit's coefficients, and the study was not run that way.
+- The register is a MIM with the design's precharge device and an ideal sink. Its
+  parasitics beyond the MIM and the kickback into the extracted node come with the trip
+  bench on the drawn cell.
+- The study's netlists are not extracted, and the trip bench on tr_comp decides the delay
+  after extraction.
