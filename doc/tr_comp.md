@@ -79,21 +79,28 @@ zeroing, after the master flip-flop has taken its decision at the falling edge o
 
 ## What the study shows
 
-All figures below are from `tclsh doc/studies/comparator.tcl` (attempt 13). The trip is
-the register at the output's mid-rail crossing less VDD/2. Its slope equivalent,
--trip/(VDD/2), is what the slope row sees.
+All figures below are from `tclsh doc/studies/comparator_round2.tcl` (attempt 18, the run
+of doc/studies/comparator.md "Second round"), with the bias cell in the netlist, at the
+eight study points and the two crossings, on the trip that has converged over consecutive
+REF cycles. The trip is the register at the output's mid-rail crossing less VDD/2. Its
+slope equivalent, -trip/(VDD/2), is what the slope row sees.
 
-| share | limit | attempt 13 | status |
+| share or item | limit | attempt 18 | status |
 |---|---|---|---|
-| slave effective trip at a corner | 0.50 % | -0.48 % (ff_cold_high) to +0.38 % (ss_cold_low) | met |
-| slave trip over mismatch, 3 sigma, tt | 0.70 % | 0.47 % | met |
-| comparators, zeroing levels and coarse level | 13 uA | 12.6 (ss_cold_low) to 19.9 uA (ff_hot_high) | unmet at 7 of 8 points |
-| input capacitance over the slope window | 0.10 % | 0.06 to 0.19 % | unmet at 4 of 8 points |
-| zeroing loop phase margin | 60 degrees | 77 to 84 degrees | met |
+| slave effective trip at a point | 0.50 % | -0.77 % (ff_cold_high) to +0.71 % (ss_hot_low) | unmet at 3 of 10 points |
+| slave trip over mismatch, 3 sigma | 0.70 % | 0.74 % at tt, 1.72 % at ss_cold_low, 0.57 % at ff_cold_high | unmet at tt and ss_cold_low |
+| isolated zeroing against the converged trip | 0.10 % | at most 0.063 % | met |
+| convergence from g2 at 0 V, -50 mV, +50 mV | counted | 1 to 3 REF cycles to within 0.05 % | tr_pd's arming count must cover 3 |
+| comparators, levels and coarse level at ff_hot_high | 19.0 uA | 21.6 uA | unmet |
+| estimated area | 4,500 um2 | 10,048 um2 | unmet |
+| input capacitance over the slope window | 0.10 % | 0.05 to 0.20 % | unmet at 4 of 10 points |
+| zeroing loop phase margin | 60 degrees | 71.5 to 84.3 degrees | met |
 
-The trip is far inside the 45 mV trip row (at most 4.7 mV). The corner margin is thin:
-ff_cold_high and fs_hot_low lie within 0.04 % of the share. The slope row stays open on
-signoff/pending until the tile measures it.
+The trip is inside the 45 mV trip row once converged (at most 27.1 mV over the samples),
+but one sample's first ramp at ss_cold_low reaches -60.8 mV. The spread over the points
+follows the bias cell's current, which ngspice holds low at the hot points because it keeps
+the res_xhigh_po at its 25 C value. The slope row stays open on signoff/pending with these
+figures.
 
 ## Changes to the rest of the plan
 
@@ -101,9 +108,10 @@ signoff/pending until the tile measures it.
   zeroing loop takes the stabiliser's place, and its loop gain and phase margin are the
   ones that `size_stabiliser` predicts.
 - tr_pd makes ZC_M and ZF_M from the falling edge of REF, and tr_trim makes ZC_S and ZF_S
-  from the rising edge of SET_S or, with CAL_S high, from REF. The first two or three
-  master decisions after EN come before g2 has settled, and the reversal detector's arming
-  count must cover them.
+  from the rising edge of SET_S or, with CAL_S high, from REF. The trip settles within
+  0.05 % in at most 3 REF cycles from power-up, and the reversal detector's arming count
+  must cover them.
+- SET_S has a least width of 85 ns, so that the precharge outlasts the slave's zeroing.
 - The fault amp_output_open cuts the feedback wire from o1 to the feedback switch of both
   comparators in the layout generator. g2 then keeps whatever charge it has. The trip
   measurement fails when the output never rises, and the fault's must-fail is set with the

@@ -219,9 +219,9 @@ capacitance share is 0.05 to 0.20 %.
   chosen for both resistor models (attempt 18) narrows the bias to 0.32 to 0.69 uA and the
   trips to -0.77 to +0.71 %, still 1.48 % wide against the 1.0 % that the corner share
   allows.
-- Phases of 20 and 40 ns (attempt 14) settle every point in 2 to 5 REF cycles from g2 at 0 V,
-  and the first ramp after power-up trips at every point and in every sample at tt and
-  ff_cold_high. With 10 and 20 ns (attempt 13) the first ramp does not trip at two points and
+- Phases of 20 and 40 ns (attempt 14) settle every point in 3 to 5 REF cycles from g2 at 0 V,
+  and in attempts 14, 15, 16 and 18 the first ramp after power-up trips at every point and
+  in every sample at the three mismatch points. With 10 and 20 ns (attempt 13) the first ramp does not trip at two points and
   in two to four samples, and its worst is -208 mV.
 - The isolated zeroing differs from the converged one by up to 0.21 % with attempt 13 and by
   at most 0.08 % from attempt 14 on, so the level's memory is within its limit once the coarse
@@ -230,14 +230,14 @@ capacitance share is 0.05 to 0.20 %.
   precharge device's gate lifts the register as it turns off. The calibration discharge
   starts the same way, and the two starts differ by at most 0.65 mV (ss_cold_low). With
   attempt 13's 40 ns SET_S the write started 6.8 mV below VDD at ss_cold_low.
-- Mismatch at ss_cold_low stays at 1.6 to 2.1 % at 3 sigma in every attempt. The sample
-  that carries most of it is not nulled by the zeroing, whose loop ends at o1, so its
-  excess sits after o1 in the NOR and the inverters. The larger store (attempt 17) does not
+- Mismatch at ss_cold_low stays at 1.5 to 2.1 % at 3 sigma in every attempt. The sample
+  that carries most of it has its stored gate at the level, so its zeroing loop settled,
+  and the cause of its late trip was not found. The larger store (attempt 17) does not
   help and slows the first zeroing, whose first ramp then misses in 11 to 24 of 40 samples.
 - The small master (attempt 16) saves 1.4 uA and 3,660 um2 and keeps the master within
   13.6 mV over the samples. It is not carried into attempt 18, whose bias cell raises the
-  current at ff_hot_high by 3 uA. Both dividers of the slave's size are still 6,800 um2 as
-  the kit's generator draws them.
+  current at ff_hot_high by 3 uA. Its two dividers of 1.41 um res_xhigh_po are 6,800 um2
+  as the kit's generator draws them.
 
 ## Not done in the second round
 
