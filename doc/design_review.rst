@@ -238,8 +238,8 @@ A fresh review of the changed plan (doc/tr_comp.md with the netlist of attempt 8
      - At ss_cold_low the 0.42 um nlvt zeroing switches barely pass 0.82 V. g1 is still at 1.35 to 1.41 V after the 13 ns coarse phase and 0.88 to 0.97 V after the 7 ns fine phase, o1 stays at the rail, and the slave trip is +36 to +44 mV.
      - critical
      - Coarse switch 1.0 um and fine switch 2.0 um wide, phases of 10 and 20 ns (attempts 9 and 12). The first two or three master decisions after EN are taken before g2 has settled, which tr_pd's arming count must cover.
-     - Study at ss_cold_low: a trip of 0.38 %, with the zeroing level 4.7 mV above its divider's value from what the fine phase leaves (2.5 mV at tt). The review's convergence bench (g2 started at -50 and +50 mV, trip within 0.5 mV after one zeroing at every locked corner) comes with the trip bench (tr_comp).
-     - fixed in the circuit; convergence bench open
+     - Study, second round: the cycles bench counts REF cycles to convergence, and the power-up bench starts g2 at 0 V and 50 mV below and above its converged value. Attempt 18 settles within 0.05 % in 1 to 3 cycles at all ten points. The convergence bench on the extracted cell comes with the trip bench (tr_comp).
+     - covered in the study; the arming count is ``unbuilt:case:arming_count``
    * - C11
      - The split input switch's middle, held by the coarse divider, cannot sink the outer switch's 0.84 uA of leakage at fs_hot_low. The inner switch leaks 0.16 uA into g1 and the shared level, and the trip follows leakage and timing (+46 mV with a 42 ns fine phase).
      - critical
@@ -250,8 +250,8 @@ A fresh review of the changed plan (doc/tr_comp.md with the netlist of attempt 8
      - Both comparators zero on one pair of 368 kOhm levels. The slave's trip when it zeroes with the master (CAL_S high) differs from a zeroing 100 ns away (a user write) by 4.1 to 17.8 mV, up to 2.2 ns of stored time.
      - critical
      - Each comparator has its own zeroing level, and the coarse level is shared.
-     - ``tclsh doc/studies/comparator.tcl -attempts 13 -samples 0 -offset 30`` against the coincident run: the slave trip moves at most 0.006 % at seven points and 0.26 % (2.1 mV) at ss_cold_low through the shared coarse level. The full sweep of the SET_S phase against REF comes with the trip bench (tr_comp).
-     - open at ss_cold_low
+     - ``tclsh doc/studies/comparator.tcl -attempts 13 -samples 0 -offset 30`` against the coincident run: the slave trip moves at most 0.006 % at seven points and 0.26 % (2.1 mV) at ss_cold_low through the shared coarse level. In the second round the user operation zeroes the slave alone, 70 ns into a REF high, and its trip is within 0.063 % of the converged trip at all ten points (attempt 18). The full sweep of the SET_S phase against REF comes with the trip bench (tr_comp).
+     - one phase covered in the study; sweep open
    * - C13
      - The study netlist has one pair of zeroing phases for both comparators, so every master zeroing disturbs a slave hold: 25 mV per zeroing on the slave register, +9.2 ns of stored time at tt.
      - serious
@@ -261,9 +261,9 @@ A fresh review of the changed plan (doc/tr_comp.md with the netlist of attempt 8
    * - C14
      - Phases at the end of REF low and the end of SET_S need delays of 75 to 95 ns after REF falls and 15 to 35 ns after SET_S rises, which spread with the corner. A fine phase that ends after the precharge drops the slave register by 36 to 43 mV.
      - serious
-     - The phases start from leading edges: the master's 35 ns after REF falls, the slave's 2 ns after SET_S rises, each 10 ns coarse and 20 ns fine, so the slave's ends 8 ns before SET_S falls. The input switch closes onto a register that is still precharged.
-     - Phase generators in tr_pd and tr_trim at the seven corners, and a slave bench with a 40 ns SET_S at the slow corner (register within 0.5 mV of VDD at the write start).
-     - open
+     - The phases start from leading edges: the master's 15 ns after REF falls, the slave's 2 ns after SET_S rises, each 20 ns coarse and 40 ns fine. The precharge outlasts the zeroing by 23 ns in REF cycles, and SET_S has a least width of 85 ns (``set_width``), so the input switch closes onto a register that has time to recover.
+     - The study's user mode with an 80 ns SET_S at ten points: the write starts 0.75 to 4.0 mV above VDD, lifted by the precharge device's turn-off, and within 0.65 mV of the calibration discharge's start (attempt 18). Phase generators in tr_pd and tr_trim at the seven corners.
+     - fixed in the timing; generators open
    * - C15
      - With the zeroing feedback cut (amp_output_open), g2 from the operating point sits near 0 V and the comparator never trips, which fails only if a missing crossing is a failure. Started at VDD/2, the faulted trip is -23.9 mV at fs_hot_low and -24.5 mV at sf_cold_high and passes the 45 mV row.
      - serious
@@ -274,11 +274,63 @@ A fresh review of the changed plan (doc/tr_comp.md with the netlist of attempt 8
      - The block draws 12.2 to 18.2 uA at the locked corners against its 13 uA item, and the tile estimate becomes 37.1 of 40 uA.
      - moderate
      - Budget at the seven locked corners; the study figure is recorded as out of reach in the sizing input, and ``size_comparator`` keeps the 8-unit tail because fewer units move the corner trip.
-     - Study current at every point; the tile's supply_current row.
-     - 12.6 to 18.4 uA at the locked corners, over at 6 of 7
+     - Study current at every point with the bias cell; the tile's supply_current row.
+     - 13.2 to 22.8 uA over the ten points (attempt 18), 21.6 uA at ff_hot_high against the plan's 19.0 uA item (Z4)
    * - C17
      - The input capacitance's change over the slope window gives 0.15 % at tt and 0.11 % at ff_hot_low.
      - moderate
      - As C5.
      - As C5.
      - as C5
+
+Third review: the zeroed comparator
+-----------------------------------
+
+The third review of attempt 13 and a separate check with the project's unused decks and seeds found Z1 to Z6 (shared design review, "Third review: the zeroed comparator"). The comparator study's second round (``tclsh doc/studies/comparator_round2.tcl``, doc/studies/comparator.md "Second round") covers each of them with attempts 13 to 18 at the eight study points and the two crossings, with the bias cell in the netlist and 40 samples at tt, ss_cold_low and ff_cold_high. The figures in the state column are attempt 18's, the circuit that tr_comp draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25 7
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - state
+   * - Z1
+     - In user mode the slave's zeroing ends 8 ns before SET_S falls, and the input switch's closing pulls the register down, so the write starts 8.0 mV low at ss_cold_low.
+     - critical
+     - Phases of 20 and 40 ns and a least SET_S width from ``set_width``: the zeroing's end plus the precharge's recovery from the kick to 0.5 mV at the slowest point, 85 ns (``stabiliser set_min_ns``). The study runs 80 ns.
+     - Study user mode at every point (``start_mv``, ``start_vs_cal_mv``); ``set_width`` against the hand calculation (comparator-9.0) and against the study at ss_cold_low (doc/sizing.md, section "SET_S width"); study_script-4.0.
+     - the zeroing's kick is recovered; the register starts 0.75 to 4.0 mV above VDD from the precharge device's turn-off, within 0.65 mV of the calibration start. The tile's stored-time row decides
+   * - Z2
+     - The fine level remembers how often it is used: after one isolated zeroing the stored gate differs from the periodic one by 6.9 mV at ss_cold_low.
+     - serious
+     - Coarse phase long enough to complete, and the coarse level at the fine level's offset, so that the fine phase moves the input gate by little.
+     - Study user mode: the trip after one isolated zeroing against the converged trip at every point, and in the 40 samples at three points; study-7.7.
+     - met: at most 0.063 % against 0.1 % (0.21 % with attempt 13)
+   * - Z3
+     - The tile's bias moves about 10 % over the corners, and the trip with it.
+     - serious
+     - The VGS/R bias cell of ``size_bias`` in the study's netlist, with its resistor at the point's corner, and the levels centred with it (2.80 % above VDD/2). ``size_bias`` chooses the VGS device for the resistor with and without its temperature coefficients, because ngspice holds the res_xhigh_po at its 25 C value.
+     - Study bias current and trip at every point; bias-1.x tests (hand calculation of VGS/R); ``tclsh doc/studies/bias_loop.tcl`` for the cell's phase margin (77 to 81 degrees).
+     - unmet: the bias is 0.32 to 0.69 uA in ngspice and the trip -0.77 to +0.71 % against 0.50 %
+   * - Z4
+     - With 1.1 times the bias the block draws 21.1 uA at ff, 125 C, 1.98 V, and the tile reaches 40.0 of 40 uA.
+     - moderate
+     - A smaller master (attempt 16: 6 tail units on a small level) saves 1.4 uA; it is not in attempt 18.
+     - Study current at ff_hot_high with the bias cell.
+     - unmet: 21.6 uA against 19.0 uA (18.1 uA with attempt 16's master and the first bias cell)
+   * - Z5
+     - The two zeroing dividers are about 6,700 um2 as the kit's generator draws them.
+     - moderate
+     - The area estimate of ``tool/area.tcl`` for every attempt; the small master level of attempt 16 saves 3,660 um2.
+     - Study area estimate; area-1.0 (one divider against the hand calculation from the generator's numbers).
+     - unmet: 10,048 um2 against 4,500 um2 (6,389 um2 with attempt 16's master)
+   * - Z6
+     - At ss_cold_low the 10 ns coarse phase does not complete, the first ramp after power-up reaches 54 mV and the slave's 3 sigma stays at 1.6 % after six cycles.
+     - critical
+     - Phases of 20 and 40 ns from 15 ns after REF falls; figures taken after convergence, counted in REF cycles; Monte Carlo at three points.
+     - Study cycles, power-up and mismatch benches; study-7.0 to 7.5, study_script-4.x.
+     - partly: every point converges in 4 to 5 cycles; 3 sigma is 0.74 % at tt, 1.72 % at ss_cold_low and 0.57 % at ff_cold_high against 0.70 %, and one sample's first ramp at ss_cold_low reaches -60.8 mV

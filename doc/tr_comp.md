@@ -93,7 +93,7 @@ slope equivalent, -trip/(VDD/2), is what the slope row sees.
 | convergence from g2 at 0 V, -50 mV, +50 mV | counted | 1 to 3 REF cycles to within 0.05 % | tr_pd's arming count must cover 3 |
 | comparators, levels and coarse level at ff_hot_high | 19.0 uA | 21.6 uA | unmet |
 | estimated area | 4,500 um2 | 10,048 um2 | unmet |
-| input capacitance over the slope window | 0.10 % | 0.05 to 0.20 % | unmet at 4 of 10 points |
+| input capacitance over the slope window | 0.10 % | 0.05 to 0.20 % | unmet at 6 of 10 points |
 | zeroing loop phase margin | 60 degrees | 71.5 to 84.3 degrees | met |
 
 The trip is inside the 45 mV trip row once converged (at most 27.1 mV over the samples),
