@@ -61,12 +61,15 @@ start {
     pre_slave  {w 0.84 l 0.35}
 }
 
-# Comparators: the circuit of the sizing study's attempt 13 (doc/tr_comp.md). The steps
+# Comparators: the circuit of the sizing study's attempt 18 (doc/tr_comp.md). The steps
 # choose the tail, the output mirror ratio and the stored-gate MIM, and predict at the
-# study's points. after_ns is the time from the crossing to the precharge in the study's
-# ramp (20 ns of ramp past VDD/2 and 3 ns of hold). delay_fit scales the delay model to the
-# study run at tt. xhigh holds the kit's res_xhigh_po numbers (sheet per corner, width and
-# length loss, head, temperature coefficients) from its combined model files.
+# study's points. The zeroing starts zero_after_ns after REF falls (start_ns after SET_S
+# rises for the slave) with coarse_ns and fine_ns phases; set_width takes SET_S's least
+# width from them and write_start_mv. Both levels sit their offset above VDD/2. after_ns
+# is the time from the crossing to the precharge in the study's ramp (20 ns of ramp past
+# VDD/2 and 3 ns of hold). delay_fit scales the delay model to the study run at tt. xhigh
+# holds the kit's res_xhigh_po numbers (sheet per corner, width and length loss, head,
+# temperature coefficients) from its combined model files.
 comparator {
     bias_ua 0.5
     period_ns 200

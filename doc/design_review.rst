@@ -314,7 +314,7 @@ The third review of attempt 13 and a separate check with the project's unused de
      - The tile's bias moves about 10 % over the corners, and the trip with it.
      - serious
      - The VGS/R bias cell of ``size_bias`` in the study's netlist, with its resistor at the point's corner, and the levels centred with it (2.80 % above VDD/2). ``size_bias`` chooses the VGS device for the resistor with and without its temperature coefficients, because ngspice holds the res_xhigh_po at its 25 C value.
-     - Study bias current and trip at every point; bias-1.x tests (hand calculation of VGS/R); ``tclsh doc/studies/bias_loop.tcl`` for the cell's phase margin (77 to 81 degrees).
+     - Study bias current and trip at every point; bias-2.0 (VGS/R against the hand calculation); ``tclsh doc/studies/bias_loop.tcl`` for the cell's phase margin (77 to 81 degrees).
      - unmet: the bias is 0.32 to 0.69 uA in ngspice and the trip -0.77 to +0.71 % against 0.50 %
    * - Z4
      - With 1.1 times the bias the block draws 21.1 uA at ff, 125 C, 1.98 V, and the tile reaches 40.0 of 40 uA.
