@@ -132,7 +132,10 @@ count REF cycles to convergence, start from power-up, run the slave's user opera
 the tails from the tile's bias cell and sample mismatch at three points.
 `tclsh doc/studies/comparator_round2.tcl` runs them (about 100 minutes on eight cores) and
 writes `build/studies/round2/report.txt` and `figures.csv`. The figures below are from that
-run at commit 207c5b0.
+run at commit 207c5b0 for attempts 13 to 17 and at commit 5e0022b for attempt 18
+(`-attempts 18`), with the report taken again from the kept runs at commit 7dd5bbf
+(`-run 0`), whose convergence rule no longer takes a slow drift in small steps for
+convergence.
 
 ### Benches
 
