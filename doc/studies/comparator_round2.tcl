@@ -126,7 +126,7 @@ proc study::main2 {argv} {
     variable items
     variable current_point
     variable powerup_pct
-    set options [dict create -jobs 7 -attempts {13 14 15 16 17} -samples 40 -bias circuit -points [dict keys $points] \
+    set options [dict create -jobs 7 -attempts {13 14 15 16 17 18} -samples 40 -bias circuit -points [dict keys $points] \
         -mc $mc_points -extra {} -run 1 -out [file join $root build studies round2] -design [file join $root design tile.tcl]]
     foreach {name value} $argv {
         if {![dict exists $options $name]} {

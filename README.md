@@ -52,7 +52,7 @@ The tests end with a line `N passed, N failed, N skipped`. A failing test that i
 | `make design` | sizes the registers and the comparators and copies the result to `design/tile.tcl` |
 | `make check-sizing` | compares the predicted lock CTRL and master current with the regs bench at the seven locked corners (`GRID=1` for the 45-point grid), then the comparators' predicted delay, current and phase margin with the study |
 | `tclsh doc/studies/comparator.tcl` | the comparator sizing study: every recorded attempt at the eight study points, with 40 mismatch samples (about 10 minutes on six cores) |
-| `tclsh doc/studies/comparator_round2.tcl` | the study's second round: attempts 13 to 17 over consecutive REF cycles from power-up and in the slave's user mode, with the bias cell, at the eight points and two crossings, with 40 mismatch samples at three points (about 100 minutes on eight cores) |
+| `tclsh doc/studies/comparator_round2.tcl` | the study's second round: attempts 13 to 18 over consecutive REF cycles from power-up and in the slave's user mode, with the bias cell, at the eight points and two crossings, with 40 mismatch samples at three points (about 110 minutes on eight cores) |
 | `tclsh doc/studies/bias_loop.tcl` | the bias cell's loop gain and phase margin at the study's ten points, the loop broken at the follower's gate (about 1 minute) |
 | `bash doc/studies/step_attempts.sh [NAME ...]` | the attempts at tr_regs's turn-on step, each a clone in `build/attempts/NAME`, extracted at tt with 40 samples and at the seven locked corners (about 1.5 minutes an attempt on eight cores) |
 
