@@ -129,11 +129,10 @@ test area-2.1 {each element is named by its instance path} -body {
     lmap element [kuslope::area::read_netlist [area_test::case area_cells.spice] twice] {dict get $element name}
 } -result {XA.XM1 XA.XR1 XA.XC1 XB.XM1 XB.XR1 XB.XC1}
 
-test area-2.2 {m=2 on an instance counts it twice} -body {
+test area-2.2 {m=2 on an instance of a subckt fails, because ngspice can drop it} -body {
     set path [area_test::case area_cells.spice]
-    area_test::same [area_test::sums [kuslope::area::estimate [kuslope::area::read_netlist $path multiplied]]] \
-        [area_test::sums [kuslope::area::estimate [kuslope::area::read_netlist $path twice]]]
-} -result 1
+    kuslope::area::read_netlist $path multiplied
+} -returnCodes error -match glob -result {area: *area_cells.spice line 20: XU has m= on the subckt unit; repeat the instance instead}
 
 test area-2.3 {attempt 13 holds both comparators, their levels and the coarse level} -body {
     set estimate [kuslope::area::estimate [kuslope::area::read_netlist $area_test::attempt cmpblock]]

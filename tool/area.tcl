@@ -268,6 +268,12 @@ proc kuslope::area::expand {path subckts name prefix count stack} {
         if {![dict exists $subckts $model]} {
             return -code error "area: $where: $instance calls $model, which is no model and no subckt in $path"
         }
+        # ngspice can drop m= on a subckt instance, so the project repeats the instance instead
+        foreach key {m mult} {
+            if {[dict exists $params $key]} {
+                return -code error "area: $where: $instance has $key= on the subckt $model; repeat the instance instead"
+            }
+        }
         set ports [dict get $subckts $model ports]
         if {[llength $nodes] != [llength $ports]} {
             return -code error "area: $where: $instance has [llength $nodes] nodes where $model has [llength $ports] ports"

@@ -371,7 +371,8 @@ proc study::prepare {folder deck} {
     return $folder
 }
 
-proc study::run_all {folders jobs {command {ngspice -b deck.sp}} {log run.log}} {
+# A folder that commands names runs its own command line instead of ngspice
+proc study::run_all {folders jobs {log run.log} {commands {}}} {
     variable pending $folders
     variable running 0
     variable failures {}
@@ -379,7 +380,12 @@ proc study::run_all {folders jobs {command {ngspice -b deck.sp}} {log run.log}} 
     while {[llength $pending] > 0 || $running > 0} {
         while {$running < $jobs && [llength $pending] > 0} {
             set pending [lassign $pending folder]
-            set channel [open |[list env -C $folder {*}$command 2>@1] r]
+            if {[dict exists $commands $folder]} {
+                set command [dict get $commands $folder]
+            } else {
+                set command [list env -C $folder ngspice -b deck.sp]
+            }
+            set channel [open |[list {*}$command 2>@1] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list study::drain $channel $folder]
             incr running

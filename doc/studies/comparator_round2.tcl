@@ -57,44 +57,14 @@ proc study::figures_of {folder} {
 proc study::take_figures {entries jobs} {
     variable script
     variable attempts
-    set pool {}
+    set folders {}
+    set commands {}
     foreach {folder attempt vdd keep} $entries {
-        lappend pool [list $folder [list tclsh $script -figures [file normalize $folder] $attempt \
-            [dict get $attempts $attempt] $vdd $keep]]
+        lappend folders $folder
+        dict set commands $folder [list tclsh $script -figures [file normalize $folder] $attempt \
+            [dict get $attempts $attempt] $vdd $keep]
     }
-    run_commands $pool $jobs
-}
-
-proc study::run_commands {pool jobs} {
-    variable queue $pool
-    variable running 0
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $jobs && [llength $queue] > 0} {
-            set queue [lassign $queue entry]
-            lassign $entry folder command
-            set channel [open |[list {*}$command 2>@1] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list study::drain_command $channel $folder]
-            incr running
-        }
-        vwait study::running
-    }
-}
-
-proc study::drain_command {channel folder} {
-    variable running
-    variable outputs
-    append outputs($folder) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    set log [open [file join $folder figures.log] w]
-    puts -nonewline $log $outputs($folder)
-    close $log
-    unset outputs($folder)
-    incr running -1
+    run_all $folders $jobs figures.log $commands
 }
 
 # FORMATTING

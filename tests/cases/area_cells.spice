@@ -15,6 +15,7 @@ XA vdd vss in mid unit
 XB vdd vss mid out unit
 .ends
 
+* a planted m= on a subckt instance, which the estimate refuses
 .subckt multiplied vdd vss in out
 XU vdd vss in out unit m=2
 .ends
