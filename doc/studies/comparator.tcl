@@ -480,7 +480,7 @@ proc study::cycles_figures {folder vdd attempt} {
     }
     set waves [kuslope::measure::read_wrdata [file join $folder cycles.data] $names]
     set times [dict get $waves time]
-    set figures [dict create master_mv {} slave_mv {} slave_pct {} delay_ns {} held_v {} gaps {}]
+    set figures [dict create vdd $vdd master_mv {} slave_mv {} slave_pct {} delay_ns {} held_v {} gaps {}]
     lassign [phase_lengths $attempt] coarse fine
     for {set k 0} {$k < $cycles} {incr k} {
         set start [expr {100e-9 + 200e-9 * $k}]
@@ -562,9 +562,12 @@ proc study::steady_figures {figures} {
     dict set figures trip_pct [dict get $steady trip]
     dict set figures trip_mv [lindex [dict get $figures slave_mv] [expr {[dict get $figures cycles] - 1}]]
     if {[dict exists $figures user_trip_pct]} {
-        set check [kuslope::study::user_mode 1.0 1.0 [dict get $figures user_trip_pct] [dict get $figures trip_pct] \
-            $start_limit_mv $difference_limit_pct]
+        set vdd [dict get $figures vdd]
+        set check [kuslope::study::user_mode $vdd [expr {$vdd - [dict get $figures start_mv] / 1000.0}] \
+            [dict get $figures user_trip_pct] [dict get $figures trip_pct] $start_limit_mv $difference_limit_pct]
         dict set figures user_difference_pct [dict get $check difference_pct]
+        dict set figures start_met [dict get $check start_met]
+        dict set figures difference_met [dict get $check difference_met]
     }
     return $figures
 }

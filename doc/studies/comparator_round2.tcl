@@ -49,6 +49,14 @@ proc study::figures_of {folder} {
         return [dict create error "$path holds no dict"]
     }
     if {[dict exists $text slave_pct]} {
+        # runs kept from before the figures carried their supply take it from the point
+        if {![dict exists $text vdd]} {
+            set point [file tail $folder]
+            if {![dict exists $study::points $point]} {
+                set point [file tail [file dirname $folder]]
+            }
+            dict set text vdd [dict get $study::points $point vdd]
+        }
         return [steady_figures $text]
     }
     return $text
