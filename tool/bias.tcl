@@ -344,10 +344,6 @@ proc kuslope::bias::units {sizes name} {
     return $count
 }
 
-proc kuslope::bias::device_line {name drain gate source body kind sizes} {
-    format "%s %s %s %s %s %s w=%s l=%s" $name $drain $gate $source $body $kind [dict get $sizes w] [dict get $sizes l]
-}
-
 proc kuslope::bias::netlist {sizes} {
     variable kinds
     foreach name {vgs follower mirror output sense_up sense_down injector compensation resistor} {
@@ -358,20 +354,16 @@ proc kuslope::bias::netlist {sizes} {
     set wrapper [dict map {name kind} $kinds {dict get $kind wrapper}]
 
     set lines [list ".subckt bias vdd vss nb"]
-    for {set i 1} {$i <= [units $sizes vgs]} {incr i} {
-        lappend lines [device_line XVGS$i follow vgs vss vss [dict get $wrapper vgs] [dict get $sizes vgs]]
-    }
-    lappend lines [device_line XFOLLOW pgate follow vgs vss [dict get $wrapper follower] [dict get $sizes follower]]
+    lappend lines {*}[kuslope::comparator::units XVGS [units $sizes vgs] follow vgs vss vss [dict get $wrapper vgs] [dict get $sizes vgs]]
+    lappend lines [kuslope::comparator::device_line XFOLLOW pgate follow vgs vss [dict get $wrapper follower] [dict get $sizes follower]]
     lappend lines "XR vgs vss vss $model l=[dict get $resistor l]"
-    lappend lines [device_line XDIODE pgate pgate vdd vdd [dict get $wrapper mirror] [dict get $sizes mirror]]
-    lappend lines [device_line XRETURN follow pgate vdd vdd [dict get $wrapper mirror] [dict get $sizes mirror]]
-    for {set i 1} {$i <= [units $sizes output]} {incr i} {
-        lappend lines [device_line XOUT$i nb pgate vdd vdd [dict get $wrapper mirror] [dict get $sizes output]]
-    }
-    lappend lines [device_line XSENSEUP sense follow pgate vdd [dict get $wrapper sense_up] [dict get $sizes sense_up]]
-    lappend lines [device_line XSENSEDOWN sense follow vss vss [dict get $wrapper sense_down] [dict get $sizes sense_down]]
-    lappend lines [device_line XINJECT pgate sense vss vss [dict get $wrapper injector] [dict get $sizes injector]]
-    lappend lines [device_line XCOMPENSATION vss follow vss vss [dict get $wrapper compensation] [dict get $sizes compensation]]
+    lappend lines [kuslope::comparator::device_line XDIODE pgate pgate vdd vdd [dict get $wrapper mirror] [dict get $sizes mirror]]
+    lappend lines [kuslope::comparator::device_line XRETURN follow pgate vdd vdd [dict get $wrapper mirror] [dict get $sizes mirror]]
+    lappend lines {*}[kuslope::comparator::units XOUT [units $sizes output] nb pgate vdd vdd [dict get $wrapper mirror] [dict get $sizes output]]
+    lappend lines [kuslope::comparator::device_line XSENSEUP sense follow pgate vdd [dict get $wrapper sense_up] [dict get $sizes sense_up]]
+    lappend lines [kuslope::comparator::device_line XSENSEDOWN sense follow vss vss [dict get $wrapper sense_down] [dict get $sizes sense_down]]
+    lappend lines [kuslope::comparator::device_line XINJECT pgate sense vss vss [dict get $wrapper injector] [dict get $sizes injector]]
+    lappend lines [kuslope::comparator::device_line XCOMPENSATION vss follow vss vss [dict get $wrapper compensation] [dict get $sizes compensation]]
     lappend lines ".ends"
     return [join $lines \n]
 }
