@@ -45,7 +45,7 @@ views: $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)
 # LAYOUTS
 layouts: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl $(DESIGN) tool/design.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl $(DESIGN) tool/design.tcl
 	mkdir -p build/gds build/mag
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
