@@ -27,6 +27,11 @@ namespace eval xschem_test {
         PM   pfet_01v8    {VCAP_M PRE_MB VDD VDD}     pre_master
         PS   pfet_01v8    {VCAP_S PRE_SB VDD VDD}     pre_slave
     }
+
+    # Port order and directions of tr_comp, as the benches wire it
+    variable comparator_ports {
+        VDD inout VSS inout NB in VCAP_M in VCAP_S in ZC_M in ZF_M in ZC_S in ZF_S in OUT_M out OUT_S out
+    }
 }
 
 # HELPERS
@@ -209,6 +214,79 @@ proc xschem_test::distinct {} {
     return $design
 }
 
+# Netlist of an emitted cell as the Makefile makes it; a missing xschem fails the test
+proc xschem_test::netlist {folder cell} {
+    variable pdk
+    if {[auto_execok xschem] eq ""} {
+        error "xschem is not on PATH"
+    }
+    set home [file join $folder home]
+    file mkdir [file join $home .xschem]
+    set saved {}
+    foreach {name value} [list HOME $home PDK_ROOT [file dirname $pdk] PDK sky130A] {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        set ::env($name) $value
+    }
+    try {
+        exec xschem -n -s -q -x --rcfile [file join $pdk libs.tech xschem xschemrc] \
+            --tcl {set undo_type memory; set top_is_subckt 1} -o $folder -N $cell.spice \
+            [file join $folder $cell.sch] >& [file join $folder xschem.log]
+    } finally {
+        foreach name {HOME PDK_ROOT PDK} {
+            unset ::env($name)
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            }
+        }
+    }
+    slurp [file join $folder $cell.spice]
+}
+
+# A device list of cell_devices in the form of devices above
+proc xschem_test::comparator_lines {devices} {
+    variable comparator_ports
+    set lines [list ".subckt tr_comp [dict keys $comparator_ports]"]
+    foreach device $devices {
+        lassign $device name kind nets sizes
+        set w [expr {double([dict get $sizes w])}]
+        set l [expr {double([dict get $sizes l])}]
+        switch -glob -- $kind {
+            cap_* { lappend lines [list $name {*}$nets sky130_fd_pr__$kind W=$w L=$l MF=1.0 m=1.0] }
+            res_* { lappend lines [list $name {*}$nets sky130_fd_pr__$kind L=$l m=1.0] }
+            default { lappend lines [list $name {*}$nets sky130_fd_pr__$kind L=$l W=$w nf=1.0 m=1.0] }
+        }
+    }
+    return [lsort $lines]
+}
+
+proc xschem_test::difference {actual wanted} {
+    if {$actual eq $wanted} {
+        return same
+    }
+    list only_netlist [lmap line $actual {if {$line in $wanted} continue; set line}] \
+        only_expected [lmap line $wanted {if {$line in $actual} continue; set line}]
+}
+
+proc xschem_test::emit_comparator {design name} {
+    set folder [fresh $name]
+    kuslope::xschem::emit $design tr_comp $folder
+    return $folder
+}
+
+# Stands in for cell_devices while body runs
+proc xschem_test::with_devices {devices body} {
+    rename ::kuslope::comparator::cell_devices ::xschem_test::saved_cell_devices
+    proc ::kuslope::comparator::cell_devices {design} [list return $devices]
+    try {
+        uplevel 1 $body
+    } finally {
+        rename ::kuslope::comparator::cell_devices {}
+        rename ::xschem_test::saved_cell_devices ::kuslope::comparator::cell_devices
+    }
+}
+
 proc xschem_test::cli {args} {
     variable root
     set status 0
@@ -227,6 +305,11 @@ test xschem-0.0 {the loader and the emitter load} -body {
     }
     info commands ::kuslope::xschem::emit
 } -result ::kuslope::xschem::emit
+
+test xschem-0.1 {the comparator's device list loads} -body {
+    uplevel #0 [list source [file join $xschem_test::root tool comparator.tcl]]
+    info commands ::kuslope::comparator::cell_devices
+} -result ::kuslope::comparator::cell_devices
 
 # EMITTED VIEWS
 test xschem-1.0 {the default design gives the instances, nets and sizes of tr_regs} -body {
@@ -458,7 +541,7 @@ test xschem-4.6 {an unknown cell fails and writes nothing} -body {
     set folder [xschem_test::fresh unknown]
     list [catch {kuslope::xschem::emit [xschem_test::tile] tr_nothing $folder} message] $message \
         [xschem_test::leftovers $folder]
-} -result {1 {xschem: no schematic for cell 'tr_nothing' (known: tr_regs)} {}}
+} -result {1 {xschem: no schematic for cell 'tr_nothing' (known: tr_regs tr_comp)} {}}
 
 test xschem-4.7 {an output path that is a file fails and leaves no temporary file} -body {
     set folder [xschem_test::fresh blocked]
@@ -493,7 +576,7 @@ test xschem-5.5 {the command line stops on an unknown cell} -body {
     set folder [xschem_test::fresh cli_unknown]
     lassign [xschem_test::cli schematic tr_nothing -out $folder] status output
     list $status $output [glob -nocomplain -directory $folder */*]
-} -result {1 {kuslope: xschem: no schematic for cell 'tr_nothing' (known: tr_regs)} {}}
+} -result {1 {kuslope: xschem: no schematic for cell 'tr_nothing' (known: tr_regs tr_comp)} {}}
 
 # NETLIST
 # xschem itself is needed here; a missing xschem fails the test
@@ -566,6 +649,152 @@ test xschem-5.3 {a garbled dummy switch handed to the emitter fails and writes n
     set code [catch {kuslope::xschem::emit $design $folder} message]
     list $code [xschem_test::leftovers $folder]
 } -result {1 {}}
+
+# CELL tr_comp
+test xschem-7.0 {xschem netlists tr_comp into exactly the devices of cell_devices, in port order} -body {
+    set tile [xschem_test::tile]
+    set folder [xschem_test::emit_comparator $tile comparator_netlist]
+    set actual [xschem_test::devices [xschem_test::netlist $folder tr_comp]]
+    xschem_test::difference $actual [xschem_test::comparator_lines [kuslope::comparator::cell_devices $tile]]
+} -result same
+
+test xschem-7.1 {a device list with one net swapped differs from the netlist in that device only} -body {
+    set tile [xschem_test::tile]
+    set folder [xschem_test::emit_comparator $tile comparator_planted]
+    set actual [xschem_test::devices [xschem_test::netlist $folder tr_comp]]
+    set planted [lmap device [kuslope::comparator::cell_devices $tile] {
+        if {[lindex $device 0] eq "XM1_S"} {
+            lset device 2 {t_s g1_s d1_s VSS}
+        }
+        set device
+    }]
+    set result [xschem_test::difference $actual [xschem_test::comparator_lines $planted]]
+    list [lmap line [dict get $result only_netlist] {lrange $line 0 4}] \
+        [lmap line [dict get $result only_expected] {lrange $line 0 4}]
+} -result {{{XM1_S d1_s g1_s t_s VSS}} {{XM1_S t_s g1_s d1_s VSS}}}
+
+test xschem-7.2 {every device is drawn with its kit symbol on the nets of cell_devices} -body {
+    set tile [xschem_test::tile]
+    set folder [xschem_test::emit_comparator $tile comparator_trace]
+    set text [xschem_test::slurp [file join $folder tr_comp.sch]]
+    set nets [xschem_test::trace $text]
+    set instances [xschem_test::instances $text]
+    set misses {}
+    set devices [kuslope::comparator::cell_devices $tile]
+    foreach device $devices {
+        lassign $device name kind wanted
+        set instance [string range $name 1 end]
+        if {![dict exists $nets $instance]} {
+            lappend misses "$instance missing"
+            continue
+        }
+        if {[lindex [dict get $instances $instance] 0] ne "sky130_fd_pr/$kind.sym"} {
+            lappend misses "$instance is [lindex [dict get $instances $instance] 0]"
+        }
+        if {[dict get $nets $instance] ne $wanted} {
+            lappend misses "$instance on [dict get $nets $instance]"
+        }
+    }
+    if {[dict size $nets] != [llength $devices]} {
+        lappend misses "[dict size $nets] devices"
+    }
+    set misses
+} -result {}
+
+test xschem-7.3 {the largest ratio and tail wrap their rows without a short} -body {
+    set design [xschem_test::tile]
+    dict set design comparator ratio 8
+    dict set design comparator tail units 32
+    set folder [xschem_test::emit_comparator $design comparator_wide]
+    set nets [xschem_test::trace [xschem_test::slurp [file join $folder tr_comp.sch]]]
+    list [dict size $nets] [llength [kuslope::comparator::cell_devices $design]]
+} -result {160 160}
+
+test xschem-7.4 {the pins stand in the schematic and in the symbol in port order, with their directions} -body {
+    set folder [xschem_test::emit_comparator [xschem_test::tile] comparator_pins]
+    set schematic [xschem_test::slurp [file join $folder tr_comp.sch]]
+    set symbol [xschem_test::slurp [file join $folder tr_comp.sym]]
+    set kinds {ipin in opin out iopin inout}
+    set wanted [list {*}$xschem_test::comparator_ports]
+    set pins {}
+    foreach {line kind net} [regexp -all -inline -line \
+            {^C \{devices/(ipin|opin|iopin)\.sym\} .*lab=(\S+)\}$} $schematic] {
+        lappend pins $net [dict get $kinds $kind]
+    }
+    set boxes {}
+    foreach {line net direction} [regexp -all -inline -line {^B 5 .*\{name=(\S+) dir=(\S+)\}$} $symbol] {
+        lappend boxes $net $direction
+    }
+    list [expr {$pins eq $wanted}] [expr {$boxes eq $wanted}] \
+        [expr {[dict keys $wanted] eq $kuslope::comparator::ports}]
+} -result {1 1 1}
+
+test xschem-7.5 {every device takes the sizes that cell_devices gives it} -body {
+    set design [xschem_test::tile]
+    dict set design comparator pair {w 2.5 l 0.6}
+    dict set design stabiliser store {w 12 l 9}
+    set folder [xschem_test::emit_comparator $design comparator_sizes]
+    set actual [xschem_test::devices [xschem_test::netlist $folder tr_comp]]
+    list [xschem_test::difference $actual [xschem_test::comparator_lines [kuslope::comparator::cell_devices $design]]] \
+        [llength [lsearch -all -glob $actual {XM[12]_? * L=0.6 W=2.5 *}]] \
+        [llength [lsearch -all -glob $actual {XCZ_? * W=12.0 L=9.0 *}]]
+} -result {same 4 2}
+
+test xschem-7.6 {a missing comparator entry is named and nothing is written} -body {
+    set folder [xschem_test::fresh comparator_missing]
+    set design [xschem_test::tile]
+    dict unset design comparator pair
+    list [catch {kuslope::xschem::emit $design tr_comp $folder} message] $message \
+        [xschem_test::leftovers $folder]
+} -result {1 {xschem: comparator: the design has no comparator pair} {}}
+
+test xschem-7.7 {a missing stabiliser entry is named and nothing is written} -body {
+    set folder [xschem_test::fresh stabiliser_missing]
+    set design [xschem_test::tile]
+    dict unset design stabiliser decouple
+    list [catch {kuslope::xschem::emit $design tr_comp $folder} message] $message \
+        [xschem_test::leftovers $folder]
+} -result {1 {xschem: comparator: the design has no stabiliser decouple} {}}
+
+test xschem-7.8 {a resistor whose width is not its model's fails} -body {
+    set folder [xschem_test::fresh comparator_width]
+    xschem_test::with_devices {{XR1 res_xhigh_po_1p41 {VDD level_m VSS} {w 0.35 l 100}}} {
+        list [catch {kuslope::xschem::emit [xschem_test::tile] tr_comp $folder} message] $message \
+            [xschem_test::leftovers $folder]
+    }
+} -result {1 {xschem: tr_comp device XR1 is 0.35 um wide, but res_xhigh_po_1p41 is 1.41 um} {}}
+
+foreach {number device reason} {
+    7.9  {XM1 nfet_01v8_hvt {d g s VSS} {w 1 l 1}} "XM1 is a nfet_01v8_hvt, which has no kit symbol here"
+    7.10 {XM1 nfet_01v8 {d g s} {w 1 l 1}}         "XM1 has 3 nets, not the 4 pins of nfet_01v8"
+    7.11 {XM1 nfet_01v8 {d g s VSS} {w 1e-1 l 1}}  "tr_comp device XM1 w is '1e-1', not a plain positive decimal"
+    7.12 {M1 nfet_01v8 {d g s VSS} {w 1 l 1}}      "tr_comp device 'M1' does not begin with X"
+} {
+    test xschem-$number "a device list that the kit cannot take fails: $reason" -body {
+        set folder [xschem_test::fresh comparator_$number]
+        xschem_test::with_devices [list $device] {
+            list [catch {kuslope::xschem::emit [xschem_test::tile] tr_comp $folder} message] \
+                [string match "xschem: *$reason" $message] [xschem_test::leftovers $folder]
+        }
+    } -result {1 1 {}}
+}
+
+test xschem-7.13 {the command line writes both views of tr_comp with the generated note} -body {
+    set folder [xschem_test::fresh comparator_cli]
+    lassign [xschem_test::cli schematic tr_comp -out $folder] status output
+    list $status [lmap name {tr_comp.sch tr_comp.sym} {
+        regexp -line {^T \{Generated by tool/kuslope.tcl from design/tile.tcl. Do not edit} \
+            [xschem_test::slurp [file join $folder xschem $name]]
+    }] [lsort [glob -nocomplain -tails -directory [file join $folder xschem] *]]
+} -result {0 {1 1} {tr_comp.sch tr_comp.sym}}
+
+test xschem-7.14 {two runs give the same bytes} -body {
+    set first [xschem_test::emit_comparator [xschem_test::tile] comparator_first]
+    set second [xschem_test::emit_comparator [xschem_test::tile] comparator_second]
+    lmap name {tr_comp.sch tr_comp.sym} {
+        expr {[xschem_test::slurp [file join $first $name]] eq [xschem_test::slurp [file join $second $name]]}
+    }
+} -result {1 1}
 
 cleanupTests
 namespace delete xschem_test

@@ -152,6 +152,132 @@ proc kuslope::comparator::netlist {design} {
     return [join $lines \n]
 }
 
+# CELL tr_comp
+# The drawn cell's devices, for the schematic emitter and the layout generator alike.
+# Each entry is {name kind nets sizes}: kind is a kit device without its
+# sky130_fd_pr__ prefix, nets follow the kit's pin order (d g s b for a MOSFET,
+# top bottom body for a resistor, top bottom for a MIM), sizes is {w l} in um.
+
+namespace eval kuslope::comparator {
+    variable ports {VDD VSS NB VCAP_M VCAP_S ZC_M ZF_M ZC_S ZF_S OUT_M OUT_S}
+
+    # Fixed logic sizes of the NOR and the output inverters
+    variable logic {w 0.42 l 0.15}
+    variable logic_p {w 0.84 l 0.15}
+    variable nor_lvt {w 0.84 l 0.35}
+}
+
+# One comparator; side is m or s, and every inner net and name carries it
+proc kuslope::comparator::half_devices {design side} {
+    variable logic
+    variable logic_p
+    variable nor_lvt
+    set pair [size $design comparator pair]
+    set load [size $design comparator load]
+    set sink [size $design comparator sink]
+    set input [size $design comparator input]
+    set hold [size $design comparator hold]
+    set coarse_switch [size $design comparator coarse_switch]
+    set fine_switch [size $design comparator fine_switch]
+    set tail [size $design comparator tail]
+    set feedback [size $design stabiliser feedback]
+    set store [size $design stabiliser store]
+    set ratio [dict get $design comparator ratio]
+    set S [string toupper $side]
+    set vcap VCAP_$S
+    set zc ZC_$S
+    set zf ZF_$S
+    set out OUT_$S
+    foreach net {zp1 zn zany mid g1 g2 d1 d2 d5 t o1 o2 p1 o3 level} {
+        set $net ${net}_$side
+    }
+    set nfet nfet_01v8
+    set pfet pfet_01v8
+    set nlvt nfet_01v8_lvt
+    set plvt pfet_01v8_lvt
+
+    set devices {}
+    foreach {name kind nets sizes} [list \
+        XO1 $pfet [list $zp1 $zc VDD VDD] $logic \
+        XO2 $pfet [list $zn $zf $zp1 VDD] $logic \
+        XO3 $nfet [list $zn $zc VSS VSS] $logic \
+        XO4 $nfet [list $zn $zf VSS VSS] $logic \
+        XO5 $pfet [list $zany $zn VDD VDD] $logic \
+        XO6 $nfet [list $zany $zn VSS VSS] $logic \
+        XTI1 $plvt [list $vcap $zany $mid VDD] $input \
+        XTI2 $plvt [list $mid $zany $g1 VDD] $input \
+        XTM $nfet [list $mid $zany VSS VSS] $hold \
+        XZC $nlvt [list COARSE $zc $g1 VSS] $coarse_switch \
+        XZF $nlvt [list $level $zf $g1 VSS] $fine_switch \
+        XM1 $nlvt [list $d1 $g1 $t VSS] $pair \
+        XM2 $nlvt [list $d2 $g2 $t VSS] $pair \
+        XM3 $plvt [list $d1 $d1 VDD VDD] $load \
+        XM4 $plvt [list $d2 $d2 VDD VDD] $load \
+        XM5 $plvt [list $d5 $d2 VDD VDD] $load \
+    ] {
+        lappend devices [list ${name}_$S $kind $nets $sizes]
+    }
+    for {set i 1} {$i <= $ratio} {incr i} {
+        lappend devices [list XM6_${i}_$S $plvt [list $o1 $d1 VDD VDD] $load]
+    }
+    lappend devices [list XM7_$S $nlvt [list $d5 $d5 VSS VSS] $sink]
+    for {set i 1} {$i <= $ratio} {incr i} {
+        lappend devices [list XM8_${i}_$S $nlvt [list $o1 $d5 VSS VSS] $sink]
+    }
+    for {set i 1} {$i <= [dict get $tail units]} {incr i} {
+        lappend devices [list XT${i}_$S $nfet [list $t NB VSS VSS] [dict remove $tail units]]
+    }
+    foreach {name kind nets sizes} [list \
+        XF $nlvt [list $o1 $zany $g2 VSS] $feedback \
+        XCZ cap_mim_m3_1 [list $g2 VSS] $store \
+        XN1A $nlvt [list $o2 $o1 VSS VSS] $logic \
+        XN1B $nfet [list $o2 $zany VSS VSS] $logic \
+        XP1A $pfet [list $p1 $zany VDD VDD] $logic_p \
+        XP1B $plvt [list $o2 $o1 $p1 VDD] $nor_lvt \
+        XI2P $pfet [list $o3 $o2 VDD VDD] $logic_p \
+        XI2N $nfet [list $o3 $o2 VSS VSS] $logic \
+        XI3P $pfet [list $out $o3 VDD VDD] $logic_p \
+        XI3N $nfet [list $out $o3 VSS VSS] $logic \
+    ] {
+        lappend devices [list ${name}_$S $kind $nets $sizes]
+    }
+    return $devices
+}
+
+# Zeroing levels and the bias diode: each comparator's fine divider with its MIM, and the
+# shared coarse divider with its MIM
+proc kuslope::comparator::level_devices {design} {
+    set tail [size $design comparator tail]
+    set decouple [size $design stabiliser decouple]
+    set level_divider [size $design stabiliser level_divider]
+    set coarse_divider [size $design stabiliser coarse_divider]
+    set fine [string map {sky130_fd_pr__ {}} [divider_model [dict get $level_divider w]]]
+    set rough [string map {sky130_fd_pr__ {}} [divider_model [dict get $coarse_divider w]]]
+    lassign [level_halves $level_divider [dict get $design stabiliser level_offset_pct]] top bottom
+    lassign [level_halves $coarse_divider [dict get $design stabiliser coarse_offset_pct]] coarse_top coarse_bottom
+    set wf [dict get $level_divider w]
+    set wc [dict get $coarse_divider w]
+
+    set devices [list [list XB nfet_01v8 {NB NB VSS VSS} [dict remove $tail units]]]
+    foreach side {m s} {
+        set S [string toupper $side]
+        lappend devices \
+            [list XR1_$S $fine [list VDD level_$side VSS] [list w $wf l $top]] \
+            [list XR2_$S $fine [list level_$side VSS VSS] [list w $wf l $bottom]] \
+            [list XCL_$S cap_mim_m3_1 [list level_$side VSS] $decouple]
+    }
+    lappend devices \
+        [list XR3 $rough {VDD COARSE VSS} [list w $wc l $coarse_top]] \
+        [list XR4 $rough {COARSE VSS VSS} [list w $wc l $coarse_bottom]] \
+        [list XCC cap_mim_m3_1 {COARSE VSS} $decouple]
+    return $devices
+}
+
+proc kuslope::comparator::cell_devices {design} {
+    check $design
+    concat [half_devices $design m] [half_devices $design s] [level_devices $design]
+}
+
 # SIZING OF THE COMPARATORS AND THEIR ZEROING LOOP
 # The circuit is the study's chosen one (doc/tr_comp.md); these steps choose its
 # tail, its stored-gate capacitor and its feedback switch, and predict its figures
