@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 DESIGN := design/tile.tcl
 TOOL := $(wildcard tool/*.tcl)
 
-CELLS := tr_regs
+CELLS := tr_regs tr_comp
 BENCHES := regs
 
 # The kit's files that the device tables come from
