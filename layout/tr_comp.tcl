@@ -805,6 +805,19 @@ proc tr_comp::draw {design} {
     marker m [dict get $master ring]
     marker s [dict get $slave ring]
     check_shapes
+
+    # The parts whose sum makes the outline, for the record
+    set parts {}
+    foreach {what box} [list "master ring" [dict get $master ring] "slave ring" [dict get $slave ring] \
+            "coarse divider" [list [lindex [dict get $geom XR3 box] 0] 0 [lindex [dict get $geom XR4 box] 2] \
+                [lindex [dict get $geom XR3 box] 3]] \
+            "fine dividers" [list [lindex [dict get $geom XR1_M box] 0] [lindex [dict get $geom XR1_M box] 1] \
+                [lindex [dict get $geom XR1_S box] 2] [tcl::mathfunc::max {*}[lmap name {XR1_M XR2_M XR2_S XR1_S} \
+                {lindex [dict get $geom $name box] 3}]]]] {
+        lassign $box a b c d
+        lappend parts [format "%s %.2f x %.2f at (%.2f, %.2f)" $what [expr {$c - $a}] [expr {$d - $b}] $a $b]
+    }
+    puts "tr_comp: [join $parts {, }]"
     select top cell
     return [box values]
 }

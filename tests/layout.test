@@ -1,7 +1,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 
-# layout/tr_regs.tcl run by Magic on broken and good designs. The generator takes its
+# layout/tr_regs.tcl and layout/tr_comp.tcl run by Magic on broken and good designs. A generator takes its
 # design from KUSLOPE_DESIGN and writes under KUSLOPE_BUILD, so nothing here touches build/.
 namespace eval layout_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -19,8 +19,8 @@ proc layout_test::fresh {name} {
     return $folder
 }
 
-# Run the generator on a design into a folder: {exit status, all it printed}
-proc layout_test::run {design out} {
+# Run a cell's generator on a design into a folder: {exit status, all it printed}
+proc layout_test::run {design out {cell tr_regs}} {
     variable root
     variable rc
     variable magic
@@ -28,7 +28,7 @@ proc layout_test::run {design out} {
     set ::env(KUSLOPE_DESIGN) $design
     set ::env(KUSLOPE_BUILD) $out
     set status 0
-    if {[catch {exec $magic -dnull -noconsole -rcfile $rc [file join $root layout tr_regs.tcl] \
+    if {[catch {exec $magic -dnull -noconsole -rcfile $rc [file join $root layout $cell.tcl] \
             </dev/null 2>@1} output options]} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
@@ -235,5 +235,107 @@ test layout-4.2 {with the dummy switches the master group still keeps the 8 um h
     }
     list $status $near
 } -result {0 {}}
+
+# tr_comp
+
+proc layout_test::comp {} {
+    variable root
+    variable comp
+    if {![info exists comp]} {
+        set out [fresh layout_comp]
+        lassign [run [file join $root design tile.tcl] $out tr_comp] status output
+        set comp [list $status $output $out]
+    }
+    return $comp
+}
+
+# The parts line of a run: what -> {w h x y}
+proc layout_test::parts {output} {
+    set parts [dict create]
+    foreach {- what w h x y} [regexp -all -inline {([a-z ]+) ([0-9.]+) x ([0-9.]+) at \(([0-9.]+), ([0-9.]+)\)} $output] {
+        dict set parts [string trim $what] [list $w $h $x $y]
+    }
+    return $parts
+}
+
+# Boxes on the boundary layer in a GDS, by the cell that holds them: cell -> {x1 y1 x2 y2}
+proc layout_test::markers {gds} {
+    set script {
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+index = layout.find_layer(235, 4)
+it = top.begin_shapes_rec(index) if index is not None else None
+while it is not None and not it.at_end():
+    box = it.shape().bbox().transformed(it.trans()).to_dtype(layout.dbu)
+    print(it.cell().name, box.left, box.bottom, box.right, box.top)
+    it.next()
+}
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set boxes [dict create]
+    foreach line [split [exec $python -c $script $gds] \n] {
+        lassign $line cell x1 y1 x2 y2
+        dict set boxes $cell [list $x1 $y1 $x2 $y2]
+    }
+    return $boxes
+}
+
+test layout-5.1 {a design without the comparator's pair stops the tr_comp generator, which names it, and writes nothing} -constraints magic -body {
+    variable root
+    set design [kuslope::design::read_text [file join $layout_test::root design tile.tcl]]
+    dict unset design comparator pair
+    set out [layout_test::fresh layout_comp_missing]
+    lassign [layout_test::run [makeFile $design design_comp_missing.tcl] $out tr_comp] status output
+    list $status [regexp {layout: comparator: the design has no comparator pair} $output] [layout_test::written $out]
+} -result {1 1 {}}
+
+test layout-5.2 {tr_comp draws a GDS and a .mag whose 11 ports follow the port list} -constraints magic -body {
+    lassign [layout_test::comp] status output out
+    set mag [layout_test::slurp [file join $out mag tr_comp.mag]]
+    list $status [expr {[file size [file join $out gds tr_comp.gds]] > 0}] [layout_test::port_order $mag]
+} -result {0 1 {VDD VSS NB VCAP_M VCAP_S ZC_M ZF_M ZC_S ZF_S OUT_M OUT_S}}
+
+test layout-5.3 {each comparator's marker covers its ring, every one of its MOSFETs and none of the other's} -constraints magic -body {
+    lassign [layout_test::comp] status output out
+    set parts [layout_test::parts $output]
+    set markers [layout_test::markers [file join $out gds tr_comp.gds]]
+    set boxes [layout_test::instances [layout_test::slurp [file join $out mag tr_comp.mag]]]
+    set wrong {}
+    foreach side {m s} ring {{master ring} {slave ring}} {
+        lassign [dict get $parts $ring] w h x y
+        lassign [dict get $markers tr_comp_mark_$side] x1 y1 x2 y2
+        if {abs($x1 - $x) > 0.01 || abs($y1 - $y) > 0.01 || abs($x2 - $x1 - $w) > 0.01 || abs($y2 - $y1 - $h) > 0.01} {
+            lappend wrong "marker $side"
+        }
+        dict for {inst box} $boxes {
+            if {![regexp {^X(O|TI|TM|Z|M|T|F|N|P|I)[0-9A-Z_]*_([MS])$} $inst -> - owner]} continue
+            lassign $box b1 b2 b3 b4
+            set inside [expr {$b1 >= $x1 && $b2 >= $y1 && $b3 <= $x2 && $b4 <= $y2}]
+            if {$inside != ([string tolower $owner] eq $side)} {
+                lappend wrong "$inst against $side"
+            }
+        }
+    }
+    list $status [dict size $boxes] $wrong
+} -result {0 90 {}}
+
+# Hand sum of the outline from the generator's rules: above the taller of the rings and the
+# coarse divider lie the bus clearance (1.0), seven bus pitches (0.8) and the VSS track's
+# extra 0.4, the clearance again and half a track (0.2), then the fine dividers
+test layout-5.4 {the printed area is the hand sum of the generator's parts} -constraints magic -body {
+    lassign [layout_test::comp] status output out
+    set parts [layout_test::parts $output]
+    regexp {spans \(0, 0\) to \(([0-9.]+), ([0-9.]+)\) um, ([0-9.]+) um2} $output -> xr yt printed
+    lassign [dict get $parts {master ring}] mw mh
+    lassign [dict get $parts {slave ring}] sw sh sx
+    lassign [dict get $parts {coarse divider}] cw ch cx
+    lassign [dict get $parts {fine dividers}] dw dh dx dy
+    set base [expr {max($mh, $sh, $ch) + 1.0 + 7 * 0.8 + 0.4 + 1.0 + 0.2}]
+    set width [expr {max($sx + $sw, $dx + $dw)}]
+    set height [expr {$base + $dh}]
+    list $status [expr {abs($dy - $base) < 0.01}] [expr {abs($width * $height - $printed) / $printed < 0.005}] \
+        [expr {$mw + 2.0 + $cw + 2.0 + $sw <= $width + 0.01}]
+} -result {0 1 1 1}
 
 cleanupTests
