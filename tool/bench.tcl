@@ -35,7 +35,32 @@ namespace eval kuslope::bench {
     # FIGURES THAT THE POST PRINTS
     variable figures {slope_master_pct slope_slave_pct ratio_pct ratio_trim_low_pct ratio_trim_high_pct
                       pause_ns step_mv ctrl_step_mv i_master_ua}
+
+    # COMPARATOR BENCHES, on the same REF period and phase edges
+    variable ramp_floor 0.4                ;# share of VDD where a register ramp stops
+    variable ramp_hold 3e-9
+    variable ramp_return 5e-9
+    variable level_lead 1e-9               ;# fine level read this far before a ramp
+    variable idle 2e-6                     ;# slave without zeroing in the zeroing bench
+    variable kick_mv 30                    ;# slave's stored gate pulled up in that idle
+    variable kick_after 200e-9             ;# after the slave's last fine phase
+    variable kick_length 100e-9
+    variable kick_wiring_ff 30             ;# stored gate's wiring beside its MIM
+    variable comparator_step 100e-12
+    variable comparator_max_step 200e-12       ;# against 50 ps, 0.14 mV on the extracted cell's trips at tt
+    variable converge_pct 0.02
+    variable comparator_cycles {trip 12 zeroing 12}
+    variable comparator_figures {
+        trip {trip_master_mv trip_slave_mv trip_mv delay_master_ns delay_slave_ns slave_pct
+              cycles_master cycles_slave current_ua bias_ua}
+        zeroing {slave_pct isolated_pct trip_mv kick_mv}
+    }
+
+    variable benches {regs trip zeroing}
 }
+
+source [file join $kuslope::bench::root tool comparator.tcl]
+source [file join $kuslope::bench::root tool bias.tcl]
 
 proc kuslope::bench::ns {seconds} {
     return [format %.4fn [expr {$seconds * 1e9}]]
@@ -246,12 +271,46 @@ proc kuslope::bench::schedule {tref} {
         waves [dict create pre_s $pre_s dis_s $dis_s trim $trim pre_m $pre_m dis_m $dis_m]]
 }
 
-# WRITE ONE DECK AND ITS EVENTS
+# DESIGN ENTRIES AND TEMPLATES
 
-proc kuslope::bench::emit {design name outdir} {
+proc kuslope::bench::numbers {design paths} {
+    foreach path $paths {
+        if {![dict exists $design {*}$path]} {
+            return -code error "bench: the design has no entry $path"
+        }
+        set value [dict get $design {*}$path]
+        if {![string is double -strict $value]} {
+            return -code error "bench: the design entry $path is '$value', not a number"
+        }
+    }
+}
+
+proc kuslope::bench::template {name} {
+    variable root
+    set path [file join $root benches $name.sp.in]
+    if {![file readable $path]} {
+        return -code error "bench: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [list $path $text]
+}
+
+proc kuslope::bench::fill {name values} {
+    lassign [template $name] path text
+    set deck [string map $values $text]
+    if {[regexp {@[A-Z_0-9]+@} $deck placeholder]} {
+        return -code error "bench: $path has a placeholder $placeholder that no value fills"
+    }
+    return $deck
+}
+
+# REGS DECK
+
+proc kuslope::bench::regs_deck {design name} {
     variable edge
     variable slave_edge
-    variable root
     variable figures
     variable step_time
     variable max_step
@@ -261,20 +320,8 @@ proc kuslope::bench::emit {design name outdir} {
     variable search_tolerance
     variable search_probes
     variable search_reach
-    if {$name ne "regs"} {
-        return -code error "bench: no bench $name; there is regs"
-    }
 
-    # Every value that the deck needs, before anything is written
-    foreach path {vdd tref_ns {regs ctrl_tt} {regs trim_offset}} {
-        if {![dict exists $design {*}$path]} {
-            return -code error "bench: the design has no entry $path"
-        }
-        set value [dict get $design {*}$path]
-        if {![string is double -strict $value]} {
-            return -code error "bench: the design entry $path is '$value', not a number"
-        }
-    }
+    numbers $design {vdd tref_ns {regs ctrl_tt} {regs trim_offset}}
     set tref [expr {[dict get $design tref_ns] * 1e-9}]
     set vdd [dict get $design vdd]
     set ctrl [dict get $design regs ctrl_tt]
@@ -290,14 +337,6 @@ proc kuslope::bench::emit {design name outdir} {
     if {$trim < 0 || $offset > 0} {
         return -code error "bench: the nominal TRIM_S of $trim V lies outside 0 to CTRL_S ($ctrl_low V) at the low end of the lock search"
     }
-
-    set template [file join $root benches regs.sp.in]
-    if {![file readable $template]} {
-        return -code error "bench: cannot read $template"
-    }
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
 
     set plan [schedule $tref]
     set waves [dict get $plan waves]
@@ -318,7 +357,7 @@ proc kuslope::bench::emit {design name outdir} {
     foreach {time level} [dict get $waves dis_s] {
         lappend dis_s [expr {$time + ($edge - $slave_edge) / 2.0}] $level
     }
-    set deck [string map [list \
+    set deck [fill regs [list \
         @NAME@ $name \
         @VDD@ $vdd \
         @CTRL@ $ctrl \
@@ -347,10 +386,7 @@ proc kuslope::bench::emit {design name outdir} {
         @TSTOP@ [ns [dict get $plan end]] \
         @TMAX@ [ns $max_step] \
         @DATA@ $data \
-    ] $text]
-    if {[regexp {@[A-Z_]+@} $deck placeholder]} {
-        return -code error "bench: $template has a placeholder $placeholder that no value fills"
-    }
+    ]]
 
     set events [list \
         bench $name \
@@ -363,6 +399,232 @@ proc kuslope::bench::emit {design name outdir} {
         starts [dict get $plan starts] \
         dumps [dict get $plan dumps] \
         switches [dict get $plan switches]]
+    return [list $deck $events]
+}
+
+# COMPARATOR SCHEDULE
+# The run starts at a REF fall, so that both comparators are zeroed once before the
+# first ramp, as in the comparator study. Cycle k has its zeroing from zero_after after
+# the REF fall that opens it and its ramp at the REF rise that follows.
+
+proc kuslope::bench::comparator_schedule {name tref zeroing cycles} {
+    variable period
+    variable idle
+    lassign $zeroing zero_after coarse fine
+    set rise [expr {$period - $tref}]
+
+    set ramps_m {}
+    set zeros_m {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend ramps_m [expr {$rise + $k * $period}]
+        lappend zeros_m [expr {$k * $period + $zero_after}]
+    }
+    set ramps_s $ramps_m
+    set zeros_s $zeros_m
+    set isolated ""
+
+    if {$name eq "zeroing"} {
+        # The slave rests without zeroing for at least the idle time, while the
+        # master runs on, then has one zeroing of its own and one ramp
+        set rested [expr {[lindex $zeros_s end] + $coarse + $fine + $idle}]
+        set k [expr {max($cycles, int(ceil(($rested - $zero_after) / $period - 1e-9)))}]
+        set isolated [expr {$rise + $k * $period}]
+        lappend zeros_s [expr {$k * $period + $zero_after}]
+        lappend ramps_s $isolated
+        for {set j $cycles} {$j <= $k} {incr j} {
+            lappend ramps_m [expr {$rise + $j * $period}]
+            lappend zeros_m [expr {$j * $period + $zero_after}]
+        }
+        set count [expr {$k + 1}]
+    } else {
+        set count $cycles
+    }
+
+    # The last REF cycle runs whole, with its zeroing, which the idle slave leaves out
+    lappend zeros_m [expr {$count * $period + $zero_after}]
+    if {$name eq "trip"} {
+        lappend zeros_s [lindex $zeros_m end]
+    }
+    set end [expr {$rise + $count * $period}]
+    return [dict create end $end isolated $isolated \
+        ramps [dict create master $ramps_m slave $ramps_s] \
+        zeros [dict create master $zeros_m slave $zeros_s]]
+}
+
+# Register ramps from VDD to the floor at (VDD/2)/Tref, held and returned to VDD
+proc kuslope::bench::ramps {starts ramp} {
+    variable ramp_floor
+    variable ramp_hold
+    variable ramp_return
+    set floor [format "{%g*vdd}" $ramp_floor]
+    set points [list 0 "{vdd}"]
+    foreach start $starts {
+        set bottom [expr {$start + $ramp}]
+        lappend points [ns $start] "{vdd}" [ns $bottom] $floor [ns [expr {$bottom + $ramp_hold}]] $floor \
+            [ns [expr {$bottom + $ramp_hold + $ramp_return}]] "{vdd}"
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $points]} {incr i 16} {
+        lappend lines [join [lrange $points $i [expr {$i + 15}]] " "]
+    }
+    return [join $lines "\n+ "]
+}
+
+proc kuslope::bench::phase {starts from length} {
+    set changes {}
+    foreach start $starts {
+        lappend changes [expr {$start + $from}] "{vdd}" [expr {$start + $from + $length}] 0
+    }
+    return [pwl 0 $changes]
+}
+
+# COMPARATOR DECKS
+
+proc kuslope::bench::comparator_deck {design name options} {
+    variable root
+    variable period
+    variable ramp_floor
+    variable ramp_hold
+    variable ramp_return
+    variable level_lead
+    variable comparator_step
+    variable comparator_max_step
+    variable comparator_cycles
+    variable comparator_figures
+    variable converge_pct
+
+    set cycles [dict get $comparator_cycles $name]
+    dict for {option value} $options {
+        if {$option ne "cycles"} {
+            return -code error "bench: $name has no option $option; there is cycles"
+        }
+        if {![string is integer -strict $value] || $value < 2} {
+            return -code error "bench: cycles is '$value', not a whole number from 2"
+        }
+        set cycles $value
+    }
+
+    # Every value that the deck needs, before anything is written
+    set zeroing {{stabiliser zero_after_ns} {stabiliser coarse_ns} {stabiliser fine_ns}}
+    numbers $design [list vdd tref_ns {*}$zeroing {stabiliser level_offset_pct}]
+    foreach path {{stabiliser level_divider} bias} {
+        if {![dict exists $design {*}$path]} {
+            return -code error "bench: the design has no entry $path"
+        }
+    }
+    set vdd [dict get $design vdd]
+    set tref [expr {[dict get $design tref_ns] * 1e-9}]
+    set times [lmap path $zeroing {expr {[dict get $design {*}$path] * 1e-9}}]
+    lassign $times zero_after coarse fine
+    if {!($tref > 0 && $tref < $period) || $zero_after < 0 || !($coarse > 0) || !($fine > 0)} {
+        return -code error "bench: Tref of [dict get $design tref_ns] ns and zeroing phases of\
+            [join [lmap path $zeroing {dict get $design {*}$path}] /] ns do not fit a REF period of [ns $period]s"
+    }
+    if {$zero_after + $coarse + $fine > $period - $tref} {
+        return -code error "bench: the zeroing ends [ns [expr {$zero_after + $coarse + $fine}]]s after REF falls,\
+            past the next REF rise at [ns [expr {$period - $tref}]]s"
+    }
+    set ramp [expr {(1.0 - $ramp_floor) * 2.0 * $tref}]
+    if {$ramp + $ramp_hold + $ramp_return > $period} {
+        return -code error "bench: a ramp of [ns $ramp]s with its hold and return outlasts the REF period"
+    }
+
+    # The fine level's divider value, where the zeroing bench starts both stored gates
+    kuslope::comparator::size $design stabiliser level_divider
+    lassign [kuslope::comparator::level_halves [dict get $design stabiliser level_divider] \
+        [dict get $design stabiliser level_offset_pct]] top bottom
+    set share [expr {$bottom / ($top + $bottom)}]
+    set g2 [expr {$name eq "trip" ? "0" : [format "{%.6f*vdd}" $share]}]
+
+    set bias [kuslope::bias::netlist [dict get $design bias]]
+    set path [file join $root doc studies comparator devices.spice]
+    if {[catch {open $path r} channel]} {
+        return -code error "bench: cannot read the device wrappers: $channel"
+    }
+    set devices [string trimright [read $channel]]
+    close $channel
+
+    set plan [comparator_schedule $name $tref $times $cycles]
+    set ramps [dict get $plan ramps]
+    set zeros [dict get $plan zeros]
+
+    # The zeroing bench pulls the idle slave's stored gate up by kick_mv, as leakage over a
+    # long idle would, so that its isolated zeroing must bring the gate back
+    set kick ""
+    set kick_wave "0 0"
+    if {$name eq "zeroing"} {
+        variable kick_mv
+        variable kick_after
+        variable kick_length
+        variable kick_wiring_ff
+        set store [kuslope::comparator::size $design stabiliser store]
+        set farads [expr {([kuslope::design::mim_fF [dict get $store w] [dict get $store l]] + $kick_wiring_ff) * 1e-15}]
+        set amps [expr {$kick_mv * 1e-3 * $farads / $kick_length}]
+        set start [expr {[lindex [dict get $zeros slave] $cycles-1] + $coarse + $fine + $kick_after}]
+        set kick [list $start $kick_length]
+        set kick_wave [pwl 0 [list $start [format %.6g $amps] [expr {$start + $kick_length}] 0]]
+    }
+    set data $name.data
+    set deck [fill $name [list \
+        @NAME@ $name \
+        @VDD@ $vdd \
+        @DEVICES@ $devices \
+        @BIAS@ $bias \
+        @VCAP_M@ [ramps [dict get $ramps master] $ramp] \
+        @VCAP_S@ [ramps [dict get $ramps slave] $ramp] \
+        @ZC_M@ [phase [dict get $zeros master] 0 $coarse] \
+        @ZF_M@ [phase [dict get $zeros master] $coarse $fine] \
+        @ZC_S@ [phase [dict get $zeros slave] 0 $coarse] \
+        @ZF_S@ [phase [dict get $zeros slave] $coarse $fine] \
+        @G2@ $g2 \
+        @KICK@ $kick_wave \
+        @TSTEP@ [ns $comparator_step] \
+        @TSTOP@ [ns [dict get $plan end]] \
+        @TMAX@ [ns $comparator_max_step] \
+        @DATA@ $data \
+    ]]
+
+    set end [dict get $plan end]
+    set events [list \
+        bench $name \
+        data $data \
+        tref [moments $tref] \
+        period [moments $period] \
+        figures [list {*}[dict get $comparator_figures $name]] \
+        cycles $cycles \
+        window [moments $ramp] \
+        level_lead [moments $level_lead] \
+        converge_pct $converge_pct \
+        ramps [dict map {side starts} $ramps {moments $starts}] \
+        zeroings [dict map {side starts} $zeros {moments $starts}] \
+        phases [moments [list $coarse $fine]] \
+        share [format %.6f $share]]
+    if {$name eq "trip"} {
+        lappend events current [moments [list [expr {$end - $period}] $end]]
+    } else {
+        lappend events isolated [moments [dict get $plan isolated]] kick [moments $kick]
+    }
+    return [list $deck $events]
+}
+
+# WRITE ONE DECK AND ITS EVENTS
+
+proc kuslope::bench::emit {design name outdir {options {}}} {
+    variable benches
+    if {$name ni $benches} {
+        return -code error "bench: no bench $name; there are [join [lrange $benches 0 end-1] {, }] and [lindex $benches end]"
+    }
+    if {[catch {dict size $options}]} {
+        return -code error "bench: the options '$options' are not a dict"
+    }
+    if {$name eq "regs"} {
+        if {[dict size $options]} {
+            return -code error "bench: regs takes no options"
+        }
+        lassign [regs_deck $design $name] deck events
+    } else {
+        lassign [comparator_deck $design $name $options] deck events
+    }
 
     # Both files or neither
     file mkdir $outdir

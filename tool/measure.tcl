@@ -1,5 +1,5 @@
 namespace eval kuslope::measure {
-    namespace export read_wrdata locate value_at cross slope step pause_error worst_magnitude average
+    namespace export read_wrdata read_events locate value_at cross slope step pause_error worst_magnitude average
 }
 
 # WAVEFORM FILES
@@ -62,6 +62,27 @@ proc kuslope::measure::read_wrdata {path wanted} {
         dict set result $name $column($position)
     }
     return $result
+}
+
+# Read the events file that tool/kuslope.tcl bench writes beside a deck: a Tcl dict
+# under comment lines, which must hold every key named
+proc kuslope::measure::read_events {path keys} {
+    if {![file readable $path]} {
+        return -code error "cannot read the events file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
+    if {[catch {dict size $text}]} {
+        return -code error "$path is not a Tcl dict"
+    }
+    foreach key $keys {
+        if {![dict exists $text $key]} {
+            return -code error "$path has no entry $key"
+        }
+    }
+    return $text
 }
 
 # INTERPOLATION

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval kuslope::study {
     namespace export ramp_trip mean_current loop_margin capacitance spread worst_of \
-        converge settle user_mode worst_trip
+        converge converge_after_gaps settle user_mode worst_trip
 
     variable pi [expr {acos(-1)}]
 }
@@ -287,6 +287,22 @@ proc kuslope::study::converge {values step} {
         }
     }
     return -code error "study: not converged: the trip still moves [format %.4g [expr {abs([lindex $values end] - [lindex $values end-1])}]] on cycle $count of $count"
+}
+
+# Convergence as above over the cycles after the last one without a trip, which
+# holds "" in values; the count still runs from the first cycle
+proc kuslope::study::converge_after_gaps {values step} {
+    if {[catch {llength $values} count] || $count == 0} {
+        return -code error "study: no trips to converge"
+    }
+    if {[lindex $values end] eq ""} {
+        return -code error "study: not converged: cycle $count of $count has no trip"
+    }
+    set gaps [lsearch -exact -all $values ""]
+    set after [expr {[llength $gaps] ? [lindex $gaps end] + 1 : 0}]
+    set steady [converge [lrange $values $after end] $step]
+    dict set steady cycles [expr {[dict get $steady cycles] + $after}]
+    return $steady
 }
 
 # Cycles (counted from 1) until the trip stays within band of a reference through the
