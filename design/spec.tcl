@@ -112,6 +112,8 @@ comparator {
     level_divider  {w 1.41 l 800}
     level_offset_pct 2.80
     coarse_offset_pct 2.80
+    # Delays and wiring of the drawn cell, which move both offsets and size the zeroing loop
+    extracted      tr_comp_extracted.tcl
     coarse_divider {w 0.35 l 200}
     xhigh          {sheet {typical 2000 low 1700 high 2300} width_loss 0.056 length_loss 0.0592 head 188.2
                     tc1 {-0.00147 -0.0000005} tc2 0.0000027 head_tc {-0.00043 -0.000013}}

@@ -34,13 +34,13 @@ comparator {
 }
 
 stabiliser {
-    store          {w 10 l 10}
+    store          {w 14 l 14}
     feedback       {w 0.42 l 0.15}
     decouple       {w 10 l 10}
     level_divider  {w 1.41 l 800}
-    level_offset_pct 2.80
+    level_offset_pct 9.97
     coarse_divider {w 0.35 l 200}
-    coarse_offset_pct 2.80
+    coarse_offset_pct 9.97
     zero_after_ns  15
     coarse_ns      20
     fine_ns        40

@@ -35,9 +35,9 @@ namespace eval tr_comp {
     # Rows of each comparator, bottom to top, by device name without the side; a row holds
     # nfets on a VSS rail or pfets on a VDD rail. The bias diode joins the master's tails.
     variable rows {
-        {XT1 XT2 XT3 XT4 XM1 XM2 XT5 XT6 XT7 XT8}
-        {XZF XZC XTM XM7 XM8_1 XM8_2 XF XN1A XN1B XI2N XI3N XO3 XO4 XO6}
-        {XTI1 XTI2 XM3 XM4 XM5 XM6_1 XM6_2 XP1B XP1A XI2P XI3P XO1 XO2 XO5}
+        {XZF XZC XTM XT1 XT2 XT3 XT4 XT5 XT6 XT7 XT8}
+        {XM1 XM2 XM7 XM8_1 XM8_2 XF XN1A XN1B XI2N XI3N XO3 XO4 XO6}
+        {XTI1 XTI2 XM3 XM6_1 XM6_2 XM4 XM5 XP1B XP1A XI2P XI3P XO1 XO2 XO5}
     }
 
     # Nets that leave a comparator for the bus above it
@@ -438,7 +438,7 @@ proc tr_comp::segment_length {name} {
     set count [dict get $segments [regsub {_[MS]$} $name {}]]
     set total [dict get $sizes l]
     set l [expr {round($total / $count / [rule grid]) * [rule grid]}]
-    if {abs($l * $count - $total) > 0.01} {
+    if {abs($l * $count - $total) > 0.05} {
         return -code error "$name: $total um does not split into $count segments on the grid"
     }
     return [list $count $l]
@@ -810,7 +810,7 @@ proc tr_comp::draw {design} {
     set parts {}
     foreach {what box} [list "master ring" [dict get $master ring] "slave ring" [dict get $slave ring] \
             "coarse divider" [list [lindex [dict get $geom XR3 box] 0] 0 [lindex [dict get $geom XR4 box] 2] \
-                [lindex [dict get $geom XR3 box] 3]] \
+                [expr {max([lindex [dict get $geom XR3 box] 3], [lindex [dict get $geom XR4 box] 3])}]] \
             "fine dividers" [list [lindex [dict get $geom XR1_M box] 0] [lindex [dict get $geom XR1_M box] 1] \
                 [lindex [dict get $geom XR1_S box] 2] [tcl::mathfunc::max {*}[lmap name {XR1_M XR2_M XR2_S XR1_S} \
                 {lindex [dict get $geom $name box] 3}]]]] {

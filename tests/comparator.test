@@ -373,7 +373,7 @@ test comparator-5.8 {the zeroed offset is the level divider's kit mismatch with 
 
 # STUDY NETLIST
 
-test comparator-6.0 {the design's block has both comparators, its tail units, its mirror ratio and a 1.41 um zeroing level 2.8 % above VDD/2 for each} -body {
+test comparator-6.0 {the design's block has both comparators, its tail units, its mirror ratio and a 1.41 um zeroing level at the design's offset for each} -body {
     set design [comparator_test::design]
     set lines [split [kuslope::comparator::netlist $design] \n]
     set first [lsearch $lines ".subckt zeroed *"]
@@ -382,8 +382,13 @@ test comparator-6.0 {the design's block has both comparators, its tail units, it
     list [llength [lsearch -all -regexp $lines {^XCM }]] [llength [lsearch -all -regexp $lines {^XCS }]] \
         [llength [lsearch -all -regexp $zeroed {^XT\d+ }]] [dict get $design comparator tail units] \
         [llength [lsearch -all -regexp $zeroed {^XM6_\d+ }]] [llength [lsearch -all -regexp $zeroed {^XM8_\d+ }]] \
-        [dict get $design comparator ratio] [llength [lsearch -all $level "* sky130_fd_pr__res_xhigh_po_1p41 l=777.6"]] \
-        [llength [lsearch -all $level "* sky130_fd_pr__res_xhigh_po_1p41 l=822.4"]]
+        [dict get $design comparator ratio] [llength [lsearch -all $level "* sky130_fd_pr__res_xhigh_po_1p41 l=$top"]] \
+        [llength [lsearch -all $level "* sky130_fd_pr__res_xhigh_po_1p41 l=$bottom"]]
+} -setup {
+    # Halves of 2 x 800 um by hand: 800 (1 - offset) above the level and 800 (1 + offset) below it
+    set offset [expr {[dict get [comparator_test::design] stabiliser level_offset_pct] / 100.0}]
+    set top [format %.1f [expr {800.0 * (1.0 - $offset)}]]
+    set bottom [format %.1f [expr {800.0 * (1.0 + $offset)}]]
 } -result {1 1 8 8 2 2 2 2 2}
 
 test comparator-6.1 {a level divider 1.0 um wide has no kit model} -body {

@@ -452,6 +452,20 @@ proc kuslope::sizing::comparator_nodes {section ratio} {
     dict create d1 $d1 d2 $d2 d5 $d5 o1 $o1 g1 $g1
 }
 
+# The same with the drawn cell's wiring on each node, from the extracted table where the
+# sizing input names one
+proc kuslope::sizing::drawn_nodes {section ratio} {
+    set nodes [comparator_nodes $section $ratio]
+    if {[dict exists $section extracted_table wiring_ff]} {
+        dict for {node wiring} [dict get $section extracted_table wiring_ff] {
+            if {[dict exists $nodes $node]} {
+                dict set nodes $node [expr {[dict get $nodes $node] + $wiring}]
+            }
+        }
+    }
+    return $nodes
+}
+
 # Input of the NOR at which its pull-down and its lvt pull-up carry equal current
 proc kuslope::sizing::nor_threshold {process temp vdd} {
     set low 0.0
@@ -673,7 +687,7 @@ proc kuslope::sizing::loop_point {spec sizes store feedback point} {
     dict with point {}
     set ratio [dict get $sizes ratio]
     set op [balance $section $sizes $process $temp $vdd]
-    set nodes [comparator_nodes $section $ratio]
+    set nodes [drawn_nodes $section $ratio]
     set capacitance [expr {([kuslope::design::mim_fF $store $store] + [dict get $nodes o1]) * 1e-15}]
     set transconductance [expr {$ratio * [dict get $op gm]}]
     set gain [expr {$transconductance / [dict get $op gds]}]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set kuslope_root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {design xschem bench tables tables_check comparator sizing bias check_sizing} {
+foreach module {design xschem bench tables tables_check comparator sizing bias check_sizing extracted} {
     set path [file join $kuslope_root tool $module.tcl]
     if {[file exists $path]} {
         source $path
@@ -16,7 +16,8 @@ proc kuslope::usage {} {
        tclsh tool/kuslope.tcl lookups \[-count N\] \[-tables DIR\]\n\
        tclsh tool/kuslope.tcl size \[-spec FILE\] \[-tables DIR\] \[-out FILE\] \[-report FILE\]\n\
        tclsh tool/kuslope.tcl check-sizing \[-grid 0|1\] \[-tables DIR\] \[-out DIR\] \[-signoff PROGRAM\]\n\
-       tclsh tool/kuslope.tcl check-comparator \[-tables DIR\] \[-spec FILE\] \[-design FILE\] \[-out DIR\] \[-jobs N\]"
+       tclsh tool/kuslope.tcl check-comparator \[-tables DIR\] \[-spec FILE\] \[-design FILE\] \[-out DIR\] \[-jobs N\]\n\
+       tclsh tool/kuslope.tcl comparator-table \[-design FILE\] \[-out FILE\] \[-signoff PROGRAM\]"
 }
 
 # Options after the step, each with a value, over the step's defaults
@@ -115,6 +116,30 @@ proc kuslope::main {argv} {
             if {$code} {
                 exit $code
             }
+        }
+        comparator-table {
+            set options [options [dict create -design [file join $kuslope_root design tile.tcl] \
+                -out [file join $kuslope_root design tr_comp_extracted.tcl] -signoff signoff] [lrange $argv 1 end]]
+            set design [kuslope::design::load [dict get $options -design]]
+            set config signoff/kuslope.toml
+            set corners [dict keys [kuslope::check_sizing::corners [file join $kuslope_root signoff kuslope.limits.toml]]]
+            set signoff [dict get $options -signoff]
+            cd $kuslope_root
+            exec $signoff extract $config tr_comp >@ stdout 2>@ stderr
+            set wiring [kuslope::extracted::node_wiring [file join $kuslope_root build extracted tr_comp.spice]]
+            foreach view {extracted schematic} {
+                set flags [expr {$view eq "schematic" ? "--schematic" : ""}]
+                puts "comparator-table: $signoff sim $config trip $flags --samples 0"
+                # signoff sim exits non-zero when a row is missed; the figures decide whether the runs worked
+                catch {exec $signoff sim $config trip {*}$flags --samples 0 2>@ stderr} printed
+                set figures($view) [kuslope::extracted::sim_figures $printed trip $corners]
+            }
+            set text [kuslope::extracted::table_text [dict get $design stabiliser level_offset_pct] \
+                $figures(schematic) $figures(extracted) $wiring $corners]
+            set channel [open [dict get $options -out] w]
+            puts -nonewline $channel $text
+            close $channel
+            puts "comparator-table: wrote [project_path [dict get $options -out]]"
         }
         excerpt {
             set options [options [dict create -from [file join $build tables] -out [file join $kuslope_root tests cases tables]] \

@@ -37,6 +37,8 @@ namespace eval kuslope::sizing {
     array set mims {}
 }
 
+source [file join $kuslope::sizing::root tool extracted.tcl]
+
 # SIZING INPUT
 
 # The sizing input reads like the design file: a Tcl dict with comment lines
@@ -128,8 +130,14 @@ proc kuslope::sizing::check_spec {spec} {
     return $spec
 }
 
+# The comparator's extracted table, where the input names one, is read from beside it
 proc kuslope::sizing::load_spec {path} {
-    check_spec [read_dict $path]
+    set spec [check_spec [read_dict $path]]
+    if {[dict exists $spec comparator extracted]} {
+        set table [file join [file dirname $path] [dict get $spec comparator extracted]]
+        dict set spec comparator extracted_table [kuslope::extracted::read_table $table]
+    }
+    return $spec
 }
 
 # POINTS
@@ -823,11 +831,19 @@ proc kuslope::sizing::size {spec} {
         input [dict get $section input] hold [dict get $section hold] \
         coarse_switch [dict get $section coarse_switch] fine_switch [dict get $section fine_switch] \
         bias_ua [dict get $section bias_ua]]
+    # The levels sit where the drawn cell's delay is centred, once a table of it exists; the
+    # coarse level keeps the fine level's offset
+    set level_offset [dict get $section level_offset_pct]
+    set coarse_offset [dict get $section coarse_offset_pct]
+    if {[dict exists $section extracted_table]} {
+        set level_offset [kuslope::extracted::centred_offset [dict get $section extracted_table]]
+        set coarse_offset $level_offset
+    }
     dict set design stabiliser [dict create \
         store [dict get $stabiliser store] feedback [dict get $stabiliser feedback] \
         decouple [dict get $section decouple] level_divider [dict get $section level_divider] \
-        level_offset_pct [dict get $section level_offset_pct] coarse_divider [dict get $section coarse_divider] \
-        coarse_offset_pct [dict get $section coarse_offset_pct] \
+        level_offset_pct $level_offset coarse_divider [dict get $section coarse_divider] \
+        coarse_offset_pct $coarse_offset \
         zero_after_ns [dict get $section zero_after_ns] coarse_ns [dict get $section coarse_ns] fine_ns [dict get $section fine_ns] \
         set_min_ns [dict get [set_width $spec [dict get $design regs]] set_min_ns]]
     set bias [size_bias $spec]
