@@ -11,14 +11,14 @@ DESIGN := design/tile.tcl
 TOOL := $(wildcard tool/*.tcl)
 
 CELLS := tr_regs tr_comp
-BENCHES := regs
+BENCHES := regs trip zeroing
 
 # The kit's files that the device tables come from
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 MODELS := $(COMBINED)/sky130.lib.spice $(COMBINED)/continuous/models_fet.spice \
     $(wildcard $(COMBINED)/continuous/parameters_fet_*.spice) $(wildcard $(COMBINED)/corners/*.spice)
 
-.PHONY: all schematics layouts benches tables sizing design excerpt check-tables time-lookups bench-tables views test check check-sizing clean
+.PHONY: all schematics layouts benches tables sizing design excerpt check-tables time-lookups bench-tables views test check check-sizing mc comparator-table clean
 .DELETE_ON_ERROR:
 
 all: schematics layouts benches tables sizing
@@ -69,11 +69,16 @@ build/tables/stamp: tool/tables.sp.in tool/tables.tcl $(MODELS)
 # copies a fresh result there, and sign-off checks that the two agree
 sizing: build/design/tile.tcl
 
-build/design/tile.tcl build/design/sizing.txt &: design/spec.tcl tool/sizing.tcl tool/comparator.tcl tool/bias.tcl tool/tables.tcl tool/design.tcl build/tables/stamp
+build/design/tile.tcl build/design/sizing.txt &: design/spec.tcl design/tr_comp_extracted.tcl tool/sizing.tcl tool/comparator.tcl tool/bias.tcl tool/extracted.tcl tool/tables.tcl tool/design.tcl build/tables/stamp
 	$(TCLSH) tool/kuslope.tcl size >/dev/null
 
 design: build/design/tile.tcl
 	cp $< $(DESIGN)
+
+# Committed table of the drawn tr_comp's delays, trips and wiring, from signoff runs of the
+# trip bench on the schematic and the extracted cell; the sizing step reads it
+comparator-table: build/gds/tr_comp.gds build/xschem/tr_comp.spice build/benches/trip.sp build/benches/trip.events
+	$(TCLSH) tool/kuslope.tcl comparator-table -signoff $(SIGNOFF)
 
 # Committed excerpt for the unit tests, written from the built tables
 excerpt: build/tables/stamp
@@ -108,6 +113,13 @@ GRID ?= 0
 check-sizing: build/tables/stamp $(CELLS:%=build/gds/%.gds) build/benches/regs.sp build/benches/regs.events
 	$(TCLSH) tool/kuslope.tcl check-sizing -grid $(GRID) -signoff $(SIGNOFF)
 	$(TCLSH) tool/kuslope.tcl check-comparator
+
+# MISMATCH BEYOND CI
+# The trip bench's Monte Carlo on the extracted tr_comp at the corners of widest spread
+N ?= 40
+mc: all
+	$(SIGNOFF) sim signoff/kuslope.toml trip --corner ss_cold_low --samples $(N)
+	$(SIGNOFF) sim signoff/kuslope.toml trip --corner ff_cold_high --samples $(N)
 
 clean:
 	rm -rf build
