@@ -137,21 +137,43 @@ proc loop::simulate {folder deck} {
     }
 }
 
-# Margin, gain and crossover of each comparator from FOLDER/master/ac.data and
-# FOLDER/slave/ac.data, and the least margin
+# Gain, margin and crossover of each comparator from FOLDER/master/ac.data and
+# FOLDER/slave/ac.data, the least gain and the least margin. The gain at the lowest
+# frequency is taken apart, so that a loop that never reaches unity still shows its gain;
+# its margin is then left out and named in the second list.
 proc loop::figures {folder} {
     variable sides
     set figures {}
+    set gains {}
     set margins {}
+    set missing {}
     foreach {side name} $sides {
-        set loop [study::ac_figures [file join $folder $name]]
+        set table [study::read_columns [file join $folder $name ac.data]]
+        foreach column {ratio_re ratio_im} {
+            if {![dict exists $table $column]} {
+                return -code error "loop: [file join $folder $name ac.data] has no $column"
+            }
+        }
+        set magnitude [expr {hypot([lindex [dict get $table ratio_re] 0], [lindex [dict get $table ratio_im] 0])}]
+        if {!($magnitude > 0)} {
+            return -code error "loop: the $name return ratio is 0 at the lowest frequency"
+        }
+        set gain [expr {20.0 * log10($magnitude)}]
+        dict set figures loop_gain_${name}_db $gain
+        lappend gains $gain
+        if {[catch {study::ac_figures [file join $folder $name]} loop]} {
+            lappend missing "$name: $loop"
+            continue
+        }
         dict set figures pm_${name}_deg [dict get $loop pm_deg]
-        dict set figures loop_gain_${name}_db [dict get $loop loop_gain_db]
         dict set figures ugf_${name}_mhz [dict get $loop ugf_mhz]
         lappend margins [dict get $loop pm_deg]
     }
-    dict set figures pm_deg [tcl::mathfunc::min {*}$margins]
-    return $figures
+    dict set figures loop_gain_db [tcl::mathfunc::min {*}$gains]
+    if {[llength $missing] == 0} {
+        dict set figures pm_deg [tcl::mathfunc::min {*}$margins]
+    }
+    return [list $figures $missing]
 }
 
 proc loop::main {} {
@@ -181,12 +203,20 @@ proc loop::main {} {
     return [figures $folder]
 }
 
+# A loop without unity gain prints its gains and no margin, which leaves the margin row
+# unmeasured and the gain row to judge it
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[catch {loop::main} figures]} {
-        puts stderr $figures
+    if {[catch {loop::main} result]} {
+        puts stderr $result
         exit 1
     }
-    foreach name {pm_master_deg pm_slave_deg pm_deg loop_gain_master_db loop_gain_slave_db ugf_master_mhz ugf_slave_mhz} {
-        puts [format "%s = %.3f" $name [dict get $figures $name]]
+    lassign $result figures missing
+    foreach name {pm_master_deg pm_slave_deg pm_deg loop_gain_master_db loop_gain_slave_db loop_gain_db ugf_master_mhz ugf_slave_mhz} {
+        if {[dict exists $figures $name]} {
+            puts [format "%s = %.3f" $name [dict get $figures $name]]
+        }
+    }
+    foreach line $missing {
+        puts stderr "loop: no margin for $line"
     }
 }

@@ -378,7 +378,7 @@ proc tr_comp::block_draw {plan y0 port_x} {
         track_reach $name $port_x
         dict set plan port $net [list m3 $port_x [track_y $name]]
     }
-    foreach base {g2 o1 level g1} {
+    foreach base {g2 o1 level g1 d2} {
         set net ${base}_$side
         set channel [lindex [lsort -integer [dict keys [dict get $plan channels $net]]] 0]
         set name $side$channel,$net

@@ -2,8 +2,10 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches loop.tcl]
-foreach module {tables sizing} {
+foreach bench {loop cin} {
+    source [file join $root benches $bench.tcl]
+}
+foreach module {tables sizing extracted} {
     source [file join $root tool $module.tcl]
 }
 
@@ -147,14 +149,24 @@ test loop-2.0 {one-pole and two-pole return ratios give 90 and 45 degrees} -body
     set folder [loop_test::folder planted]
     loop_test::plant $folder master 1000.0 {1e3}
     loop_test::plant $folder slave [expr {sqrt(2.0) * hypot(1.0, 1e3)}] {1e3 1e6}
-    set figures [loop::figures $folder]
+    lassign [loop::figures $folder] figures missing
     list [loop_test::near [dict get $figures pm_master_deg] 90.0 1.0] \
         [loop_test::near [dict get $figures pm_slave_deg] 45.0 1.0] \
         [loop_test::near [dict get $figures pm_deg] 45.0 1.0] \
         [loop_test::near [dict get $figures ugf_slave_mhz] 1.0 0.02] \
         [loop_test::near [dict get $figures loop_gain_master_db] 60.0 0.1] \
-        [format %.1f [dict get $figures pm_master_deg]] [format %.1f [dict get $figures pm_slave_deg]]
-} -result {1 1 1 1 1 90.1 45.1}
+        [format %.1f [dict get $figures pm_master_deg]] [format %.1f [dict get $figures pm_slave_deg]] \
+        [loop_test::near [dict get $figures loop_gain_db] [expr {20.0 * log10(1000.0)}] 0.1] $missing
+} -result {1 1 1 1 1 90.1 45.1 1 {}}
+
+test loop-2.4 {a return ratio below unity everywhere keeps its gain and gives no margin, naming the comparator} -body {
+    set folder [loop_test::folder below_unity]
+    loop_test::plant $folder master 1000.0 {1e3}
+    loop_test::plant $folder slave 0.01 {1e3}
+    lassign [loop::figures $folder] figures missing
+    list [lsort [dict keys $figures]] [loop_test::near [dict get $figures loop_gain_db] -40.0 0.1] \
+        [string match "slave: *not above 1 at the lowest frequency*" [lindex $missing 0]] [llength $missing]
+} -result {{loop_gain_db loop_gain_master_db loop_gain_slave_db pm_master_deg ugf_master_mhz} 1 1 1}
 
 test loop-2.1 {a garbled data file fails} -body {
     set folder [loop_test::folder garbled]
@@ -203,5 +215,43 @@ test loop-3.0 {the predicted margin at tt lies within 10 degrees of the AC bench
     list within [list [loop_test::near $master $predicted 10.0] [loop_test::near $slave $predicted 10.0]] \
         predicted [format %.1f $predicted] master [format %.1f $master] slave [format %.1f $slave]
 } -match glob -result {within {1 1} *}
+
+# INPUT CAPACITANCE OF THE EXTRACTED SLAVE
+
+proc loop_test::prediction {} {
+    variable root
+    kuslope::tables::use [file join $root build tables]
+    set spec [kuslope::sizing::load_spec [file join $root design spec.tcl]]
+    set design [kuslope::design::load [file join $root design tile.tcl]]
+    set sizes [dict create tail_units [dict get $design comparator tail units] ratio [dict get $design comparator ratio]]
+    kuslope::sizing::comparator_point $spec $sizes [dict get $spec comparator points tt]
+}
+
+proc loop_test::factor {value reference} {
+    expr {$value > 0 && $reference > 0 && $value / $reference <= 1.5 && $reference / $value <= 1.5}
+}
+
+test loop-4.0 {the predicted input capacitance at tt lies within a factor of 1.5 of the AC bench on the extracted slave at each level} -body {
+    exec sh -c "cd $loop_test::root && signoff extract signoff/kuslope.toml tr_comp" 2>@1
+    set netlist [file join $loop_test::root build extracted tr_comp.spice]
+    set folder [loop_test::folder cin]
+    set header [loop_test::write [file join $folder header.spice] ".lib $loop_test::kit tt\n.temp 27\n.param vdd=1.8\n"]
+    set design [kuslope::design::load [file join $loop_test::root design tile.tcl]]
+    set measured [cin::measure $header $netlist $design $folder]
+
+    # The prediction holds the devices alone, so the drawn wiring on VCAP_S comes off the
+    # measured figure first. Wiring on the slave's inner nets stays in.
+    set wiring [dict get [kuslope::extracted::wiring $netlist VCAP_S] VCAP_S]
+    set predicted [loop_test::prediction]
+    set within {}
+    set figures [list wiring [format %.2f $wiring]]
+    foreach level {95 75 55} {
+        set name cin_${level}_ff
+        set devices [expr {[dict get $measured $name] - $wiring}]
+        lappend within [loop_test::factor [dict get $predicted $name] $devices]
+        lappend figures $name [format "predicted %.2f extracted %.2f" [dict get $predicted $name] $devices]
+    }
+    list within $within {*}$figures
+} -match glob -result {within {1 1 1} *}
 
 cleanupTests

@@ -87,3 +87,57 @@ figures are 0.30 of the master's to VSS and 0.33 to all nets, against 0.25 for N
   VSS. At 4.0 um the total is the same.
 - With every L and W doubled and caps of 25 x 14 um, and with every device at least size, signoff's drc and
   lvs also pass.
+
+# Layout of tr_comp
+
+`layout/tr_comp.tcl` draws the comparators, their levels and the coarse level from the devices of
+`kuslope::comparator::cell_devices`, the same list that the schematic emitter uses. It shares the rules,
+vias, device placement, tracks and the shape check of `layout/common.tcl` with `layout/tr_regs.tcl`. Each
+generator sources that file inside its own namespace, so every cell keeps its own shapes and tracks.
+
+| band, bottom to top | contents |
+|---|---|
+| comparators | the master's block on the left, the coarse divider upside down, the slave's block on the right |
+| bus | met3 tracks VSS (joined to the MIM sheet), VDD, NB, COARSE, level_m, g2_m, level_s, g2_s |
+| fine dividers | XR1_M, XR2_M, XR2_S, XR1_S, each 16 kit segments joined in series on met1, both ends at the bottom |
+| MIMs | XCZ_M, XCL_M, XCC, XCL_S, XCZ_S in a row over the dividers, on one met3 VSS sheet |
+
+- Each comparator block has three rows of devices, each with its channel of met3 tracks above it. Row 1 holds
+  the fine, coarse and hold switches with the tails (and the bias diode XB in the master's), row 2 the pair,
+  the output mirror, the feedback switch and the nfets of the logic, row 3 every pfet on one n-well.
+- Every terminal rises on met2 to its net's track in the channel above its row. A gate rises beside its
+  source pad where the pads leave no room over the gate. Pads on the body net drop to the device's own ring,
+  whose bottom met1 strip lies on the row's rail.
+- Tracks are packed by the left-edge rule. A net in more than one channel joins on a met4 link near the
+  middle of its terminals. The nets that leave the block (NB, COARSE, level, g2, VDD) rise on met2 spines
+  beyond the rows' right end to the bus.
+- A closed ring of p-tap, 0.8 um wide, with licon and mcon along every side and met1 over it, surrounds each
+  block and ties to the bus's VSS track. A marker cell, `tr_comp_mark_m` or `tr_comp_mark_s`, lies over each
+  ring. It holds only its abutment box, which Magic writes on the boundary layer (235/4), so that a layout
+  rule finds each comparator by cell name.
+- The master's ports are labelled at the left edge, the slave's at the right edge, VDD and VSS on the bus at
+  the left edge. The inner nets g1, g2, o1, d2 and level of each comparator, and COARSE, are labelled so that
+  the benches can probe them under a layout fault.
+- The fine dividers move right in steps of 50 nm until none of their risers meets one from below.
+
+With the design of commit d579c71 the cell is 129.2 x 102.3 um, 13,245 um2 in signoff's figure, against the
+plan's 4,500 um2 item. The dividers take 128.7 x 57.2 um of it and each comparator block about 50 x 33 um.
+signoff's drc, lvs and pex pass.
+
+## Extracted wiring
+
+These are the larger of the master's and the slave's wiring capacitance per node, from
+`design/tr_comp_extracted.tcl` (commit d579c71, the layout before the level offsets moved).
+
+| node | fF |
+|---|---|
+| d1, d2, d5 (mirror nodes) | 10.3, 10.0, 9.9 |
+| o1 (mirror output) | 13.2 |
+| g1 (input gate) | 11.0 |
+| g2 (stored gate, beside its MIM) | 29.7 |
+| t (tail) | 24.5 |
+
+The schematic's own capacitance on d1, d2 and d5 is about 3 to 4 fF and on o1 about 3 fF, so the drawn
+cell's mirror poles and its output node are three to five times slower than the schematic's. Most of it is
+coupling to the neighbouring tracks of the channel and inside the kit's device cells, so shorter tracks alone
+(we reordered the rows once) moved it by under 2 fF.
