@@ -238,20 +238,20 @@ A fresh review of the changed plan (doc/tr_comp.md with the netlist of attempt 8
      - At ss_cold_low the 0.42 um nlvt zeroing switches barely pass 0.82 V. g1 is still at 1.35 to 1.41 V after the 13 ns coarse phase and 0.88 to 0.97 V after the 7 ns fine phase, o1 stays at the rail, and the slave trip is +36 to +44 mV.
      - critical
      - Coarse switch 1.0 um and fine switch 2.0 um wide, phases of 10 and 20 ns (attempts 9 and 12). The first two or three master decisions after EN are taken before g2 has settled, which tr_pd's arming count must cover.
-     - Study, second round: the cycles bench counts REF cycles to convergence, and the power-up bench starts g2 at 0 V and 50 mV below and above its converged value. Attempt 18 settles within 0.05 % in 1 to 3 cycles at all ten points. The convergence bench on the extracted cell comes with the trip bench (tr_comp).
-     - covered in the study; the arming count is ``unbuilt:case:arming_count``
+     - Study, second round: the cycles bench counts REF cycles to convergence, and the power-up bench starts g2 at 0 V and 50 mV below and above its converged value. Attempt 18 settles within 0.05 % in 1 to 3 cycles at all ten points. On the extracted cell the ``trip`` bench starts g2 at 0 V and counts the cycles to 0.02 % (``cycles_master``, ``cycles_slave``): 5 to 8 at the seven locked corners.
+     - covered in the study and on the drawn cell; at ss_cold_low the drawn cell's switches have 0.73 V of gate drive at the 9.97 % levels and the zeroing does not finish (doc/tr_comp.md "The drawn cell"); the arming count is ``unbuilt:case:arming_count``
    * - C11
      - The split input switch's middle, held by the coarse divider, cannot sink the outer switch's 0.84 uA of leakage at fs_hot_low. The inner switch leaks 0.16 uA into g1 and the shared level, and the trip follows leakage and timing (+46 mV with a 42 ns fine phase).
      - critical
      - The middle is held at VSS by an nfet_01v8 0.42/0.5 while zeroing (attempt 10 on). The inner switch then has -VDD/2 on its gate.
      - Study at the hot corners: fs_hot_low trips at -0.47 % with 32.6 dB of loop gain. The review's operating-point check (g1 current below 1 nA while zeroing) and the comparison of fine phases of 7, 14 and 42 ns come with the trip bench (tr_comp).
-     - fixed in the circuit; checks open
+     - fixed in the circuit; the operating-point check and the comparison of fine phases were not run on the drawn cell and stay open
    * - C12
      - Both comparators zero on one pair of 368 kOhm levels. The slave's trip when it zeroes with the master (CAL_S high) differs from a zeroing 100 ns away (a user write) by 4.1 to 17.8 mV, up to 2.2 ns of stored time.
      - critical
      - Each comparator has its own zeroing level, and the coarse level is shared.
      - ``tclsh doc/studies/comparator.tcl -attempts 13 -samples 0 -offset 30`` against the coincident run: the slave trip moves at most 0.006 % at seven points and 0.26 % (2.1 mV) at ss_cold_low through the shared coarse level. In the second round the user operation zeroes the slave alone, 70 ns into a REF high, and its trip is within 0.063 % of the converged trip at all ten points (attempt 18). The full sweep of the SET_S phase against REF comes with the trip bench (tr_comp).
-     - one phase covered in the study; sweep open
+     - one phase covered in the study, and on the drawn cell the ``zeroing`` bench zeroes the slave alone 2 us after its last calibration zeroing (``own_isolated_zeroing``, unmet at 5 of 7 corners after a 30 mV pull on g2); sweep open
    * - C13
      - The study netlist has one pair of zeroing phases for both comparators, so every master zeroing disturbs a slave hold: 25 mV per zeroing on the slave register, +9.2 ns of stored time at tt.
      - serious
@@ -268,14 +268,14 @@ A fresh review of the changed plan (doc/tr_comp.md with the netlist of attempt 8
      - With the zeroing feedback cut (amp_output_open), g2 from the operating point sits near 0 V and the comparator never trips, which fails only if a missing crossing is a failure. Started at VDD/2, the faulted trip is -23.9 mV at fs_hot_low and -24.5 mV at sf_cold_high and passes the 45 mV row.
      - serious
      - The trip measurement gives no figure and fails when the output does not rise (study-2.2 in tests/study.test). The fault run and its must-fail are set with the trip bench from both start states, and a zeroing-recovery figure is added if one start state passes.
-     - amp_output_open fault run at sf_cold_high and fs_hot_low (tr_comp).
-     - open
+     - ``[[fault]]`` entries in ``signoff/kuslope.toml`` with the patch ``tests/faults/amp_output_open.patch``. On the extracted cell the faulted ``trip`` bench from g2 at 0 V gives no trip at any locked corner. From g2 at the fine level the faulted trips are +4.1 to -24.0 mV, inside the trip row, so the ``zeroing`` bench pulls the idle slave's stored gate 30 mV up before one isolated zeroing (the zeroing-recovery figure): faulted -2.7 to -4.1 % at every corner. The loop gain row ``own_loop_gain`` is -44 to -49 dB with the fault against 31 to 34 dB without it (entry ``amp_output_open_loop``).
+     - caught on the loop gain; the entry on the trip row stays open while that row fails at ss_cold_low without the fault
    * - C16
      - The block draws 12.2 to 18.2 uA at the locked corners against its 13 uA item, and the tile estimate becomes 37.1 of 40 uA.
      - moderate
      - Budget at the seven locked corners; the study figure is recorded as out of reach in the sizing input, and ``size_comparator`` keeps the 8-unit tail because fewer units move the corner trip.
      - Study current at every point with the bias cell; the tile's supply_current row.
-     - 13.2 to 22.8 uA over the ten points (attempt 18), 21.6 uA at ff_hot_high against the plan's 19.0 uA item (Z4)
+     - 13.2 to 22.8 uA over the ten points (attempt 18), 21.6 uA at ff_hot_high against the plan's 19.0 uA item (Z4); the drawn cell draws 13.8 to 24.2 uA at the locked corners without the bias cell
    * - C17
      - The input capacitance's change over the slope window gives 0.15 % at tt and 0.11 % at ff_hot_low.
      - moderate
@@ -309,13 +309,13 @@ The third review of attempt 13 and a separate check with the project's unused de
      - serious
      - Coarse phase long enough to complete, and the coarse level at the fine level's offset, so that the fine phase moves the input gate by little.
      - Study user mode: the trip after one isolated zeroing against the converged trip at every point, and in the 40 samples at three points; study-7.7.
-     - met: at most 0.063 % against 0.1 % (0.21 % with attempt 13)
+     - met in the study: at most 0.063 % against 0.1 % (0.21 % with attempt 13). On the drawn cell the ``zeroing`` bench adds a 30 mV pull on the idle slave's stored gate: -4.85 % at ss_cold_low and -0.16 to +0.23 % elsewhere, unmet at 5 of 7 corners (``own_isolated_zeroing``)
    * - Z3
      - The tile's bias moves about 10 % over the corners, and the trip with it.
      - serious
      - The VGS/R bias cell of ``size_bias`` in the study's netlist, with its resistor at the point's corner, and the levels centred with it (2.80 % above VDD/2). ``size_bias`` chooses the VGS device for the resistor with and without its temperature coefficients, because ngspice holds the res_xhigh_po at its 25 C value.
      - Study bias current and trip at every point; bias-2.0 (VGS/R against the hand calculation); ``tclsh doc/studies/bias_loop.tcl`` for the cell's phase margin (77 to 81 degrees).
-     - unmet: the bias is 0.32 to 0.69 uA in ngspice and the trip -0.77 to +0.71 % against 0.50 %
+     - unmet: the bias is 0.32 to 0.69 uA in ngspice and the trip -0.77 to +0.71 % against 0.50 %. The drawn cell's ``trip`` bench feeds NB from the bias cell's schematic; its slave trip is -3.02 to +6.93 % with the levels centred on the extracted trips (9.97 %)
    * - Z4
      - With 1.1 times the bias the block draws 21.1 uA at ff, 125 C, 1.98 V, and the tile reaches 40.0 of 40 uA.
      - moderate
@@ -327,10 +327,10 @@ The third review of attempt 13 and a separate check with the project's unused de
      - moderate
      - The area estimate of ``tool/area.tcl`` for every attempt; the small master level of attempt 16 saves 3,660 um2.
      - Study area estimate; area-1.0 (one divider against the hand calculation from the generator's numbers).
-     - unmet: 10,048 um2 against 4,500 um2 (6,389 um2 with attempt 16's master)
+     - unmet: 10,048 um2 estimated against 4,500 um2 (6,389 um2 with attempt 16's master); the drawn cell is 13,245 um2, 57 % of it dividers and MIMs (``own_comp_area``)
    * - Z6
      - At ss_cold_low the 10 ns coarse phase does not complete, the first ramp after power-up reaches 54 mV and the slave's 3 sigma stays at 1.6 % after six cycles.
      - critical
      - Phases of 20 and 40 ns from 15 ns after REF falls; figures taken after convergence, counted in REF cycles; Monte Carlo at three points.
      - Study cycles, power-up and mismatch benches; study-7.0 to 7.5, study_script-4.x.
-     - partly: every point converges in 4 to 5 cycles; 3 sigma is 0.74 % at tt, 1.72 % at ss_cold_low and 0.57 % at ff_cold_high against 0.70 %, and one sample's first ramp at ss_cold_low reaches -60.8 mV
+     - partly: every point converges in 4 to 5 cycles; 3 sigma is 0.74 % at tt, 1.72 % at ss_cold_low and 0.57 % at ff_cold_high against 0.70 %, and one sample's first ramp at ss_cold_low reaches -60.8 mV. On the drawn cell the trip converges in 5 to 8 cycles and its 3 sigma at tt is -2.84 to +1.21 % (``own_slave_trip_mc``), while the locked trip_mc row is met (-18.6 to +31.1 mV); ``make mc`` runs ss_cold_low and ff_cold_high

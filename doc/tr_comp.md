@@ -102,6 +102,77 @@ follows the bias cell's current, which ngspice holds low at the hot points becau
 the res_xhigh_po at its 25 C value. The slope row stays open on signoff/pending with these
 figures.
 
+## The drawn cell
+
+`layout/tr_comp.tcl` draws the cell (doc/layout.md, "Layout of tr_comp"). It is 129.2 by 102.3 um, 13,245 um2,
+and signoff's drc, lvs and pex pass. The fine dividers and their MIMs take 57 % of it. Every figure below is
+from the extracted cell: the trip, zeroing and loop benches of `signoff run signoff/kuslope.toml` on commit
+a608649, unless a row names another run.
+
+Extraction slows the comparator about threefold. Each mirror node carries 10 to 13 fF of wiring beside its 3 to
+4 fF of devices (`design/tr_comp_extracted.tcl`), and the delay from the input's crossing of its fine level to
+the output's mid-rail crossing grows as follows (`make comparator-table`, with the second round's 2.80 % levels
+and a 10 um store):
+
+| corner | schematic, ns | extracted, ns | extracted slave trip, % of slope |
+|---|---|---|---|
+| tt | 2.77 | 9.43 | 6.73 |
+| ss_cold_low | 3.24 | 10.68 | 7.90 |
+| ss_hot_low | 3.65 | 12.35 | 9.58 |
+| ff_hot_low | 2.72 | 9.74 | 7.11 |
+| ff_cold_high | 2.06 | 7.35 | 4.76 |
+| sf_cold_high | 2.99 | 10.12 | 7.39 |
+| fs_hot_low | 2.26 | 8.49 | 5.84 |
+
+`make design` therefore moves both levels to 9.97 % above VDD/2, the second round's 2.80 % plus the middle of
+the extracted slave trips (4.76 to 9.58 %). With the wiring on the mirror nodes, `size_stabiliser` predicts a
+margin of 38.7 degrees at ss_cold_low for the 10 um store and chooses 14 um, for which it predicts 61.6 degrees.
+
+| row | limit | drawn cell | status |
+|---|---|---|---|
+| trip (worse comparator) | 45 mV | -64.5 mV at ss_cold_low, -18.6 to +29.9 mV at the other six corners | unmet at ss_cold_low |
+| trip_mc, 40 samples at tt | 45 mV | -18.6 to +31.1 mV at 3 sigma | met |
+| slave trip as slope error | 0.50 % | -3.02 % (ff_cold_high) to +6.93 % (ss_cold_low) | unmet at every corner |
+| the same at 3 sigma, tt | 0.70 % | -2.84 to +1.21 % | unmet |
+| isolated zeroing after a 30 mV pull on g2 | 0.10 % | -4.85 % at ss_cold_low, -0.16 to +0.23 % elsewhere | unmet at 5 of 7 corners |
+| zeroing loop phase margin | 60 degrees | 60.6 (fs_hot_low) to 77.8 degrees | met |
+| zeroing loop gain | 30 dB | 31.1 to 34.1 dB | met |
+| area | 4,500 um2 | 13,245 um2 | unmet |
+
+The trips converge in 5 to 8 REF cycles from g2 at 0 V, and the cell draws 13.8 to 24.2 uA at the locked
+corners without the bias cell. The master trips 4.2 to 8.4 mV below the slave at every corner.
+
+The levels do not move the trip one for one at ss_cold_low. With the 10 um store, raising them by 7.17 %
+moved the slave trip by 6.9 to 7.4 % at six corners but by 1.9 % at ss_cold_low, where the master's trip went
+from -69.3 to -55.7 mV (a clone of the project with the store set back by hand, `signoff sim` of the trip and
+loop benches). The fine and feedback switches (nlvt, gate at VDD) have 0.73 V of gate drive there at the higher
+level, and the device tables give the 0.42 um feedback switch about 220 kOhm, so the zeroing does not finish
+within its phases. The loop bench shows a unity-gain frequency of 6.3 MHz at ss_cold_low against 24.5 MHz at
+tt with the 14 um store, which trips at -64.5 mV there. The 10 um store gives 44.1 to 68.5 degrees of margin.
+Neither store meets the trip row at ss_cold_low, and by the two runs' slopes no common level can: a level that
+brings ss_cold_low to -45 mV puts ff_cold_high beyond +45 mV. The switches' gate drive, the mirror nodes'
+wiring and the delay's spread are the third round's work.
+
+## Fault amp_output_open
+
+The patch in tests/faults/amp_output_open.patch leaves the feedback switch's drain pad unjoined in both
+comparators, so g2 keeps whatever charge it starts with. On the extracted, faulted cell at the seven locked
+corners:
+
+| start of g2 | bench | faulted figures | row that fails |
+|---|---|---|---|
+| 0 V | trip | neither output rises on any ramp, so no trip is measured | trip, at every corner |
+| the fine level | zeroing | trips of +4.1 to -24.0 mV, inside the trip row, but the isolated zeroing leaves the 30 mV pull in place: -2.7 to -4.1 % | own_isolated_zeroing, at every corner |
+| the operating point | loop | loop gain of -43.7 to -49.1 dB | own_loop_gain, at every corner |
+
+signoff counts a catch only where a row passes at every corner without the fault. The trip row fails at
+ss_cold_low without it, so the entry amp_output_open (fails = "spec:trip") stays open on signoff/pending until
+the third round meets that row. The isolated zeroing passes without the fault only at tt (-0.07 %) and
+ff_hot_low (-0.02 %), where the fault takes it to -3.3 and -4.1 %. That start is shown by the runs above
+(`signoff sim` of the zeroing bench on a clone with the patch applied) and has no entry of its own, because
+its row fails at five corners without the fault. The loop gain row passes at every corner without the fault
+and fails at every corner with it, and the entry amp_output_open_loop holds that catch.
+
 ## Changes to the rest of the plan
 
 - tr_comp has no replica, no stabiliser amplifier and no compensation capacitor. The
@@ -113,7 +184,5 @@ figures.
   must cover them.
 - SET_S has a least width of 85 ns, so that the precharge outlasts the slave's zeroing.
 - The fault amp_output_open cuts the feedback wire from o1 to the feedback switch of both
-  comparators in the layout generator. g2 then keeps whatever charge it has. The trip
-  measurement fails when the output never rises, and the fault's must-fail is set with the
-  trip bench from both start states of g2 (C15).
+  comparators in the layout generator (see "Fault amp_output_open" above).
 - The comparators need no preamplifier boost, because the tail is constant.
