@@ -280,8 +280,8 @@ A fresh review of the changed plan (doc/tr_comp.md with the netlist of attempt 8
      - The input capacitance's change over the slope window gives 0.15 % at tt and 0.11 % at ff_hot_low.
      - moderate
      - As C5.
-     - As C5.
-     - as C5
+     - As C5, and loop-4.0 in ``tests/loop.test``: the AC deck of ``benches/cin.tcl`` on the extracted tr_comp at tt against ``comparator_point``'s prediction.
+     - the drawn slave input is 21.0 to 26.0 fF at 0.95, 0.75 and 0.55 VDD without VCAP_S's own wiring (10.6 fF), against a prediction of 8.4 to 9.0 fF; loop-4.0 is a listed miss. The slope row comes with the tile
 
 Third review: the zeroed comparator
 -----------------------------------

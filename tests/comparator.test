@@ -539,4 +539,107 @@ test comparator-9.2 {a sizing input without the zeroing's start after SET_S fail
     kuslope::sizing::set_width $spec {cap_unit {w 11.0 l 11.0} pre_slave {w 0.6 l 0.25}}
 } -returnCodes error -result {sizing: the sizing input has no entry comparator start_ns}
 
+# TRIP SIGMA AGAINST THE MISMATCH SAMPLES
+# The planted values file gives the samples' three-sigma bounds at 3.5 and 15.5 mV, a
+# sigma of 2 mV
+
+namespace eval comparator_test {
+    variable values [file join $cases check_sizing values.csv]
+}
+
+proc comparator_test::read {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+proc comparator_test::sigma_result {predicted values {pending {}}} {
+    kuslope::comparator::compare_sigma [compared [comparator_test::predicted] [study] $pending] $predicted $values $pending
+}
+
+proc comparator_test::sigma_judged {predicted {path ""} {pending {}}} {
+    variable values
+    set result [sigma_result $predicted [expr {$path eq "" ? $values : $path}] $pending]
+    list [lindex [kuslope::comparator::check_text $result] 0] [dict get $result misses]
+}
+
+# Each sample as its own row, alternately above and below the mean, so that the sample
+# sigma is exactly the given one
+proc comparator_test::sample_rows {name count sigma} {
+    set step [expr {$sigma * sqrt(($count - 1) / double($count))}]
+    set rows [list row,where,value,unit,netlist trip,tt,9.32008,mV,layout]
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        lappend rows [format "trip_mc,tt sample %d,%.9f,mV,layout" $sample [expr {9.0 + ($sample % 2 ? $step : -$step)}]]
+    }
+    makeFile [join $rows \n] $name
+}
+
+test comparator-10.0 {the three-sigma bounds of the planted run give a sigma of 2 mV over 40 samples} -body {
+    lassign [kuslope::comparator::read_trip_sigma $comparator_test::values] sigma count
+    list [format %.6f $sigma] $count
+} -result {2.000000 40}
+
+test comparator-10.1 {per-sample rows give their sample sigma} -setup {
+    set path [comparator_test::sample_rows sample_values.csv 40 2.0]
+} -body {
+    lassign [kuslope::comparator::read_trip_sigma $path] sigma count
+    list [format %.6f $sigma] $count
+} -cleanup {
+    removeFile sample_values.csv
+} -result {2.000000 40}
+
+test comparator-10.2 {a prediction 1.49 times the sample sigma either way passes, 1.51 times is a listed miss} -body {
+    set listed {sizing:comparator:tt:trip_sigma_mv "stand-in"}
+    list [comparator_test::sigma_judged 2.98] [comparator_test::sigma_judged [expr {2.0 / 1.49}]] \
+        [comparator_test::sigma_judged 3.02 "" $listed] [comparator_test::sigma_judged [expr {2.0 / 1.51}] "" $listed]
+} -result {{0 0} {0 0} {0 1} {0 1}}
+
+test comparator-10.3 {an unlisted miss fails in either direction and prints both figures} -body {
+    set result [comparator_test::sigma_result 3.02 $comparator_test::values]
+    lassign [kuslope::comparator::check_text $result] code text
+    list $code [dict get $result failures] [comparator_test::sigma_judged 1.32] \
+        [regexp -line {^sizing:comparator:tt:trip_sigma_mv  predicted 3.020 mV, 40 samples 2.000 mV$} $text] \
+        [regexp -line {^trip sigma at tt: predicted 3.020 mV, 40 samples 2.000 mV, ratio 1.51$} $text]
+} -result {1 {{sizing:comparator:tt:trip_sigma_mv is a miss that signoff/pending does not list}} {1 1} 1 1}
+
+test comparator-10.4 {a met sigma passes unlisted, and a listed one must be dropped} -body {
+    set listed [comparator_test::sigma_result 2.5 $comparator_test::values {sizing:comparator:tt:trip_sigma_mv "stand-in"}]
+    list [comparator_test::sigma_judged 2.5] [lindex [kuslope::comparator::check_text $listed] 0] [dict get $listed failures]
+} -result {{0 0} 1 {{sizing:comparator:tt:trip_sigma_mv is listed but met: drop it}}}
+
+test comparator-10.5 {a missing values file fails the check} -body {
+    set result [comparator_test::sigma_result 2.0 [file join [temporaryDirectory] no_such_values.csv]]
+    lassign [kuslope::comparator::check_text $result] code text
+    list $code [lindex [split $text \n] end-1]
+} -match glob -result {1 {check-comparator: trip sigma: cannot read the signoff values *no_such_values.csv}}
+
+test comparator-10.6 {39 samples fail the check, as bounds and as rows} -setup {
+    set bounds [makeFile [string map {"of 40 samples" "of 39 samples"} [comparator_test::read $comparator_test::values]] bounds_39.csv]
+    set rows [comparator_test::sample_rows rows_39.csv 39 2.0]
+} -body {
+    lmap path [list $bounds $rows] {
+        set result [comparator_test::sigma_result 2.0 $path]
+        list [lindex [kuslope::comparator::check_text $result] 0] [regsub {^.*\.csv } [lindex [dict get $result failures] 0] {}]
+    }
+} -cleanup {
+    removeFile bounds_39.csv
+    removeFile rows_39.csv
+} -result {{1 {holds 39 trip samples at tt, where 40 are needed}} {1 {holds 39 trip samples at tt, where 40 are needed}}}
+
+test comparator-10.7 {a run without samples, one bound alone and a garbled bound all fail} -setup {
+    set text [comparator_test::read $comparator_test::values]
+    set none [makeFile [regsub -all -line {^trip_mc,.*\n} $text {}] none.csv]
+    set single [makeFile [string map {"trip_mc,\"tt, 3sigma of 40 samples\",3.5,mV,layout\n" ""} $text] single.csv]
+    set garbled [makeFile [string map {",15.5," ",15.5x,"} $text] garbled.csv]
+} -body {
+    lmap path [list $none $single $garbled] {
+        regsub {^.*\.csv } [lindex [dict get [comparator_test::sigma_result 2.0 $path] failures] 0] {}
+    }
+} -cleanup {
+    foreach name {none.csv single.csv garbled.csv} {
+        removeFile $name
+    }
+} -result {{holds no trip samples at tt} {gives 1 three-sigma bounds of the trip at tt, not 2} {gives trip_mc at tt, 3sigma of 40 samples as '15.5x'}}
+
 cleanupTests

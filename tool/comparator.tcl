@@ -843,6 +843,7 @@ proc kuslope::comparator::read_study {path attempt} {
 proc kuslope::comparator::compare {points predicted study pending} {
     variable limits
     variable simulated_names
+    variable sigma_key
     set lines [list [format "%-14s %8s %8s %7s  %8s %8s %7s  %7s %7s %6s" point \
         "pred ns" "sim ns" "diff %" "pred uA" "sim uA" "diff %" "pred deg" "sim deg" "diff"]]
     set failures {}
@@ -908,6 +909,9 @@ proc kuslope::comparator::compare {points predicted study pending} {
         }
     }
     foreach key [dict keys $pending sizing:comparator:*] {
+        if {$key eq $sigma_key} {
+            continue                       ;# judged by compare_sigma
+        }
         if {![regexp {^sizing:comparator:([^:]+):(\w+)$} $key -> name figure] || $name ni $points || ![dict exists $limits $figure]} {
             lappend failures "$key in signoff/pending names no point and figure of the comparator check"
         } elseif {[dict exists $compared $name] && ![dict exists $misses $key]} {
@@ -915,6 +919,134 @@ proc kuslope::comparator::compare {points predicted study pending} {
         }
     }
     return [dict create lines $lines failures $failures misses [dict size $misses] points [llength $points]]
+}
+
+# TRIP SIGMA AGAINST THE MISMATCH SAMPLES
+# The zeroed offset of comparator_sigma against the spread of the trip over the last
+# signoff run's samples at tt, from its spec/values.csv. sigma_rows are the limits file's
+# rows of the figure trip.trip_mv.
+
+namespace eval kuslope::comparator {
+    variable sigma_key sizing:comparator:tt:trip_sigma_mv
+    variable sigma_rows {trip trip_mc}
+    variable sigma_samples 40
+    variable sigma_factor 1.5
+}
+
+proc kuslope::comparator::predict_sigma {spec design tables} {
+    kuslope::tables::use $tables
+    check $design
+    set sizes [dict create tail_units [dict get $design comparator tail units] ratio [dict get $design comparator ratio]]
+    expr {1e3 * [kuslope::sizing::comparator_sigma $spec $sizes]}
+}
+
+# Sigma of the trip in mV and the sample count. signoff writes a row with statistic 3sigma as
+# two values, mean less and plus three sigma, at "tt, 3sigma of N samples"; a row without a
+# statistic gives each sample at "tt sample N".
+proc kuslope::comparator::read_trip_sigma {path} {
+    variable sigma_rows
+    variable sigma_samples
+    if {![file readable $path]} {
+        return -code error "cannot read the signoff values $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        return -code error "$path does not start with signoff's header"
+    }
+    set samples {}
+    set bounds {}
+    set count 0
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^([^,]*),("[^"]*"|[^,]*),([^,]*),([^,]*),([^,]*)$} $line -> row where value unit netlist]} {
+            return -code error "$path has the unreadable row '$line'"
+        }
+        if {$row ni $sigma_rows} {
+            continue
+        }
+        set where [string trim $where \"]
+        if {[regexp {^tt[ _]sample[ _](\d+)$} $where -> seed]} {
+            set kind sample
+        } elseif {[regexp {^tt, 3sigma of (\d+) samples$} $where -> count]} {
+            set kind bound
+        } else {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            return -code error "$path gives $row at $where as '$value'"
+        }
+        if {$unit ne "mV"} {
+            return -code error "$path gives $row at $where in '$unit', not mV"
+        }
+        if {$kind eq "sample"} {
+            dict set samples $seed $value
+        } else {
+            lappend bounds $value
+        }
+    }
+
+    if {[dict size $samples]} {
+        set count [dict size $samples]
+    } elseif {[llength $bounds] == 0} {
+        return -code error "$path holds no trip samples at tt"
+    } elseif {[llength $bounds] != 2} {
+        return -code error "$path gives [llength $bounds] three-sigma bounds of the trip at tt, not 2"
+    }
+    if {$count < $sigma_samples} {
+        return -code error "$path holds $count trip samples at tt, where $sigma_samples are needed"
+    }
+
+    if {[dict size $samples] == 0} {
+        return [list [expr {abs([lindex $bounds 1] - [lindex $bounds 0]) / 6.0}] $count]
+    }
+    set values [dict values $samples]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($sum / ($count - 1))}]
+    return [list $sigma $count]
+}
+
+# Adds the sigma's row, miss and failures to a result of compare
+proc kuslope::comparator::compare_sigma {result predicted values pending} {
+    variable sigma_key
+    variable sigma_factor
+    set lines [dict get $result lines]
+    set failures [dict get $result failures]
+    if {[catch {read_trip_sigma $values} found]} {
+        dict lappend result failures "trip sigma: $found"
+        return $result
+    }
+    lassign $found simulated count
+    if {!($simulated > 0) || !($predicted > 0)} {
+        dict lappend result failures [format "trip sigma: predicted %s mV, %d samples %s mV, where both must be above 0" \
+            $predicted $count $simulated]
+        return $result
+    }
+
+    # The sigma's line goes under the table, its miss at the end with the others
+    set ratio [expr {$predicted / $simulated}]
+    set words [format "predicted %.3f mV, %d samples %.3f mV" $predicted $count $simulated]
+    set at [lsearch -exact $lines ""]
+    set lines [linsert $lines [expr {$at < 0 ? "end" : $at}] "" [format "trip sigma at tt: %s, ratio %.2f" $words $ratio]]
+    if {$ratio > $sigma_factor || $ratio < 1.0 / $sigma_factor} {
+        if {[lsearch -exact $lines "misses:"] < 0} {
+            lappend lines "" "misses:"
+        }
+        lappend lines "$sigma_key  $words"
+        dict incr result misses
+        if {![dict exists $pending $sigma_key]} {
+            lappend failures "$sigma_key is a miss that signoff/pending does not list"
+        }
+    } elseif {[dict exists $pending $sigma_key]} {
+        lappend failures "$sigma_key is listed but met: drop it"
+    }
+    dict set result lines $lines
+    dict set result failures $failures
+    return $result
 }
 
 proc kuslope::comparator::check_text {result} {

@@ -16,7 +16,7 @@ proc kuslope::usage {} {
        tclsh tool/kuslope.tcl lookups \[-count N\] \[-tables DIR\]\n\
        tclsh tool/kuslope.tcl size \[-spec FILE\] \[-tables DIR\] \[-out FILE\] \[-report FILE\]\n\
        tclsh tool/kuslope.tcl check-sizing \[-grid 0|1\] \[-tables DIR\] \[-out DIR\] \[-signoff PROGRAM\]\n\
-       tclsh tool/kuslope.tcl check-comparator \[-tables DIR\] \[-spec FILE\] \[-design FILE\] \[-out DIR\] \[-jobs N\]\n\
+       tclsh tool/kuslope.tcl check-comparator \[-tables DIR\] \[-spec FILE\] \[-design FILE\] \[-out DIR\] \[-jobs N\] \[-values FILE\]\n\
        tclsh tool/kuslope.tcl comparator-table \[-design FILE\] \[-out FILE\] \[-signoff PROGRAM\]"
 }
 
@@ -97,7 +97,8 @@ proc kuslope::main {argv} {
         }
         check-comparator {
             set options [options [dict create -tables [file join $build tables] -spec [file join $kuslope_root design spec.tcl] \
-                -design [file join $kuslope_root design tile.tcl] -out [file join $build check_sizing comparator] -jobs 2] \
+                -design [file join $kuslope_root design tile.tcl] -out [file join $build check_sizing comparator] -jobs 2 \
+                -values [file join $build signoff kuslope spec values.csv]] \
                 [lrange $argv 1 end]]
             set out [file normalize [dict get $options -out]]
             set study [file join $kuslope_root doc studies comparator.tcl]
@@ -111,7 +112,10 @@ proc kuslope::main {argv} {
             set corners [kuslope::check_sizing::corners [file join $kuslope_root signoff kuslope.limits.toml]]
             set points [dict keys $corners]
             set pending [kuslope::check_sizing::read_pending [file join $kuslope_root signoff pending]]
-            lassign [kuslope::comparator::check_text [kuslope::comparator::compare $points $predicted $study $pending]] code text
+            set result [kuslope::comparator::compare $points $predicted $study $pending]
+            set sigma [kuslope::comparator::predict_sigma $spec $design [dict get $options -tables]]
+            set result [kuslope::comparator::compare_sigma $result $sigma [dict get $options -values] $pending]
+            lassign [kuslope::comparator::check_text $result] code text
             puts $text
             if {$code} {
                 exit $code
