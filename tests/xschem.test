@@ -646,9 +646,9 @@ test xschem-5.3 {a garbled dummy switch handed to the emitter fails and writes n
     set design [xschem_test::tile]
     dict set design regs m2d_master {w abc l 0.5}
     set folder [xschem_test::fresh garbled_dummy]
-    set code [catch {kuslope::xschem::emit $design $folder} message]
-    list $code [xschem_test::leftovers $folder]
-} -result {1 {}}
+    set code [catch {kuslope::xschem::emit $design tr_regs $folder} message]
+    list $code [string match "*m2d_master w*abc*" $message] [xschem_test::leftovers $folder]
+} -result {1 1 {}}
 
 # CELL tr_comp
 test xschem-7.0 {xschem netlists tr_comp into exactly the devices of cell_devices, in port order} -body {
