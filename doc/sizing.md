@@ -114,6 +114,29 @@ capacitance shares are listed there.
 - **Input capacitance.** The input switches' channels and drains and the pair's gate, whose
   gate-source part the tail bootstraps while the pair is steered.
 
+### The drawn cell
+
+`design/tr_comp_extracted.tcl` is written by `make comparator-table` from two runs of the trip
+bench at the seven locked corners, one on the schematic and one on the extracted tr_comp, and
+from the extracted netlist's wiring per node. `load_spec` reads it where the sizing input's
+`comparator extracted` names it, and two steps use it.
+
+- **Levels.** A level offset moves the slave's slope-equivalent trip about one for one, so the
+  design's fine and coarse offsets are the table's offset plus the middle of its extracted
+  slave trips: 2.80 % plus the middle of 4.76 to 9.58 %, 9.97 %. The table stays the one taken
+  with the second round's 2.80 % levels; a second pass would move the levels again at
+  ss_cold_low, where the trip does not follow them (doc/tr_comp.md, "The drawn cell").
+- **Loop.** `loop_point` adds the wiring of d1, d2, d5, o1 and g1 to their nodes
+  (`drawn_nodes`). With it `size_stabiliser` predicts 38.7 degrees at ss_cold_low for the
+  10 um store and chooses 14 um (61.6 degrees). The loop bench on the extracted cell gives
+  72.6 degrees at tt against the predicted 71.5 (loop-3.0) and 60.6 to 77.8 degrees over the
+  locked corners. The model's unity-gain frequency at ss_cold_low is 33.9 MHz against the
+  bench's 6.3 MHz: it leaves out the feedback switch's resistance in series with the store,
+  so its settling check passes where the drawn cell does not settle.
+
+In `build/design/sizing.txt` the delay, trip, current and capacitance columns are still the
+schematic's at the sizing input's 2.80 % levels, and the loop columns hold the wiring.
+
 `make check-sizing` ends with `tclsh tool/kuslope.tcl check-comparator`, which runs the
 study on the design file's block (`-attempts design -samples 0`) and compares delay and
 current within 15 % and phase margin within 10 degrees at the seven locked corners. Each
