@@ -12,15 +12,7 @@ namespace eval cin {
 
 proc cin::deck {header netlist design title} {
     variable shares
-    set path [file join $loop::root doc studies comparator devices.spice]
-    if {[catch {open $path r} channel]} {
-        return -code error "cin: cannot read the device wrappers: $channel"
-    }
-    set devices [string trimright [read $channel]]
-    close $channel
-    set study::bias_netlist [kuslope::bias::netlist [dict get $design bias]]
-
-    set lines [list $title ".include $header" $devices ".include $netlist" [study::supplies]]
+    set lines [loop::preamble $header $netlist $design $title]
     lappend lines ".param share=[lindex $shares 0]" "VSET vcap_s 0 DC {share*vdd} AC 1" "VCAPM vcap_m 0 {vdd}"
     lappend lines "VHOLDM xdut.g2_m 0 {vdd/2}" "VHOLDS xdut.g2_s 0 {vdd/2}"
     lappend lines "XDUT vdd 0 nb vcap_m vcap_s 0 0 0 0 out_m out_s tr_comp"

@@ -74,9 +74,9 @@ proc loop::open_gate {text side {label netlist}} {
 # test signal into the pair's gate. The break elements reach the cell's inner nets by
 # their hierarchical names, so the cell keeps the ports that it was extracted with.
 
-proc loop::deck {header netlist design title} {
+# Title, models, device wrappers, the extracted cell, supplies, bias cell and output loads
+proc loop::preamble {header netlist design title} {
     variable root
-    variable sides
     set path [file join $root doc studies comparator devices.spice]
     if {[catch {open $path r} channel]} {
         return -code error "loop: cannot read the device wrappers: $channel"
@@ -84,8 +84,12 @@ proc loop::deck {header netlist design title} {
     set devices [string trimright [read $channel]]
     close $channel
     set study::bias_netlist [kuslope::bias::netlist [dict get $design bias]]
+    list $title ".include $header" $devices ".include $netlist" [study::supplies]
+}
 
-    set lines [list $title ".include $header" $devices ".include $netlist" [study::supplies]]
+proc loop::deck {header netlist design title} {
+    variable sides
+    set lines [preamble $header $netlist $design $title]
     lappend lines "VCAPM vcap_m 0 {vdd}" "VCAPS vcap_s 0 {vdd}" "VZC zc 0 0" "VZF zf 0 {vdd}"
     lappend lines "XDUT vdd 0 nb vcap_m vcap_s zc zf zc zf out_m out_s tr_comp"
     foreach {side name} $sides {

@@ -15,32 +15,14 @@ proc fail {message} {
 
 # EVENTS AND WAVEFORMS
 
-proc read_events {path} {
-    if {![file readable $path]} {
-        return -code error "cannot read the events file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set text [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
-    if {[catch {dict size $text}]} {
-        return -code error "$path is not a Tcl dict"
-    }
-    foreach key {bench data fixed_data tref figures probe master slave trim_low trim_high pause starts dumps switches} {
-        if {![dict exists $text $key]} {
-            return -code error "$path has no entry $key"
-        }
-    }
-    return $text
-}
-
 if {[llength $argv] != 1} {
     fail "usage: tclsh benches/regs_post.tcl EVENTS"
 }
 if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set"
 }
-if {[catch {read_events [lindex $argv 0]} events]} {
+set keys {bench data fixed_data tref figures probe master slave trim_low trim_high pause starts dumps switches}
+if {[catch {kuslope::measure::read_events [lindex $argv 0] $keys} events]} {
     fail $events
 }
 set tref [dict get $events tref]
