@@ -794,6 +794,8 @@ namespace eval kuslope::comparator {
 proc kuslope::comparator::predict {spec design tables} {
     kuslope::tables::use $tables
     check $design
+    # The study runs the schematic, so its margin is predicted without the drawn cell's wiring
+    dict unset spec comparator extracted_table
     set sizes [dict create tail_units [dict get $design comparator tail units] ratio [dict get $design comparator ratio]]
     set store [dict get $design stabiliser store w]
     set feedback [dict get $design stabiliser feedback]

@@ -154,7 +154,12 @@ REF falls) and an ideal 0.5 uA bias. The run on commit 753d9ed gave:
 | sf_cold_high | 2.746 | 2.869 | 14.47 | 15.58 | 80.1 | 83.5 |
 | fs_hot_low | 2.651 | 2.324 | 18.17 | 19.27 | 77.0 | 77.5 |
 
-One figure misses and is on signoff/pending: the delay at ss_cold_low (-15.7 %). The rows
+One figure misses and is on signoff/pending: the delay at ss_cold_low (-15.7 %). With the
+levels centred on the drawn cell (9.97 %) the same check gives 9.25 ns at ss_cold_low
+against 2.69 ns (-70.9 %), because the zeroing does not finish there (doc/tr_comp.md, "The
+drawn cell"), and the other six corners within 11 %. It also compares the predicted trip
+sigma with the trip bench's 40 samples at tt in the last sign-off run: 0.905 against 8.27 mV,
+on signoff/pending as `sizing:comparator:tt:trip_sigma_mv`. The rows
 for the delay at ff_hot_low and fs_hot_low and the current at ff_cold_high, which missed
 with the first round's phases, are met and have left the list.
 

@@ -142,12 +142,13 @@ margin of 38.7 degrees at ss_cold_low for the 10 um store and chooses 14 um, for
 The trips converge in 5 to 8 REF cycles from g2 at 0 V, and the cell draws 13.8 to 24.2 uA at the locked
 corners without the bias cell. The master trips 4.2 to 8.4 mV below the slave at every corner.
 
-The levels do not move the trip one for one at ss_cold_low. With the 10 um store, raising them by 7.17 %
+The levels do not move the trip one for one at ss_cold_low, on the schematic either. With the 10 um store, raising them by 7.17 %
 moved the slave trip by 6.9 to 7.4 % at six corners but by 1.9 % at ss_cold_low, where the master's trip went
 from -69.3 to -55.7 mV (a clone of the project with the store set back by hand, `signoff sim` of the trip and
 loop benches). The fine and feedback switches (nlvt, gate at VDD) have 0.73 V of gate drive there at the higher
 level, and the device tables give the 0.42 um feedback switch about 220 kOhm, so the zeroing does not finish
-within its phases. The loop bench shows a unity-gain frequency of 6.3 MHz at ss_cold_low against 24.5 MHz at
+within its phases. On the schematic at these levels (`check-comparator`) the stored gate ends 48 mV below its
+level at ss_cold_low and the delay is 9.25 ns against 2.36 to 3.11 ns elsewhere. The loop bench shows a unity-gain frequency of 6.3 MHz at ss_cold_low against 24.5 MHz at
 tt with the 14 um store, which trips at -64.5 mV there. The 10 um store gives 44.1 to 68.5 degrees of margin.
 Neither store meets the trip row at ss_cold_low, and by the two runs' slopes no common level can: a level that
 brings ss_cold_low to -45 mV puts ff_cold_high beyond +45 mV. The switches' gate drive, the mirror nodes'
