@@ -23,7 +23,7 @@ The offset is zeroed in two phases while the register is precharged.
 
 | phase | input gate g1 | stored gate g2 |
 |---|---|---|
-| compare | on the register through the split input switch | holds its charge on a 200 fF MIM |
+| compare | on the register through the split input switch | holds its charge on a 14 by 14 um MIM (about 410 fF) |
 | coarse (zc), 20 ns | on the shared coarse level | o1 drives it through the feedback switch |
 | fine (zf), 40 ns | on the comparator's own zeroing level | o1 drives it through the feedback switch |
 
@@ -40,12 +40,13 @@ ss, -40 C, 1.62 V, where 0.42 um switches left g1 tens of mV off. The feedback s
 an nfet_01v8_lvt 0.42/0.15.
 
 Each comparator has its own zeroing level, a divider of two
-sky130_fd_pr__res_xhigh_po_1p41 of 777.6 and 822.4 um, which puts it 2.8 % above VDD/2.
-That offset centres the comparator's delay over the points with the tile's bias cell, so
-that the trip lies on VDD/2. The resistors are large because the level sets the trip of
-its comparator after zeroing. The shared coarse level is two res_xhigh_po_0p35 of 194.4
-and 205.6 um, at the same offset, so that the fine phase moves the input gate by little
-more than the coarse level's mismatch. Each level has 200 fF of MIM to VSS.
+sky130_fd_pr__res_xhigh_po_1p41 of 720.2 and 879.8 um, which puts it 9.97 % above VDD/2.
+That offset centres the drawn comparator's delay over the locked corners with the tile's
+bias cell, so that the trip lies on VDD/2 ("The drawn cell" below; the study's schematic
+needed 2.80 %). The resistors are large because the level sets the trip of its comparator
+after zeroing. The shared coarse level is two res_xhigh_po_0p35 of 180.1 and 219.9 um, at
+the same offset, so that the fine phase moves the input gate by little more than the coarse
+level's mismatch. Each level has 200 fF of MIM to VSS.
 
 The tails are mirrored from NB, which the VGS/R bias cell of `size_bias` feeds (tr_bias,
 doc/sizing.md section "Bias"). In ngspice the cell gives 0.32 to 0.69 uA over the points
