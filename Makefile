@@ -115,11 +115,13 @@ check-sizing: build/tables/stamp $(CELLS:%=build/gds/%.gds) build/benches/regs.s
 	$(TCLSH) tool/kuslope.tcl check-comparator
 
 # MISMATCH BEYOND CI
-# The trip bench's Monte Carlo on the extracted tr_comp at the corners of widest spread
+# The trip bench's Monte Carlo on the extracted tr_comp at the corners of widest spread;
+# signoff sim exits non-zero on a missed row, so both corners run before the status counts
 N ?= 40
 mc: all
-	$(SIGNOFF) sim signoff/kuslope.toml trip --corner ss_cold_low --samples $(N)
-	$(SIGNOFF) sim signoff/kuslope.toml trip --corner ff_cold_high --samples $(N)
+	status=0; for corner in ss_cold_low ff_cold_high; do \
+	    $(SIGNOFF) sim signoff/kuslope.toml trip --corner $$corner --samples $(N) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
