@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tool design.tcl]
 source [file join $root tool extracted.tcl]
+source [file join $root tool check_sizing.tcl]
 
 proc write_netlist {name text} {
     set path [makeFile {} $name]
@@ -111,7 +112,8 @@ test extracted-3.3 {a node without wiring on one side fails, naming it} -body {
 set sim_text "trip tt: trip_mv=1.36, delay_master_ns=2.77, delay_slave_ns=2.76, slave_pct=-0.151, cycles_slave=4
 trip tt mismatch: trip_mv=-3.1..5.6(sigma 2.4)
 trip ss_cold_low: trip_mv=-5.0, delay_master_ns=3.2, delay_slave_ns=3.1, slave_pct=0.62
-row trip, met on the schematic: 1.363 mV at tt"
+row trip, met on the schematic: 1.363 mV at tt
+Not a sign-off. Schematic of tr_comp; runs in build/signoff/kuslope.sim.trip/spec"
 
 test extracted-3.4 {sim figures are read per corner, and the mismatch line is not taken for a corner} -body {
     set figures [kuslope::extracted::sim_figures $sim_text trip {tt ss_cold_low}]
@@ -122,7 +124,14 @@ test extracted-3.5 {a corner that printed nothing, a missing figure and a garble
     list [catch {kuslope::extracted::sim_figures $sim_text trip {tt ff_hot_low}} message] $message \
         [catch {kuslope::extracted::sim_figures [string map {slave_pct=0.62 x=0.62} $sim_text] trip {ss_cold_low}} message] $message \
         [catch {kuslope::extracted::sim_figures [string map {slave_pct=0.62 slave_pct=0.6.2} $sim_text] trip {ss_cold_low}} message] $message
-} -result {1 {extracted: the trip bench printed no figures at ff_hot_low} 1 {extracted: the trip bench printed no slave_pct at ss_cold_low} 1 {extracted: cannot read ' slave_pct=0.6.2' in the trip line of ss_cold_low}}
+} -result {1 {extracted: the trip bench printed no figures at ff_hot_low} 1 {extracted: the trip bench printed no slave_pct at ss_cold_low} 1 {extracted: the trip bench printed slave_pct = '0.6.2' at ss_cold_low}}
+
+test extracted-3.5.1 {a corner whose run failed, and a text that stops before signoff's last line, fail} -body {
+    set failed [string map {"trip ss_cold_low: trip_mv=-5.0, delay_master_ns=3.2, delay_slave_ns=3.1, slave_pct=0.62" "trip ss_cold_low: the post of bench trip exited with 1"} $sim_text]
+    list [catch {kuslope::extracted::sim_figures $failed trip {ss_cold_low}} message] $message \
+        [catch {kuslope::extracted::sim_figures [string map {"Not a sign-off." ""} $sim_text] trip {tt}} message] \
+        [string match "*ends before signoff's last line*" $message]
+} -result {1 {extracted: the trip bench gave no figures at ss_cold_low: the post of bench trip exited with 1} 1 1}
 
 # A table as the generator writes it
 proc planted_table {name offset trips {wiring {d1 1 d2 2 d5 3 o1 4 g1 5 g2 6 t 7}}} {

@@ -1,5 +1,5 @@
 namespace eval kuslope::check_sizing {
-    namespace export check compare read_values read_pending corners points command simulate
+    namespace export check compare read_values parse_values read_pending corners points command simulate
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -139,10 +139,18 @@ proc kuslope::check_sizing::points {corners grid} {
 # or "BENCH LABEL: why it failed", and the last line starts "Not a sign-off."
 proc kuslope::check_sizing::read_values {path} {
     variable bench
+    parse_values [slurp $path "the values file"] $path $bench
+}
+
+# Runs of one bench in what `signoff sim` printed: run label to its values, or to the
+# reason that it gave none. where names the text in messages. The mismatch summaries of
+# runs with samples are passed over.
+proc kuslope::check_sizing::parse_values {text where bench} {
     set runs {}
     set finished 0
     set number 0
-    foreach line [split [slurp $path "the values file"] \n] {
+    set path $where
+    foreach line [split $text \n] {
         incr number
         if {[string match "SIGNOFF ERROR*" $line]} {
             return -code error "check-sizing: signoff stopped: $line"
@@ -151,7 +159,7 @@ proc kuslope::check_sizing::read_values {path} {
             set finished 1
             continue
         }
-        if {![string match "$bench *" $line]} {
+        if {![string match "$bench *" $line] || [regexp "^$bench \\S+ mismatch: " $line]} {
             continue
         }
         if {![regexp "^$bench (\\S+(?: \\w+=\\S+)*): (.*)\$" $line -> run body]} {

@@ -128,27 +128,25 @@ proc kuslope::extracted::node_wiring {path} {
 # Figures of one bench per corner from what `signoff sim` printed: corner -> {name value ...}
 proc kuslope::extracted::sim_figures {text bench corners} {
     variable figures
+    set runs [kuslope::check_sizing::parse_values $text "the $bench run" $bench]
     set result [dict create]
-    foreach line [split $text \n] {
-        if {![regexp "^$bench (\\S+): (.*)$" $line -> corner rest]} continue
-        set values [dict create]
-        foreach pair [split $rest ,] {
-            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
-                return -code error "extracted: cannot read '$pair' in the $bench line of $corner"
-            }
-            dict set values $name $value
-        }
-        dict set result $corner $values
-    }
     foreach corner $corners {
-        if {![dict exists $result $corner]} {
+        if {![dict exists $runs $corner]} {
             return -code error "extracted: the $bench bench printed no figures at $corner"
         }
+        if {[dict exists $runs $corner fault]} {
+            return -code error "extracted: the $bench bench gave no figures at $corner: [dict get $runs $corner fault]"
+        }
+        set values [dict get $runs $corner values]
         foreach name $figures {
-            if {![dict exists $result $corner $name]} {
+            if {![dict exists $values $name]} {
                 return -code error "extracted: the $bench bench printed no $name at $corner"
             }
+            if {![kuslope::check_sizing::number [dict get $values $name]]} {
+                return -code error "extracted: the $bench bench printed $name = '[dict get $values $name]' at $corner"
+            }
         }
+        dict set result $corner $values
     }
     return $result
 }
