@@ -11,7 +11,7 @@ DESIGN := design/tile.tcl
 TOOL := $(wildcard tool/*.tcl)
 
 CELLS := tr_regs tr_comp
-BENCHES := regs trip zeroing
+BENCHES := regs trip zeroing settle
 
 # The kit's files that the device tables come from
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
@@ -55,6 +55,10 @@ benches: $(BENCHES:%=build/benches/%.sp) $(BENCHES:%=build/benches/%.events)
 
 build/benches/%.sp build/benches/%.events &: benches/%.sp.in $(DESIGN) $(TOOL)
 	$(TCLSH) tool/kuslope.tcl bench $*
+
+# The settle bench is the trip deck over more REF cycles
+build/benches/settle.sp build/benches/settle.events &: benches/trip.sp.in $(DESIGN) $(TOOL)
+	$(TCLSH) tool/kuslope.tcl bench settle
 
 # DEVICE TABLES
 # Five corners run at once, one ngspice thread each, in build/tables/run/CORNER

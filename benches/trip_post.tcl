@@ -22,7 +22,8 @@ set bench [dict get $events bench]
 switch -- $bench {
     trip    { set more current }
     zeroing { set more {isolated kick} }
-    default { fail "the events are for the bench $bench, not trip or zeroing" }
+    settle  { set more drift_cycles }
+    default { fail "the events are for the bench $bench, not trip, zeroing or settle" }
 }
 foreach key $more {
     if {![dict exists $events $key]} {
@@ -94,6 +95,23 @@ proc steady {side} {
     return $steady
 }
 
+# Change of the slope-equivalent trip over the last drift_cycles REF cycles
+proc drift {side} {
+    global events
+    set last [dict get $events cycles]
+    set span [dict get $events drift_cycles]
+    if {![string is integer -strict $span] || $span < 1 || $span >= $last} {
+        error "a drift over $span of $last REF cycles"
+    }
+    expr {[dict get [trip $side $last] trip_pct] - [dict get [trip $side [expr {$last - $span}]] trip_pct]}
+}
+
+proc worst_drift {} {
+    set master [drift master]
+    set slave [drift slave]
+    expr {abs($slave) > abs($master) ? $slave : $master}
+}
+
 proc worst {cycle} {
     set sample [dict create master_mv [dict get [trip master $cycle] trip_mv] \
         slave_mv [dict get [trip slave $cycle] trip_mv]]
@@ -130,6 +148,15 @@ if {$bench eq "trip"} {
         cycles_slave    {dict get [steady slave] cycles}
         current_ua      {current i(vdd)}
         bias_ua         {expr {-[current i(vnb)]}}
+    }
+} elseif {$bench eq "settle"} {
+    set recipes {
+        trip_master_mv   {dict get [trip master $last] trip_mv}
+        trip_slave_mv    {dict get [trip slave $last] trip_mv}
+        trip_mv          {worst $last}
+        drift_master_pct {drift master}
+        drift_slave_pct  {drift slave}
+        drift_pct        {worst_drift}
     }
 } else {
     set isolated [expr {[lsearch -exact -real [dict get $events ramps slave] [dict get $events isolated]] + 1}]

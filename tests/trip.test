@@ -13,6 +13,7 @@ namespace eval trip_test {
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
         sky130A libs.tech combined sky130.lib.spice]
     variable cycles 8                      ;# REF cycles of the stand-in trip runs
+    variable settle_cycles 20              ;# and of its settle runs
     variable runs {}
 }
 
@@ -70,9 +71,10 @@ proc trip_test::deck {name} {
     variable design
     variable scratch
     variable cycles
+    variable settle_cycles
     set folder [file join $scratch deck]
     if {![file exists [file join $folder $name.sp]]} {
-        set options [expr {$name eq "trip" ? [list cycles $cycles] : {}}]
+        set options [dict get [list trip [list cycles $cycles] zeroing {} settle [list cycles $settle_cycles]] $name]
         kuslope::bench::emit $design $name $folder $options
     }
     return $folder
@@ -188,6 +190,31 @@ proc trip_test::run_f {} {
         standin_leak 11e3 standin_tau_s 40e-9]
 }
 
+# Settle bench: the slave's zeroing slow enough to drift 0.11 % over the last 10 of 20
+# cycles, the master's settled
+proc trip_test::run_s {} {
+    figures s settle {standin_tau_s 103.5e-9 standin_tau_m 10e-9}
+}
+
+# The master's zeroing slow enough to drift 0.09 %, the slave's settled
+proc trip_test::run_t {} {
+    figures t settle {standin_tau_m 98e-9 standin_tau_s 10e-9}
+}
+
+# Change of the stand-in's slope-equivalent trip over the last span of cycles of a settle
+# run, from its stored gate at the two ramps' starts through the stand-in's gain
+proc trip_test::g2_drift {run side span} {
+    variable scratch
+    set s [string index $side 0]
+    set events [kuslope::measure::read_events [file join [deck settle] settle.events] {ramps}]
+    set starts [dict get $events ramps $side]
+    set waves [kuslope::measure::read_wrdata [file join $scratch $run settle.data] [list time v(xdut.g2_$s)]]
+    set times [dict get $waves time]
+    set late [kuslope::measure::value_at $times [dict get $waves v(xdut.g2_$s)] [lindex $starts end]]
+    set early [kuslope::measure::value_at $times [dict get $waves v(xdut.g2_$s)] [lindex $starts end-$span]]
+    expr {-0.05 * ($late - $early) / ([vdd] / 2.0) * 100.0}
+}
+
 # Slope-equivalent trips of the stand-in over the cycles from g2 at 0 V: one
 # zeroing before each ramp takes g2 exp(-fine/tau) of the way that remains
 proc trip_test::expected_cycles {trip tau count} {
@@ -299,7 +326,7 @@ test trip-1.4 {the product trip bench runs 12 REF cycles, both ramps at the oper
     list [dict get $events cycles] [llength [dict get $events ramps master]] [llength [dict get $events ramps slave]] \
         {*}$shapes [format %.4g [lindex [dict get $events current] 0]] [format %.4g [lindex [dict get $events current] 1]] \
         [format %.1f $stop]
-} -result {12 12 12 {{120.0000 0.4*vdd}} {{120.0000 0.4*vdd}} 2.3e-06 2.5e-06 2500.0}
+} -result {12 12 12 {{108.0000 0.46*vdd}} {{108.0000 0.46*vdd}} 2.3e-06 2.5e-06 2500.0}
 
 test trip-1.5 {every zeroing is 20 ns coarse, then 40 ns fine} -body {
     kuslope::bench::emit $trip_test::design trip [file join $trip_test::scratch phases]
@@ -373,12 +400,53 @@ test trip-1.9 {a garbled entry, a zeroing past the next REF rise and a bad bias 
     set found
 } -result {1 1 {} 1 1 {} 1 1 {}}
 
-test trip-1.10 {an unknown bench names the three there are, and a bad cycle count fails} -body {
+test trip-1.10 {an unknown bench names the four there are, and a bad cycle count fails} -body {
     list [catch {kuslope::bench::emit $trip_test::design nokit [trip_test::folder unknown]} message] $message \
         [catch {kuslope::bench::emit $trip_test::design trip [trip_test::folder few] {cycles 1}} message] $message \
         [catch {kuslope::bench::emit $trip_test::design trip [trip_test::folder other] {samples 4}} message] $message \
         [glob -nocomplain -tails -directory [file join $trip_test::scratch few] *]
-} -result {1 {bench: no bench nokit; there are regs, trip and zeroing} 1 {bench: cycles is '1', not a whole number from 2} 1 {bench: trip has no option samples; there is cycles} {}}
+} -result {1 {bench: no bench nokit; there are regs, trip, zeroing and settle} 1 {bench: cycles is '1', not a whole number from 2} 1 {bench: trip has no option samples; there is cycles} {}}
+
+test trip-1.10.1 {the settle bench runs 60 REF cycles of the trip deck from g2 at 0 V and takes its drift over the last 10} -body {
+    set folder [file join $trip_test::scratch product]
+    kuslope::bench::emit $trip_test::design settle $folder
+    set text [trip_test::read [file join $folder settle.sp]]
+    set events [kuslope::measure::read_events [file join $folder settle.events] {cycles ramps drift_cycles figures}]
+    regexp -line {^\.ic (.*)$} $text -> start
+    list [lindex [split $text \n] 0] [dict get $events cycles] [llength [dict get $events ramps slave]] \
+        [dict get $events drift_cycles] $start [lsort [dict get $events figures]]
+} -result {{settle: trip bench of tr_comp from g2 at 0 V, written from benches/trip.sp.in by tool/kuslope.tcl bench settle} 60 60 10 {v(xdut.g2_m)=0 v(xdut.g2_s)=0} {drift_master_pct drift_pct drift_slave_pct trip_master_mv trip_mv trip_slave_mv}}
+
+test trip-1.10.2 {a settle bench of no more cycles than its drift span fails and writes nothing} -body {
+    set folder [trip_test::folder short_settle]
+    list [catch {kuslope::bench::emit $trip_test::design settle $folder {cycles 10}} message] $message \
+        [catch {kuslope::bench::emit $trip_test::design settle $folder {cycles 11}}] [lsort [glob -tails -directory $folder *]]
+} -result {1 {bench: settle takes its drift over 10 REF cycles and needs more than that, not 10} 0 {settle.events settle.sp}}
+
+test trip-1.10.3 {each ramp falls from REF's rise until 8 ns past REF's fall, and is back at VDD 5 ns later, before the zeroing} -body {
+    kuslope::bench::emit $trip_test::design trip [file join $trip_test::scratch shape]
+    set points [trip_test::pwl_of [trip_test::read [file join $trip_test::scratch shape trip.sp]] VCAPS]
+    set zc [lmap {start length} [trip_test::high_spans [trip_test::pwl_of [trip_test::read \
+        [file join $trip_test::scratch shape trip.sp]] VZCS]] {set start}]
+    set found {}
+    foreach {start length floor} [trip_test::falls $points] {
+        set at [lsearch -exact $points [format %.4f [expr {$start + $length}]]]
+        set back [lindex $points [expr {$at + 2}]]
+        set fall [expr {$start + 100.0}]
+        set zero [lindex $zc [lsearch -exact -real $zc [expr {$fall + 15.0}]]]
+        lappend found [list [format %.1f [expr {$start + $length - $fall}]] [format %.1f [expr {$back - $start - $length}]] \
+            [lindex $points [expr {$at + 3}]] [expr {$zero ne "" && $back < $zero}]]
+    }
+    # The floor by hand: (VDD/2)/Tref over 108 ns from VDD
+    list [lsort -unique $found] [expr {abs([string map {*vdd ""} $floor] - (1.0 - 108.0 / 200.0)) < 1e-9}]
+} -result {{{8.0 5.0 vdd 1}} 1}
+
+test trip-1.10.4 {a register that is not back at VDD when the zeroing starts fails and writes nothing} -body {
+    set design $trip_test::design
+    dict set design stabiliser zero_after_ns 12.9
+    set folder [trip_test::folder late_precharge]
+    list [catch {kuslope::bench::emit $design trip $folder} message] $message [glob -nocomplain -tails -directory $folder *]
+} -result {1 {bench: the register is back at VDD 13.0000ns after REF falls, past the zeroing's start at 12.9000ns} {}}
 
 test trip-1.11 {the command line writes both benches} -body {
     set out [file join [trip_test::folder command] build]
@@ -553,6 +621,50 @@ test trip-5.2 {a slave that never trips in the zeroing bench gives no figure on 
     lassign [trip_test::post $folder zeroing] code figures messages
     list $code [lsort [dict keys $figures]] [string match "*slave_pct: slave: study: not converged*" $messages]
 } -result {1 kick_mv 1}
+
+# SETTLING
+test trip-7.0 {the settle bench's drift follows the stand-in's slow slave, 0.11 % over the last 10 of 20 cycles, past the 0.1 % row} -body {
+    lassign [trip_test::run_s] code figures
+    set expected [trip_test::g2_drift s slave 10]
+    list $code [lsort [dict keys $figures]] [trip_test::near [dict get $figures drift_slave_pct] $expected 0.002] \
+        [expr {abs([dict get $figures drift_master_pct]) < 0.001}] [expr {[dict get $figures drift_pct] == [dict get $figures drift_slave_pct]}] \
+        [expr {[dict get $figures drift_pct] < -0.1}]
+} -result {0 {drift_master_pct drift_pct drift_slave_pct trip_master_mv trip_mv trip_slave_mv} 1 1 1 1}
+
+test trip-7.1 {with the master slow, 0.09 % inside the row, the drift is the master's} -body {
+    lassign [trip_test::run_t] code figures
+    set expected [trip_test::g2_drift t master 10]
+    list $code [trip_test::near [dict get $figures drift_master_pct] $expected 0.002] \
+        [expr {abs([dict get $figures drift_slave_pct]) < 0.001}] [expr {[dict get $figures drift_pct] == [dict get $figures drift_master_pct]}] \
+        [expr {[dict get $figures drift_pct] > -0.1 && [dict get $figures drift_pct] < -0.08}]
+} -result {0 1 1 1 1}
+
+test trip-7.2 {the settle trips on the last cycle are the planted ones, worse comparator with its sign} -body {
+    lassign [trip_test::run_s] code figures
+    # Both stand-ins trip at 0 mV planted, less what is left of g2's start through the gain
+    list [trip_test::near [dict get $figures trip_master_mv] 0.0 0.5] \
+        [expr {abs([dict get $figures trip_mv]) >= abs([dict get $figures trip_master_mv])}] \
+        [expr {[dict get $figures trip_mv] == [dict get $figures trip_slave_mv] || [dict get $figures trip_mv] == [dict get $figures trip_master_mv]}]
+} -result {1 1 1}
+
+test trip-7.3 {a drift span as long as the run and a cycle without a trip in the span give no drift figure} -body {
+    set folder [trip_test::folder long_span]
+    set events [trip_test::read [file join [trip_test::deck settle] settle.events]]
+    set long [trip_test::write [file join $folder settle.events] [regsub -line {^drift_cycles .*$} $events "drift_cycles $trip_test::settle_cycles"]]
+    lassign [trip_test::post [file join $trip_test::scratch s] settle $long] code figures messages
+    set no [trip_test::standin u settle {standin_offset_s -0.5}]
+    lassign [trip_test::post $no settle] code2 figures2 messages2
+    list $code [lsort [dict keys $figures]] [string match "*drift_pct: a drift over 20 of 20 REF cycles*" $messages] \
+        $code2 [lsort [dict keys $figures2]] [string match "*drift_slave_pct: slave ramp *: study: no trip*" $messages2]
+} -result {1 {trip_master_mv trip_mv trip_slave_mv} 1 1 {drift_master_pct trip_master_mv} 1}
+
+test trip-7.4 {the settle events without a drift span fail before any figure} -body {
+    set folder [trip_test::folder no_span]
+    set events [trip_test::read [file join [trip_test::deck settle] settle.events]]
+    set path [trip_test::write [file join $folder settle.events] [regsub -line {^drift_cycles .*$} $events ""]]
+    lassign [trip_test::post [file join $trip_test::scratch s] settle $path] code figures messages
+    list $code $figures [string match "*has no entry drift_cycles" $messages]
+} -result {1 {} 1}
 
 # MEASUREMENT PROCS
 test trip-6.0 {convergence after gaps counts from the first cycle, over the cycles after the last gap} -body {

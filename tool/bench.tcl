@@ -37,9 +37,8 @@ namespace eval kuslope::bench {
                       pause_ns step_mv ctrl_step_mv i_master_ua}
 
     # COMPARATOR BENCHES, on the same REF period and phase edges
-    variable ramp_floor 0.4                ;# share of VDD where a register ramp stops
-    variable ramp_hold 3e-9
-    variable ramp_return 5e-9
+    variable ramp_past_ref 8e-9            ;# a register falls this far past REF's fall, 65 mV below VDD/2 at 1.62 V
+    variable precharge_rise 5e-9           ;# and is back at VDD this long after
     variable level_lead 1e-9               ;# fine level read this far before a ramp
     variable idle 2e-6                     ;# slave without zeroing in the zeroing bench
     variable kick_mv 30                    ;# slave's stored gate pulled up in that idle
@@ -49,14 +48,16 @@ namespace eval kuslope::bench {
     variable comparator_step 100e-12
     variable comparator_max_step 200e-12       ;# against 50 ps, 0.14 mV on the extracted cell's trips at tt
     variable converge_pct 0.02
-    variable comparator_cycles {trip 12 zeroing 12}
+    variable comparator_cycles {trip 12 zeroing 12 settle 60}
+    variable drift_cycles 10               ;# the settle bench's drift is taken over this many last REF cycles
     variable comparator_figures {
         trip {trip_master_mv trip_slave_mv trip_mv delay_master_ns delay_slave_ns slave_pct
               cycles_master cycles_slave current_ua bias_ua}
         zeroing {slave_pct isolated_pct trip_mv kick_mv}
+        settle {trip_master_mv trip_slave_mv trip_mv drift_master_pct drift_slave_pct drift_pct}
     }
 
-    variable benches {regs trip zeroing}
+    variable benches {regs trip zeroing settle}
 }
 
 source [file join $kuslope::bench::root tool comparator.tcl]
@@ -442,7 +443,7 @@ proc kuslope::bench::comparator_schedule {name tref zeroing cycles} {
 
     # The last REF cycle runs whole, with its zeroing, which the idle slave leaves out
     lappend zeros_m [expr {$count * $period + $zero_after}]
-    if {$name eq "trip"} {
+    if {$name ne "zeroing"} {
         lappend zeros_s [lindex $zeros_m end]
     }
     set end [expr {$rise + $count * $period}]
@@ -451,17 +452,14 @@ proc kuslope::bench::comparator_schedule {name tref zeroing cycles} {
         zeros [dict create master $zeros_m slave $zeros_s]]
 }
 
-# Register ramps from VDD to the floor at (VDD/2)/Tref, held and returned to VDD
-proc kuslope::bench::ramps {starts ramp} {
-    variable ramp_floor
-    variable ramp_hold
-    variable ramp_return
-    set floor [format "{%g*vdd}" $ramp_floor]
+# Register ramps from VDD at (VDD/2)/Tref for the given length, then precharged to VDD
+proc kuslope::bench::ramps {starts ramp tref} {
+    variable precharge_rise
+    set floor [format "{%g*vdd}" [expr {1.0 - $ramp / (2.0 * $tref)}]]
     set points [list 0 "{vdd}"]
     foreach start $starts {
         set bottom [expr {$start + $ramp}]
-        lappend points [ns $start] "{vdd}" [ns $bottom] $floor [ns [expr {$bottom + $ramp_hold}]] $floor \
-            [ns [expr {$bottom + $ramp_hold + $ramp_return}]] "{vdd}"
+        lappend points [ns $start] "{vdd}" [ns $bottom] $floor [ns [expr {$bottom + $precharge_rise}]] "{vdd}"
     }
     set lines {}
     for {set i 0} {$i < [llength $points]} {incr i 16} {
@@ -483,15 +481,15 @@ proc kuslope::bench::phase {starts from length} {
 proc kuslope::bench::comparator_deck {design name options} {
     variable root
     variable period
-    variable ramp_floor
-    variable ramp_hold
-    variable ramp_return
+    variable ramp_past_ref
+    variable precharge_rise
     variable level_lead
     variable comparator_step
     variable comparator_max_step
     variable comparator_cycles
     variable comparator_figures
     variable converge_pct
+    variable drift_cycles
 
     set cycles [dict get $comparator_cycles $name]
     dict for {option value} $options {
@@ -502,6 +500,9 @@ proc kuslope::bench::comparator_deck {design name options} {
             return -code error "bench: cycles is '$value', not a whole number from 2"
         }
         set cycles $value
+    }
+    if {$name eq "settle" && $cycles <= $drift_cycles} {
+        return -code error "bench: settle takes its drift over $drift_cycles REF cycles and needs more than that, not $cycles"
     }
 
     # Every value that the deck needs, before anything is written
@@ -524,9 +525,13 @@ proc kuslope::bench::comparator_deck {design name options} {
         return -code error "bench: the zeroing ends [ns [expr {$zero_after + $coarse + $fine}]]s after REF falls,\
             past the next REF rise at [ns [expr {$period - $tref}]]s"
     }
-    set ramp [expr {(1.0 - $ramp_floor) * 2.0 * $tref}]
-    if {$ramp + $ramp_hold + $ramp_return > $period} {
-        return -code error "bench: a ramp of [ns $ramp]s with its hold and return outlasts the REF period"
+
+    # As in the tile, the register falls from REF's rise and is back at VDD before the zeroing
+    # starts. The ramp runs on past REF's fall so that a trip beyond the trip row still reads.
+    set ramp [expr {$tref + $ramp_past_ref}]
+    if {$ramp_past_ref + $precharge_rise > $zero_after} {
+        return -code error "bench: the register is back at VDD [ns [expr {$ramp_past_ref + $precharge_rise}]]s\
+            after REF falls, past the zeroing's start at [ns $zero_after]s"
     }
 
     # The fine level's divider value, where the zeroing bench starts both stored gates
@@ -534,7 +539,7 @@ proc kuslope::bench::comparator_deck {design name options} {
     lassign [kuslope::comparator::level_halves [dict get $design stabiliser level_divider] \
         [dict get $design stabiliser level_offset_pct]] top bottom
     set share [expr {$bottom / ($top + $bottom)}]
-    set g2 [expr {$name eq "trip" ? "0" : [format "{%.6f*vdd}" $share]}]
+    set g2 [expr {$name eq "zeroing" ? [format "{%.6f*vdd}" $share] : "0"}]
 
     set bias [kuslope::bias::netlist [dict get $design bias]]
     set path [file join $root doc studies comparator devices.spice]
@@ -565,13 +570,13 @@ proc kuslope::bench::comparator_deck {design name options} {
         set kick_wave [pwl 0 [list $start [format %.6g $amps] [expr {$start + $kick_length}] 0]]
     }
     set data $name.data
-    set deck [fill $name [list \
+    set deck [fill [expr {$name eq "settle" ? "trip" : $name}] [list \
         @NAME@ $name \
         @VDD@ $vdd \
         @DEVICES@ $devices \
         @BIAS@ $bias \
-        @VCAP_M@ [ramps [dict get $ramps master] $ramp] \
-        @VCAP_S@ [ramps [dict get $ramps slave] $ramp] \
+        @VCAP_M@ [ramps [dict get $ramps master] $ramp $tref] \
+        @VCAP_S@ [ramps [dict get $ramps slave] $ramp $tref] \
         @ZC_M@ [phase [dict get $zeros master] 0 $coarse] \
         @ZF_M@ [phase [dict get $zeros master] $coarse $fine] \
         @ZC_S@ [phase [dict get $zeros slave] 0 $coarse] \
@@ -599,10 +604,10 @@ proc kuslope::bench::comparator_deck {design name options} {
         zeroings [dict map {side starts} $zeros {moments $starts}] \
         phases [moments [list $coarse $fine]] \
         share [format %.6f $share]]
-    if {$name eq "trip"} {
-        lappend events current [moments [list [expr {$end - $period}] $end]]
-    } else {
-        lappend events isolated [moments [dict get $plan isolated]] kick [moments $kick]
+    switch -- $name {
+        trip    { lappend events current [moments [list [expr {$end - $period}] $end]] }
+        zeroing { lappend events isolated [moments [dict get $plan isolated]] kick [moments $kick] }
+        settle  { lappend events drift_cycles $drift_cycles }
     }
     return [list $deck $events]
 }

@@ -8,7 +8,8 @@
 *   standin_share         fine levels as a share of VDD
 *   standin_current       current from VDD, in amperes
 .subckt tr_comp VDD VSS NB VCAP_M VCAP_S ZC_M ZF_M ZC_S ZF_S OUT_M OUT_S
-.param cstore=1p width=1m
+* The output edge spans 10 mV of input, so that the bench's time steps resolve its crossing
+.param cstore=1p width=10m
 .func gate(x) {max(0, min(1, x))}
 
 * BIAS DIODE AND SUPPLY CURRENT

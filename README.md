@@ -66,7 +66,10 @@ The plan asks for xschem testbenches emitted from the sizing result and driven b
 | `regs` | tr_regs | deck and `benches/regs_post.tcl` | slopes, current ratio, pause, turn-on step, CTRL step |
 | `trip` | tr_comp | deck and `benches/trip_post.tcl` | both trips and delays on the last of 12 REF cycles from g2 at 0 V, the slave's slope-equivalent trip, cycles to converge, current |
 | `zeroing` | tr_comp | deck and `benches/trip_post.tcl` | from g2 at the fine level: the slave's trip after one isolated zeroing against the converged one |
+| `settle` | tr_comp | the trip deck over 60 REF cycles and `benches/trip_post.tcl` | both trips on the last cycle and their change over the last 10 cycles, at ss_cold_low |
 | `loop` | tr_comp | `tclsh benches/loop.tcl` | the zeroing loop's phase margin, opened at the pair's stored gate |
+
+The comparator benches drive each register as the tile does: it falls at (VDD/2)/Tref from the rise of REF until 8 ns after REF falls, 3 ns past the tile's precharge start so that a trip beyond the trip row still reads, and is back at VDD 5 ns later, before the zeroing starts 15 ns after REF falls.
 
 `make mc` runs the trip bench's Monte Carlo (`N=40` samples by default) on the extracted tr_comp at ss_cold_low and ff_cold_high, outside CI.
 

@@ -106,9 +106,10 @@ figures.
 ## The drawn cell
 
 `layout/tr_comp.tcl` draws the cell (doc/layout.md, "Layout of tr_comp"). It is 129.2 by 102.3 um, 13,245 um2,
-and signoff's drc, lvs and pex pass. The fine dividers and their MIMs take 57 % of it. Every figure below is
-from the extracted cell: the trip, zeroing and loop benches of `signoff run signoff/kuslope.toml` on commit
-a608649, unless a row names another run.
+and signoff's drc, lvs and pex pass. The fine dividers and their MIMs take 57 % of it. The delays and the level
+offset below are from `make comparator-table` on commit a608649. The rows are from `signoff sim` of the trip,
+settle, zeroing and loop benches on the extracted cell with the comparator benches in the tile's REF timing
+(README, "Benches"): each register falls until 8 ns after REF falls and is back at VDD before the zeroing starts.
 
 Extraction slows the comparator about threefold. Each mirror node carries 10 to 13 fF of wiring beside its 3 to
 4 fF of devices (`design/tr_comp_extracted.tcl`), and the delay from the input's crossing of its fine level to
@@ -131,35 +132,34 @@ margin of 38.7 degrees at ss_cold_low for the 10 um store and chooses 14 um, for
 
 | row | limit | drawn cell | status |
 |---|---|---|---|
-| trip (worse comparator) | 45 mV | -64.5 mV at ss_cold_low, -18.6 to +29.9 mV at the other six corners | unmet at ss_cold_low |
-| trip_mc, 40 samples at tt | 45 mV | -18.6 to +31.1 mV at 3 sigma | met |
-| slave trip as slope error | 0.50 % | -3.02 % (ff_cold_high) to +6.93 % (ss_cold_low) | unmet at every corner |
-| the same at 3 sigma, tt | 0.70 % | -2.84 to +1.21 % | unmet |
-| isolated zeroing after a 30 mV pull on g2 | 0.10 % | -4.85 % at ss_cold_low, -0.16 to +0.23 % elsewhere | unmet at 5 of 7 corners |
+| trip (worse comparator) | 45 mV | -12.6 mV (ss_hot_low) to +36.4 mV (ff_cold_high); no figure at ss_cold_low, where the trip does not settle | unmet at ss_cold_low |
+| trip_mc, 40 samples at tt | 45 mV | -3.0 to +32.0 mV at 3 sigma | met at tt |
+| the same at ff_cold_high (own_trip_mc_ff_cold_high) | 45 mV | +21.4 to +49.9 mV at 3 sigma | unmet |
+| trip after 60 REF cycles at ss_cold_low (own_settle_trip) | 45 mV | +66.5 mV | unmet |
+| its change over the last 10 of them (own_settle_drift) | 0.10 % | -0.67 % of slope | unmet |
+| slave trip as slope error | 0.50 % | -3.68 % (ff_cold_high) to +0.82 % (ss_hot_low); no figure at ss_cold_low | unmet |
+| the same at 3 sigma, tt | 0.70 % | -3.53 to +0.50 % | unmet |
+| isolated zeroing after a 30 mV pull on g2 | 0.10 % | +0.30 to +0.58 % at six corners; no figure at ss_cold_low | unmet |
 | zeroing loop phase margin | 60 degrees | 60.6 (fs_hot_low) to 77.8 degrees | met |
 | zeroing loop gain | 30 dB | 31.1 to 34.1 dB | met |
 | area | 4,500 um2 | 13,245 um2 | unmet |
 
-The trips converge in 5 to 8 REF cycles from g2 at 0 V, and the cell draws 13.8 to 24.2 uA at the locked
-corners without the bias cell. The master trips 4.2 to 8.4 mV below the slave at every corner.
+Away from ss_cold_low the trips converge in 5 or 6 REF cycles from g2 at 0 V, and the cell draws 13.5 to 24.4 uA
+at those corners without the bias cell. The master trips 3.9 to 5.9 mV below the slave.
 
-The levels do not move the trip one for one at ss_cold_low, on the schematic either. With the 10 um store, raising them by 7.17 %
-moved the slave trip by 6.9 to 7.4 % at six corners but by 1.9 % at ss_cold_low, where the master's trip went
-from -69.3 to -55.7 mV (a clone of the project with the store set back by hand, `signoff sim` of the trip and
-loop benches). The fine and feedback switches (nlvt, gate at VDD) have 0.73 V of gate drive there at the higher
-level, and the device tables give the 0.42 um feedback switch about 220 kOhm, so the zeroing does not finish
-within its phases. On the schematic at these levels (`check-comparator`) the stored gate ends 48 mV below its
-level at ss_cold_low and the delay is 9.25 ns against 2.36 to 3.11 ns elsewhere. The loop bench shows a unity-gain frequency of 6.3 MHz at ss_cold_low against 24.5 MHz at
-tt with the 14 um store, which trips at -64.5 mV there. The 10 um store gives 44.1 to 68.5 degrees of margin.
-Neither store meets the trip row at ss_cold_low, and by the two runs' slopes no common level can: a level that
-brings ss_cold_low to -45 mV puts ff_cold_high beyond +45 mV. The switches' gate drive, the mirror nodes'
-wiring and the delay's spread are the third round's work.
+At ss_cold_low the zeroing does not finish. The levels sit near 0.89 V there, and the nlvt coarse, fine and
+feedback switches, gates at VDD, pass that voltage only in weak inversion (a 0.42/0.15 device measures 7.2 MOhm
+at 0.92 V and 200 kOhm at 0.81 V in a one-device ngspice deck at ss, -40 C, 1.62 V). The input gate does not
+reach its level within the phases and the stored gate creeps from cycle to cycle, so the trip keeps rising and
+the levels do not move it one for one there. By the other corners' spread, no common level brings every corner
+and ff_cold_high's mismatch inside the trip row: the switches' gate drive, the mirror nodes' wiring and the
+delay's spread are the third round's work.
 
 ## Fault amp_output_open
 
 The patch in tests/faults/amp_output_open.patch leaves the feedback switch's drain pad unjoined in both
 comparators, so g2 keeps whatever charge it starts with. On the extracted, faulted cell at the seven locked
-corners:
+corners, with the comparator benches as they were on commit b0024f0, before they took the tile's REF timing:
 
 | start of g2 | bench | faulted figures | row that fails |
 |---|---|---|---|
@@ -169,10 +169,8 @@ corners:
 
 signoff counts a catch only where a row passes at every corner without the fault. The trip row fails at
 ss_cold_low without it, so the entry amp_output_open (fails = "spec:trip") stays open on signoff/pending until
-the third round meets that row. The isolated zeroing passes without the fault only at tt (-0.07 %) and
-ff_hot_low (-0.02 %), where the fault takes it to -3.3 and -4.1 %. That start is shown by the runs above
-(`signoff sim` of the zeroing bench on a clone with the patch applied) and has no entry of its own, because
-its row fails at five corners without the fault. The loop gain row passes at every corner without the fault
+the third round meets that row. The isolated zeroing fails at every corner without the fault in the tile's REF
+timing, so it cannot count a catch either, and that start has no entry of its own. The loop gain row passes at every corner without the fault
 and fails at every corner with it, and the entry amp_output_open_loop holds that catch.
 
 ## Changes to the rest of the plan
