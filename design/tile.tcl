@@ -28,19 +28,20 @@ comparator {
     tail           {w 1.0 l 2 units 8}
     input          {w 0.84 l 0.35}
     hold           {w 0.42 l 0.5}
-    coarse_switch  {w 1.0 l 0.15}
-    fine_switch    {w 2.0 l 0.15}
+    coarse_switch  {w 0.42 l 0.5}
+    fine_switch    {w 0.42 l 0.5}
     bias_ua        0.5
 }
 
 stabiliser {
     store          {w 14 l 14}
     feedback       {w 0.42 l 0.15}
+    feedback_p     {w 0.84 l 0.35}
     decouple       {w 10 l 10}
     level_divider  {w 1.41 l 800}
-    level_offset_pct 9.97
+    level_offset_pct 5.88
     coarse_divider {w 0.35 l 200}
-    coarse_offset_pct 9.97
+    coarse_offset_pct 5.88
     zero_after_ns  15
     coarse_ns      20
     fine_ns        40

@@ -2,16 +2,16 @@
 # schematic and on the extracted tr_comp, and from signoff extract. Do not edit: rebuild with
 # make comparator-table.
 
-level_offset_pct 2.80
+level_offset_pct 5.50
 
 points {
-    tt            {schematic {delay_master_ns 2.7731 delay_slave_ns 2.7731 slave_pct -0.14691} extracted {delay_master_ns 9.9981 delay_slave_ns 9.4306 slave_pct 6.7328}}
-    ss_cold_low   {schematic {delay_master_ns 3.2448 delay_slave_ns 3.2448 slave_pct 0.28255} extracted {delay_master_ns 11.404 delay_slave_ns 10.681 slave_pct 7.903}}
-    ss_hot_low    {schematic {delay_master_ns 3.6531 delay_slave_ns 3.6531 slave_pct 0.67854} extracted {delay_master_ns 13.166 delay_slave_ns 12.346 slave_pct 9.5755}}
-    ff_hot_low    {schematic {delay_master_ns 2.7227 delay_slave_ns 2.7227 slave_pct -0.13681} extracted {delay_master_ns 10.406 delay_slave_ns 9.7443 slave_pct 7.1051}}
-    ff_cold_high  {schematic {delay_master_ns 2.0598 delay_slave_ns 2.0598 slave_pct -0.77067} extracted {delay_master_ns 7.636 delay_slave_ns 7.3476 slave_pct 4.7626}}
-    sf_cold_high  {schematic {delay_master_ns 2.9867 delay_slave_ns 2.9867 slave_pct 0.068591} extracted {delay_master_ns 10.43 delay_slave_ns 10.117 slave_pct 7.3864}}
-    fs_hot_low    {schematic {delay_master_ns 2.2584 delay_slave_ns 2.2584 slave_pct -0.63176} extracted {delay_master_ns 9.1226 delay_slave_ns 8.4879 slave_pct 5.8428}}
+    tt            {schematic {delay_master_ns 2.6883 delay_slave_ns 2.6883 slave_pct -2.8616} extracted {delay_master_ns 7.1943 delay_slave_ns 6.7194 slave_pct 0.48684}}
+    ss_cold_low   {schematic {delay_master_ns 3.221 delay_slave_ns 3.221 slave_pct -2.4064} extracted {delay_master_ns 9.428 delay_slave_ns 8.9244 slave_pct 2.2596}}
+    ss_hot_low    {schematic {delay_master_ns 3.495 delay_slave_ns 3.495 slave_pct -2.1226} extracted {delay_master_ns 9.823 delay_slave_ns 8.9921 slave_pct 2.3561}}
+    ff_hot_low    {schematic {delay_master_ns 2.4045 delay_slave_ns 2.4045 slave_pct -3.1126} extracted {delay_master_ns 6.7398 delay_slave_ns 6.1769 slave_pct 0.25458}}
+    ff_cold_high  {schematic {delay_master_ns 1.8909 delay_slave_ns 1.8909 slave_pct -3.6391} extracted {delay_master_ns 4.5431 delay_slave_ns 4.3088 slave_pct -1.601}}
+    sf_cold_high  {schematic {delay_master_ns 3.1472 delay_slave_ns 3.1472 slave_pct -2.421} extracted {delay_master_ns 8.6295 delay_slave_ns 8.2137 slave_pct 1.7738}}
+    fs_hot_low    {schematic {delay_master_ns 1.952 delay_slave_ns 1.952 slave_pct -3.5859} extracted {delay_master_ns 5.5842 delay_slave_ns 4.9642 slave_pct -1.0799}}
 }
 
-wiring_ff {d1 10.29 d2 9.99 d5 9.88 o1 13.19 g1 10.97 g2 29.72 t 24.52}
+wiring_ff {d1 10.45 d2 10.04 d5 10.10 o1 17.25 g1 10.31 g2 50.22 t 23.15}

@@ -309,13 +309,13 @@ The third review of attempt 13 and a separate check with the project's unused de
      - serious
      - Coarse phase long enough to complete, and the coarse level at the fine level's offset, so that the fine phase moves the input gate by little.
      - Study user mode: the trip after one isolated zeroing against the converged trip at every point, and in the 40 samples at three points; study-7.7.
-     - met in the study: at most 0.063 % against 0.1 % (0.21 % with attempt 13). On the drawn cell the ``zeroing`` bench adds a 30 mV pull on the idle slave's stored gate: -4.85 % at ss_cold_low and -0.16 to +0.23 % elsewhere, unmet at 5 of 7 corners (``own_isolated_zeroing``)
+     - met in the study: at most 0.063 % against 0.1 % (0.21 % with attempt 13). On the drawn cell the ``zeroing`` bench adds a 30 mV pull on the idle slave's stored gate: +0.36 to +0.89 %, unmet at every corner (``own_isolated_zeroing``, see S2)
    * - Z3
      - The tile's bias moves about 10 % over the corners, and the trip with it.
      - serious
      - The VGS/R bias cell of ``size_bias`` in the study's netlist, with its resistor at the point's corner, and the levels centred with it (2.80 % above VDD/2). ``size_bias`` chooses the VGS device for the resistor with and without its temperature coefficients, because ngspice holds the res_xhigh_po at its 25 C value.
      - Study bias current and trip at every point; bias-2.0 (VGS/R against the hand calculation); ``tclsh doc/studies/bias_loop.tcl`` for the cell's phase margin (77 to 81 degrees).
-     - unmet: the bias is 0.32 to 0.69 uA in ngspice and the trip -0.77 to +0.71 % against 0.50 %. The drawn cell's ``trip`` bench feeds NB from the bias cell's schematic; its slave trip is -3.02 to +6.93 % with the levels centred on the extracted trips (9.97 %)
+     - unmet: the bias is 0.32 to 0.69 uA in ngspice and the trip -0.77 to +0.71 % against 0.50 %. The drawn cell's ``trip`` bench feeds NB from the bias cell's schematic; its slave trip is -1.99 to +2.00 % with the levels centred on the extracted trips (5.88 %)
    * - Z4
      - With 1.1 times the bias the block draws 21.1 uA at ff, 125 C, 1.98 V, and the tile reaches 40.0 of 40 uA.
      - moderate
@@ -327,10 +327,104 @@ The third review of attempt 13 and a separate check with the project's unused de
      - moderate
      - The area estimate of ``tool/area.tcl`` for every attempt; the small master level of attempt 16 saves 3,660 um2.
      - Study area estimate; area-1.0 (one divider against the hand calculation from the generator's numbers).
-     - unmet: 10,048 um2 estimated against 4,500 um2 (6,389 um2 with attempt 16's master); the drawn cell is 13,245 um2, 57 % of it dividers and MIMs (``own_comp_area``)
+     - unmet: 10,048 um2 estimated against 4,500 um2 (6,389 um2 with attempt 16's master); the drawn cell is 14,025 um2 (``own_comp_area``)
    * - Z6
      - At ss_cold_low the 10 ns coarse phase does not complete, the first ramp after power-up reaches 54 mV and the slave's 3 sigma stays at 1.6 % after six cycles.
      - critical
      - Phases of 20 and 40 ns from 15 ns after REF falls; figures taken after convergence, counted in REF cycles; Monte Carlo at three points.
      - Study cycles, power-up and mismatch benches; study-7.0 to 7.5, study_script-4.x.
-     - partly: every point converges in 4 to 5 cycles; 3 sigma is 0.74 % at tt, 1.72 % at ss_cold_low and 0.57 % at ff_cold_high against 0.70 %, and one sample's first ramp at ss_cold_low reaches -60.8 mV. On the drawn cell the trip converges in 5 to 8 cycles and its 3 sigma at tt is -2.84 to +1.21 % (``own_slave_trip_mc``), while the locked trip_mc row is met (-18.6 to +31.1 mV); ``make mc`` runs ss_cold_low and ff_cold_high
+     - partly: every point converges in 4 to 5 cycles; 3 sigma is 0.74 % at tt, 1.72 % at ss_cold_low and 0.57 % at ff_cold_high against 0.70 %, and one sample's first ramp at ss_cold_low reaches -60.8 mV. On the drawn cell the trip converges within 0.1 % in 3 to 5 cycles and its 3 sigma at tt is -1.85 to +2.24 % (``own_slave_trip_mc``), while the trip_mc row is met at tt (-29.7 to +18.8 mV) and at ff_cold_high (+4.7 to +34.2 mV, ``own_trip_mc_ff_cold_high``); ``make mc`` runs ss_cold_low and ff_cold_high
+
+Zeroing switches of tr_comp
+---------------------------
+
+On the trip bench in the tile's REF timing the drawn cell did not settle at ss_cold_low, where the nlvt zeroing switches pass the levels only in weak inversion. Three changes were reviewed before one was built, each by a fresh review of the changed plan with its own one-device and rebuilt-comparator decks: pfet T-switches beside all three switches (S rows), the levels at VDD/2 with an offset injected on the stored gate by a MIM (I rows), and native coarse and fine switches with the feedback T-switch alone (N rows), which tr_comp draws. The figures in the state column are the signoff run of doc/tr_comp.md "The drawn cell".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25 7
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - state
+   * - T1
+     - The trip bench's registers returned to VDD 13 ns into the coarse phase, unlike the tile's; ff_cold_high's trip_mc and ss_cold_low's settling went unseen.
+     - serious
+     - Benches in the tile's REF timing; own rows.
+     - ``own_trip_mc_ff_cold_high``, ``own_settle_trip``, ``own_settle_drift``
+     - met
+   * - S1
+     - A pfet_01v8_lvt beside the g1 switches has its gate at VDD and the register, near VDD, on its g1 side: 0.9 uA at fs, 125 C for 0.42/0.35 and still 2.6 nA at 0.42/4, which drains the slave register in a 500 ns hold.
+     - serious
+     - Not built. The coarse and fine switches became native nfets (N rows); only the feedback switch, which touches o1 and g2, has the pfet T-switch.
+     - One-device leakage decks; nothing on g1 is a pfet.
+     - closed by the N design
+   * - S2
+     - In user mode the slave zeroes once after an idle while the master keeps dumping charge on the shared coarse level, so the stored trip differs from calibration by 11 to 13 mV in the review's rebuild.
+     - serious
+     - Older than the change. The tile must precharge the slave before its user zeroing and align that zeroing with the master's phases, or add a dummy load that dumps when the slave does not.
+     - ``own_isolated_zeroing`` on the drawn cell; the tile's stored_time row.
+     - open: +0.36 to +0.89 %
+   * - S3
+     - The feedback pfets kick g2 at the end of the zeroing by +3 to +12 mV over the corners at 2.0/0.35.
+     - moderate
+     - The feedback pfets are 0.84/0.35.
+     - The trip at every corner after centring.
+     - met: trips -22.1 to +19.7 mV
+   * - S4
+     - The change did not say which NOR gives zn.
+     - moderate
+     - zn is the zeroing NOR's output, the complement of zany.
+     - The emitted schematic's nets (xschem-7.2); the loop bench.
+     - met
+   * - S5
+     - The coarse switch closes before the input switch opens, so the register briefly joins the coarse level when the zeroing starts.
+     - minor
+     - Older than the change; left as it is, its share is systematic.
+     - The trip bench.
+     - open
+   * - I1
+     - An offset injected in proportion to VDD cannot follow a delay of 3.8 to 10 ns: at ff_cold_high and ss_hot_low no capacitor keeps the slave within the 2 % slope row.
+     - serious
+     - Not built. The level offset follows the same law, so the slope budget's corner share stays the third round's.
+     - ``own_slave_trip``; the tile's slope row.
+     - open: -1.99 to +2.00 % against 0.50 %
+   * - I2
+     - The coarse level's DC value depends on how many comparators dump on it: 60 to 85 mV above VDD/2 in calibration, within 5 mV with the master alone.
+     - serious
+     - As S2.
+     - ``own_isolated_zeroing``.
+     - open
+   * - N1
+     - A slave register left discharging below about 0.35 VDD (a read left running, a long write, no precharge after power-up) makes the natives leak from the levels; the next word moves by up to 9 ns at ff_hot_low.
+     - serious
+     - tr_trim stops the slave's sink when OUT_S rises and keeps the idle slave precharged from power-up on (doc/tr_comp.md "Changes to the rest of the plan").
+     - ``unbuilt:case:slave_read_stop``: stored_time at the hot corners with reads left running, long writes and an idle power-up.
+     - open (tr_trim)
+   * - N2
+     - The same state in one comparator moves the other through the shared coarse level, and an unlocked master cycle that ends at 0 V leaves the next trip 30 mV low at ff_hot_low.
+     - moderate
+     - N1's rules; the lock bench from CTRL at its strong end.
+     - The tile's lock_time row.
+     - open (tr_tile)
+   * - N3
+     - A gap between ZC falling and ZF rising drops zany, closes the input switch and dumps the register on the fine level: 16 to 28 mV on the stored trip for 0.3 ns.
+     - moderate
+     - ZF rises as ZC falls within about 0.3 ns, or zany comes from one zeroing signal.
+     - ``unbuilt:case:zeroing_handover``: a gap sweep with tr_pd's edges.
+     - open (tr_pd)
+   * - N4
+     - The coarse level sits 48 to 113 mV above its divider value with both comparators dumping, so the coarse phase does little.
+     - minor
+     - Measured on the drawn cell: 0.17 V on average at tt. A lower divider resistance would cut it, at a current cost.
+     - doc/tr_comp.md "Circuit".
+     - open
+   * - N5
+     - The change's figures were taken at 16.5 % levels and two corners, without trip_mc.
+     - moderate
+     - The cell was centred at 5.88 % and run in full.
+     - ``signoff run``: trip, trip_mc at tt, ``own_trip_mc_ff_cold_high``, the settle rows.
+     - met

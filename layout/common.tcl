@@ -123,7 +123,7 @@ proc measure {cell layers} {
         load $cell -silent
         select top cell
         set found [dict create cell [box values]]
-        foreach layer {pc ndc pdc psc nsc mimcap m3} {
+        foreach layer {pc ndc pdc psc nsc mvndc mvpsc mimcap m3} {
             select top cell
             select area $layer
             set b [select bbox]
@@ -147,6 +147,13 @@ proc measure {cell layers} {
 }
 
 # DEVICES
+
+# Diffusion and tap contact layers of a MOSFET; the 3.3 V devices have their own
+proc contact_layers {device} {
+    set pfet [string match *pfet* $device]
+    set prefix [expr {[string match *_03v3* $device] ? "mv" : ""}]
+    list $prefix[expr {$pfet ? "pdc" : "ndc"}] $prefix[expr {$pfet ? "nsc" : "psc"}]
+}
 
 # Draw one device with the kit's generator and put its origin at (x, y). The kit's
 # check runs first: a size that it would change is an error here, not a silent clamp.
@@ -188,8 +195,7 @@ proc mos {inst device w l x y flip nets} {
     variable geom
     set params [list w $w l $l nf 1 m 1 guard 1 viagb 100]
     set cell [gencell $inst $device $params $x $y $flip]
-    set diffc [expr {[string match *pfet* $device] ? "pdc" : "ndc"}]
-    set tapc [expr {[string match *pfet* $device] ? "nsc" : "psc"}]
+    lassign [contact_layers $device] diffc tapc
     lassign [measure $cell [list cell pc $diffc $tapc]] cb pcb dcb tcb
     set t [rule ring_tap]
     set gate_y [expr {[lindex $pcb 3] - $t}]
@@ -246,9 +252,8 @@ proc mos_origin {device w l xleft ystrip} {
     set cell [gencell $probe $device $params 0 0 0]
     select cell $probe
     delete
-    set pfet [string match *pfet* $device]
-    lassign [measure $cell [list cell [expr {$pfet ? "nsc" : "psc"}] \
-        [expr {$pfet ? "pdc" : "ndc"}]]] cb tcb dcb
+    lassign [contact_layers $device] diffc tapc
+    lassign [measure $cell [list cell $tapc $diffc]] cb tcb dcb
     set ring_y [expr {[lindex $tcb 3] - [rule ring_tap]}]
     return [list [expr {$xleft - [lindex $cb 0]}] [expr {$ystrip + $ring_y}] \
         [expr {[lindex $cb 2] - [lindex $cb 0]}] [expr {[lindex $dcb 2] - [rule ring_tap]}]]

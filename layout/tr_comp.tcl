@@ -36,8 +36,9 @@ namespace eval tr_comp {
     # nfets on a VSS rail or pfets on a VDD rail. The bias diode joins the master's tails.
     variable rows {
         {XZF XZC XTM XT1 XT2 XT3 XT4 XT5 XT6 XT7 XT8}
-        {XM1 XM2 XM7 XM8_1 XM8_2 XF XN1A XN1B XI2N XI3N XO3 XO4 XO6}
+        {XM1 XM2 XM7 XM8_1 XM8_2 XF XFH XN1A XN1B XI2N XI3N XO3 XO4 XO6}
         {XTI1 XTI2 XM3 XM6_1 XM6_2 XM4 XM5 XP1B XP1A XI2P XI3P XO1 XO2 XO5}
+        {XFP2 XFP1}
     }
 
     # Nets that leave a comparator for the bus above it
@@ -91,7 +92,7 @@ proc tr_comp::gate_offset {sdx} {
 }
 
 # COMPARATOR BLOCK
-# Three rows, each with its channel of met3 tracks above it. Every terminal rises on met2
+# Rows, each with its channel of met3 tracks above it. Every terminal rises on met2
 # to its net's track in that channel; a pad on the body net drops to the device's ring.
 # Nets in more than one channel, and those that leave the block, meet on met2 spines
 # beyond the rows' right end. A closed tap ring on VSS surrounds it all.
@@ -326,7 +327,10 @@ proc tr_comp::block_draw {plan y0 port_x} {
             rail VDD $ystrip [expr {$left - 0.2}] [expr {$xs + 0.3}]
             set ry [expr {$ystrip + 0.115 - [rule rail_h] / 2.0}]
             via1_free VDD $xs $ry "VDD rail via1"
-            dict set plan vdd_from $ry
+            # The VDD riser starts at the lowest pfet row and passes the others' vias
+            if {![dict exists $plan vdd_from]} {
+                dict set plan vdd_from $ry
+            }
         }
     }
 
@@ -430,7 +434,6 @@ proc tr_comp::guard_ring {x1 y1 x2 y2} {
 # RESISTORS
 # The kit's generator draws nx separate segments; we join them in series, alternately
 # at the top and at the bottom, so that both ends of an even count lie on the bottom.
-# A flipped divider is turned upside down, so that its ends face up.
 
 proc tr_comp::segment_length {name} {
     variable segments
@@ -481,7 +484,7 @@ proc tr_comp::resistor_shape {name} {
 }
 
 # Place a divider half with its lower left corner at (x, y); returns its geometry
-proc tr_comp::resistor {name x y flip} {
+proc tr_comp::resistor {name x y} {
     variable geom
     lassign [device $name] kind nets sizes
     set shape [resistor_shape $name]
@@ -489,19 +492,12 @@ proc tr_comp::resistor {name x y flip} {
     set cell [instance list celldef $name]
     lassign [lindex [measure $cell cell] 0] cx1 cy1
     select cell $name
-    if {$flip} {
-        upsidedown
-    }
     move to [q $x] [q $y]
     select clear
     set height [dict get $shape height]
     set ypad [dict get $shape pad_y]
     set ytop [expr {$height - $ypad}]
     set ystrip [dict get $shape strip_y]
-    if {$flip} {
-        lassign [list [expr {$height - $ypad}] $ypad] ypad ytop
-        set ystrip [expr {$height - $ystrip}]
-    }
     set pads {}
     foreach xr [dict get $shape pads] {
         lappend pads [expr {$x + $xr}]
@@ -646,12 +642,12 @@ proc tr_comp::draw {design} {
 
     # COMPARATORS AND THE COARSE DIVIDER
     # The master on the left with its ports on the left edge, the slave on the right with
-    # its ports on the right edge, the coarse divider between them upside down
+    # its ports on the right edge, the coarse divider between them
     set master [block_draw [block_plan m 0] 0 0]
     set x [expr {[dict get $master right] + [rule band_gap]}]
     set coarse {}
     foreach name {XR3 XR4} {
-        set g [resistor $name $x 0 1]
+        set g [resistor $name $x 0]
         lappend coarse $name
         set x [expr {[lindex [dict get $g box] 2] + [rule res_gap]}]
     }
@@ -737,7 +733,7 @@ proc tr_comp::draw {design} {
     }
     set x $offset
     foreach name $halves {
-        set g [resistor $name $x $ydiv 0]
+        set g [resistor $name $x $ydiv]
         foreach end [dict get $g ends] {
             lassign $end net xe ye
             via1_free $net $xe $ye "$name end via1"

@@ -136,9 +136,9 @@ namespace eval comparator_test {
 
 # COMPARATOR SHARES
 
-test comparator-1.0 {the excerpt sizes 8 tail units at ratio 2 and records the out-of-reach current miss at tt} -body {
+test comparator-1.0 {the excerpt sizes 8 tail units at ratio 2 and records the out-of-reach corner and current misses at tt} -body {
     list [dict get $comparator_test::sized sizes] [dict get $comparator_test::sized misses]
-} -result {{tail_units 8 ratio 2} {current_ua tt}}
+} -result {{tail_units 8 ratio 2} {corner_pct tt current_ua tt}}
 
 test comparator-1.1 {corner_pct just above the worst trip is met, just below stops the step or records the miss at tt} -body {
     comparator_test::share_cases corner_pct
@@ -512,19 +512,19 @@ test comparator-8.9 {a simulated current of 0 fails} -body {
 
 # SET_S WIDTH
 
-# At ss_cold_low the input gate (pair 1.0/0.5 and three switch drains, 5.379 fF) holds
+# At ss_cold_low the input gate (pair 1.0/0.5 and three switch drains) holds
 # the level 2.5 % above 0.81 V and joins 11 by 11 um of MIM at its high corner (281.98 fF)
 # with 8 % of wiring, and the two input switches (0.84/0.35) give half their channel
 # charge at 8.33 fF/um2 and 1.62 - 0.45 V
 test comparator-9.0 {the register's kick at the end of the slave's zeroing against the hand calculation} -body {
     set regs {cap_unit {w 11.0 l 11.0} pre_slave {w 0.6 l 0.25}}
     set result [kuslope::sizing::set_width [comparator_test::spec] $regs]
-    set gate [expr {2.0 / 3.0 * 8.33 * 1.0 * 0.5 + 2 * 0.245 * 1.0 + 0.55 * (0.84 + 1.0 + 2.0)}]
+    set gate [expr {2.0 / 3.0 * 8.33 * 1.0 * 0.5 + 2 * 0.245 * 1.0 + 0.55 * (0.84 + 0.42 + 0.42)}]
     set channel [expr {8.33 * 0.84 * 0.35 * (1.62 - 0.45)}]
     set hand [expr {1000.0 * ((1.62 - 0.81 * 1.025) * $gate + $channel) / (281.98 * 1.08 + $gate)}]
     set kick [dict get $result figures ss_cold_low kick_mv]
     list [expr {abs($kick / $hand - 1) < 0.01}] [format %.1f $hand] [dict get $result zeroing_ns]
-} -result {1 23.0 32}
+} -result {1 20.0 32}
 
 test comparator-9.1 {a weaker precharge device needs a longer SET_S, rounded up to 5 ns} -body {
     set strong [kuslope::sizing::set_width [comparator_test::spec] {cap_unit {w 11.0 l 11.0} pre_slave {w 0.6 l 0.25}}]

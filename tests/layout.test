@@ -318,7 +318,7 @@ test layout-5.3 {each comparator's marker covers its ring, every one of its MOSF
         }
     }
     list $status [dict size $boxes] $wrong
-} -result {0 90 {}}
+} -result {0 96 {}}
 
 # Hand sum of the outline from the generator's rules: above the taller of the rings and the
 # coarse divider lie the bus clearance (1.0), seven bus pitches (0.8) and the VSS track's

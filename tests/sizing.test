@@ -303,7 +303,7 @@ test sizing-7.0 {the command line writes a design that the loader reads} -body {
         [llength [split [string trim [sizing_test::slurp $report]] \n]]
 } -cleanup {
     file delete $out $report
-} -result {0 {w 1.0 l 8} 1 31}
+} -result {0 {w 1.0 l 8} 1 32}
 
 test sizing-7.1 {an unknown corner stops the command line and writes nothing} -body {
     set spec [file join [temporaryDirectory] nokit_spec.tcl]

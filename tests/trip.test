@@ -227,7 +227,7 @@ proc trip_test::expected_cycles {trip tau count} {
         set left [expr {$left * exp(-$fine / $tau)}]
         lappend values [expr {-($trip - 0.05 * $left) / $half * 100.0}]
     }
-    dict get [kuslope::study::converge $values 0.02] cycles
+    dict get [kuslope::study::converge $values $kuslope::bench::converge_pct] cycles
 }
 
 # PWL points of a source of a deck, {time level ...}, times in ns
@@ -504,7 +504,7 @@ test trip-2.6 {the delay runs from the fine level's crossing to the output's} -b
 test trip-2.7 {the REF cycles to convergence from g2 at 0 V follow the stand-in's zeroing, slow and fast} -body {
     list [trip_test::figure trip_test::run_a cycles_master] [trip_test::expected_cycles 0.044 35e-9 $trip_test::cycles] \
         [trip_test::figure trip_test::run_a cycles_slave] [trip_test::expected_cycles -0.046 10e-9 $trip_test::cycles]
-} -result {6 6 3 3}
+} -result {5 5 2 2}
 
 test trip-2.8 {the cell's own supply current and the bias current are read apart} -body {
     # The stand-in's two level dividers of 1 Gohm draw VDD/1 Gohm each besides its planted 21.6 uA

@@ -708,7 +708,7 @@ test xschem-7.3 {the largest ratio and tail wrap their rows without a short} -bo
     set folder [xschem_test::emit_comparator $design comparator_wide]
     set nets [xschem_test::trace [xschem_test::slurp [file join $folder tr_comp.sch]]]
     list [dict size $nets] [llength [kuslope::comparator::cell_devices $design]]
-} -result {160 160}
+} -result {166 166}
 
 test xschem-7.4 {the pins stand in the schematic and in the symbol in port order, with their directions} -body {
     set folder [xschem_test::emit_comparator [xschem_test::tile] comparator_pins]

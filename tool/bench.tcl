@@ -47,7 +47,7 @@ namespace eval kuslope::bench {
     variable kick_wiring_ff 30             ;# stored gate's wiring beside its MIM
     variable comparator_step 100e-12
     variable comparator_max_step 200e-12       ;# against 50 ps, 0.14 mV on the extracted cell's trips at tt
-    variable converge_pct 0.02
+    variable converge_pct 0.1                ;# consecutive trips differ by up to 0.07 % from the time steps alone
     variable comparator_cycles {trip 12 zeroing 12 settle 60}
     variable drift_cycles 10               ;# the settle bench's drift is taken over this many last REF cycles
     variable comparator_figures {

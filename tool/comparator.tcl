@@ -4,7 +4,7 @@ namespace eval kuslope::comparator {
     # Entries of the comparator and stabiliser sections, each {w l} in um unless named
     variable devices {
         comparator {pair load sink input hold coarse_switch fine_switch}
-        stabiliser {store feedback decouple level_divider coarse_divider}
+        stabiliser {store feedback feedback_p decouple level_divider coarse_divider}
     }
 }
 
@@ -107,6 +107,7 @@ proc kuslope::comparator::netlist {design} {
     set ratio [dict get $design comparator ratio]
     set store [size $design stabiliser store]
     set feedback [size $design stabiliser feedback]
+    set feedback_p [size $design stabiliser feedback_p]
     set decouple [size $design stabiliser decouple]
     set level_divider [size $design stabiliser level_divider]
     set coarse_divider [size $design stabiliser coarse_divider]
@@ -120,7 +121,7 @@ proc kuslope::comparator::netlist {design} {
     lappend lines [device_line XO5 zany zn vdd vdd pfet $logic] [device_line XO6 zany zn vss vss nfet $logic]
     lappend lines [device_line XTI1 in zany mid vdd plvt $input] [device_line XTI2 mid zany g1 vdd plvt $input]
     lappend lines [device_line XTM mid zany vss vss nfet $hold]
-    lappend lines [device_line XZC coarse zc g1 vss nlvt $coarse_switch] [device_line XZF level zf g1 vss nlvt $fine_switch]
+    lappend lines [device_line XZC coarse zc g1 vss nnvt $coarse_switch] [device_line XZF level zf g1 vss nnvt $fine_switch]
     lappend lines [device_line XM1 d1 g1 t vss nlvt $pair] [device_line XM2 d2 g2 t vss nlvt $pair]
     lappend lines [device_line XM3 d1 d1 vdd vdd plvt $load] [device_line XM4 d2 d2 vdd vdd plvt $load]
     lappend lines [device_line XM5 d5 d2 vdd vdd plvt $load]
@@ -129,6 +130,8 @@ proc kuslope::comparator::netlist {design} {
     lappend lines {*}[units XM8_ $ratio o1 d5 vss vss nlvt $sink]
     lappend lines {*}[units XT [dict get $tail units] t nb vss vss nfet $tail]
     lappend lines [device_line XF o1 zany g2store vss nlvt $feedback]
+    lappend lines [device_line XFP1 o1 zn bmid vdd plvt $feedback_p] [device_line XFP2 bmid zn g2store vdd plvt $feedback_p]
+    lappend lines [device_line XFH bmid zn vss vss nfet $hold]
     lappend lines "XCZ g2store vss sky130_fd_pr__cap_mim_m3_1 w=[dict get $store w] l=[dict get $store l]"
     lappend lines [device_line XN1a o2 o1 vss vss nlvt $logic] [device_line XN1b o2 zany vss vss nfet $logic]
     lappend lines [device_line XP1a p1 zany vdd vdd pfet $nor_p] "XP1b o2 o1 p1 vdd plvt w=0.84 l=0.35"
@@ -181,6 +184,7 @@ proc kuslope::comparator::half_devices {design side} {
     set fine_switch [size $design comparator fine_switch]
     set tail [size $design comparator tail]
     set feedback [size $design stabiliser feedback]
+    set feedback_p [size $design stabiliser feedback_p]
     set store [size $design stabiliser store]
     set ratio [dict get $design comparator ratio]
     set S [string toupper $side]
@@ -188,13 +192,14 @@ proc kuslope::comparator::half_devices {design side} {
     set zc ZC_$S
     set zf ZF_$S
     set out OUT_$S
-    foreach net {zp1 zn zany mid g1 g2 d1 d2 d5 t o1 o2 p1 o3 level} {
+    foreach net {zp1 zn zany mid bmid g1 g2 d1 d2 d5 t o1 o2 p1 o3 level} {
         set $net ${net}_$side
     }
     set nfet nfet_01v8
     set pfet pfet_01v8
     set nlvt nfet_01v8_lvt
     set plvt pfet_01v8_lvt
+    set nnvt nfet_03v3_nvt
 
     set devices {}
     foreach {name kind nets sizes} [list \
@@ -207,8 +212,8 @@ proc kuslope::comparator::half_devices {design side} {
         XTI1 $plvt [list $vcap $zany $mid VDD] $input \
         XTI2 $plvt [list $mid $zany $g1 VDD] $input \
         XTM $nfet [list $mid $zany VSS VSS] $hold \
-        XZC $nlvt [list COARSE $zc $g1 VSS] $coarse_switch \
-        XZF $nlvt [list $level $zf $g1 VSS] $fine_switch \
+        XZC $nnvt [list COARSE $zc $g1 VSS] $coarse_switch \
+        XZF $nnvt [list $level $zf $g1 VSS] $fine_switch \
         XM1 $nlvt [list $d1 $g1 $t VSS] $pair \
         XM2 $nlvt [list $d2 $g2 $t VSS] $pair \
         XM3 $plvt [list $d1 $d1 VDD VDD] $load \
@@ -229,6 +234,9 @@ proc kuslope::comparator::half_devices {design side} {
     }
     foreach {name kind nets sizes} [list \
         XF $nlvt [list $o1 $zany $g2 VSS] $feedback \
+        XFP1 $plvt [list $o1 $zn $bmid VDD] $feedback_p \
+        XFP2 $plvt [list $bmid $zn $g2 VDD] $feedback_p \
+        XFH $nfet [list $bmid $zn VSS VSS] $hold \
         XCZ cap_mim_m3_1 [list $g2 VSS] $store \
         XN1A $nlvt [list $o2 $o1 VSS VSS] $logic \
         XN1B $nfet [list $o2 $zany VSS VSS] $logic \
@@ -326,8 +334,8 @@ proc kuslope::sizing::divider_half {spec sizes res temp} {
 
 proc kuslope::sizing::comparator_spec {spec} {
     set keys {bias_ua period_ns zero_after_ns coarse_ns fine_ns start_ns write_start_mv after_ns slave_ff delay_fit level_offset_pct coarse_offset_pct shares out_of_reach points
-              pair load sink input hold coarse_switch fine_switch tail tail_units ratio store feedback decouple
-              level_divider coarse_divider xhigh}
+              pair load sink input hold coarse_switch fine_switch tail tail_units ratio store feedback feedback_p
+              decouple level_divider coarse_divider xhigh}
     if {![dict exists $spec comparator] || [catch {dict size [dict get $spec comparator]}]} {
         return -code error "sizing: the sizing input has no dict comparator"
     }
@@ -342,7 +350,8 @@ proc kuslope::sizing::comparator_spec {spec} {
     }
     number "comparator level_offset_pct" [dict get $section level_offset_pct] -10 10
     number "comparator coarse_offset_pct" [dict get $section coarse_offset_pct] -10 10
-    foreach key {pair load sink input hold coarse_switch fine_switch tail feedback decouple level_divider coarse_divider} {
+    foreach key {pair load sink input hold coarse_switch fine_switch tail feedback feedback_p decouple level_divider
+                 coarse_divider} {
         foreach side {w l} {
             if {![dict exists $section $key $side]} {
                 return -code error "sizing: the sizing input has no entry comparator $key $side"
@@ -446,7 +455,7 @@ proc kuslope::sizing::comparator_nodes {section ratio} {
     set d2 [expr {2 * [gate_fF $load] + [drain_fF $load] + [drain_fF $pair]}]
     set d5 [expr {(1 + $ratio) * [gate_fF $sink] + [drain_fF $sink] + [drain_fF $load]}]
     set o1 [expr {$ratio * ([drain_fF $load] + [drain_fF $sink]) + [gate_fF {w 0.42 l 0.15}] + [gate_fF {w 0.84 l 0.35}] \
-        + [drain_fF [dict get $section feedback]]}]
+        + [drain_fF [dict get $section feedback]] + [drain_fF [dict get $section feedback_p]]}]
     set g1 [expr {[gate_fF $pair] + [drain_fF $input] + [drain_fF [dict get $section coarse_switch]] \
         + [drain_fF [dict get $section fine_switch]]}]
     dict create d1 $d1 d2 $d2 d5 $d5 o1 $o1 g1 $g1
@@ -693,9 +702,11 @@ proc kuslope::sizing::loop_point {spec sizes store feedback point} {
     set gain [expr {$transconductance / [dict get $op gds]}]
     set ugf [expr {$transconductance / (2.0 * acos(-1) * $capacitance)}]
 
+    # The feedback switch is the nlvt in parallel with two plvt in series
     set level [expr {$vdd / 2.0}]
     set switch [device nfet_01v8_lvt $process $temp $feedback vgs [expr {$vdd - $level}] vds 0.1]
-    set switch_ohm [expr {0.1 / [id $switch]}]
+    set p_side [device pfet_01v8_lvt $process $temp [dict get $section feedback_p] vgs $level vds 0.1]
+    set switch_ohm [expr {0.1 / ([id $switch] + [id $p_side] / 2.0)}]
     set poles [dict create \
         d1 [expr {[dict get $op gm_load] / (2.0 * acos(-1) * [dict get $nodes d1] * 1e-15)}] \
         d2 [expr {[dict get $op gm_load] / (2.0 * acos(-1) * [dict get $nodes d2] * 1e-15)}] \

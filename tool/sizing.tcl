@@ -841,7 +841,7 @@ proc kuslope::sizing::size {spec} {
     }
     dict set design stabiliser [dict create \
         store [dict get $stabiliser store] feedback [dict get $stabiliser feedback] \
-        decouple [dict get $section decouple] level_divider [dict get $section level_divider] \
+        feedback_p [dict get $section feedback_p] decouple [dict get $section decouple] level_divider [dict get $section level_divider] \
         level_offset_pct $level_offset coarse_divider [dict get $section coarse_divider] \
         coarse_offset_pct $coarse_offset \
         zero_after_ns [dict get $section zero_after_ns] coarse_ns [dict get $section coarse_ns] fine_ns [dict get $section fine_ns] \

@@ -18,10 +18,10 @@ namespace eval kuslope::xschem {
     variable comparator_rows {
         "Zeroing phase logic (zany high while ZC or ZF)" {O[0-9]*}
         "Input switch, its middle held at VSS while zeroing" {TI[0-9]* TM}
-        "Coarse and fine switches onto g1" {ZC ZF}
+        "Coarse and fine switches onto g1, native 3.3 V nfets" {ZC ZF}
         "Pair, diode loads and mirrors onto o1" {M[0-9]*}
         "Tail units mirrored from NB" {T[0-9]*}
-        "Feedback switch and stored gate g2" {F CZ}
+        "Feedback switch, an nlvt beside two plvt whose middle is held at VSS while off, and stored gate g2" {F FP* FH CZ}
         "Output NOR and inverters" {N[0-9]* P[0-9]* I[0-9]*}
     }
     variable level_rows {
@@ -36,6 +36,7 @@ namespace eval kuslope::xschem {
         sky130_fd_pr/nfet_01v8.sym         {D {20 -30} G {-20 0} S {20 30} B {20 0}}
         sky130_fd_pr/pfet_01v8.sym         {D {20 30} G {-20 0} S {20 -30} B {20 0}}
         sky130_fd_pr/nfet_01v8_lvt.sym     {D {20 -30} G {-20 0} S {20 30} B {20 0}}
+        sky130_fd_pr/nfet_03v3_nvt.sym     {D {20 -30} G {-20 0} S {20 30} B {20 0}}
         sky130_fd_pr/pfet_01v8_lvt.sym     {D {20 30} G {-20 0} S {20 -30} B {20 0}}
         sky130_fd_pr/res_xhigh_po_0p35.sym {M {0 30} P {0 -30} B {-20 0}}
         sky130_fd_pr/res_xhigh_po_0p69.sym {M {0 30} P {0 -30} B {-20 0}}

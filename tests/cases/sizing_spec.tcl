@@ -62,13 +62,14 @@ comparator {
     sink           {w 0.42 l 0.5}
     input          {w 0.84 l 0.35}
     hold           {w 0.42 l 0.5}
-    coarse_switch  {w 1.0 l 0.15}
-    fine_switch    {w 2.0 l 0.15}
+    coarse_switch  {w 0.42 l 0.5}
+    fine_switch    {w 0.42 l 0.5}
     tail           {w 1.0 l 2}
     tail_units     {8}
     ratio          {2}
     store          {10}
     feedback       {w 0.42 l 0.15}
+    feedback_p     {w 0.84 l 0.35}
     decouple       {w 10 l 10}
     level_divider  {w 1.41 l 800}
     level_offset_pct 2.50

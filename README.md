@@ -51,7 +51,7 @@ The tests end with a line `N passed, N failed, N skipped`. A failing test that i
 |---|---|
 | `make design` | sizes the registers and the comparators and copies the result to `design/tile.tcl` |
 | `make check-sizing` | compares the predicted lock CTRL and master current with the regs bench at the seven locked corners (`GRID=1` for the 45-point grid), then the comparators' predicted delay, current and phase margin with the study |
-| `make comparator-table` | runs the trip bench on the schematic and on the extracted tr_comp at the seven locked corners and writes `design/tr_comp_extracted.tcl`, from which `make design` centres the zeroing levels and sizes the zeroing loop with the layout's wiring (about 1 minute on eight cores) |
+| `make comparator-table` | runs the trip bench on the schematic and on the extracted tr_comp at the seven locked corners and writes `design/tr_comp_extracted.tcl`, from which `make design` centres the zeroing levels and sizes the zeroing loop with the layout's wiring (about 2 minutes on eight cores) |
 | `tclsh doc/studies/comparator.tcl` | the comparator sizing study: every recorded attempt at the eight study points, with 40 mismatch samples (about 10 minutes on six cores) |
 | `tclsh doc/studies/comparator_round2.tcl` | the study's second round: attempts 13 to 18 over consecutive REF cycles from power-up and in the slave's user mode, with the bias cell, at the eight points and two crossings, with 40 mismatch samples at three points (about 110 minutes on eight cores) |
 | `tclsh doc/studies/bias_loop.tcl` | the bias cell's loop gain and phase margin at the study's ten points, the loop broken at the follower's gate (about 1 minute) |
@@ -86,7 +86,7 @@ The specification is `signoff/kuslope.limits.toml`, a locked copy that is never 
 | cell | contents | state |
 |---|---|---|
 | `tr_regs` | master and slave registers with MIM units, steering pairs, precharge and the M3 array with the slave trim device | sized by the sizing tool, drawn (76.3 x 30.8 um), clean in DRC, LVS and extraction, open-loop bench `regs` with every own row met (`doc/tr_regs.md`) |
-| `tr_comp` | zeroed master and slave comparators with their zeroing levels (`doc/tr_comp.md`) | sized by the sizing tool after the comparator study's two rounds (`doc/studies/comparator.md`), with its levels centred on the drawn cell's delays; drawn (129.2 x 102.3 um), clean in DRC, LVS and extraction, benches `trip`, `zeroing` and `loop`; the trip rows and most own rows are open (`signoff/pending`) |
+| `tr_comp` | zeroed master and slave comparators with their zeroing levels (`doc/tr_comp.md`) | sized by the sizing tool after the comparator study's two rounds (`doc/studies/comparator.md`), with native coarse and fine switches and its levels centred on the drawn cell's delays; drawn (131.7 x 106.4 um), clean in DRC, LVS and extraction, benches `trip`, `zeroing`, `settle` and `loop`; the trip rows are met, and the slave's slope shares, the isolated zeroing and the area are open (`signoff/pending`) |
 | `tr_bias` | VGS/R bias cell for the comparator tails | sized by `size_bias` and run at schematic level in the comparator study (`doc/sizing.md`, section "Bias"); not drawn yet |
 
 The remaining cells of the tile are listed in `signoff/pending`.

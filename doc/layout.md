@@ -97,14 +97,16 @@ generator sources that file inside its own namespace, so every cell keeps its ow
 
 | band, bottom to top | contents |
 |---|---|
-| comparators | the master's block on the left, the coarse divider upside down, the slave's block on the right |
+| comparators | the master's block on the left, the coarse divider, the slave's block on the right |
 | bus | met3 tracks VSS (joined to the MIM sheet), VDD, NB, COARSE, level_m, g2_m, level_s, g2_s |
 | fine dividers | XR1_M, XR2_M, XR2_S, XR1_S, each 16 kit segments joined in series on met1, both ends at the bottom |
 | MIMs | XCZ_M, XCL_M, XCC, XCL_S, XCZ_S in a row over the dividers, on one met3 VSS sheet |
 
-- Each comparator block has three rows of devices, each with its channel of met3 tracks above it. Row 1 holds
-  the fine, coarse and hold switches with the tails (and the bias diode XB in the master's), row 2 the pair,
-  the output mirror, the feedback switch and the nfets of the logic, row 3 every pfet on one n-well.
+- Each comparator block has four rows of devices, each with its channel of met3 tracks above it. Row 1 holds
+  the native fine and coarse switches and the hold switch with the tails (and the bias diode XB in the
+  master's), row 2 the pair, the output mirror, the feedback switch's nfet and hold and the nfets of the logic,
+  row 3 the other pfets on one n-well, and row 4 the feedback switch's two pfets on their own n-well. The VDD
+  riser starts at row 3's rail and passes row 4's.
 - Every terminal rises on met2 to its net's track in the channel above its row. A gate rises beside its
   source pad where the pads leave no room over the gate. Pads on the body net drop to the device's own ring,
   whose bottom met1 strip lies on the row's rail.
@@ -120,22 +122,27 @@ generator sources that file inside its own namespace, so every cell keeps its ow
   the benches can probe them under a layout fault.
 - The fine dividers move right in steps of 50 nm until none of their risers meets one from below.
 
-With the design of commit d579c71 the cell is 129.2 x 102.3 um, 13,245 um2 in signoff's figure, against the
-plan's 4,500 um2 item. The dividers take 128.7 x 57.2 um of it and each comparator block about 50 x 33 um.
-signoff's drc, lvs and pex pass.
+- The coarse divider stands upright, like the fine ones, with both ends at the bottom. Drawn upside down, its
+  ends missed their pads at some lengths (offsets of 14 % and below 0 %), and LVS found them open.
+- The kit's 3.3 V devices have their own contact layers (mvndc, mvpsc), which `contact_layers` in
+  `layout/common.tcl` picks by the device's name.
+
+With the levels at 5.88 % the cell is 131.7 x 106.4 um, 14,025 um2 in signoff's figure, against the plan's
+4,500 um2 item. The fine dividers take 128.7 x 58.8 um of it, the master's block 57.7 x 39.4 um and the slave's
+53.1 x 39.4 um. signoff's drc, lvs and pex pass.
 
 ## Extracted wiring
 
 These are the larger of the master's and the slave's wiring capacitance per node, from
-`design/tr_comp_extracted.tcl` (commit d579c71, the layout before the level offsets moved).
+`design/tr_comp_extracted.tcl` (taken with the levels at 5.50 %).
 
 | node | fF |
 |---|---|
-| d1, d2, d5 (mirror nodes) | 10.3, 10.0, 9.9 |
-| o1 (mirror output) | 13.2 |
-| g1 (input gate) | 11.0 |
-| g2 (stored gate, beside its MIM) | 29.7 |
-| t (tail) | 24.5 |
+| d1, d2, d5 (mirror nodes) | 10.5, 10.0, 10.1 |
+| o1 (mirror output) | 17.3 |
+| g1 (input gate) | 10.3 |
+| g2 (stored gate, beside its MIM and the feedback pfets) | 50.2 |
+| t (tail) | 23.2 |
 
 The schematic's own capacitance on d1, d2 and d5 is about 3 to 4 fF and on o1 about 3 fF, so the drawn
 cell's mirror poles and its output node are three to five times slower than the schematic's. Most of it is

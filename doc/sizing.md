@@ -123,16 +123,15 @@ from the extracted netlist's wiring per node. `load_spec` reads it where the siz
 
 - **Levels.** A level offset moves the slave's slope-equivalent trip about one for one, so the
   design's fine and coarse offsets are the table's offset plus the middle of its extracted
-  slave trips: 2.80 % plus the middle of 4.76 to 9.58 %, 9.97 %. The table stays the one taken
-  with the second round's 2.80 % levels; a second pass would move the levels again at
-  ss_cold_low, where the trip does not follow them (doc/tr_comp.md, "The drawn cell").
+  slave trips: 5.50 % plus the middle of -1.60 to +2.36 %, 5.88 %. The table is the one taken
+  with the levels at 5.50 % (doc/tr_comp.md, "The drawn cell").
 - **Loop.** `loop_point` adds the wiring of d1, d2, d5, o1 and g1 to their nodes
-  (`drawn_nodes`). With it `size_stabiliser` predicts 38.7 degrees at ss_cold_low for the
-  10 um store and chooses 14 um (61.6 degrees). The loop bench on the extracted cell gives
-  72.6 degrees at tt against the predicted 71.5 (loop-3.0) and 60.6 to 77.8 degrees over the
-  locked corners. The model's unity-gain frequency at ss_cold_low is 33.9 MHz against the
-  bench's 6.3 MHz: it leaves out the feedback switch's resistance in series with the store,
-  so its settling check passes where the drawn cell does not settle.
+  (`drawn_nodes`), and the feedback switch's nfet and pfets in parallel to the switch's pole.
+  With it `size_stabiliser` keeps the 14 um store and predicts 65.8 to 74.1 degrees over the
+  locked corners (65.8 at ss_cold_low). The loop bench on the extracted cell gives 65.6 to
+  77.8 degrees, 65.6 at ss_cold_low. The model's unity-gain frequency is 24.0 to 34.3 MHz
+  against the bench's 13.1 to 39.0 MHz; it still leaves out the switch's resistance in series
+  with the store.
 
 In `build/design/sizing.txt` the delay, trip, current and capacitance columns are still the
 schematic's at the sizing input's 2.80 % levels, and the loop columns hold the wiring.
@@ -142,26 +141,23 @@ study on the design file's block (`-attempts design -samples 0`) and compares de
 current within 15 % and phase margin within 10 degrees at the seven locked corners. Each
 miss must be a `sizing:comparator:POINT:FIGURE` row on signoff/pending. The study's first-round
 ramp bench runs the design's block with the design's phases (20 and 40 ns from 15 ns after
-REF falls) and an ideal 0.5 uA bias. The run on commit 753d9ed gave:
+REF falls) and an ideal 0.5 uA bias. The run with the native switches and the levels at
+5.88 % gave:
 
 | corner | predicted delay, ns | study delay, ns | predicted current, uA | study current, uA | predicted margin, degrees | study margin, degrees |
 |---|---|---|---|---|---|---|
-| tt | 2.700 | 2.727 | 14.89 | 15.83 | 79.0 | 81.1 |
-| ss_cold_low | 2.694 | 3.195 | 14.15 | 13.97 | 74.9 | 76.8 |
-| ss_hot_low | 2.892 | 3.083 | 14.98 | 15.15 | 78.2 | 81.2 |
-| ff_hot_low | 2.858 | 2.523 | 17.16 | 18.82 | 79.5 | 80.8 |
-| ff_cold_high | 2.527 | 2.268 | 15.10 | 17.21 | 79.2 | 80.1 |
-| sf_cold_high | 2.746 | 2.869 | 14.47 | 15.58 | 80.1 | 83.5 |
-| fs_hot_low | 2.651 | 2.324 | 18.17 | 19.27 | 77.0 | 77.5 |
+| tt | 2.798 | 2.694 | 14.89 | 16.02 | 84.3 | 85.6 |
+| ss_cold_low | 2.745 | 3.218 | 14.15 | 14.19 | 83.0 | 83.8 |
+| ss_hot_low | 2.985 | 3.104 | 14.99 | 15.38 | 84.1 | 85.7 |
+| ff_hot_low | 2.972 | 2.249 | 17.17 | 19.76 | 84.6 | 85.7 |
+| ff_cold_high | 2.635 | 2.143 | 15.11 | 17.43 | 84.4 | 85.3 |
+| sf_cold_high | 2.846 | 3.045 | 14.48 | 15.73 | 84.8 | 87.0 |
+| fs_hot_low | 2.750 | 2.077 | 18.18 | 20.65 | 83.8 | 84.2 |
 
-One figure misses and is on signoff/pending: the delay at ss_cold_low (-15.7 %). With the
-levels centred on the drawn cell (9.97 %) the same check gives 9.25 ns at ss_cold_low
-against 2.69 ns (-70.9 %), because the zeroing does not finish there (doc/tr_comp.md, "The
-drawn cell"), and the other six corners within 11 %. It also compares the predicted trip
-sigma with the trip bench's 40 samples at tt in the last sign-off run: 0.905 against 8.27 mV,
-on signoff/pending as `sizing:comparator:tt:trip_sigma_mv`. The rows
-for the delay at ff_hot_low and fs_hot_low and the current at ff_cold_high, which missed
-with the first round's phases, are met and have left the list.
+The delay misses at the three fast corners (+23.0 to +32.4 %) and is on signoff/pending there:
+the model overstates it, and its fit has not been taken again since the switches changed. The check also compares the predicted trip sigma with the trip bench's 40 samples at tt
+in the last sign-off run: 0.905 against 8.08 mV, on signoff/pending as
+`sizing:comparator:tt:trip_sigma_mv`.
 
 The delay model is fitted at tt and follows the study within 15 % at six corners. It puts
 ss_cold_low level with tt where the study is 0.5 ns slower, and makes ff_hot_low and

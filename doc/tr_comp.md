@@ -6,7 +6,8 @@ discharge. This note replaces the comparator part of the plan (a preamplifier wi
 diode loads, a starved inverter and a trip stabiliser with a replica and an amplifier).
 The sizing study in doc/studies/comparator.md ran that plan and twelve other attempts in its
 first round, and five more in its second round after the third review (Z1 to Z6). The
-circuit below is its attempt 18, and its figures are the second round's.
+circuit below is its attempt 18 with other zeroing switches (section "Circuit"), and the
+study's figures are the second round's.
 
 ## Circuit
 
@@ -30,21 +31,38 @@ The offset is zeroed in two phases while the register is precharged.
 During both zeroing phases the comparator is a unity-gain follower from g1 to o1, and g2
 settles where the two halves balance. The whole chain's offset is stored, and the mirrors'
 systematic offset with it. The coarse level takes the charge of g1 swinging down from
-VDD, so the zeroing level only sees the small step between the two levels.
+VDD, so the zeroing level only sees the step between the two levels. That charge, from
+both comparators every REF cycle, also raises the coarse level through its divider: on the
+drawn cell at tt it averages 0.17 V above its divider value and ends the coarse phase
+0.27 V above, and the fine level ends the fine phase 21 mV above its own (a trip bench
+run with the levels saved). The isolated zeroing below pays for that.
 
 The input switch is two pfet_01v8_lvt (0.84/0.35) in series. While zeroing, their middle
 is held at VSS by an nfet_01v8 (0.42/0.5), so the leakage of the outer half at 125 C goes
-to VSS and the inner half, with -VDD/2 on its gate, does not leak into g1. The coarse
-switch is an nfet_01v8_lvt 1.0/0.15 and the fine switch 2.0/0.15, wide enough to settle at
-ss, -40 C, 1.62 V, where 0.42 um switches left g1 tens of mV off. The feedback switch is
-an nfet_01v8_lvt 0.42/0.15.
+to VSS and the inner half, with -VDD/2 on its gate, does not leak into g1.
+
+The coarse and fine switches are the kit's native 3.3 V nfet, nfet_03v3_nvt 0.42/0.5, gated
+by ZC and ZF. The levels sit near 0.86 V at ss, -40 C, 1.62 V, where an nfet_01v8_lvt with
+its gate at VDD is in weak inversion (7.2 MOhm for 0.42/0.15 at 0.92 V in a one-device
+ngspice deck); the native passes them with a few kOhm at every corner. With its gate at 0
+the native is off only while both of its ends stay above about 0.4 VDD, so no register may
+fall below that while its comparator's input switch is on (see "Changes to the rest of the
+plan"). A pfet_01v8_lvt beside the g1 switches would also conduct there, but with its gate
+at VDD and the register near VDD on its other side it leaks up to 1 uA at 125 C and
+discharges the register.
+
+The feedback switch from o1 to g2 is an nfet_01v8_lvt 0.42/0.15 on zany beside two
+pfet_01v8_lvt 0.84/0.35 in series on zn, the zeroing NOR's output. Their middle is held at
+VSS by an nfet_01v8 0.42/0.5 on zn while the switch is open, as in the input switch, so the
+pfet next to g2 has -VDD/2 on its gate. The pfets carry the loop where the nfet cannot, near
+VDD/2 at ss, -40 C.
 
 Each comparator has its own zeroing level, a divider of two
-sky130_fd_pr__res_xhigh_po_1p41 of 720.2 and 879.8 um, which puts it 9.97 % above VDD/2.
+sky130_fd_pr__res_xhigh_po_1p41 of 753.0 and 847.0 um, which puts it 5.88 % above VDD/2.
 That offset centres the drawn comparator's delay over the locked corners with the tile's
 bias cell, so that the trip lies on VDD/2 ("The drawn cell" below; the study's schematic
 needed 2.80 %). The resistors are large because the level sets the trip of its comparator
-after zeroing. The shared coarse level is two res_xhigh_po_0p35 of 180.1 and 219.9 um, at
+after zeroing. The shared coarse level is two res_xhigh_po_0p35 of 188.2 and 211.8 um, at
 the same offset, so that the fine phase moves the input gate by little more than the coarse
 level's mismatch. Each level has 200 fF of MIM to VSS.
 
@@ -105,73 +123,75 @@ figures.
 
 ## The drawn cell
 
-`layout/tr_comp.tcl` draws the cell (doc/layout.md, "Layout of tr_comp"). It is 129.2 by 102.3 um, 13,245 um2,
-and signoff's drc, lvs and pex pass. The fine dividers and their MIMs take 57 % of it. The delays and the level
-offset below are from `make comparator-table` on commit a608649. The rows are from `signoff sim` of the trip,
-settle, zeroing and loop benches on the extracted cell with the comparator benches in the tile's REF timing
-(README, "Benches"): each register falls until 8 ns after REF falls and is back at VDD before the zeroing starts.
+`layout/tr_comp.tcl` draws the cell (doc/layout.md, "Layout of tr_comp"). It is 131.7 by 106.4 um, 14,025 um2 in
+signoff's figure, and signoff's drc, lvs and pex pass. The delays below are from `make comparator-table`, taken
+with the levels at 5.50 %; every other figure is from `signoff run signoff/kuslope.toml` on the design with the
+levels at 5.88 %. The comparator benches drive each register as the tile does (README, "Benches").
 
-Extraction slows the comparator about threefold. Each mirror node carries 10 to 13 fF of wiring beside its 3 to
-4 fF of devices (`design/tr_comp_extracted.tcl`), and the delay from the input's crossing of its fine level to
-the output's mid-rail crossing grows as follows (`make comparator-table`, with the second round's 2.80 % levels
-and a 10 um store):
+Extraction slows the comparator twofold to threefold. Each mirror node carries about 10 fF of wiring beside its
+3 to 4 fF of devices, o1 carries 17 fF and g2 50 fF (`design/tr_comp_extracted.tcl`). The delay runs from the
+input's crossing of its fine level to the output's mid-rail crossing, and the trips are those of the last of 12
+REF cycles from g2 at 0 V:
 
-| corner | schematic, ns | extracted, ns | extracted slave trip, % of slope |
+| corner | schematic delay, ns | extracted delay, master / slave, ns | trip, master / slave, mV |
 |---|---|---|---|
-| tt | 2.77 | 9.43 | 6.73 |
-| ss_cold_low | 3.24 | 10.68 | 7.90 |
-| ss_hot_low | 3.65 | 12.35 | 9.58 |
-| ff_hot_low | 2.72 | 9.74 | 7.11 |
-| ff_cold_high | 2.06 | 7.35 | 4.76 |
-| sf_cold_high | 2.99 | 10.12 | 7.39 |
-| fs_hot_low | 2.26 | 8.49 | 5.84 |
+| tt | 2.69 | 7.20 / 6.72 | -4.7 / -1.1 |
+| ss_cold_low | 3.22 | 9.41 / 8.91 | -18.3 / -15.1 |
+| ss_hot_low | 3.50 | 9.83 / 9.00 | -22.1 / -16.2 |
+| ff_hot_low | 2.40 | 6.78 / 6.21 | -3.2 / +0.9 |
+| ff_cold_high | 1.89 | 4.57 / 4.30 | +17.6 / +19.7 |
+| sf_cold_high | 3.15 | 8.63 / 8.20 | -17.2 / -13.8 |
+| fs_hot_low | 1.95 | 5.59 / 4.96 | +7.2 / +11.7 |
 
-`make design` therefore moves both levels to 9.97 % above VDD/2, the second round's 2.80 % plus the middle of
-the extracted slave trips (4.76 to 9.58 %). With the wiring on the mirror nodes, `size_stabiliser` predicts a
-margin of 38.7 degrees at ss_cold_low for the 10 um store and chooses 14 um, for which it predicts 61.6 degrees.
+`make design` puts both levels at 5.88 % above VDD/2: the 5.50 % of the table's run plus the middle of its
+extracted slave trips, -1.60 % (ff_cold_high) to +2.36 % (ss_hot_low) of slope. With the wiring on the mirror
+nodes, `size_stabiliser` keeps the 14 um store.
 
 | row | limit | drawn cell | status |
 |---|---|---|---|
-| trip (worse comparator) | 45 mV | -12.6 mV (ss_hot_low) to +36.4 mV (ff_cold_high); no figure at ss_cold_low, where the trip does not settle | unmet at ss_cold_low |
-| trip_mc, 40 samples at tt | 45 mV | -3.0 to +32.0 mV at 3 sigma | met at tt |
-| the same at ff_cold_high (own_trip_mc_ff_cold_high) | 45 mV | +21.4 to +49.9 mV at 3 sigma | unmet |
-| trip after 60 REF cycles at ss_cold_low (own_settle_trip) | 45 mV | +66.5 mV | unmet |
-| its change over the last 10 of them (own_settle_drift) | 0.10 % | -0.67 % of slope | unmet |
-| slave trip as slope error | 0.50 % | -3.68 % (ff_cold_high) to +0.82 % (ss_hot_low); no figure at ss_cold_low | unmet |
-| the same at 3 sigma, tt | 0.70 % | -3.53 to +0.50 % | unmet |
-| isolated zeroing after a 30 mV pull on g2 | 0.10 % | +0.30 to +0.58 % at six corners; no figure at ss_cold_low | unmet |
-| zeroing loop phase margin | 60 degrees | 60.6 (fs_hot_low) to 77.8 degrees | met |
-| zeroing loop gain | 30 dB | 31.1 to 34.1 dB | met |
-| area | 4,500 um2 | 13,245 um2 | unmet |
+| trip (worse comparator) | 45 mV | -22.1 mV (ss_hot_low) to +19.7 mV (ff_cold_high) | met |
+| trip_mc, 40 samples at tt | 45 mV | -29.7 to +18.8 mV at 3 sigma | met at tt |
+| the same at ff_cold_high (own_trip_mc_ff_cold_high) | 45 mV | +4.7 to +34.2 mV at 3 sigma | met |
+| trip after 60 REF cycles at ss_cold_low (own_settle_trip) | 45 mV | -18.3 mV | met |
+| its change over the last 10 of them (own_settle_drift) | 0.10 % | under 1e-9 % of slope | met |
+| slave trip as slope error | 0.50 % | -1.99 % (ff_cold_high) to +2.00 % (ss_hot_low) | unmet at 5 of 7 corners |
+| the same at 3 sigma, tt | 0.70 % | -1.85 to +2.24 % | unmet |
+| isolated zeroing after a 30 mV pull on g2 | 0.10 % | +0.36 % (ff_cold_high) to +0.89 % (ss_cold_low) | unmet at every corner |
+| zeroing loop phase margin | 60 degrees | 65.6 (ss_cold_low) to 77.8 degrees | met |
+| zeroing loop gain | 30 dB | 31.2 to 34.2 dB | met |
+| area | 4,500 um2 | 14,025 um2 | unmet |
 
-Away from ss_cold_low the trips converge in 5 or 6 REF cycles from g2 at 0 V, and the cell draws 13.5 to 24.4 uA
-at those corners without the bias cell. The master trips 3.9 to 5.9 mV below the slave.
+The trip_mc row holds at tt, where signoff samples it, and the own row holds it at ff_cold_high, the corner whose
+trips lie highest; the other corners are not sampled. The trips converge within 0.1 % of slope in 3 to 5 REF
+cycles from g2 at 0 V; consecutive trips of a converged comparator still differ by up to 0.07 % from the
+transient's time steps alone, so the benches count convergence at 0.1 %. The cell draws 15.4 to 25.5 uA at the
+locked corners without the bias cell, and the master trips 2.1 to 5.9 mV below the slave. The zeroing loop's
+unity-gain frequency is 13.1 to 39.0 MHz, 20.3 MHz at ss_cold_low.
 
-At ss_cold_low the zeroing does not finish. The levels sit near 0.89 V there, and the nlvt coarse, fine and
-feedback switches, gates at VDD, pass that voltage only in weak inversion (a 0.42/0.15 device measures 7.2 MOhm
-at 0.92 V and 200 kOhm at 0.81 V in a one-device ngspice deck at ss, -40 C, 1.62 V). The input gate does not
-reach its level within the phases and the stored gate creeps from cycle to cycle, so the trip keeps rising and
-the levels do not move it one for one there. By the other corners' spread, no common level brings every corner
-and ff_cold_high's mismatch inside the trip row: the switches' gate drive, the mirror nodes' wiring and the
-delay's spread are the third round's work.
+The corner spread is the comparator's delay, 4.3 to 9.0 ns on the slave: the level is a fixed share of VDD/2,
+while slope times delay is not. Over the corners the slave trip moves about 0.85 % of slope per ns of delay, so
+the slope budget's 0.50 % share would need the delays within about 1.2 ns, which is the third round's work, as
+is the mismatch share.
+
+The isolated zeroing misses at every corner: one zeroing after 2 us without zeroing leaves the slave tripping
+3 to 7 mV lower than in calibration. In calibration both comparators dump their input gates' charge on the
+levels every REF cycle, which holds the levels above their divider values (section "Circuit"); that history is
+the likely cause, and it was not traced further.
 
 ## Fault amp_output_open
 
-The patch in tests/faults/amp_output_open.patch leaves the feedback switch's drain pad unjoined in both
-comparators, so g2 keeps whatever charge it starts with. On the extracted, faulted cell at the seven locked
-corners, with the comparator benches as they were on commit b0024f0, before they took the tile's REF timing:
+The patch in tests/faults/amp_output_open.patch leaves the drain pads of the feedback switch's nfet and of its
+outer pfet unjoined in both comparators, so g2 keeps whatever charge it starts with. In the signoff run above:
 
 | start of g2 | bench | faulted figures | row that fails |
 |---|---|---|---|
-| 0 V | trip | neither output rises on any ramp, so no trip is measured | trip, at every corner |
-| the fine level | zeroing | trips of +4.1 to -24.0 mV, inside the trip row, but the isolated zeroing leaves the 30 mV pull in place: -2.7 to -4.1 % | own_isolated_zeroing, at every corner |
-| the operating point | loop | loop gain of -43.7 to -49.1 dB | own_loop_gain, at every corner |
+| 0 V | trip | neither output rises on any ramp at any corner, so the bench gives no trip | trip, as no value |
+| the operating point | loop | loop gain of -53.1 to -43.8 dB | own_loop_gain, at every corner |
 
-signoff counts a catch only where a row passes at every corner without the fault. The trip row fails at
-ss_cold_low without it, so the entry amp_output_open (fails = "spec:trip") stays open on signoff/pending until
-the third round meets that row. The isolated zeroing fails at every corner without the fault in the tile's REF
-timing, so it cannot count a catch either, and that start has no entry of its own. The loop gain row passes at every corner without the fault
-and fails at every corner with it, and the entry amp_output_open_loop holds that catch.
+signoff counts a catch only where a row goes from pass to fail, and it takes a run that gives no value for an
+error, so the entry amp_output_open (fails = "spec:trip") is not counted although the trip row holds at every
+corner without the fault. It stays on signoff/pending with a reason that starts with 'tool:'. The entry
+amp_output_open_loop applies the same patch and is caught on the loop gain, and it stands in.
 
 ## Changes to the rest of the plan
 
@@ -184,5 +204,13 @@ and fails at every corner with it, and the entry amp_output_open_loop holds that
   must cover them.
 - SET_S has a least width of 85 ns, so that the precharge outlasts the slave's zeroing.
 - The fault amp_output_open cuts the feedback wire from o1 to the feedback switch of both
-  comparators in the layout generator (see "Fault amp_output_open" above).
+  comparators in the layout generator, at its nfet and its outer pfet (see "Fault
+  amp_output_open" above).
+- The native coarse and fine switches leak from the levels once an end falls below about
+  0.4 VDD. tr_trim must stop the slave's discharge when OUT_S rises and keep the idle slave
+  precharged, from power-up on, and no register may stay below 0.4 VDD while its input switch
+  is on (design review, zeroing switches N1).
+- ZF must rise as ZC falls, within about 0.3 ns. A gap drops zany, closes the input switch
+  and dumps the register's charge on the fine level; it moves the stored trip by 16 to
+  28 mV for 0.3 ns (design review, zeroing switches N3).
 - The comparators need no preamplifier boost, because the tail is constant.
