@@ -199,9 +199,10 @@ amp_output_open_loop applies the same patch and is caught on the loop gain, and 
   zeroing loop takes the stabiliser's place, and its loop gain and phase margin are the
   ones that `size_stabiliser` predicts.
 - tr_pd makes ZC_M and ZF_M from the falling edge of REF, and tr_trim makes ZC_S and ZF_S
-  from the rising edge of SET_S or, with CAL_S high, from REF. The trip settles within
-  0.05 % in at most 3 REF cycles from power-up, and the reversal detector's arming count
-  must cover them.
+  from the rising edge of SET_S or, with CAL_S high, from REF. The drawn cell's trips
+  converge within 0.1 % in 3 to 5 REF cycles from g2 at 0 V with the supply up, and the
+  reversal detector's arming count must cover them; a start from the supply ramp has not
+  been run on this cell.
 - SET_S has a least width of 85 ns, so that the precharge outlasts the slave's zeroing.
 - The fault amp_output_open cuts the feedback wire from o1 to the feedback switch of both
   comparators in the layout generator, at its nfet and its outer pfet (see "Fault
