@@ -14,7 +14,7 @@ if {[llength $argv] != 1} {
 if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set"
 }
-set keys {bench data figures cycles window level_lead converge_pct ramps}
+set keys {bench data figures cycles window fit_from level_lead converge_pct ramps}
 if {[catch {kuslope::measure::read_events [lindex $argv 0] $keys} events]} {
     fail $events
 }
@@ -54,8 +54,8 @@ proc ramp {side start} {
     set s [string index $side 0]
     set level [kuslope::measure::value_at $times [dict get $waves v(xdut.level_$s)] \
         [expr {$start - [dict get $events level_lead]}]]
-    kuslope::study::ramp_trip $times [dict get $waves v(vcap_$s)] [dict get $waves v(out_$s)] \
-        $vdd $level $start [expr {$start + [dict get $events window]}]
+    kuslope::study::line_trip $times [dict get $waves v(vcap_$s)] [dict get $waves v(out_$s)] \
+        $vdd $level $start [expr {$start + [dict get $events fit_from]}] [expr {$start + [dict get $events window]}]
 }
 
 foreach side {master slave} {

@@ -179,6 +179,62 @@ test study-2.7 {a single point fails} -body {
     kuslope::study::ramp_trip {0} {1.8} {0} 1.8 0.9 0 1e-9
 } -returnCodes error -result "study: time needs at least 2 points, not 1"
 
+# TRIP ON THE REGISTER'S LINE
+# Sampled every 0.1 ns: the input falls from 1.8 V at 0.09 V/ns until 12 ns, crossing 0.9 V at
+# 10 ns, then rises at 0.2 V/ns as a precharge would; the output steps up between 14.9 and 15 ns
+proc study_test::late_trip {{fall 0.09}} {
+    set times {}
+    set input {}
+    set output {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set t [expr {$i * 0.1}]
+        lappend times [expr {$t * 1e-9}]
+        set bottom [expr {1.8 - $fall * 12.0}]
+        lappend input [expr {$t <= 12.0 ? 1.8 - $fall * $t : min(1.8, $bottom + 0.2 * ($t - 12.0))}]
+        lappend output [expr {$i >= 150 ? 1.8 : 0.0}]
+    }
+    return [list $times $input $output]
+}
+
+test study-2.8 {a trip past the ramp's end reads on the line: 1.8 - 0.09 V/ns x 14.95 ns - 0.9 V by hand, not the rising input} -body {
+    lassign [study_test::late_trip] times input output
+    set line [kuslope::study::line_trip $times $input $output 1.8 0.9 0 5e-9 20e-9]
+    set actual [kuslope::study::ramp_trip $times $input $output 1.8 0.9 0 20e-9]
+    list [study_test::near [dict get $line trip_mv] [expr {1000 * (1.8 - 0.09 * 14.95 - 0.9)}] 1e-6] \
+        [study_test::near [dict get $line delay_ns] 4.95 1e-6] \
+        [study_test::near [dict get $line trip_pct] [expr {0.4455 / 0.9 * 100}] 1e-4] \
+        [expr {[dict get $actual trip_mv] > [dict get $line trip_mv] + 100}]
+} -result {1 1 1 1}
+
+test study-2.9 {a kick on the input after its level crossing does not move the line} -body {
+    lassign [study_test::late_trip] times input output
+    set kicked [lmap time $times value $input {expr {$time > 10.05e-9 && $time < 11e-9 ? $value - 0.05 : $value}}]
+    study_test::near [dict get [kuslope::study::line_trip $times $kicked $output 1.8 0.9 0 5e-9 20e-9] trip_mv] \
+        [expr {1000 * (1.8 - 0.09 * 14.95 - 0.9)}] 1e-6
+} -result 1
+
+test study-2.10 {a fit that starts past the level crossing, or outside the window, fails} -body {
+    lassign [study_test::late_trip] times input output
+    list [catch {kuslope::study::line_trip $times $input $output 1.8 0.9 0 9.95e-9 20e-9} message] \
+        [string match "study: * samples of the input from 9.95e-9 s*too few for a line" $message] \
+        [catch {kuslope::study::line_trip $times $input $output 1.8 0.9 2e-9 1e-9 20e-9} message] \
+        [string match "study: the fit starts at 1e-9 s, outside the window*" $message]
+} -result {1 1 1 1}
+
+test study-2.11 {an input whose fitted stretch rises fails rather than giving a trip} -body {
+    lassign [study_test::late_trip] times input output
+    set rising [lmap time $times value $input {expr {$time < 9.95e-9 ? 1.0 + 2e7 * $time : $value}}]
+    kuslope::study::line_trip $times $rising $output 1.8 0.9 0 5e-9 20e-9
+} -returnCodes error -match glob -result "study: the input's line from 5e-9 s does not fall*"
+
+test study-2.12 {an output that stays low, and one high at the window start, fail on the line as well} -body {
+    lassign [study_test::late_trip] times input output
+    set low [lrepeat [llength $times] 0.0]
+    set high [lreplace $output 0 0 1.8]
+    list [catch {kuslope::study::line_trip $times $input $low 1.8 0.9 0 5e-9 20e-9} message] [string match "study: no trip:*" $message] \
+        [catch {kuslope::study::line_trip $times $input $high 1.8 0.9 0 5e-9 20e-9} message] [string match "*it tripped before the window" $message]
+} -result {1 1 1 1}
+
 # MEAN CURRENT
 test study-3.0 {10 uA for 20 ns of every 200 ns on 1 uA, drawn from VDD, is 2 uA within 1 %} -body {
     set times {}

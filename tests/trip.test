@@ -168,8 +168,8 @@ proc trip_test::run_b {} {
     figures b trip [list standin_offset_m [offset 0.046 2.5e-9] standin_offset_s [offset -0.044 2.5e-9]]
 }
 
-# The master's output rises only 25 ns after the register's ramp crosses VDD/2, while
-# the register returns to VDD; the slave's threshold lies below the ramp's floor
+# The master's output rises only 25 ns after the register's ramp crosses VDD/2, after the
+# zeroing has started 15 ns past REF's fall; the slave's threshold lies below the ramp's floor
 proc trip_test::run_c {} {
     figures c trip {standin_offset_m 0 standin_delay_m 25e-9 standin_offset_s -0.5}
 }
@@ -317,7 +317,7 @@ test trip-1.4 {the product trip bench runs 12 REF cycles, both ramps at the oper
     set text [trip_test::read [file join $folder trip.sp]]
     set events [kuslope::measure::read_events [file join $folder trip.events] {cycles ramps current}]
     set shapes {}
-    foreach source {VCAPM VCAPS} {
+    foreach source {VRAMPM VRAMPS} {
         lappend shapes [lsort -unique [lmap {start length floor} [trip_test::falls [trip_test::pwl_of $text $source]] {
             list $length $floor
         }]]
@@ -326,7 +326,7 @@ test trip-1.4 {the product trip bench runs 12 REF cycles, both ramps at the oper
     list [dict get $events cycles] [llength [dict get $events ramps master]] [llength [dict get $events ramps slave]] \
         {*}$shapes [format %.4g [lindex [dict get $events current] 0]] [format %.4g [lindex [dict get $events current] 1]] \
         [format %.1f $stop]
-} -result {12 12 12 {{108.0000 0.46*vdd}} {{108.0000 0.46*vdd}} 2.3e-06 2.5e-06 2500.0}
+} -result {12 12 12 {{105.0000 0.475*vdd}} {{105.0000 0.475*vdd}} 2.3e-06 2.5e-06 2500.0}
 
 test trip-1.5 {every zeroing is 20 ns coarse, then 40 ns fine} -body {
     kuslope::bench::emit $trip_test::design trip [file join $trip_test::scratch phases]
@@ -345,7 +345,7 @@ test trip-1.5 {every zeroing is 20 ns coarse, then 40 ns fine} -body {
 test trip-1.6 {zeroings start 15 ns after each REF fall, and each ramp follows one} -body {
     kuslope::bench::emit $trip_test::design trip [file join $trip_test::scratch after]
     set text [trip_test::read [file join $trip_test::scratch after trip.sp]]
-    set ramps [lmap {start length floor} [trip_test::falls [trip_test::pwl_of $text VCAPM]] {set start}]
+    set ramps [lmap {start length floor} [trip_test::falls [trip_test::pwl_of $text VRAMPM]] {set start}]
     set zc [lmap {start length} [trip_test::high_spans [trip_test::pwl_of $text VZCM]] {set start}]
     # REF falls 100 ns after each ramp starts, and the run starts at a fall
     set falls [concat 0 [lmap start $ramps {expr {$start + 100.0}}]]
@@ -359,8 +359,8 @@ test trip-1.7 {the product zeroing bench: 12 cycles, the slave idle for at least
     kuslope::bench::emit $trip_test::design zeroing $folder
     set text [trip_test::read [file join $folder zeroing.sp]]
     set events [kuslope::measure::read_events [file join $folder zeroing.events] {cycles ramps isolated}]
-    set slave [lmap {start length floor} [trip_test::falls [trip_test::pwl_of $text VCAPS]] {set start}]
-    set master [lmap {start length floor} [trip_test::falls [trip_test::pwl_of $text VCAPM]] {set start}]
+    set slave [lmap {start length floor} [trip_test::falls [trip_test::pwl_of $text VRAMPS]] {set start}]
+    set master [lmap {start length floor} [trip_test::falls [trip_test::pwl_of $text VRAMPM]] {set start}]
     set zf [trip_test::high_spans [trip_test::pwl_of $text VZFS]]
     set zc [lmap {start length} [trip_test::high_spans [trip_test::pwl_of $text VZCS]] {set start}]
     set rest [expr {[lindex $zc end] - [lindex $zf end-3] - [lindex $zf end-2]}]
@@ -423,30 +423,66 @@ test trip-1.10.2 {a settle bench of no more cycles than its drift span fails and
         [catch {kuslope::bench::emit $trip_test::design settle $folder {cycles 11}}] [lsort [glob -tails -directory $folder *]]
 } -result {1 {bench: settle takes its drift over 10 REF cycles and needs more than that, not 10} 0 {settle.events settle.sp}}
 
-test trip-1.10.3 {each ramp falls from REF's rise until 8 ns past REF's fall, and is back at VDD 5 ns later, before the zeroing} -body {
+test trip-1.10.3 {each register follows its source from REF's rise until 5 ns past REF's fall, when its switch opens and its precharge pfet's gate falls; the gate rises 2 ns before the next ramp} -body {
     kuslope::bench::emit $trip_test::design trip [file join $trip_test::scratch shape]
-    set points [trip_test::pwl_of [trip_test::read [file join $trip_test::scratch shape trip.sp]] VCAPS]
-    set zc [lmap {start length} [trip_test::high_spans [trip_test::pwl_of [trip_test::read \
-        [file join $trip_test::scratch shape trip.sp]] VZCS]] {set start}]
+    set text [trip_test::read [file join $trip_test::scratch shape trip.sp]]
     set found {}
-    foreach {start length floor} [trip_test::falls $points] {
-        set at [lsearch -exact $points [format %.4f [expr {$start + $length}]]]
-        set back [lindex $points [expr {$at + 2}]]
-        set fall [expr {$start + 100.0}]
-        set zero [lindex $zc [lsearch -exact -real $zc [expr {$fall + 15.0}]]]
-        lappend found [list [format %.1f [expr {$start + $length - $fall}]] [format %.1f [expr {$back - $start - $length}]] \
-            [lindex $points [expr {$at + 3}]] [expr {$zero ne "" && $back < $zero}]]
+    foreach side {M S} {
+        set falls [trip_test::falls [trip_test::pwl_of $text VRAMP$side]]
+        set closed [trip_test::high_spans [trip_test::pwl_of $text VDIS$side]]
+        set gate [trip_test::pwl_of $text VPRE$side]
+        set rows {}
+        foreach {start length floor} $falls {at span} $closed {
+            set fall [expr {$start + 100.0}]
+            set off [lsearch -exact $gate [format %.4f [expr {$start - 2.0}]]]
+            set on [lsearch -exact $gate [format %.4f [expr {$start + $length}]]]
+            lappend rows [list [format %.1f [expr {$start + $length - $fall}]] [expr {$at == $start && $span == $length}] \
+                [lrange $gate $off [expr {$off + 3}]] [lrange $gate $on [expr {$on + 3}]]]
+        }
+        lappend found [lsort -unique [lmap row $rows {list [lindex $row 0] [lindex $row 1] [lindex $row 2 1] [lindex $row 2 3] [lindex $row 3 1] [lindex $row 3 3]}]]
     }
-    # The floor by hand: (VDD/2)/Tref over 108 ns from VDD
-    list [lsort -unique $found] [expr {abs([string map {*vdd ""} $floor] - (1.0 - 108.0 / 200.0)) < 1e-9}]
-} -result {{{8.0 5.0 vdd 1}} 1}
+    # The floor by hand: (VDD/2)/Tref over 105 ns from VDD
+    list {*}$found [expr {abs([string map {*vdd ""} [lindex $falls 2]] - (1.0 - 105.0 / 200.0)) < 1e-9}]
+} -result {{{5.0 1 0 vdd vdd 0}} {{5.0 1 0 vdd vdd 0}} 1}
 
-test trip-1.10.4 {a register that is not back at VDD when the zeroing starts fails and writes nothing} -body {
+test trip-1.10.4 {each register is the design's MIM units with its wiring share beside them, and the design's precharge pfet on a supply of its own} -body {
+    kuslope::bench::emit $trip_test::design trip [file join $trip_test::scratch register]
+    set text [trip_test::read [file join $trip_test::scratch register trip.sp]]
+    set unit [dict get $trip_test::design regs cap_unit]
+    set mim [kuslope::design::mim_fF [dict get $unit w] [dict get $unit l]]
+    set found {}
+    foreach s {m s} count [list [dict get $trip_test::design n] 1] share {0.060 0.080} pre {pre_master pre_slave} {
+        set S [string toupper $s]
+        regexp -line "^CW$S vcap_$s vss (\\S+)f\$" $text -> wiring
+        lappend found [regexp -all -line "^XC$S\\d+ vcap_$s vss sky130_fd_pr__cap_mim_m3_1 w=[dict get $unit w] l=[dict get $unit l]\$" $text] $count \
+            [trip_test::near $wiring [expr {$share * $count * $mim}] 0.01] \
+            [regexp -line "^XPRE$S vcap_$s pre_${s}b vdd_reg vdd_reg pfet w=[dict get $trip_test::design regs $pre w] l=[dict get $trip_test::design regs $pre l]\$" $text] \
+            [regexp -line "^SDIS$S ramp_$s vcap_$s dis_$s vss discharge\$" $text]
+    }
+    list {*}$found [regexp -all -line {^V\S+ vdd_reg 0 \{vdd\}$} $text] [regexp -line {^\.model discharge sw } $text]
+} -result {4 4 1 1 1 1 1 1 1 1 1 1}
+
+test trip-1.10.5 {a precharge that starts no earlier than the zeroing fails and writes nothing; one just earlier writes both files} -body {
     set design $trip_test::design
-    dict set design stabiliser zero_after_ns 12.9
+    dict set design stabiliser zero_after_ns 5.0
     set folder [trip_test::folder late_precharge]
-    list [catch {kuslope::bench::emit $design trip $folder} message] $message [glob -nocomplain -tails -directory $folder *]
-} -result {1 {bench: the register is back at VDD 13.0000ns after REF falls, past the zeroing's start at 12.9000ns} {}}
+    set early $trip_test::design
+    dict set early stabiliser zero_after_ns 5.1
+    set other [trip_test::folder early_precharge]
+    list [catch {kuslope::bench::emit $design trip $folder} message] $message [glob -nocomplain -tails -directory $folder *] \
+        [catch {kuslope::bench::emit $early trip $other}] [lsort [glob -nocomplain -tails -directory $other *]]
+} -result {1 {bench: the precharge starts 5.0000ns after REF falls, not before the zeroing's start at 5.0000ns} {} 0 {trip.events trip.sp}}
+
+test trip-1.10.6 {a design without precharge pfets or MIM units fails and writes nothing} -body {
+    set found {}
+    foreach path {{regs pre_slave} {regs cap_unit} n} {
+        set design $trip_test::design
+        dict unset design {*}$path
+        set folder [trip_test::folder missing_[join $path _]]
+        lappend found [catch {kuslope::bench::emit $design trip $folder} message] $message [glob -nocomplain -tails -directory $folder *]
+    }
+    set found
+} -result {1 {bench: the design has no entry regs pre_slave} {} 1 {bench: the design has no entry regs cap_unit} {} 1 {bench: the design has no entry n} {}}
 
 test trip-1.11 {the command line writes both benches} -body {
     set out [file join [trip_test::folder command] build]
@@ -514,7 +550,7 @@ test trip-2.8 {the cell's own supply current and the bias current are read apart
 } -result {1 1}
 
 # NO TRIP
-test trip-3.0 {an output that rises only while the register returns to VDD and one that never rises give no trip figure} -body {
+test trip-3.0 {an output that rises only after the zeroing has started, and one that never rises, give no trip figure} -body {
     lassign [trip_test::run_c] code figures messages
     # The master's output does rise mid-rail on the return of its last ramp
     set waves [kuslope::measure::read_wrdata [file join $trip_test::scratch c trip.data] {time v(out_m)}]

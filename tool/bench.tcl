@@ -37,8 +37,16 @@ namespace eval kuslope::bench {
                       pause_ns step_mv ctrl_step_mv i_master_ua}
 
     # COMPARATOR BENCHES, on the same REF period and phase edges
-    variable ramp_past_ref 8e-9            ;# a register falls this far past REF's fall, 65 mV below VDD/2 at 1.62 V
-    variable precharge_rise 5e-9           ;# and is back at VDD this long after
+    # Each register is its MIM units and wiring. It falls on an ideal source through an ideal
+    # switch from REF's rise until the tile's precharge starts, precharge_after past REF's fall,
+    # and the tile's precharge pfet, its gate driven with the phase edges, holds it until
+    # precharge_lead before the next discharge. The falling source ends 40 mV below VDD/2 at 1.62 V.
+    variable precharge_after 5e-9
+    variable source_hold 1e-9              ;# the source holds its floor while the switch opens
+    variable source_return 5e-9            ;# and, cut off by then, is back at VDD this long after its floor
+    variable register_wiring {master 0.060 slave 0.080} ;# node capacitance beyond the MIM, as design/spec.tcl's parasitic
+    variable switch_ohm 10
+    variable fit_from 50e-9                ;# the trip's line is fitted from this far into a ramp to the input's level crossing
     variable level_lead 1e-9               ;# fine level read this far before a ramp
     variable idle 2e-6                     ;# slave without zeroing in the zeroing bench
     variable kick_mv 30                    ;# slave's stored gate pulled up in that idle
@@ -452,14 +460,17 @@ proc kuslope::bench::comparator_schedule {name tref zeroing cycles} {
         zeros [dict create master $zeros_m slave $zeros_s]]
 }
 
-# Register ramps from VDD at (VDD/2)/Tref for the given length, then precharged to VDD
+# Source of a register's ramps: from VDD at (VDD/2)/Tref for the given length, held while the
+# switch opens, then back at VDD
 proc kuslope::bench::ramps {starts ramp tref} {
-    variable precharge_rise
+    variable source_hold
+    variable source_return
     set floor [format "{%g*vdd}" [expr {1.0 - $ramp / (2.0 * $tref)}]]
     set points [list 0 "{vdd}"]
     foreach start $starts {
         set bottom [expr {$start + $ramp}]
-        lappend points [ns $start] "{vdd}" [ns $bottom] $floor [ns [expr {$bottom + $precharge_rise}]] "{vdd}"
+        lappend points [ns $start] "{vdd}" [ns $bottom] $floor [ns [expr {$bottom + $source_hold}]] $floor \
+            [ns [expr {$bottom + $source_return}]] "{vdd}"
     }
     set lines {}
     for {set i 0} {$i < [llength $points]} {incr i 16} {
@@ -476,13 +487,49 @@ proc kuslope::bench::phase {starts from length} {
     return [pwl 0 $changes]
 }
 
+# Control of a register's switch onto its source, 0 to 1 V, closed through each ramp
+proc kuslope::bench::discharge {starts ramp} {
+    set changes {}
+    foreach start $starts {
+        lappend changes $start 1 [expr {$start + $ramp}] 0
+    }
+    return [pwl 0 $changes]
+}
+
+# Gate of a register's precharge pfet: low, so precharging, except from precharge_lead
+# before each ramp to the ramp's end
+proc kuslope::bench::precharge {starts ramp} {
+    variable precharge_lead
+    set changes {}
+    foreach start $starts {
+        lappend changes [expr {$start - $precharge_lead}] "{vdd}" [expr {$start + $ramp}] 0
+    }
+    return [pwl 0 $changes]
+}
+
+# A register's MIM units, one instance each, and its wiring beside them
+proc kuslope::bench::register {design side} {
+    variable register_wiring
+    set unit [dict get $design regs cap_unit]
+    set count [expr {$side eq "master" ? [dict get $design n] : 1}]
+    set s [string index $side 0]
+    set lines {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend lines "XC[string toupper $s]$i vcap_$s vss sky130_fd_pr__cap_mim_m3_1 w=[dict get $unit w] l=[dict get $unit l]"
+    }
+    set mim [expr {$count * [kuslope::design::mim_fF [dict get $unit w] [dict get $unit l]]}]
+    lappend lines [format "CW[string toupper $s] vcap_$s vss %.2ff" [expr {[dict get $register_wiring $side] * $mim}]]
+    return [join $lines \n]
+}
+
 # COMPARATOR DECKS
 
 proc kuslope::bench::comparator_deck {design name options} {
     variable root
     variable period
-    variable ramp_past_ref
-    variable precharge_rise
+    variable precharge_after
+    variable switch_ohm
+    variable fit_from
     variable level_lead
     variable comparator_step
     variable comparator_max_step
@@ -507,8 +554,8 @@ proc kuslope::bench::comparator_deck {design name options} {
 
     # Every value that the deck needs, before anything is written
     set zeroing {{stabiliser zero_after_ns} {stabiliser coarse_ns} {stabiliser fine_ns}}
-    numbers $design [list vdd tref_ns {*}$zeroing {stabiliser level_offset_pct}]
-    foreach path {{stabiliser level_divider} bias} {
+    numbers $design [list vdd tref_ns n {*}$zeroing {stabiliser level_offset_pct}]
+    foreach path {{stabiliser level_divider} bias {regs cap_unit} {regs pre_master} {regs pre_slave}} {
         if {![dict exists $design {*}$path]} {
             return -code error "bench: the design has no entry $path"
         }
@@ -526,12 +573,15 @@ proc kuslope::bench::comparator_deck {design name options} {
             past the next REF rise at [ns [expr {$period - $tref}]]s"
     }
 
-    # As in the tile, the register falls from REF's rise and is back at VDD before the zeroing
-    # starts. The ramp runs on past REF's fall so that a trip beyond the trip row still reads.
-    set ramp [expr {$tref + $ramp_past_ref}]
-    if {$ramp_past_ref + $precharge_rise > $zero_after} {
-        return -code error "bench: the register is back at VDD [ns [expr {$ramp_past_ref + $precharge_rise}]]s\
-            after REF falls, past the zeroing's start at [ns $zero_after]s"
+    # The register falls from REF's rise until the tile's precharge starts, which must come
+    # before the zeroing. A trip is read when the output rises before the zeroing holds it low.
+    set ramp [expr {$tref + $precharge_after}]
+    if {!($fit_from > 0 && $fit_from < $tref)} {
+        return -code error "bench: the trip's line is fitted from [ns $fit_from]s into a ramp, not inside Tref"
+    }
+    if {$precharge_after >= $zero_after} {
+        return -code error "bench: the precharge starts [ns $precharge_after]s after REF falls,\
+            not before the zeroing's start at [ns $zero_after]s"
     }
 
     # The fine level's divider value, where the zeroing bench starts both stored gates
@@ -575,8 +625,19 @@ proc kuslope::bench::comparator_deck {design name options} {
         @VDD@ $vdd \
         @DEVICES@ $devices \
         @BIAS@ $bias \
-        @VCAP_M@ [ramps [dict get $ramps master] $ramp $tref] \
-        @VCAP_S@ [ramps [dict get $ramps slave] $ramp $tref] \
+        @SWITCH_OHM@ $switch_ohm \
+        @RAMP_M@ [ramps [dict get $ramps master] $ramp $tref] \
+        @RAMP_S@ [ramps [dict get $ramps slave] $ramp $tref] \
+        @DIS_M@ [discharge [dict get $ramps master] $ramp] \
+        @DIS_S@ [discharge [dict get $ramps slave] $ramp] \
+        @CAP_M@ [register $design master] \
+        @CAP_S@ [register $design slave] \
+        @PRE_MB@ [precharge [dict get $ramps master] $ramp] \
+        @PRE_SB@ [precharge [dict get $ramps slave] $ramp] \
+        @PRE_M_W@ [dict get $design regs pre_master w] \
+        @PRE_M_L@ [dict get $design regs pre_master l] \
+        @PRE_S_W@ [dict get $design regs pre_slave w] \
+        @PRE_S_L@ [dict get $design regs pre_slave l] \
         @ZC_M@ [phase [dict get $zeros master] 0 $coarse] \
         @ZF_M@ [phase [dict get $zeros master] $coarse $fine] \
         @ZC_S@ [phase [dict get $zeros slave] 0 $coarse] \
@@ -597,7 +658,8 @@ proc kuslope::bench::comparator_deck {design name options} {
         period [moments $period] \
         figures [list {*}[dict get $comparator_figures $name]] \
         cycles $cycles \
-        window [moments $ramp] \
+        window [moments [expr {$tref + $zero_after}]] \
+        fit_from [moments $fit_from] \
         level_lead [moments $level_lead] \
         converge_pct $converge_pct \
         ramps [dict map {side starts} $ramps {moments $starts}] \

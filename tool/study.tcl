@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval kuslope::study {
-    namespace export ramp_trip mean_current loop_margin capacitance spread worst_of \
+    namespace export ramp_trip line_trip mean_current loop_margin capacitance spread worst_of \
         converge converge_after_gaps settle user_mode worst_trip
 
     variable pi [expr {acos(-1)}]
@@ -121,6 +121,74 @@ proc kuslope::study::ramp_trip {times input output vdd level from to} {
         trip_mv [expr {$trip * 1000.0}] \
         trip_pct [expr {-$trip / $half * 100.0}] \
         t_in $t_in t_out $t_out]
+}
+
+# Trip of a ramp on the register's own line. The delay runs from the input's fall through
+# level to the output's rise through VDD/2, as in ramp_trip. The trip is a straight line,
+# fitted by least squares to the input's samples from fit_from to its fall through level,
+# taken at the output's rise, less VDD/2; the input's later course (the comparator's kick,
+# the end of the ramp, the precharge) does not enter it.
+proc kuslope::study::line_trip {times input output vdd level from fit_from to} {
+    waveform $times input $input output $output
+    number vdd $vdd
+    number level $level
+    number "the fit's start" $fit_from
+    if {!($vdd > 0)} {
+        return -code error "study: vdd must be above 0 V, not $vdd"
+    }
+    window $times $from $to
+    if {!($fit_from >= $from && $fit_from < $to)} {
+        return -code error "study: the fit starts at $fit_from s, outside the window from $from to $to s"
+    }
+    set half [expr {$vdd / 2.0}]
+
+    set t_in [edge $times $input $level fall $fit_from $to]
+    if {$t_in eq ""} {
+        return -code error "study: the input does not fall through $level V between $fit_from and $to s"
+    }
+    set start [kuslope::measure::value_at $times $output $from]
+    if {$start >= $half} {
+        return -code error "study: the output is already at $start V, above vdd/2, at $from s: it tripped before the window"
+    }
+    if {[catch {kuslope::measure::cross $times $output $half rise $from $to} t_out]} {
+        return -code error "study: no trip: the output does not rise through $half V between $from and $to s"
+    }
+
+    # Least squares on the samples, times taken from the fit's start
+    set n 0
+    set st 0.0
+    set sv 0.0
+    set stt 0.0
+    set stv 0.0
+    foreach time $times value $input {
+        if {$time < $fit_from} {
+            continue
+        }
+        if {$time > $t_in} {
+            break
+        }
+        set t [expr {$time - $fit_from}]
+        incr n
+        set st [expr {$st + $t}]
+        set sv [expr {$sv + $value}]
+        set stt [expr {$stt + $t * $t}]
+        set stv [expr {$stv + $t * $value}]
+    }
+    set spread [expr {$n * $stt - $st * $st}]
+    if {$n < 3 || !($spread > 0)} {
+        return -code error "study: $n samples of the input from $fit_from s to its fall at $t_in s, too few for a line"
+    }
+    set rate [expr {($n * $stv - $st * $sv) / $spread}]
+    set offset [expr {($sv - $rate * $st) / $n}]
+    if {!($rate < 0)} {
+        return -code error "study: the input's line from $fit_from s does not fall ($rate V/s)"
+    }
+    set trip [expr {$offset + $rate * ($t_out - $fit_from) - $half}]
+    return [dict create \
+        delay_ns [expr {($t_out - $t_in) * 1e9}] \
+        trip_mv [expr {$trip * 1000.0}] \
+        trip_pct [expr {-$trip / $half * 100.0}] \
+        rate $rate t_in $t_in t_out $t_out]
 }
 
 # The current of a source whose + terminal is the supply is negative while the

@@ -69,7 +69,7 @@ The plan asks for xschem testbenches emitted from the sizing result and driven b
 | `settle` | tr_comp | the trip deck over 60 REF cycles and `benches/trip_post.tcl` | both trips on the last cycle and their change over the last 10 cycles, at ss_cold_low |
 | `loop` | tr_comp | `tclsh benches/loop.tcl` | the zeroing loop's phase margin, opened at the pair's stored gate |
 
-The comparator benches drive each register as the tile does: it falls at (VDD/2)/Tref from the rise of REF until 8 ns after REF falls, 3 ns past the tile's precharge start so that a trip beyond the trip row still reads, and is back at VDD 5 ns later, before the zeroing starts 15 ns after REF falls.
+Each comparator bench drives a register of the tile's MIM units and wiring. An ideal switch holds it on a source that falls at (VDD/2)/Tref from the rise of REF until 5 ns after REF falls. There the switch opens, and the tile's precharge pfet, its gate driven with 0.2 ns edges, brings the register back towards VDD until 2 ns before its next discharge, as tr_regs' precharge does from 5 ns after REF falls. The zeroing starts 15 ns after REF falls, with the register wherever its precharge has brought it. The trip is read on a line fitted to the register from 50 ns into its discharge to its crossing of the fine level, taken where the output rises through VDD/2, and only if the output rises before the zeroing starts. In the locked tile the discharge ends at REF's fall, which the output's edge meets, so the register starts its precharge at the trip less slope times delay; the bench's register starts it 40 to 45 mV below VDD/2, which is up to about 70 mV higher at the slow corners and about 20 mV lower at ff_cold_high.
 
 `make mc` runs the trip bench's Monte Carlo (`N=40` samples by default) on the extracted tr_comp at ss_cold_low and ff_cold_high, outside CI.
 
