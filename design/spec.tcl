@@ -30,8 +30,11 @@ trim 0.10
 ratio_3sigma 0.04
 
 # Precharge: the master's starts up to 5 ns after REF falls and ends 2 ns before it
-# rises, the slave's lasts the 40 ns of SET_S; both from VDD/2
-precharge {delay_ns 5 lead_ns 2 start 0.5 set_ns 40}
+# rises, the slave's lasts the 40 ns of SET_S; both from VDD/2. Before the zeroing the
+# master is back within zeroing_mv of VDD from zeroing_from VDD, the lowest a register may
+# be while its input switch is on, and its off device leaks at most master_leak_pct of
+# its current.
+precharge {delay_ns 5 lead_ns 2 start 0.5 set_ns 40 zeroing_from 0.4 zeroing_mv 10 master_leak_pct 0.1}
 settle_mv 1
 hold_ns 500
 hold_share_ns 0.15
@@ -76,7 +79,7 @@ comparator {
     zero_after_ns 15
     coarse_ns 20
     fine_ns 40
-    start_ns 2
+    start_ns 10
     write_start_mv 0.5
     after_ns 23
     slave_ff 270

@@ -14,7 +14,7 @@ regs {
     m3_trim     {w 0.5 l 16}
     m2_master   {w 0.84 l 0.5}
     m2_slave    {w 0.5 l 0.5}
-    pre_master  {w 0.6 l 0.15}
+    pre_master  {w 5.0 l 0.18}
     pre_slave   {w 0.6 l 0.25}
     ctrl_tt     0.9744
     trim_offset -0.1466
@@ -45,7 +45,7 @@ stabiliser {
     zero_after_ns  15
     coarse_ns      20
     fine_ns        40
-    set_min_ns     85
+    set_min_ns     90
 }
 
 bias {

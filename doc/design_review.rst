@@ -261,7 +261,7 @@ A fresh review of the changed plan (doc/tr_comp.md with the netlist of attempt 8
    * - C14
      - Phases at the end of REF low and the end of SET_S need delays of 75 to 95 ns after REF falls and 15 to 35 ns after SET_S rises, which spread with the corner. A fine phase that ends after the precharge drops the slave register by 36 to 43 mV.
      - serious
-     - The phases start from leading edges: the master's 15 ns after REF falls, the slave's 2 ns after SET_S rises, each 20 ns coarse and 40 ns fine. The precharge outlasts the zeroing by 23 ns in REF cycles, and SET_S has a least width of 85 ns (``set_width``), so the input switch closes onto a register that has time to recover.
+     - The phases start from leading edges: the master's 15 ns after REF falls, the slave's 10 ns after SET_S rises, each 20 ns coarse and 40 ns fine. The precharge outlasts the zeroing by 23 ns in REF cycles, and SET_S has a least width of 90 ns (``set_width``), so the input switch closes onto a register that has time to recover.
      - The study's user mode with an 80 ns SET_S at ten points: the write starts 0.75 to 4.0 mV above VDD, lifted by the precharge device's turn-off, and within 0.65 mV of the calibration discharge's start (attempt 18). Phase generators in tr_pd and tr_trim at the seven corners.
      - fixed in the timing; generators open
    * - C15
@@ -301,7 +301,7 @@ The third review of attempt 13 and a separate check with the project's unused de
    * - Z1
      - In user mode the slave's zeroing ends 8 ns before SET_S falls, and the input switch's closing pulls the register down, so the write starts 8.0 mV low at ss_cold_low.
      - critical
-     - Phases of 20 and 40 ns and a least SET_S width from ``set_width``: the zeroing's end plus the precharge's recovery from the kick to 0.5 mV at the slowest point, 85 ns (``stabiliser set_min_ns``). The study runs 80 ns.
+     - Phases of 20 and 40 ns and a least SET_S width from ``set_width``: the zeroing's end plus the precharge's recovery from the kick to 0.5 mV at the slowest point, 90 ns (``stabiliser set_min_ns``). The study runs 80 ns.
      - Study user mode at every point (``start_mv``, ``start_vs_cal_mv``); ``set_width`` against the hand calculation (comparator-9.0) and against the study at ss_cold_low (doc/sizing.md, section "SET_S width"); study_script-4.0.
      - the zeroing's kick is recovered; the register starts 0.75 to 4.0 mV above VDD from the precharge device's turn-off, within 0.65 mV of the calibration start. The tile's stored-time row decides
    * - Z2
@@ -427,4 +427,74 @@ On the trip bench in the tile's REF timing the drawn cell did not settle at ss_c
      - moderate
      - The cell was centred at 5.88 % and run in full.
      - ``signoff run``: trip, trip_mc at tt, ``own_trip_mc_ff_cold_high``, the settle rows.
+     - met
+
+Precharge before the zeroing
+----------------------------
+
+The comparator benches now precharge each register through the tile's pfet from 5 ns after REF falls. The change below was reviewed before it was built by a fresh review of the changed plan, which ran one-device decks of the precharge pfets. Its plan also widened the slave's device to 1.5/0.25; rows P2 and P6 are why that part was not built. The figures in the state column are the signoff run of doc/tr_comp.md "The drawn cell".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25 7
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - state
+   * - P0
+     - The master was 0.74 VDD at ss_hot_low when the zeroing started, and both stored thresholds follow it through the coarse level: trip_mc at ss_hot_low reached -53.8 mV.
+     - serious
+     - The master's precharge pfet is sized to be back within 10 mV of VDD from 0.4 VDD before the zeroing (5.0/0.18).
+     - ``own_trip_mc_ss_hot_low``; ``tests/sizing.test`` (sizing-5.1.2)
+     - met: -40.5 mV at 3 sigma
+   * - P1
+     - With the register at VDD and the bench's 7.5 mV sigma, ss_hot_low's master still lies at about -45.9 mV at 3 sigma.
+     - serious
+     - None besides P0: with the master precharged the sigma at ss_hot_low falls to about 5 mV.
+     - ``own_trip_mc_ss_hot_low``
+     - met: -40.5 mV at 3 sigma
+   * - P2
+     - A 1.5/0.25 slave device kicks the slave 4.1 to 8.4 mV above VDD as it turns off, against 1.6 to 3.6 mV for 0.6/0.25, which adds 0.3 to 0.5 % to the locked slave slope.
+     - serious
+     - The slave keeps 0.6/0.25, which costs it 2.3 mV of trip at ss_hot_low against the wide device, less than the kick.
+     - The tile's slope row.
+     - open (tr_tile)
+   * - P3
+     - The master's 5.0/0.18 kicks the master 2.8 to 5.6 mV above VDD, 0.35 to 0.7 % of slope, which CTRL takes up, so the trim's operating point moves by as much.
+     - moderate
+     - Left as it is. The trim range is ±10 %, and own_ratio_mc holds the ratio within 5 % at 3 sigma.
+     - ``own_ratio_mc``, ``own_trim_low_mc``, ``own_trim_high_mc``; the tile's slope row.
+     - open (tr_tile)
+   * - P4
+     - The master's precharge draws 0.89 mA at its peak from 5 ns after REF falls; each ohm of shared rail bounces about 0.9 mV, up to 0.11 ns of stored time on a slave read.
+     - moderate
+     - The tile routes the master's precharge on its own VDD strap, apart from the slave and the comparators.
+     - The tile's stored_time row with the read's trip stepped over REF's fall, on extracted rails.
+     - open (tr_tile)
+   * - P5
+     - In user mode the slave zeroes at any moment of the REF cycle, so the master's dump on the shared coarse level differs from calibration.
+     - moderate
+     - As S2.
+     - ``own_isolated_zeroing``; the tile's stored_time row.
+     - open
+   * - P6
+     - The slave's user zeroing 2 ns after SET_S rises found its register near 0.6 VDD, where calibration finds it near 0.9 VDD, so the two stored thresholds differ.
+     - serious
+     - The slave's user zeroing starts 10 ns after SET_S rises, as far into its precharge as in calibration; ``size_switches`` stops on any other ``start_ns``.
+     - ``tests/sizing.test`` (sizing-5.1.1); the tile's stored_time row with tr_trim's and tr_pd's delays at every corner.
+     - open (tr_trim)
+   * - P7
+     - From 0 V the slave is 30 mV short of VDD when its zeroing starts.
+     - minor
+     - N1's rules keep every register above 0.4 VDD while its input switch is on.
+     - ``unbuilt:case:slave_read_stop``
+     - open (tr_trim)
+   * - P8
+     - The plan's SET_S width of about 93 ns did not follow from ``set_width``.
+     - minor
+     - ``set_width`` gives 90 ns with the slave's 0.6/0.25 and the zeroing 10 ns after SET_S rises (``stabiliser set_min_ns``).
+     - ``tests/comparator.test`` (comparator-9.0, 9.1)
      - met

@@ -524,14 +524,14 @@ test comparator-9.0 {the register's kick at the end of the slave's zeroing again
     set hand [expr {1000.0 * ((1.62 - 0.81 * 1.025) * $gate + $channel) / (281.98 * 1.08 + $gate)}]
     set kick [dict get $result figures ss_cold_low kick_mv]
     list [expr {abs($kick / $hand - 1) < 0.01}] [format %.1f $hand] [dict get $result zeroing_ns]
-} -result {1 20.0 32}
+} -result {1 20.0 60}
 
 test comparator-9.1 {a weaker precharge device needs a longer SET_S, rounded up to 5 ns} -body {
     set strong [kuslope::sizing::set_width [comparator_test::spec] {cap_unit {w 11.0 l 11.0} pre_slave {w 0.6 l 0.25}}]
     set weak [kuslope::sizing::set_width [comparator_test::spec] {cap_unit {w 11.0 l 11.0} pre_slave {w 0.42 l 0.5}}]
     list [dict get $strong set_min_ns] [expr {[dict get $weak set_min_ns] > [dict get $strong set_min_ns]}] \
         [expr {[dict get $weak set_min_ns] % 5}]
-} -result {50 1 0}
+} -result {75 1 0}
 
 test comparator-9.2 {a sizing input without the zeroing's start after SET_S fails} -body {
     set spec [comparator_test::spec]

@@ -250,6 +250,62 @@ test sizing-5.1 {the hold leakage at 125 C fails the shortest device} -body {
     kuslope::sizing::size_switches $spec $register $slave
 } -returnCodes error -match glob -result "sizing: size_switches finds no slave precharge PMOS; the nearest, W/L = 1.0/0.15, fails leakage at tt, 125 C, 1.62 V, MIM nom: *"
 
+# The test input's zeroing starts 35 ns after REF falls, 30 ns into the master's precharge,
+# and 30 ns after SET_S rises; these tests give the master 45 ns of precharge before it
+test sizing-5.1.1 {the slave's user zeroing must start as far into its precharge as the calibration's, not 0.1 ns earlier or later} -body {
+    set register [kuslope::sizing::size_register [sizing_test::spec]]
+    set slave [kuslope::sizing::size_slave [sizing_test::spec] $register]
+    set found {}
+    foreach start {30 29.9 30.1} {
+        set spec [sizing_test::spec {comparator start_ns} $start]
+        lappend found [catch {kuslope::sizing::size_switches $spec $register $slave} message] \
+            [expr {[string match "sizing: size_switches: the slave's zeroing starts $start ns into its precharge in user mode and 30 ns in calibration" $message] || $message eq [dict get [kuslope::sizing::size_switches [sizing_test::spec] $register $slave]]}]
+    }
+    set found
+} -result {0 1 1 1 1 1}
+
+test sizing-5.1.2 {the zeroing's start just after and just before the master's return picks or fails the device, naming the point} -body {
+    set spec [sizing_test::spec {search pre w} 1.0 {search pre l} 0.15 {precharge zeroing_mv} 10 {comparator zero_after_ns} 50 {comparator start_ns} 45]
+    set register [kuslope::sizing::size_register $spec]
+    set slave [kuslope::sizing::size_slave $spec $register]
+    set time [dict get [kuslope::sizing::size_switches $spec $register $slave] figures pre_master zeroing_ns]
+    dict set spec comparator zero_after_ns [expr {5 + $time + 0.1}]
+    dict set spec comparator start_ns [expr {$time + 0.1}]
+    set kept [dict get [kuslope::sizing::size_switches $spec $register $slave] pre_master]
+    dict set spec comparator zero_after_ns [expr {5 + $time - 0.1}]
+    dict set spec comparator start_ns [expr {$time - 0.1}]
+    list $kept [catch {kuslope::sizing::size_switches $spec $register $slave} message] \
+        [string match "sizing: size_switches finds no master precharge PMOS; the nearest, W/L = 1.0/0.15, fails zeroing at *: recharge from 0.4 VDD to within 10 mV of VDD takes * ns, the zeroing starts after * ns" $message]
+} -result {{w 1.0 l 0.15} 1 1}
+
+test sizing-5.1.3 {the master's leakage at 125 C just under its share keeps the device, just over fails it} -body {
+    set spec [sizing_test::spec corners tt temps {27 125} {search pre w} 1.0 {search pre l} 0.15 hold_share_ns 100]
+    set register [kuslope::sizing::size_register $spec]
+    set slave [kuslope::sizing::size_slave $spec $register]
+    set share [dict get [kuslope::sizing::size_switches $spec $register $slave] figures pre_master leakage_share]
+    # The share is leakage over 100 % of the current, so the leakage is share x 100 % of it
+    set pct [expr {$share * 100.0}]
+    dict set spec precharge master_leak_pct [expr {$pct * 1.01}]
+    set kept [dict get [kuslope::sizing::size_switches $spec $register $slave] pre_master]
+    dict set spec precharge master_leak_pct [expr {$pct * 0.99}]
+    list [expr {$share > 0}] $kept [catch {kuslope::sizing::size_switches $spec $register $slave} message] \
+        [string match "sizing: size_switches finds no master precharge PMOS; the nearest, W/L = 1.0/0.15, fails leakage at tt, 125 C, *: the off device leaks * nA during the discharge, * nA allowed" $message]
+} -result {1 {w 1.0 l 0.15} 1 1}
+
+test sizing-5.1.4 {a missing or garbled return entry, and a zeroing that starts before the precharge, fail} -body {
+    set missing [sizing_test::spec]
+    dict unset missing precharge zeroing_mv
+    set garbled [sizing_test::spec {precharge zeroing_from} 0.4x]
+    set early [sizing_test::spec {comparator zero_after_ns} 4 {comparator start_ns} 0]
+    set register [kuslope::sizing::size_register [sizing_test::spec]]
+    set slave [kuslope::sizing::size_slave [sizing_test::spec] $register]
+    set found {}
+    foreach spec [list $missing $garbled $early] {
+        lappend found [catch {kuslope::sizing::size_switches $spec $register $slave} message] $message
+    }
+    set found
+} -result {1 {sizing: the sizing input has no entry precharge zeroing_mv} 1 {sizing: precharge zeroing_from is '0.4x', not a number} 1 {sizing: size_switches: the zeroing starts before the precharge}}
+
 test sizing-5.2 {recharge time against the closed form of a linear switch} -body {
     # At VDS below the lowest table node the device is a conductance, so a start
     # 50 mV from VDD must give C/G ln(50 mV / 1 mV)

@@ -68,6 +68,47 @@ test sizing_sim-1.1 {hold leakage of the off slave precharge against an ngspice 
     list [expr {abs($predicted / abs($simulated) - 1) < 0.10}] [expr {$simulated > 0}]
 } -result {1 1}
 
+test sizing_sim-1.0.1 {the master precharge's return from 0.4 VDD before the zeroing against an ngspice transient at sf, -40 C, 1.62 V} -body {
+    set log [sizing_sim_test::ngspice zeroing "return of the master precharge pfet" {
+        sf
+        .temp -40
+        vdd vdd 0 1.62
+        x1 cap 0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=5.0
+        c1 cap 0 1196f
+        .ic v(cap)=0.648
+        .control
+        tran 0.01n 30n uic
+        meas tran settle when v(cap)=1.61 rise=1
+        quit
+        .endc
+    }]
+    if {![regexp -line {^settle\s*=\s*(\S+)} $log -> simulated]} {
+        error "no settle time in the ngspice log:\n$log"
+    }
+    set predicted [kuslope::sizing::recharge_time {w 5.0 l 0.18} sf -40 1.62 1196e-15 0.648 10e-3]
+    list [expr {abs($predicted / $simulated - 1) < 0.05}] [format %.0f [expr {1e9 * $simulated}]]
+} -result {1 7}
+
+test sizing_sim-1.1.1 {leakage of the off master precharge against an ngspice operating point at ff, 125 C, 1.98 V} -body {
+    set log [sizing_sim_test::ngspice master_leakage "leakage of the off master precharge pfet" {
+        ff
+        .temp 125
+        vdd vdd 0 1.98
+        vd d 0 0.99
+        x1 d vdd vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=5.0
+        .control
+        op
+        print vd#branch
+        quit
+        .endc
+    }]
+    if {![regexp -line {^vd#branch\s*=\s*(\S+)} $log -> simulated]} {
+        error "no drain current in the ngspice log:\n$log"
+    }
+    set predicted [kuslope::sizing::leakage {w 5.0 l 0.18} ff 125 0.99]
+    list [expr {abs($predicted / abs($simulated) - 1) < 0.20}] [expr {$simulated > 0}]
+} -result {1 1}
+
 test sizing_sim-1.2 {master sink voltages and current at the predicted CTRL against an ngspice operating point at tt} -body {
     set spec [kuslope::sizing::load_spec [file join $sizing_sim_test::root design spec.tcl]]
     set design [kuslope::design::load [file join $sizing_sim_test::root design tile.tcl]]

@@ -81,7 +81,7 @@ proc trip_test::deck {name} {
 }
 
 # Run a deck on the stand-in with planted values, as signoff would: its own folder,
-# one thread, the kit's models and the cell ahead of the deck's body
+# one thread, the kit's models, the [spice] options and the cell ahead of the deck's body
 proc trip_test::standin {name bench planted} {
     variable root
     variable kit
@@ -92,7 +92,7 @@ proc trip_test::standin {name bench planted} {
         standin_gain 0.05 standin_leak 0 standin_share [share] standin_current 21.6e-6]
     set values [dict merge $values $planted]
     set folder [folder $name]
-    set lines [list "* $bench on the behavioural stand-in of tr_comp" ".lib $kit tt"]
+    set lines [list "* $bench on the behavioural stand-in of tr_comp" ".lib $kit tt" ".option reltol=1e-4"]
     dict for {key value} $values {
         lappend lines ".param $key=$value"
     }

@@ -25,7 +25,7 @@ namespace eval kuslope::sizing {
         swing     {low high}
         parasitic {master slave}
         sink_ff   {master slave}
-        precharge {delay_ns lead_ns start set_ns}
+        precharge {delay_ns lead_ns start set_ns zeroing_from zeroing_mv master_leak_pct}
     }
     variable searches {m3 m3_trim m2 pre}
 
@@ -636,8 +636,31 @@ proc kuslope::sizing::size_switches {spec register slave} {
     set hold [expr {[dict get $spec hold_ns] * 1e-9}]
     set result {}
 
-    # PRECHARGE: the smallest gate that recharges in the window at every point,
-    # and for the slave leaks little enough over a hold at the highest temperature
+    # The master's zeroing starts zero_after_ns after REF falls. The slave's starts as far into
+    # its precharge in user mode (start_ns after SET_S rises) as in calibration, so that its
+    # register, and with it the stored threshold, is the same in both.
+    foreach key {zero_after_ns start_ns} {
+        if {![dict exists $spec comparator $key]} {
+            return -code error "sizing: the sizing input has no entry comparator $key"
+        }
+        number "comparator $key" [dict get $spec comparator $key] 0 1000
+    }
+    set before_zeroing [expr {[dict get $spec comparator zero_after_ns] - [dict get $spec precharge delay_ns]}]
+    if {$before_zeroing <= 0} {
+        return -code error "sizing: size_switches: the zeroing starts before the precharge"
+    }
+    if {abs([dict get $spec comparator start_ns] - $before_zeroing) > 1e-9} {
+        return -code error "sizing: size_switches: the slave's zeroing starts [dict get $spec comparator start_ns] ns\
+            into its precharge in user mode and $before_zeroing ns in calibration"
+    }
+    set zeroing_from [dict get $spec precharge zeroing_from]
+    set zeroing_settle [expr {[dict get $spec precharge zeroing_mv] * 1e-3}]
+
+    # PRECHARGE: the smallest gate that recharges in the window at every point. The master's
+    # also brings its register back before the zeroing starts, because the stored thresholds of
+    # both comparators follow it through the shared coarse level, and leaks little against
+    # its current at the highest temperature. The slave's leaks little enough over a hold, and
+    # is no larger, because its turn-off kick moves the slave's slope.
     set hottest [tcl::mathfunc::max {*}[dict get $spec temps]]
     foreach {key side} {pre_master master pre_slave slave} {
         set chosen {}
@@ -647,6 +670,7 @@ proc kuslope::sizing::size_switches {spec register slave} {
                 set pre [dict create w $w l $l]
                 set failure {}
                 set slowest 0.0
+                set slowest_zeroing 0.0
                 set worst_leak 0.0
                 foreach entry [dict get $register points] index [lsearch -all [dict get $register points] *] {
                     lassign $entry point figures
@@ -660,6 +684,25 @@ proc kuslope::sizing::size_switches {spec register slave} {
                         set failure [worse $failure [list $point recharge [format "recharge to within %g mV of VDD takes %.1f ns, the window is %.1f ns" \
                             [dict get $spec settle_mv] $time $allowed] [expr {$allowed - $time}]]]
                         continue
+                    }
+                    if {$side eq "master"} {
+                        set time [expr {1e9 * [recharge_time $pre $process $temp $vdd $c [expr {$zeroing_from * $vdd}] $zeroing_settle]}]
+                        set slowest_zeroing [expr {max($slowest_zeroing, $time)}]
+                        if {$time > $before_zeroing} {
+                            set failure [worse $failure [list $point zeroing [format "recharge from %g VDD to within %g mV of VDD takes %.1f ns, the zeroing starts after %.1f ns" \
+                                $zeroing_from [dict get $spec precharge zeroing_mv] $time $before_zeroing] [expr {$before_zeroing - $time}]]]
+                            continue
+                        }
+                        if {$temp == $hottest} {
+                            set leak [leakage $pre $process $temp [expr {0.5 * $vdd}]]
+                            set allowed [expr {[dict get $spec precharge master_leak_pct] / 100.0 * [dict get $figures current]}]
+                            set worst_leak [expr {max($worst_leak, $leak / $allowed)}]
+                            if {$leak > $allowed} {
+                                set failure [worse $failure [list $point leakage [format "the off device leaks %.2f nA during the discharge, %.2f nA allowed" \
+                                    [expr {1e9 * $leak}] [expr {1e9 * $allowed}]] [expr {1 - $leak / $allowed}]]]
+                                continue
+                            }
+                        }
                     }
                     if {$side eq "slave" && $temp == $hottest} {
                         # a write of 0.9 Tref leaves 0.45 VDD across the off device
@@ -683,6 +726,9 @@ proc kuslope::sizing::size_switches {spec register slave} {
                 if {$chosen eq "" || $w * $l < [dict get $chosen w] * [dict get $chosen l]} {
                     set chosen $pre
                     dict set result figures $key [dict create recharge_ns $slowest leakage_share $worst_leak]
+                    if {$side eq "master"} {
+                        dict set result figures $key zeroing_ns $slowest_zeroing
+                    }
                 }
             }
         }
@@ -937,7 +983,8 @@ proc kuslope::sizing::report_text {result} {
     }
     set switches [dict get $result switches figures]
     lappend lines "" \
-        [format "pre_master recharge %.1f ns at the slowest point" [dict get $switches pre_master recharge_ns]] \
+        [format "pre_master recharge %.1f ns and before the zeroing %.1f ns at the slowest point, leakage %.2f of its share" \
+            [dict get $switches pre_master recharge_ns] [dict get $switches pre_master zeroing_ns] [dict get $switches pre_master leakage_share]] \
         [format "pre_slave recharge %.1f ns at the slowest point, hold leakage %.2f of its share" \
             [dict get $switches pre_slave recharge_ns] [dict get $switches pre_slave leakage_share]] \
         [format "m2_master turn-on step %.2f mV, m2_slave %.2f mV (model, worst point)" \

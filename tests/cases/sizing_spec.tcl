@@ -15,7 +15,8 @@ s_max 6.5
 vdsat_margin 0.05
 trim 0.10
 ratio_3sigma 0.04
-precharge {delay_ns 5 lead_ns 2 start 0.5 set_ns 40}
+# A loose return before the zeroing and leakage share, which the switch tests tighten
+precharge {delay_ns 5 lead_ns 2 start 0.5 set_ns 40 zeroing_from 0.4 zeroing_mv 300 master_leak_pct 100}
 settle_mv 1
 hold_ns 500
 hold_share_ns 0.15
@@ -42,7 +43,7 @@ comparator {
     zero_after_ns 35
     coarse_ns 10
     fine_ns 20
-    start_ns 2
+    start_ns 30
     write_start_mv 0.5
     after_ns 23
     slave_ff 270

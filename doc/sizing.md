@@ -8,7 +8,7 @@ Each step is a proc in `tool/sizing.tcl` that takes dicts and returns a dict, so
 |---|---|---|---|
 | `size_register` | MIM unit, M3 unit W/L | lock CTRL 100 mV inside the transconductor's output range, S at most 6.5 per V, M3 saturated at the end of the discharge with 50 mV to spare | least worst-case S, then the smaller gate |
 | `size_slave` | fixed slave unit, M3T | slave at least 10 % below its target with M3T off and at least 10 % above with TRIM_S = CTRL_S; slave/master ratio at 3 sigma at most 4 % | widest fixed unit; the M3T with the least excess range |
-| `size_switches` | precharge PMOS, M2/M2B pairs | recharge to within 1 mV of VDD in the window (93 ns master, 40 ns SET_S slave), slave hold leakage over 500 ns at 125 C inside 0.15 ns; M3 saturated, turn-on step before mismatch at most 1.6 mV | smallest PMOS gate; the pair with the least step at 3 sigma |
+| `size_switches` | precharge PMOS, M2/M2B pairs | recharge to within 1 mV of VDD in the window (93 ns master, 40 ns SET_S slave); the master back from 0.4 VDD to within 10 mV of VDD in the 10 ns before the zeroing, and its off leakage at 125 C at most 0.1 % of its current; slave hold leakage over 500 ns at 125 C inside 0.15 ns; M3 saturated, turn-on step before mismatch at most 1.6 mV | smallest PMOS gate; the pair with the least step at 3 sigma |
 | `predict_current` | | | registers' supply current, M3 always on |
 
 The points are the five process corners, -40/27/125 C and 1.62/1.80/1.98 V, with the MIM at its own low and high corner (90 points). The MIM unit is the largest square on a 0.1 um grid whose four units stay inside the 1 pF of the current budget. If the ratio sigma of the slave needs more M3 gate area than the chosen unit has, `size` runs the register step again with that area as a floor.
@@ -19,11 +19,12 @@ The points are the five process corners, -40/27/125 C and 1.62/1.80/1.98 V, with
 - **Saturation.** VDSAT is taken as 2/(gm/ID) and M3's VDS at the end of the discharge (register at VDD/2) comes from M2 in triode, solved on the table.
 - **Ratio sigma.** sigma(VT) is the kit's `sw_mm_vth0` of nfet_01v8 (3.356 mV um) over sqrt(WL), with the length, width and area factors of the kit's delvto expression. The ratio sigma is S sqrt(sigma_slave^2 + sigma_unit^2/N).
 - **Recharge.** The PMOS current from the table is integrated in VDS from VDD/2 down to the table's lowest VDS, and below that the device is a linear conductance.
+- **Precharge before the zeroing.** The threshold that each comparator stores follows the registers' voltage when its zeroing starts, because the charge that the registers and input gates dump on the shared coarse level reaches the fine levels (tr_comp notes, section "The drawn cell"). The master's 1 pF dominates that charge, so its precharge must bring it from 0.4 VDD, the lowest a register may be while its input switch is on, to within 10 mV of VDD in the 10 ns from the precharge start to the zeroing. Its off device may leak at most 0.1 % of its current at 125 C with VDD/2 across it, which rules out L = 0.15 um at that width. A wider slave device would move the slave's slope by its turn-off kick about as much as it gains in trip, so the slave keeps its own rules. Its zeroing in user mode starts as far into its precharge as in calibration (`start_ns`, 10 ns after SET_S rises), which the step checks.
 - **Turn-on step.** The step is the gate swing through M2's overlap (cgdo 0.245 fF/um times VDD), plus M2's channel charge (Cox W L times 0.045 V), plus the VT difference of M2 and M2B on the sink at 3 sigma. The sink holds 20 fF (master) and 5 fF (slave) besides the pair, from the extracted SINK_M and SINK_S and the M3 drains. The 0.045 V was fitted to the regs bench at ff_cold_high with both pairs at 1.2/0.25 (attempt 1 below). The first two parts set the step before mismatch, which must stay inside own_step.
 
 ## Result
 
-The committed result has M3 units of 1.0/8 um, a fixed slave unit of 0.91/8 um and M3T of 0.5/16 um, the same capacitor and M3 as the hand sizes. The switches changed: M2/M2B are 0.84/0.5 (master) and 0.5/0.5 (slave), and the precharge PMOS are 0.6/0.15 (master) and 0.6/0.25 (slave). Over the 90 points the lock CTRL spans 0.884 to 1.102 V and S spans 2.96 to 6.23 per V. The predicted slave/master ratio at 3 sigma is 3.19 % at the worst point and 2.25 % at tt. The master recharges in 81.2 ns at the slowest point and the slave in 36.4 ns, and the slave's hold leakage uses 0.57 of its share.
+The committed result has M3 units of 1.0/8 um, a fixed slave unit of 0.91/8 um and M3T of 0.5/16 um, the same capacitor and M3 as the hand sizes. The switches changed: M2/M2B are 0.84/0.5 (master) and 0.5/0.5 (slave), and the precharge PMOS are 5.0/0.18 (master) and 0.6/0.25 (slave). Over the 90 points the lock CTRL spans 0.884 to 1.102 V and S spans 2.96 to 6.23 per V. The predicted slave/master ratio at 3 sigma is 3.19 % at the worst point and 2.25 % at tt. The master recharges in 9.5 ns at the slowest point, comes back from 0.4 VDD to within 10 mV of VDD in 7.2 ns (sf, -40 C, 1.62 V, MIM high) and leaks 0.24 of its share. The slave recharges in 36.4 ns and its hold leakage uses 0.57 of its share.
 
 The loop's fine step must keep half a step times S inside the 0.25 % dither share, so with S up to 6.2 per V it must stay below 0.8 mV. The transconductor's output range is taken as 0.25 V from each rail until tr_gm is drawn.
 
@@ -59,6 +60,8 @@ Other predictions were compared with the `signoff run` of the same commit and wi
 | master sink with the register at VDD/2, tt | 0.790 V | 0.763 V | `tests/sizing_sim.test` |
 | slave recharge, 0.6/0.25 on 297 fF, ss, -40 C, 1.62 V | 34.5 ns | 34.7 ns | `tests/sizing_sim.test` |
 | off slave precharge at 0.729 V, ff, 125 C | 108 pA | 102 pA | `tests/sizing_sim.test` |
+| master return from 0.4 VDD to 10 mV, 5.0/0.18 on 1196 fF, sf, -40 C, 1.62 V | 7.22 ns | 7.12 ns | `tests/sizing_sim.test` |
+| off master precharge at 0.99 V, ff, 125 C, 1.98 V | 2.19 nA | 2.44 nA | `tests/sizing_sim.test` |
 
 The supply current of `predict_current` (15 uA at most, at sf, 125 C, 1.98 V with the MIM high) has no simulated counterpart yet, because the regs bench feeds the slave dump from an ideal follower. It is compared when the tile bench exists.
 
@@ -174,7 +177,7 @@ within 0.5 mV of VDD before SET_S falls, or the write starts low (Z1 in the shar
 review). `set_width` in `tool/comparator.tcl` takes the kick as charge sharing of the gate
 node (the pair's gate and three switch drains) with the register and wiring, plus half the
 channel charge of the two input switches, and the precharge time from that kick to 0.5 mV
-with the `recharge_time` of the precharge devices. SET_S is the zeroing's start (2 ns),
+with the `recharge_time` of the precharge devices. SET_S is the zeroing's start (10 ns),
 both phases and that time, rounded up to 5 ns, at the slowest point. It is written to the
 design file as `stabiliser set_min_ns`.
 

@@ -78,7 +78,7 @@ comparator's delay follows it.
 | VDD, VSS | supply | |
 | VCAP_M, VCAP_S | in | master and slave register nodes |
 | ZC_M, ZF_M | in | master coarse and fine zeroing, 20 and 40 ns from 15 ns after REF falls |
-| ZC_S, ZF_S | in | slave zeroing, the same phases from 2 ns after SET_S rises, and from 15 ns after REF falls while CAL_S is high |
+| ZC_S, ZF_S | in | slave zeroing, the same phases from 10 ns after SET_S rises, and from 15 ns after REF falls while CAL_S is high |
 | NB | in | bias current from tr_bias into the cell's diode, 0.5 uA at tt |
 | OUT_M, OUT_S | out | rise when the register falls through the trip |
 
@@ -87,14 +87,25 @@ comparator's delay follows it.
 | zeroing start after REF falls | 15 ns (`zero_after_ns`) |
 | coarse, fine phase | 20, 40 ns |
 | zeroing end to REF rising | 25 ns |
-| slave zeroing start after SET_S rises | 2 ns |
-| SET_S least width | 85 ns (`set_min_ns`, from `set_width`); the study ran 80 ns |
+| slave zeroing start after SET_S rises | 10 ns |
+| SET_S least width | 90 ns (`set_min_ns`, from `set_width`); the study ran 80 ns |
 
 The phases start from leading edges, so the timing does not depend on the length of REF
 low or SET_S. When the zeroing ends, the input gate joins the register and pulls it down
 by charge sharing, so the precharge must outlast the zeroing. It does by 23 ns in REF
-cycles and by at least 23 ns with SET_S at its least width. The output is held low while
+cycles and by at least 20 ns with SET_S at its least width. The output is held low while
 zeroing, after the master flip-flop has taken its decision at the falling edge of REF.
+
+The zeroing must also find each register back at VDD. When the input switch opens, the
+charge that the register and g1 dump on the coarse level follows the register's voltage,
+and through the fine phase it reaches the stored threshold. In a trip deck of the signoff run
+at ss_hot_low, the master back at VDD instead of 0.74 VDD when the zeroing starts raises both
+trips by 5.7 mV, and the slave back at VDD instead of 0.91 VDD raises the slave's by another
+2.4 mV. The master's precharge pfet is therefore sized to be back within 10 mV of VDD from
+0.4 VDD before the zeroing (doc/sizing.md). The slave keeps its 0.6/0.25 device, whose
+turn-off kick moves its slope less than a wider one would gain, and its zeroing starts as far
+into its precharge in user mode as in calibration, 10 ns, so that the stored threshold is the
+same in both.
 
 ## What the study shows
 
@@ -203,7 +214,13 @@ amp_output_open_loop applies the same patch and is caught on the loop gain, and 
   converge within 0.1 % in 3 to 5 REF cycles from g2 at 0 V with the supply up, and the
   reversal detector's arming count must cover them; a start from the supply ramp has not
   been run on this cell.
-- SET_S has a least width of 85 ns, so that the precharge outlasts the slave's zeroing.
+- SET_S has a least width of 90 ns, so that the precharge outlasts the slave's zeroing.
+- tr_trim starts the slave's zeroing 10 ns after SET_S rises, as far into the slave's
+  precharge as tr_pd's zeroing lies into the master's (15 ns after REF falls, less the
+  precharge delay of 5 ns), and the two delays must track at every corner (design review,
+  precharge before the zeroing P6).
+- The master's precharge pfet is 5.0/0.18 and draws about 0.9 mA at its peak from 5 ns after
+  REF falls, so the tile gives it a VDD strap apart from the slave and the comparators (P4).
 - The fault amp_output_open cuts the feedback wire from o1 to the feedback switch of both
   comparators in the layout generator, at its nfet and its outer pfet (see "Fault
   amp_output_open" above).

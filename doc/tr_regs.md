@@ -31,7 +31,7 @@ The edge time of DIS_S and DIS_SB is part of the slave's turn-on step (see "Turn
 | M3T | 0.5/16 | the slave at least 10 % high with TRIM_S = CTRL_S, with the least excess |
 | M2/M2B, master | 0.84/0.5 | least turn-on step, M3 saturated |
 | M2/M2B, slave | 0.5/0.5 | least turn-on step, M3 saturated |
-| precharge PMOS, master | 0.6/0.15 | recharge in 93 ns from VDD/2 |
+| precharge PMOS, master | 5.0/0.18 | back within 10 mV of VDD from 0.4 VDD in the 10 ns before the comparator's zeroing, leakage at 125 C under 0.1 % of the master's current |
 | precharge PMOS, slave | 0.6/0.25 | recharge in the 40 ns of SET_S, hold leakage at 125 C |
 
 With the gate at VDD and the register near VDD, M2 works as a cascode and holds the sink node at about VDD - 0.9 V. M2B does the same from the dump, so the sink node stays put when the current is steered, and M3 never leaves saturation. A VT difference between M2 and M2B still moves the sink node at each switch, and the register pays for that charge together with M2's overlap and channel charge. The hand sizes before the sizing tool had 0.6/0.25 pairs and precharge PMOS of 1.5/0.35 and 0.84/0.35. At L = 0.15 um a slave precharge device leaked 18 nA at ff, 125 C, 1.62 V with 0.81 V across it, which is why the slave device is longer than the master's.
@@ -214,5 +214,5 @@ The master's step of -0.10 mV shifts the master's 900 mV ramp by 0.011 %, which 
 - The slave's step rests on the 0.4 ns edge time of DIS_S and DIS_SB, which the tile's slave driver must hold (see the port notes).
 - The dummy switch on the slave takes 2.8 times the charge that its overlaps give, and the master's 1.5 times, and the cause is not known (see "Attempts"). The layout generator and the schematic emitter still place a dummy when the design lists one, and the tests cover that.
 - In a fixed-CTRL probe far from tt a register can miss 0.55 VDD inside its window, so the post leaves out slope_master_pct and slope_slave_pct there and prints a line that says so. own_slope_master is judged at tt only, where a missing figure still fails.
-- The precharge PMOS releases its channel charge when it turns off, 1 to 2 mV on the master with the hand size of 1.5/0.35 um. This is a fixed offset of the start level, which the loop absorbs for the master and the trim for the slave. The bench ends the master precharge 2 ns before the discharge, as the control logic must, so that it is not counted as a turn-on step.
+- The precharge PMOS releases its channel charge when it turns off, 2.8 to 5.6 mV on the master at 5.0/0.18 um and 1.6 to 3.6 mV on the slave at 0.6/0.25 um over the corners (one-device decks of the design review, section "Precharge before the zeroing"). This is a fixed offset of the start level, which the loop absorbs for the master and the trim for the slave. The bench ends the master precharge 2 ns before the discharge, as the control logic must, so that it is not counted as a turn-on step.
 - VCAP_S carries 8.0 % of wiring capacitance against 6.0 % on VCAP_M (19.8 fF and 59.6 fF to all nets). The difference is inside the trim range, and the sizing tool sizes the slave with it.
