@@ -309,7 +309,7 @@ The third review of attempt 13 and a separate check with the project's unused de
      - serious
      - Coarse phase long enough to complete, and the coarse level at the fine level's offset, so that the fine phase moves the input gate by little.
      - Study user mode: the trip after one isolated zeroing against the converged trip at every point, and in the 40 samples at three points; study-7.7.
-     - met in the study: at most 0.063 % against 0.1 % (0.21 % with attempt 13). On the drawn cell the ``zeroing`` bench adds a 30 mV pull on the idle slave's stored gate: +0.36 to +0.89 %, unmet at every corner (``own_isolated_zeroing``, see S2)
+     - met in the study: at most 0.063 % against 0.1 % (0.21 % with attempt 13). On the drawn cell the ``zeroing`` bench adds a 30 mV pull on the idle slave's stored gate: +0.30 to +0.61 %, unmet at every corner (``own_isolated_zeroing``, see S2)
    * - Z3
      - The tile's bias moves about 10 % over the corners, and the trip with it.
      - serious
@@ -333,7 +333,7 @@ The third review of attempt 13 and a separate check with the project's unused de
      - critical
      - Phases of 20 and 40 ns from 15 ns after REF falls; figures taken after convergence, counted in REF cycles; Monte Carlo at three points.
      - Study cycles, power-up and mismatch benches; study-7.0 to 7.5, study_script-4.x.
-     - partly: every point converges in 4 to 5 cycles; 3 sigma is 0.74 % at tt, 1.72 % at ss_cold_low and 0.57 % at ff_cold_high against 0.70 %, and one sample's first ramp at ss_cold_low reaches -60.8 mV. On the drawn cell the trip converges within 0.1 % in 3 to 5 cycles and its 3 sigma at tt is -1.85 to +2.24 % (``own_slave_trip_mc``), while the trip_mc row is met at tt (-29.7 to +18.8 mV) and at ff_cold_high (+4.7 to +34.2 mV, ``own_trip_mc_ff_cold_high``); ``make mc`` runs ss_cold_low and ff_cold_high
+     - partly: every point converges in 4 to 5 cycles; 3 sigma is 0.74 % at tt, 1.72 % at ss_cold_low and 0.57 % at ff_cold_high against 0.70 %, and one sample's first ramp at ss_cold_low reaches -60.8 mV. On the drawn cell the trip converges within 0.1 % in 3 to 5 cycles and its 3 sigma at tt is -1.42 to +2.34 % (``own_slave_trip_mc``), while the trip_mc row is met at tt (-30.0 to +14.6 mV), at ff_cold_high (+3.7 to +33.3 mV, ``own_trip_mc_ff_cold_high``) and at ss_hot_low (-40.5 to -10.5 mV, ``own_trip_mc_ss_hot_low``); ``make mc`` runs ss_cold_low and ff_cold_high
 
 Zeroing switches of tr_comp
 ---------------------------
@@ -367,13 +367,13 @@ On the trip bench in the tile's REF timing the drawn cell did not settle at ss_c
      - serious
      - Older than the change. The tile must precharge the slave before its user zeroing and align that zeroing with the master's phases, or add a dummy load that dumps when the slave does not.
      - ``own_isolated_zeroing`` on the drawn cell; the tile's stored_time row.
-     - open: +0.36 to +0.89 %
+     - open: +0.30 to +0.61 %
    * - S3
      - The feedback pfets kick g2 at the end of the zeroing by +3 to +12 mV over the corners at 2.0/0.35.
      - moderate
      - The feedback pfets are 0.84/0.35.
      - The trip at every corner after centring.
-     - met: trips -22.1 to +19.7 mV
+     - met: trips -24.3 to +19.4 mV
    * - S4
      - The change did not say which NOR gives zn.
      - moderate
@@ -391,7 +391,7 @@ On the trip bench in the tile's REF timing the drawn cell did not settle at ss_c
      - serious
      - Not built. The level offset follows the same law, so the slope budget's corner share stays the third round's.
      - ``own_slave_trip``; the tile's slope row.
-     - open: -1.99 to +2.00 % against 0.50 %
+     - open: -1.96 to +2.27 % against 0.50 %
    * - I2
      - The coarse level's DC value depends on how many comparators dump on it: 60 to 85 mV above VDD/2 in calibration, within 5 mV with the master alone.
      - serious

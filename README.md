@@ -69,7 +69,7 @@ The plan asks for xschem testbenches emitted from the sizing result and driven b
 | `settle` | tr_comp | the trip deck over 60 REF cycles and `benches/trip_post.tcl` | both trips on the last cycle and their change over the last 10 cycles, at ss_cold_low |
 | `loop` | tr_comp | `tclsh benches/loop.tcl` | the zeroing loop's phase margin, opened at the pair's stored gate |
 
-Each comparator bench drives a register of the tile's MIM units and wiring. An ideal switch holds it on a source that falls at (VDD/2)/Tref from the rise of REF until 5 ns after REF falls. There the switch opens, and the tile's precharge pfet, its gate driven with 0.2 ns edges, brings the register back towards VDD until 2 ns before its next discharge, as tr_regs' precharge does from 5 ns after REF falls. The zeroing starts 15 ns after REF falls, with the register wherever its precharge has brought it. The trip is read on a line fitted to the register from 50 ns into its discharge to its crossing of the fine level, taken where the output rises through VDD/2, and only if the output rises before the zeroing starts. In the locked tile the discharge ends at REF's fall, which the output's edge meets, so the register starts its precharge at the trip less slope times delay; the bench's register starts it 40 to 45 mV below VDD/2, which is up to about 70 mV higher at the slow corners and about 20 mV lower at ff_cold_high.
+Each comparator bench drives a register of the tile's MIM units and wiring. An ideal switch holds it on a source that falls at (VDD/2)/Tref from the rise of REF until 5 ns after REF falls. There the switch opens, and the tile's precharge pfet, its gate driven with 0.2 ns edges, brings the register back towards VDD until 2 ns before its next discharge, as tr_regs' precharge does from 5 ns after REF falls. The zeroing starts 15 ns after REF falls, with the register wherever its precharge has brought it. The trip is read on a line fitted to the register from 50 ns into its discharge to its crossing of the fine level, taken where the output rises through VDD/2, and only if the output rises before the zeroing starts. In the locked tile the discharge ends at REF's fall, which the output's edge meets, so the register starts its precharge at the trip less slope times delay; the bench's register starts it 40 to 45 mV below VDD/2, which is up to about 65 mV higher at the slow corners and about 20 mV lower at ff_cold_high (the trips and delays of doc/tr_comp.md "The drawn cell"). The master is back at VDD before the zeroing either way.
 
 `make mc` runs the trip bench's Monte Carlo (`N=40` samples by default) on the extracted tr_comp at ss_cold_low and ff_cold_high, outside CI.
 
@@ -85,7 +85,7 @@ The specification is `signoff/kuslope.limits.toml`, a locked copy that is never 
 
 | cell | contents | state |
 |---|---|---|
-| `tr_regs` | master and slave registers with MIM units, steering pairs, precharge and the M3 array with the slave trim device | sized by the sizing tool, drawn (76.3 x 30.8 um), clean in DRC, LVS and extraction, open-loop bench `regs` with every own row met (`doc/tr_regs.md`) |
+| `tr_regs` | master and slave registers with MIM units, steering pairs, precharge and the M3 array with the slave trim device | sized by the sizing tool, drawn (76.3 x 31.2 um), clean in DRC, LVS and extraction, open-loop bench `regs` with every own row met (`doc/tr_regs.md`) |
 | `tr_comp` | zeroed master and slave comparators with their zeroing levels (`doc/tr_comp.md`) | sized by the sizing tool after the comparator study's two rounds (`doc/studies/comparator.md`), with native coarse and fine switches and its levels centred on the drawn cell's delays; drawn (131.7 x 106.4 um), clean in DRC, LVS and extraction, benches `trip`, `zeroing`, `settle` and `loop`; the trip rows are met, and the slave's slope shares, the isolated zeroing and the area are open (`signoff/pending`) |
 | `tr_bias` | VGS/R bias cell for the comparator tails | sized by `size_bias` and run at schematic level in the comparator study (`doc/sizing.md`, section "Bias"); not drawn yet |
 

@@ -12,9 +12,9 @@ wire. Inside row 1 the slave unit keeps its common-centroid neighbours, whose co
 that does not load stops the run before anything is written, and any failure removes that folder's old
 `tr_regs.gds`, so no stale layout is signed off.
 
-With the hand sizes the cell is 76.3 x 30.8 um (2,348.7 um2). signoff's drc (Magic full rules and the
-KLayout deck), lvs and pex pass. The sizing tool's result has the same outline, and the same checks pass
-on it (signoff run on commit b865d02).
+The sizing tool's result, with the master's precharge pfet at 5.0/0.18 um, is 76.3 x 31.2 um (2,383.1 um2
+in signoff's figure). signoff's drc (Magic full rules and the KLayout deck), lvs and pex pass on it (signoff
+run on commit 7cb398e). The hand sizes gave 76.3 x 30.8 um.
 
 ## Floorplan
 

@@ -159,7 +159,7 @@ REF falls) and an ideal 0.5 uA bias. The run with the native switches and the le
 
 The delay misses at the three fast corners (+23.0 to +32.4 %) and is on signoff/pending there:
 the model overstates it, and its fit has not been taken again since the switches changed. The check also compares the predicted trip sigma with the trip bench's 40 samples at tt
-in the last sign-off run: 0.905 against 8.08 mV, on signoff/pending as
+in the sign-off run on commit 7cb398e: 0.905 against 7.44 mV, on signoff/pending as
 `sizing:comparator:tt:trip_sigma_mv`.
 
 The delay model is fitted at tt and follows the study within 15 % at six corners. It puts

@@ -135,9 +135,11 @@ figures.
 ## The drawn cell
 
 `layout/tr_comp.tcl` draws the cell (doc/layout.md, "Layout of tr_comp"). It is 131.7 by 106.4 um, 14,025 um2 in
-signoff's figure, and signoff's drc, lvs and pex pass. The delays below are from `make comparator-table`, taken
-with the levels at 5.50 %; every other figure is from `signoff run signoff/kuslope.toml` on the design with the
-levels at 5.88 %. The comparator benches drive each register as the tile does (README, "Benches").
+signoff's figure, and signoff's drc, lvs and pex pass. The schematic delays below are from `make comparator-table`,
+taken with the levels at 5.50 % before the benches precharged each register through the tile's pfet. Every other
+figure is from `signoff run signoff/kuslope.toml` on commit 7cb398e, with the levels at 5.88 % and the master's
+precharge pfet at 5.0/0.18. The benches precharge each register through that pfet from 5 ns after REF falls
+(README, "Benches").
 
 Extraction slows the comparator twofold to threefold. Each mirror node carries about 10 fF of wiring beside its
 3 to 4 fF of devices, o1 carries 17 fF and g2 50 fF (`design/tr_comp_extracted.tcl`). The delay runs from the
@@ -146,46 +148,49 @@ REF cycles from g2 at 0 V:
 
 | corner | schematic delay, ns | extracted delay, master / slave, ns | trip, master / slave, mV |
 |---|---|---|---|
-| tt | 2.69 | 7.20 / 6.72 | -4.7 / -1.1 |
-| ss_cold_low | 3.22 | 9.41 / 8.91 | -18.3 / -15.1 |
-| ss_hot_low | 3.50 | 9.83 / 9.00 | -22.1 / -16.2 |
-| ff_hot_low | 2.40 | 6.78 / 6.21 | -3.2 / +0.9 |
-| ff_cold_high | 1.89 | 4.57 / 4.30 | +17.6 / +19.7 |
-| sf_cold_high | 3.15 | 8.63 / 8.20 | -17.2 / -13.8 |
-| fs_hot_low | 1.95 | 5.59 / 4.96 | +7.2 / +11.7 |
+| tt | 2.69 | 7.24 / 6.75 | -5.3 / -1.6 |
+| ss_cold_low | 3.22 | 9.47 / 9.00 | -21.3 / -18.1 |
+| ss_hot_low | 3.50 | 9.94 / 9.13 | -24.3 / -18.4 |
+| ff_hot_low | 2.40 | 6.77 / 6.21 | -3.7 / +0.5 |
+| ff_cold_high | 1.89 | 4.65 / 4.33 | +16.8 / +19.4 |
+| sf_cold_high | 3.15 | 8.74 / 8.30 | -19.1 / -15.4 |
+| fs_hot_low | 1.95 | 5.59 / 4.97 | +6.8 / +11.4 |
 
 `make design` puts both levels at 5.88 % above VDD/2: the 5.50 % of the table's run plus the middle of its
-extracted slave trips, -1.60 % (ff_cold_high) to +2.36 % (ss_hot_low) of slope. With the wiring on the mirror
+extracted slave trips, -1.60 % (ff_cold_high) to +2.36 % (ss_hot_low) of slope. The slave trips above lie from
+-18.4 to +19.4 mV, whose middle is 0.5 mV from VDD/2, so the levels stay there. With the wiring on the mirror
 nodes, `size_stabiliser` keeps the 14 um store.
 
 | row | limit | drawn cell | status |
 |---|---|---|---|
-| trip (worse comparator) | 45 mV | -22.1 mV (ss_hot_low) to +19.7 mV (ff_cold_high) | met |
-| trip_mc, 40 samples at tt | 45 mV | -29.7 to +18.8 mV at 3 sigma | met at tt |
-| the same at ff_cold_high (own_trip_mc_ff_cold_high) | 45 mV | +4.7 to +34.2 mV at 3 sigma | met |
-| trip after 60 REF cycles at ss_cold_low (own_settle_trip) | 45 mV | -18.3 mV | met |
-| its change over the last 10 of them (own_settle_drift) | 0.10 % | under 1e-9 % of slope | met |
-| slave trip as slope error | 0.50 % | -1.99 % (ff_cold_high) to +2.00 % (ss_hot_low) | unmet at 5 of 7 corners |
-| the same at 3 sigma, tt | 0.70 % | -1.85 to +2.24 % | unmet |
-| isolated zeroing after a 30 mV pull on g2 | 0.10 % | +0.36 % (ff_cold_high) to +0.89 % (ss_cold_low) | unmet at every corner |
+| trip (worse comparator) | 45 mV | -24.3 mV (ss_hot_low) to +19.4 mV (ff_cold_high) | met |
+| trip_mc, 40 samples at tt | 45 mV | -30.0 to +14.6 mV at 3 sigma | met at tt |
+| the same at ff_cold_high (own_trip_mc_ff_cold_high) | 45 mV | +3.7 to +33.3 mV at 3 sigma | met at ff_cold_high |
+| the same at ss_hot_low (own_trip_mc_ss_hot_low) | 45 mV | -40.5 to -10.5 mV at 3 sigma | met at ss_hot_low |
+| trip after 60 REF cycles at ss_cold_low (own_settle_trip) | 45 mV | -21.4 mV | met |
+| its change over the last 10 of them (own_settle_drift) | 0.10 % | 0.002 % of slope | met |
+| slave trip as slope error | 0.50 % | -1.96 % (ff_cold_high) to +2.27 % (ss_hot_low) | unmet at 5 of 7 corners |
+| the same at 3 sigma, tt | 0.70 % | -1.42 to +2.34 % | unmet |
+| isolated zeroing after a 30 mV pull on g2 | 0.10 % | +0.30 % (ff_cold_high) to +0.61 % (sf_cold_high) | unmet at every corner |
 | zeroing loop phase margin | 60 degrees | 65.6 (ss_cold_low) to 77.8 degrees | met |
 | zeroing loop gain | 30 dB | 31.2 to 34.2 dB | met |
 | area | 4,500 um2 | 14,025 um2 | unmet |
 
-The trip_mc row holds at tt, where signoff samples it, and the own row holds it at ff_cold_high, the corner whose
-trips lie highest; the other corners are not sampled. The trips converge within 0.1 % of slope in 3 to 5 REF
+The trip row over mismatch is met at tt, where signoff samples it, and at ff_cold_high and ss_hot_low, where the
+own rows sample it, the corners whose trips lie furthest above and below VDD/2. The other corners are not
+sampled. At ss_hot_low the worse comparator's sigma is 5.0 mV. The trips converge within 0.1 % of slope in 3 to 5 REF
 cycles from g2 at 0 V; consecutive trips of a converged comparator still differ by up to 0.07 % from the
-transient's time steps alone, so the benches count convergence at 0.1 %. The cell draws 15.4 to 25.5 uA at the
-locked corners without the bias cell, and the master trips 2.1 to 5.9 mV below the slave. The zeroing loop's
+transient's time steps alone, so the benches count convergence at 0.1 %. The cell draws 15.3 to 25.3 uA at the
+locked corners without the bias cell, and the master trips 2.6 to 5.9 mV below the slave. The zeroing loop's
 unity-gain frequency is 13.1 to 39.0 MHz, 20.3 MHz at ss_cold_low.
 
-The corner spread is the comparator's delay, 4.3 to 9.0 ns on the slave: the level is a fixed share of VDD/2,
-while slope times delay is not. Over the corners the slave trip moves about 0.85 % of slope per ns of delay, so
-the slope budget's 0.50 % share would need the delays within about 1.2 ns, which is the third round's work, as
+The corner spread is the comparator's delay, 4.3 to 9.1 ns on the slave: the level is a fixed share of VDD/2,
+while slope times delay is not. Over the corners the slave trip moves about 0.9 % of slope per ns of delay, so
+the slope budget's 0.50 % share would need the delays within about 1.1 ns, which is the third round's work, as
 is the mismatch share.
 
 The isolated zeroing misses at every corner: one zeroing after 2 us without zeroing leaves the slave tripping
-3 to 7 mV lower than in calibration. In calibration both comparators dump their input gates' charge on the
+3 to 6 mV lower than in calibration. In calibration both comparators dump their input gates' charge on the
 levels every REF cycle, which holds the levels above their divider values (section "Circuit"); that history is
 the likely cause, and it was not traced further.
 

@@ -59,27 +59,27 @@ The dump current differs from the discharge current only through the output resi
 
 ## Results
 
-The figures below come from `signoff run signoff/kuslope.toml` on commit 5ff69bf: the extracted layout with wiring capacitance, the seven locked corners and 40 mismatch samples at tt, with the slave's DIS edges of 0.4 ns. The figures of the earlier run on b865d02 with 0.2 ns edges are the base attempt under "Turn-on step". step_mv moved. pause_ns and ctrl_step_mv moved by at most 0.001 ns and 0.001 mV, and nothing else moved.
+The figures below come from `signoff run signoff/kuslope.toml` on commit 7cb398e: the extracted layout with wiring capacitance, the seven locked corners and 40 mismatch samples at tt, with the slave's DIS edges of 0.4 ns and the master's precharge pfet at 5.0/0.18. Against the run on 5ff69bf with its 0.6/0.15 device, the larger drain on VCAP_M moved ratio_pct by +0.3 to +0.4 % at every corner, and pause_ns, step_mv and ctrl_step_mv by at most 0.002 ns, 0.04 mV and 0.02 mV. The figures of the run on b865d02 with 0.2 ns edges are the base attempt under "Turn-on step".
 
 | corner | ctrl_lock_v | slope_master_pct | ratio_pct | trim_low % | trim_high % | pause_ns | step_mv | ctrl_step_mv | i_master_ua |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.975 | -0.22 | 0.01 | -11.0 | 12.9 | 0.005 | 0.25 | 0.16 | 9.50 |
-| ss_cold_low | 0.993 | -9.1 | -1.68 | -10.8 | 12.0 | 0.099 | 0.36 | 0.12 | 9.70 |
-| ss_hot_low | 1.039 | -20.5 | 2.67 | -10.5 | 12.9 | 0.011 | 0.19 | 0.39 | 9.66 |
-| ff_hot_low | 0.904 | 30.4 | 1.08 | -11.0 | 14.2 | 0.025 | 0.41 | 0.25 | 7.55 |
-| ff_cold_high | 0.924 | 29.8 | -2.73 | -11.5 | 13.2 | 0.007 | 0.22 | 0.13 | 9.22 |
-| sf_cold_high | 0.967 | 3.4 | -0.16 | -10.7 | 13.7 | 0.006 | 0.57 | 0.15 | 11.78 |
-| fs_hot_low | 0.972 | 0.98 | 0.40 | -11.2 | 12.5 | 0.093 | 0.41 | 0.23 | 7.55 |
+| tt | 0.976 | -0.64 | 0.41 | -10.7 | 13.3 | 0.005 | 0.29 | 0.16 | 9.54 |
+| ss_cold_low | 0.993 | -9.4 | -1.33 | -10.5 | 12.4 | 0.100 | 0.40 | 0.13 | 9.67 |
+| ss_hot_low | 1.040 | -20.8 | 3.05 | -10.2 | 13.3 | 0.011 | 0.22 | 0.41 | 9.67 |
+| ff_hot_low | 0.905 | 29.9 | 1.44 | -10.7 | 14.6 | 0.024 | 0.38 | 0.26 | 7.58 |
+| ff_cold_high | 0.925 | 29.2 | -2.32 | -11.1 | 13.6 | 0.007 | 0.24 | 0.13 | 9.26 |
+| sf_cold_high | 0.968 | 3.0 | 0.20 | -10.4 | 14.1 | 0.006 | 0.61 | 0.15 | 11.82 |
+| fs_hot_low | 0.973 | 0.64 | 0.70 | -10.9 | 12.8 | 0.092 | 0.37 | 0.24 | 7.58 |
 
-slope_master_pct is taken at the fixed tt CTRL, so it shows the spread that the loop removes (-20 to +30 %). The lock CTRL spans 0.904 to 1.039 V. At tt the bench's 9.50 uA is 0.1 % above the hand value above.
+slope_master_pct is taken at the fixed tt CTRL, so it shows the spread that the loop removes (-21 to +30 %). The lock CTRL spans 0.905 to 1.040 V. At tt the bench's 9.54 uA is 0.5 % above the hand value above, which leaves out the precharge pfet's drain.
 
 | Monte Carlo, tt, 40 samples | mean - 3 sigma | mean + 3 sigma | row |
 |---|---|---|---|
-| ratio_pct | -2.24 % | 2.32 % | met |
-| ratio_trim_low_pct | -13.0 % | -8.9 % | met |
-| ratio_trim_high_pct | 10.5 % | 15.3 % | met |
-| pause_ns | -0.04 ns | 0.11 ns | met |
-| step_mv | -0.09 mV | 1.06 mV | met |
+| ratio_pct | -1.69 % | 2.59 % | met |
+| ratio_trim_low_pct | -12.7 % | -8.6 % | met |
+| ratio_trim_high_pct | 11.1 % | 15.6 % | met |
+| pause_ns | -0.03 ns | 0.10 ns | met |
+| step_mv | -0.10 mV | 1.08 mV | met |
 
 ## Turn-on step
 
