@@ -459,7 +459,7 @@ The comparator benches now precharge each register through the tile's pfet from 
    * - P2
      - A 1.5/0.25 slave device kicks the slave 4.1 to 8.4 mV above VDD as it turns off, against 1.6 to 3.6 mV for 0.6/0.25, which adds 0.3 to 0.5 % to the locked slave slope.
      - serious
-     - The slave keeps 0.6/0.25, which costs it 2.3 mV of trip at ss_hot_low against the wide device, less than the kick.
+     - The slave keeps 0.6/0.25, which costs it 2.4 mV of trip at ss_hot_low against the wide device, about as much as the kick there.
      - The tile's slope row.
      - open (tr_tile)
    * - P3

@@ -102,10 +102,11 @@ and through the fine phase it reaches the stored threshold. In a trip deck of th
 at ss_hot_low, the master back at VDD instead of 0.74 VDD when the zeroing starts raises both
 trips by 5.7 mV, and the slave back at VDD instead of 0.91 VDD raises the slave's by another
 2.4 mV. The master's precharge pfet is therefore sized to be back within 10 mV of VDD from
-0.4 VDD before the zeroing (doc/sizing.md). The slave keeps its 0.6/0.25 device, whose
-turn-off kick moves its slope less than a wider one would gain, and its zeroing starts as far
-into its precharge in user mode as in calibration, 10 ns, so that the stored threshold is the
-same in both.
+0.4 VDD before the zeroing (doc/sizing.md). The slave keeps its 0.6/0.25 device. A 1.5/0.25
+device would gain it 2.4 mV of trip at ss_hot_low, but its turn-off kick would move the locked
+slope about as much (design review, precharge before the zeroing P2). The slave's zeroing starts
+as far into its precharge in user mode as in calibration, 10 ns, so that the stored threshold
+is the same in both.
 
 ## What the study shows
 
