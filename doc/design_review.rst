@@ -432,7 +432,7 @@ On the trip bench in the tile's REF timing the drawn cell did not settle at ss_c
 Precharge before the zeroing
 ----------------------------
 
-The comparator benches now precharge each register through the tile's pfet from 5 ns after REF falls. The change below was reviewed before it was built by a fresh review of the changed plan, which ran one-device decks of the precharge pfets. Its plan also widened the slave's device to 1.5/0.25; rows P2 and P6 are why that part was not built. The figures in the state column are the signoff run of doc/tr_comp.md "The drawn cell".
+The comparator benches now precharge each register through the tile's pfet from 5 ns after REF falls. The change below was reviewed before it was built by a fresh review of the changed plan, which ran one-device decks of the precharge pfets. Its plan also widened the slave's device to 1.5/0.25, and row P2 is why that part was not built. The figures in the state column are the signoff run of doc/tr_comp.md "The drawn cell".
 
 .. list-table::
    :header-rows: 1

@@ -90,7 +90,9 @@ proc kuslope::study::edge {times values level direction from to} {
     return $time
 }
 
-proc kuslope::study::ramp_trip {times input output vdd level from to} {
+# Input fall through level, searched from search, and output rise through VDD/2 inside
+# from..to, with the checks that both trip figures share
+proc kuslope::study::trip_edges {times input output vdd level from search to} {
     waveform $times input $input output $output
     number vdd $vdd
     number level $level
@@ -101,9 +103,9 @@ proc kuslope::study::ramp_trip {times input output vdd level from to} {
     set half [expr {$vdd / 2.0}]
 
     # Input fall
-    set t_in [edge $times $input $level fall $from $to]
+    set t_in [edge $times $input $level fall $search $to]
     if {$t_in eq ""} {
-        return -code error "study: the input does not fall through $level V between $from and $to s"
+        return -code error "study: the input does not fall through $level V between $search and $to s"
     }
 
     # Output rise
@@ -114,13 +116,22 @@ proc kuslope::study::ramp_trip {times input output vdd level from to} {
     if {[catch {kuslope::measure::cross $times $output $half rise $from $to} t_out]} {
         return -code error "study: no trip: the output does not rise through $half V between $from and $to s"
     }
+    return [list $t_in $t_out]
+}
 
-    set trip [expr {[kuslope::measure::value_at $times $input $t_out] - $half}]
-    return [dict create \
+proc kuslope::study::trip_figures {trip vdd t_in t_out} {
+    set half [expr {$vdd / 2.0}]
+    dict create \
         delay_ns [expr {($t_out - $t_in) * 1e9}] \
         trip_mv [expr {$trip * 1000.0}] \
         trip_pct [expr {-$trip / $half * 100.0}] \
-        t_in $t_in t_out $t_out]
+        t_in $t_in t_out $t_out
+}
+
+proc kuslope::study::ramp_trip {times input output vdd level from to} {
+    lassign [trip_edges $times $input $output $vdd $level $from $from $to] t_in t_out
+    set trip [expr {[kuslope::measure::value_at $times $input $t_out] - $vdd / 2.0}]
+    trip_figures $trip $vdd $t_in $t_out
 }
 
 # Trip of a ramp on the register's own line. The delay runs from the input's fall through
@@ -129,30 +140,11 @@ proc kuslope::study::ramp_trip {times input output vdd level from to} {
 # taken at the output's rise, less VDD/2; the input's later course (the comparator's kick,
 # the end of the ramp, the precharge) does not enter it.
 proc kuslope::study::line_trip {times input output vdd level from fit_from to} {
-    waveform $times input $input output $output
-    number vdd $vdd
-    number level $level
     number "the fit's start" $fit_from
-    if {!($vdd > 0)} {
-        return -code error "study: vdd must be above 0 V, not $vdd"
-    }
-    window $times $from $to
     if {!($fit_from >= $from && $fit_from < $to)} {
         return -code error "study: the fit starts at $fit_from s, outside the window from $from to $to s"
     }
-    set half [expr {$vdd / 2.0}]
-
-    set t_in [edge $times $input $level fall $fit_from $to]
-    if {$t_in eq ""} {
-        return -code error "study: the input does not fall through $level V between $fit_from and $to s"
-    }
-    set start [kuslope::measure::value_at $times $output $from]
-    if {$start >= $half} {
-        return -code error "study: the output is already at $start V, above vdd/2, at $from s: it tripped before the window"
-    }
-    if {[catch {kuslope::measure::cross $times $output $half rise $from $to} t_out]} {
-        return -code error "study: no trip: the output does not rise through $half V between $from and $to s"
-    }
+    lassign [trip_edges $times $input $output $vdd $level $from $fit_from $to] t_in t_out
 
     # Least squares on the samples, times taken from the fit's start
     set n 0
@@ -183,12 +175,8 @@ proc kuslope::study::line_trip {times input output vdd level from fit_from to} {
     if {!($rate < 0)} {
         return -code error "study: the input's line from $fit_from s does not fall ($rate V/s)"
     }
-    set trip [expr {$offset + $rate * ($t_out - $fit_from) - $half}]
-    return [dict create \
-        delay_ns [expr {($t_out - $t_in) * 1e9}] \
-        trip_mv [expr {$trip * 1000.0}] \
-        trip_pct [expr {-$trip / $half * 100.0}] \
-        rate $rate t_in $t_in t_out $t_out]
+    set trip [expr {$offset + $rate * ($t_out - $fit_from) - $vdd / 2.0}]
+    return [dict merge [trip_figures $trip $vdd $t_in $t_out] [dict create rate $rate]]
 }
 
 # The current of a source whose + terminal is the supply is negative while the
