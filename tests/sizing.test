@@ -296,7 +296,7 @@ test sizing-5.1.4 {a missing or garbled return entry, and a zeroing that starts 
     set missing [sizing_test::spec]
     dict unset missing precharge zeroing_mv
     set garbled [sizing_test::spec {precharge zeroing_from} 0.4x]
-    set early [sizing_test::spec {comparator zero_after_ns} 4 {comparator start_ns} 0]
+    set early [sizing_test::spec {comparator zero_after_ns} 4 {comparator start_ns} 1]
     set register [kuslope::sizing::size_register [sizing_test::spec]]
     set slave [kuslope::sizing::size_slave [sizing_test::spec] $register]
     set found {}

@@ -639,18 +639,13 @@ proc kuslope::sizing::size_switches {spec register slave} {
     # The master's zeroing starts zero_after_ns after REF falls. The slave's starts as far into
     # its precharge in user mode (start_ns after SET_S rises) as in calibration, so that its
     # register, and with it the stored threshold, is the same in both.
-    foreach key {zero_after_ns start_ns} {
-        if {![dict exists $spec comparator $key]} {
-            return -code error "sizing: the sizing input has no entry comparator $key"
-        }
-        number "comparator $key" [dict get $spec comparator $key] 0 1000
-    }
-    set before_zeroing [expr {[dict get $spec comparator zero_after_ns] - [dict get $spec precharge delay_ns]}]
+    set section [comparator_spec $spec]
+    set before_zeroing [expr {[dict get $section zero_after_ns] - [dict get $spec precharge delay_ns]}]
     if {$before_zeroing <= 0} {
         return -code error "sizing: size_switches: the zeroing starts before the precharge"
     }
-    if {abs([dict get $spec comparator start_ns] - $before_zeroing) > 1e-9} {
-        return -code error "sizing: size_switches: the slave's zeroing starts [dict get $spec comparator start_ns] ns\
+    if {abs([dict get $section start_ns] - $before_zeroing) > 1e-9} {
+        return -code error "sizing: size_switches: the slave's zeroing starts [dict get $section start_ns] ns\
             into its precharge in user mode and $before_zeroing ns in calibration"
     }
     set zeroing_from [dict get $spec precharge zeroing_from]
