@@ -11,7 +11,7 @@ DESIGN := design/tile.tcl
 TOOL := $(wildcard tool/*.tcl)
 
 CELLS := tr_regs tr_comp
-BENCHES := regs trip zeroing settle
+BENCHES := regs trip zeroing settle lock
 
 # The kit's files that the device tables come from
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined

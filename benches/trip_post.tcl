@@ -23,7 +23,8 @@ switch -- $bench {
     trip    { set more current }
     zeroing { set more {isolated kick} }
     settle  { set more drift_cycles }
-    default { fail "the events are for the bench $bench, not trip, zeroing or settle" }
+    lock    { set more {tref lock_tolerance} }
+    default { fail "the events are for the bench $bench, not trip, zeroing, settle or lock" }
 }
 foreach key $more {
     if {![dict exists $events $key]} {
@@ -127,6 +128,29 @@ proc kick {} {
         - [kuslope::measure::value_at $times $wave [expr {$start - 5e-9}]])}
 }
 
+# The last edge's time from REF's fall, in ns; the lock bench's loop must have brought it
+# within lock_tolerance, or no figure of that comparator stands
+proc edge {side} {
+    global events
+    set last [dict get $events cycles]
+    set fall [expr {[lindex [dict get $events ramps $side] $last-1] + [dict get $events tref]}]
+    set edge [expr {[dict get [trip $side $last] t_out] - $fall}]
+    set tolerance [dict get $events lock_tolerance]
+    if {!(abs($edge) <= $tolerance)} {
+        error [format "the %s loop has not locked: the last edge lies %.3f ns from REF's fall, beyond %.3f ns" \
+            $side [expr {$edge * 1e9}] [expr {$tolerance * 1e9}]]
+    }
+    expr {$edge * 1e9}
+}
+
+# The register's fitted slope on the last REF cycle against (VDD/2)/Tref, in %
+proc slope {side} {
+    global events vdd
+    edge $side
+    set rate [dict get [trip $side [dict get $events cycles]] rate]
+    expr {(-$rate * [dict get $events tref] / ($vdd / 2.0) - 1.0) * 100.0}
+}
+
 proc current {column} {
     global events times waves
     lassign [dict get $events current] from to
@@ -148,6 +172,18 @@ if {$bench eq "trip"} {
         cycles_slave    {dict get [steady slave] cycles}
         current_ua      {current i(vdd)}
         bias_ua         {expr {-[current i(vnb)]}}
+    }
+} elseif {$bench eq "lock"} {
+    set recipes {
+        trip_master_mv   {edge master; dict get [trip master $last] trip_mv}
+        trip_slave_mv    {edge slave; dict get [trip slave $last] trip_mv}
+        trip_mv          {edge master; edge slave; worst $last}
+        delay_master_ns  {edge master; dict get [trip master $last] delay_ns}
+        delay_slave_ns   {edge slave; dict get [trip slave $last] delay_ns}
+        slope_master_pct {slope master}
+        slope_slave_pct  {slope slave}
+        edge_master_ns   {edge master}
+        edge_slave_ns    {edge slave}
     }
 } elseif {$bench eq "settle"} {
     set recipes {

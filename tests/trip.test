@@ -14,6 +14,7 @@ namespace eval trip_test {
         sky130A libs.tech combined sky130.lib.spice]
     variable cycles 8                      ;# REF cycles of the stand-in trip runs
     variable settle_cycles 20              ;# and of its settle runs
+    variable lock_cycles 10                ;# and of its lock runs
     variable runs {}
 }
 
@@ -72,9 +73,11 @@ proc trip_test::deck {name} {
     variable scratch
     variable cycles
     variable settle_cycles
+    variable lock_cycles
     set folder [file join $scratch deck]
     if {![file exists [file join $folder $name.sp]]} {
-        set options [dict get [list trip [list cycles $cycles] zeroing {} settle [list cycles $settle_cycles]] $name]
+        set options [dict get [list trip [list cycles $cycles] zeroing {} settle [list cycles $settle_cycles] \
+            lock [list cycles $lock_cycles]] $name]
         kuslope::bench::emit $design $name $folder $options
     }
     return $folder
@@ -82,7 +85,7 @@ proc trip_test::deck {name} {
 
 # Run a deck on the stand-in with planted values, as signoff would: its own folder,
 # one thread, the kit's models, the [spice] options and the cell ahead of the deck's body
-proc trip_test::standin {name bench planted} {
+proc trip_test::standin {name bench planted {decks ""}} {
     variable root
     variable kit
     set delay 2.5e-9
@@ -97,7 +100,10 @@ proc trip_test::standin {name bench planted} {
         lappend lines ".param $key=$value"
     }
     lappend lines ".include [file join $root tests cases trip_standin.spice]"
-    set body [split [read [file join [deck $bench] $bench.sp]] \n]
+    if {$decks eq ""} {
+        set decks [deck $bench]
+    }
+    set body [split [read [file join $decks $bench.sp]] \n]
     write [file join $folder run.sp] [join [concat $lines [lrange $body 1 end]] \n]
     write [file join $folder .spiceinit] "set num_threads=1\n"
     set saved [pwd]
@@ -400,12 +406,12 @@ test trip-1.9 {a garbled entry, a zeroing past the next REF rise and a bad bias 
     set found
 } -result {1 1 {} 1 1 {} 1 1 {}}
 
-test trip-1.10 {an unknown bench names the four there are, and a bad cycle count fails} -body {
+test trip-1.10 {an unknown bench names the five there are, and a bad cycle count fails} -body {
     list [catch {kuslope::bench::emit $trip_test::design nokit [trip_test::folder unknown]} message] $message \
         [catch {kuslope::bench::emit $trip_test::design trip [trip_test::folder few] {cycles 1}} message] $message \
         [catch {kuslope::bench::emit $trip_test::design trip [trip_test::folder other] {samples 4}} message] $message \
         [glob -nocomplain -tails -directory [file join $trip_test::scratch few] *]
-} -result {1 {bench: no bench nokit; there are regs, trip, zeroing and settle} 1 {bench: cycles is '1', not a whole number from 2} 1 {bench: trip has no option samples; there is cycles} {}}
+} -result {1 {bench: no bench nokit; there are regs, trip, zeroing, settle and lock} 1 {bench: cycles is '1', not a whole number from 2} 1 {bench: trip has no option samples; there is cycles} {}}
 
 test trip-1.10.1 {the settle bench runs 60 REF cycles of the trip deck from g2 at 0 V and takes its drift over the last 10} -body {
     set folder [file join $trip_test::scratch product]
@@ -613,6 +619,85 @@ test trip-4.4 {no SIGNOFF_DIR, a missing events file and the regs bench's events
         [lrange [trip_test::post $folder trip [file join $trip_test::scratch no_such.events]] 0 1] \
         [lrange [trip_test::post $folder trip [file join $regs regs.events]] 0 1]
 } -result {{1 {}} {1 {}} {1 {}}}
+
+# LOCK BENCH
+# Slope factor and trip of the stand-in in lock, by hand: the register falls from VDD at
+# k (VDD/2)/Tref, meets the threshold VDD/2 + offset at Tref - delay, so that the output's
+# edge lies on REF's fall, and the trip is the register there less VDD/2
+proc trip_test::lock_k {offset delay} {
+    variable design
+    set tref [expr {[dict get $design tref_ns] * 1e-9}]
+    expr {(1.0 - $offset / ([vdd] / 2.0)) * $tref / ($tref - $delay)}
+}
+
+# Master threshold 20 mV below VDD/2, slave 20 mV above, 2.5 ns delay each
+proc trip_test::run_l {} {
+    figures l lock {standin_offset_m -0.020 standin_offset_s 0.020}
+}
+
+# The same swapped
+proc trip_test::run_m {} {
+    figures m lock {standin_offset_m 0.020 standin_offset_s -0.020}
+}
+
+test trip-8.0 {the lock deck: REF high over each ramp's Tref and the late window to the precharge, edges centred on their times; the loop current by hand; k from 1 V} -body {
+    set folder [trip_test::folder product_lock]
+    kuslope::bench::emit $trip_test::design lock $folder
+    set text [trip_test::read [file join $folder lock.sp]]
+    set events [kuslope::measure::read_events [file join $folder lock.events] {cycles ramps lock_tolerance tref}]
+    set starts [dict get $events ramps master]
+    # 0.5 of the step that cancels a cycle's error: 0.5 x 10 pF / 100 ns
+    regexp -line {^BKM vss k_m I=\{([0-9.e+-]+)\*\(v\(late\)\*\(1 - v\(out_m\)/vdd\) - v\(ref\)\*v\(out_m\)/vdd\)\}$} $text -> amps
+    set ref [trip_test::high_spans [trip_test::pwl_of $text VREF]]
+    set late [trip_test::high_spans [trip_test::pwl_of $text VLATE]]
+    list [dict get $events cycles] [expr {$starts eq [dict get $events ramps slave]}] \
+        [lindex $ref 0] [lindex $ref 1] [format %.4f [expr {[lindex $starts 1] * 1e9 - 0.1}]] [lindex $ref 2] \
+        [lindex $late 0] [lindex $late 1] [expr {[llength $ref] / 2}] [expr {[llength $late] / 2}] \
+        [expr {abs($amps - 0.5 * 10e-12 / 100e-9) < 1e-12}] \
+        [regexp -line {^BRAMPM ramp_m vss V=\{vdd - v\(k_m\)\*\(vdd - v\(nominal_m\)\)\}$} $text] \
+        [regexp -line {^\.ic .*v\(k_m\)=1 v\(k_s\)=1$} $text] [dict get $events lock_tolerance]
+} -result {12 1 99.9000 100.0000 299.9000 299.9000 199.9000 5.0000 12 12 1 1 1 1e-10}
+
+test trip-8.1 {run l: slave slope and trips in lock match the hand calculation within 0.02 % and 0.3 mV} -body {
+    lassign [trip_test::run_l] code figures messages
+    set found [list $code [lsort [dict keys $figures]]]
+    foreach side {master slave} offset {-0.020 0.020} {
+        set k [trip_test::lock_k $offset 2.5e-9]
+        lappend found [trip_test::near [dict get $figures slope_${side}_pct] [expr {($k - 1) * 100}] 0.02] \
+            [trip_test::near [dict get $figures trip_${side}_mv] [expr {[trip_test::vdd] / 2 * (1 - $k) * 1000}] 0.3] \
+            [expr {abs([dict get $figures edge_${side}_ns]) < 0.05}]
+    }
+    set found
+} -result {0 {delay_master_ns delay_slave_ns edge_master_ns edge_slave_ns slope_master_pct slope_slave_pct trip_master_mv trip_mv trip_slave_mv} 1 1 1 1 1 1}
+
+test trip-8.2 {a lower threshold locks to a steeper slope and a lower trip: trip_mv is the master in run l and the slave in run m} -body {
+    list [expr {[trip_test::figure trip_test::run_l slope_master_pct] > [trip_test::figure trip_test::run_l slope_slave_pct]}] \
+        [expr {[trip_test::figure trip_test::run_l trip_mv] == [trip_test::figure trip_test::run_l trip_master_mv]}] \
+        [expr {[trip_test::figure trip_test::run_m trip_mv] == [trip_test::figure trip_test::run_m trip_slave_mv]}] \
+        [trip_test::near [trip_test::figure trip_test::run_l trip_mv] [trip_test::figure trip_test::run_m trip_mv] 0.3] \
+        [expr {[trip_test::figure trip_test::run_l trip_mv] < -40}]
+} -result {1 1 1 1 1}
+
+test trip-8.3 {with the loop cut, the edge lies 0.28 ns past REF's fall and the bench gives no figure} -body {
+    set folder [trip_test::folder open_loop_deck]
+    file copy -force {*}[glob [file join [trip_test::deck lock] lock.*]] $folder
+    set text [trip_test::read [file join $folder lock.sp]]
+    regsub -all -line {^(BK[MS] vss k_[ms] I=\{)[0-9.e+-]+\*} $text {\10*} text
+    trip_test::write [file join $folder lock.sp] $text
+    set run [trip_test::standin open_loop lock {standin_offset_m 0.020 standin_offset_s 0.020} $folder]
+    lassign [trip_test::post $run lock [file join $folder lock.events]] code figures messages
+    list $code $figures [regexp {the master loop has not locked: the last edge lies 0\.2[0-9]+ ns from REF's fall, beyond 0\.100 ns} $messages] \
+        [regexp {the slave loop has not locked} $messages]
+} -result {1 {} 1 1}
+
+test trip-8.4 {lock events without the tolerance fail before any figure} -body {
+    trip_test::run_l
+    set folder [trip_test::folder no_tolerance]
+    set lines [lsearch -all -inline -not -glob [split [trip_test::read [file join [trip_test::deck lock] lock.events]] \n] {lock_tolerance *}]
+    set events [trip_test::write [file join $folder lock.events] [join $lines \n]]
+    lassign [trip_test::post [file join $trip_test::scratch l] lock $events] code figures messages
+    list $code $figures [string match "*has no entry lock_tolerance" $messages]
+} -result {1 {} 1}
 
 # ZEROING BENCH
 # The zeroing bench's pull on the idle slave's stored gate, in volts on the stand-in's 1 pF:

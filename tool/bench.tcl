@@ -56,16 +56,23 @@ namespace eval kuslope::bench {
     variable comparator_step 100e-12
     variable comparator_max_step 200e-12       ;# against 50 ps, 0.14 mV on the extracted cell's trips at tt
     variable converge_pct 0.1                ;# consecutive trips differ by up to 0.07 % from the time steps alone
-    variable comparator_cycles {trip 12 zeroing 12 settle 60}
+    variable comparator_cycles {trip 12 zeroing 12 settle 60 lock 12}
     variable drift_cycles 10               ;# the settle bench's drift is taken over this many last REF cycles
     variable comparator_figures {
         trip {trip_master_mv trip_slave_mv trip_mv delay_master_ns delay_slave_ns slave_pct
               cycles_master cycles_slave current_ua bias_ua}
         zeroing {slave_pct isolated_pct trip_mv kick_mv}
         settle {trip_master_mv trip_slave_mv trip_mv drift_master_pct drift_slave_pct drift_pct}
+        lock {trip_master_mv trip_slave_mv trip_mv delay_master_ns delay_slave_ns slope_master_pct slope_slave_pct
+              edge_master_ns edge_slave_ns}
     }
 
-    variable benches {regs trip zeroing settle}
+    # STAND-IN SLOPE LOOPS OF THE lock BENCH
+    variable loop_pf 10                    ;# capacitor of each slope factor, as the tile's C_CAL stand-in
+    variable loop_gain 0.5                 ;# share of a cycle's edge error that the next cycle cancels
+    variable lock_tolerance 0.1e-9         ;# the last edge lies this close to REF's fall, 0.1 % of slope
+
+    variable benches {regs trip zeroing settle lock}
 }
 
 source [file join $kuslope::bench::root tool comparator.tcl]
@@ -619,8 +626,28 @@ proc kuslope::bench::comparator_deck {design name options} {
         set kick [list $start $kick_length]
         set kick_wave [pwl 0 [list $start [format %.6g $amps] [expr {$start + $kick_length}] 0]]
     }
+    # The lock bench's REF and the late window from REF's fall to the precharge's start, which
+    # rises as REF falls so that no moment of the edge counts twice or not at all. Each edge's
+    # midpoint lies on its event time, so the loop settles with the output's edge on REF's fall.
+    set loop {}
+    if {$name eq "lock"} {
+        variable loop_pf
+        variable loop_gain
+        variable edge
+        set ref {}
+        set late {}
+        foreach start [dict get $ramps master] {
+            set fall [expr {$start + $tref - $edge / 2.0}]
+            lappend ref [expr {$start - $edge / 2.0}] 1 $fall 0
+            lappend late $fall 1 [expr {$fall + $precharge_after}] 0
+        }
+        # A change dk of the slope factor moves the edge by about -Tref dk
+        set amps [expr {$loop_gain * $loop_pf * 1e-12 / $tref}]
+        set loop [list @REF@ [pwl 0 $ref] @LATE@ [pwl 0 $late] @LOOP_PF@ $loop_pf @LOOP_GAIN@ $loop_gain \
+            @LOOP_AMPS@ [format %.6g $amps]]
+    }
     set data $name.data
-    set deck [fill [expr {$name eq "settle" ? "trip" : $name}] [list \
+    set deck [fill [expr {$name eq "settle" ? "trip" : $name}] [list {*}$loop \
         @NAME@ $name \
         @VDD@ $vdd \
         @DEVICES@ $devices \
@@ -670,6 +697,10 @@ proc kuslope::bench::comparator_deck {design name options} {
         trip    { lappend events current [moments [list [expr {$end - $period}] $end]] }
         zeroing { lappend events isolated [moments [dict get $plan isolated]] kick [moments $kick] }
         settle  { lappend events drift_cycles $drift_cycles }
+        lock    {
+            variable lock_tolerance
+            lappend events lock_tolerance [moments $lock_tolerance]
+        }
     }
     return [list $deck $events]
 }

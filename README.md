@@ -67,9 +67,12 @@ The plan asks for xschem testbenches emitted from the sizing result and driven b
 | `trip` | tr_comp | deck and `benches/trip_post.tcl` | both trips and delays on the last of 12 REF cycles from g2 at 0 V, the slave's slope-equivalent trip, cycles to converge, current |
 | `zeroing` | tr_comp | deck and `benches/trip_post.tcl` | from g2 at the fine level: the slave's trip after one isolated zeroing against the converged one |
 | `settle` | tr_comp | the trip deck over 60 REF cycles and `benches/trip_post.tcl` | both trips on the last cycle and their change over the last 10 cycles, at ss_cold_low |
+| `lock` | tr_comp | deck and `benches/trip_post.tcl` | both trips, delays and register slopes on the last of 12 REF cycles from g2 at 0 V, with each register's slope set so that its comparator's edge meets REF's fall |
 | `loop` | tr_comp | `tclsh benches/loop.tcl` | the zeroing loop's phase margin, opened at the pair's stored gate |
 
 Each comparator bench drives a register of the tile's MIM units and wiring. An ideal switch holds it on a source that falls at (VDD/2)/Tref from the rise of REF until 5 ns after REF falls. There the switch opens, and the tile's precharge pfet, its gate driven with 0.2 ns edges, brings the register back towards VDD until 2 ns before its next discharge, as tr_regs' precharge does from 5 ns after REF falls. The zeroing starts 15 ns after REF falls, with the register wherever its precharge has brought it. The trip is read on a line fitted to the register from 50 ns into its discharge to its crossing of the fine level, taken where the output rises through VDD/2, and only if the output rises before the zeroing starts. In the locked tile the discharge ends at REF's fall, which the output's edge meets, so the register starts its precharge at the trip less slope times delay; the bench's register starts it 40 to 45 mV below VDD/2, which is up to about 65 mV higher at the slow corners and about 20 mV lower at ff_cold_high (the trips and delays of doc/tr_comp.md "The drawn cell"). The master is back at VDD before the zeroing either way.
+
+The `lock` bench puts each register where the tile's loops would. Its source falls at k times (VDD/2)/Tref, and a linear stand-in for the tile's loops sets k on 10 pF for each register apart: while REF is high, a risen output takes charge off k, and from REF's fall until the precharge starts, an output still low adds charge, so k settles where the output's edge meets REF's fall. The slave runs the master's REF cycle, as with CAL_S high. A comparator whose last edge lies more than 0.1 ns from REF's fall gives no figure. Its slope figure is the stand-in's part of the slope row: it leaves out the register's own departure from a straight line, which the tile bench will hold.
 
 `make mc` runs the trip bench's Monte Carlo (`N=40` samples by default) on the extracted tr_comp at ss_cold_low and ff_cold_high, outside CI.
 
