@@ -41,6 +41,11 @@ namespace eval tr_comp {
         {XFP2 XFP1}
     }
 
+    # Nets whose tracks keep moving nets off the levels beside them, and the nets that do
+    # not move while the comparator decides
+    variable quiet {o1}
+    variable static {VSS VDD NB COARSE level}
+
     # Nets that leave a comparator for the bus above it
     variable exits {NB COARSE level g2}
 
@@ -183,24 +188,70 @@ proc tr_comp::block_plan {side x0} {
 }
 
 # Tracks of one channel by the left-edge rule: each net one track from its leftmost to its
-# rightmost point, on the lowest level where it clears the tracks already there
+# rightmost point, on the lowest level where it clears the tracks already there. Quiet nets
+# take their levels first, and no moving net lies on a level next to a quiet net's track
+# over its span: only static nets, or nothing.
 proc tr_comp::channel_levels {spans} {
+    set quiet {}
+    set others {}
+    foreach span [lsort -real -index 1 $spans] {
+        if {[net_kind [lindex $span 0]] eq "quiet"} {
+            lappend quiet $span
+        } else {
+            lappend others $span
+        }
+    }
     set levels {}
     set result {}
-    foreach span [lsort -real -index 1 $spans] {
+    foreach span [concat $quiet $others] {
         lassign $span net x1 x2
+        set kind [net_kind $net]
         set level 0
-        while {$level < [llength $levels] && [lindex $levels $level] > $x1 - [rule track_gap]} {
+        while {![level_fits $levels $level $kind $x1 $x2]} {
             incr level
         }
-        if {$level == [llength $levels]} {
-            lappend levels $x2
-        } else {
-            lset levels $level $x2
+        while {$level >= [llength $levels]} {
+            lappend levels {}
         }
+        lset levels $level [concat [lindex $levels $level] [list [list $kind $x1 $x2]]]
         dict set result $net $level
     }
     return [list [llength $levels] $result]
+}
+
+# Quiet, static or moving, by the net's name without the side
+proc tr_comp::net_kind {net} {
+    variable quiet
+    variable static
+    set base [regsub {_[ms]$} $net {}]
+    if {$base in $quiet} {
+        return quiet
+    }
+    if {$base in $static} {
+        return static
+    }
+    return moving
+}
+
+# Whether a track of the kind from x1 to x2 may lie on the level: it clears the level's
+# tracks by the track gap, and no quiet track and moving track overlap on next levels
+proc tr_comp::level_fits {levels level kind x1 x2} {
+    set gap [rule track_gap]
+    foreach index [list $level [expr {$level - 1}] [expr {$level + 1}]] {
+        if {$index < 0 || $index >= [llength $levels]} continue
+        set near [expr {$index == $level ? $gap : 0.0}]
+        foreach track [lindex $levels $index] {
+            lassign $track other t1 t2
+            if {$t1 >= $x2 + $near || $t2 <= $x1 - $near} continue
+            if {$index == $level} {
+                return 0
+            }
+            if {($kind eq "quiet" && $other ne "static") || ($other eq "quiet" && $kind ne "static")} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
 
 proc tr_comp::block_draw {plan y0 port_x} {

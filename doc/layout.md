@@ -111,7 +111,11 @@ generator sources that file inside its own namespace, so every cell keeps its ow
   source pad where the pads leave no room over the gate. Pads on the body net drop to the device's own ring,
   whose bottom met1 strip lies on the row's rail.
 - Tracks are packed by the left-edge rule. A net in more than one channel joins on a met4 link near the
-  middle of its terminals. The nets that leave the block (NB, COARSE, level, g2, VDD) rise on met2 spines
+  middle of its terminals.
+- o1, the mirror's high-impedance output, is a quiet net: in each channel its track takes its level before the
+  others, and over its span the levels just below and above it hold only static nets (VSS, VDD, NB, COARSE,
+  level) or nothing, so no moving net's track runs beside it at the 0.3 um gap. The lists `quiet` and `static`
+  at the top of the generator name these nets. The nets that leave the block (NB, COARSE, level, g2, VDD) rise on met2 spines
   beyond the rows' right end to the bus.
 - A closed ring of p-tap, 0.8 um wide, with licon and mcon along every side and met1 over it, surrounds each
   block and ties to the bus's VSS track. A marker cell, `tr_comp_mark_m` or `tr_comp_mark_s`, lies over each
@@ -127,9 +131,9 @@ generator sources that file inside its own namespace, so every cell keeps its ow
 - The kit's 3.3 V devices have their own contact layers (mvndc, mvpsc), which `contact_layers` in
   `layout/common.tcl` picks by the device's name.
 
-With the levels at 5.88 % the cell is 131.7 x 106.4 um, 14,025 um2 in signoff's figure, against the plan's
-4,500 um2 item. The fine dividers take 128.7 x 58.8 um of it, the master's block 57.7 x 39.4 um and the slave's
-53.1 x 39.4 um. signoff's drc, lvs and pex pass.
+With the levels at 5.88 % the cell is 131.8 x 108.5 um, 14,302 um2 in signoff's figure, against the plan's
+4,500 um2 item. The fine dividers take 128.7 x 58.8 um of it, the master's block 57.7 x 41.5 um and the slave's
+53.1 x 40.8 um. signoff's drc, lvs and pex pass.
 
 ## Extracted wiring
 
@@ -148,3 +152,8 @@ The schematic's own capacitance on d1, d2 and d5 is about 3 to 4 fF and on o1 ab
 cell's mirror poles and its output node are three to five times slower than the schematic's. Most of it is
 coupling to the neighbouring tracks of the channel and inside the kit's device cells, so shorter tracks alone
 (we reordered the rows once) moved it by under 2 fF.
+
+The table predates o1's quiet levels. `signoff extract` of the cell with them gives o1 13.1 fF on the master
+and 12.9 fF on the slave, of which 7.0 and 6.9 fF couple to the nets that move while the comparator decides
+(d1, d2, d5, t, zn, zany, g1, g2, o2, o3, bmid, mid), against 10.5 fF before; d1, d2 and d5 stay at 9.5 to
+11.0 fF.
