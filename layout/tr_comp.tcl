@@ -34,10 +34,11 @@ namespace eval tr_comp {
 
     # Rows of each comparator, bottom to top, by device name without the side; a row holds
     # nfets on a VSS rail or pfets on a VDD rail. The bias diode joins the master's tails.
+    # o1's pfets (XM6, XP1B) stand side by side; of row 2 only XFH stands among o1's nfets.
     variable rows {
         {XZF XZC XTM XT1 XT2 XT3 XT4 XT5 XT6 XT7 XT8}
         {XM1 XM2 XM7 XM8_1 XM8_2 XF XFH XN1A XN1B XI2N XI3N XO3 XO4 XO6}
-        {XTI1 XTI2 XM3 XM6_1 XM6_2 XM4 XM5 XP1B XP1A XI2P XI3P XO1 XO2 XO5}
+        {XTI1 XTI2 XM3 XM4 XM5 XM6_1 XM6_2 XP1B XP1A XI2P XI3P XO1 XO2 XO5}
         {XFP2 XFP1}
     }
 

@@ -106,17 +106,18 @@ generator sources that file inside its own namespace, so every cell keeps its ow
   the native fine and coarse switches and the hold switch with the tails (and the bias diode XB in the
   master's), row 2 the pair, the output mirror, the feedback switch's nfet and hold and the nfets of the logic,
   row 3 the other pfets on one n-well, and row 4 the feedback switch's two pfets on their own n-well. The VDD
-  riser starts at row 3's rail and passes row 4's.
+  riser starts at row 3's rail and passes row 4's. Row 3 holds the mirror's pfets in the order XM3, XM4, XM5,
+  XM6, so that XM6 stands beside XP1B and o1's devices lie together in rows 2 and 3.
 - Every terminal rises on met2 to its net's track in the channel above its row. A gate rises beside its
   source pad where the pads leave no room over the gate. Pads on the body net drop to the device's own ring,
   whose bottom met1 strip lies on the row's rail.
 - Tracks are packed by the left-edge rule. A net in more than one channel joins on a met4 link near the
-  middle of its terminals.
+  middle of its terminals. The nets that leave the block (NB, COARSE, level, g2, VDD) rise on met2 spines
+  beyond the rows' right end to the bus.
 - o1, the mirror's high-impedance output, is a quiet net: in each channel its track takes its level before the
   others, and over its span the levels just below and above it hold only static nets (VSS, VDD, NB, COARSE,
-  level) or nothing, so no moving net's track runs beside it at the 0.3 um gap. The lists `quiet` and `static`
-  at the top of the generator name these nets. The nets that leave the block (NB, COARSE, level, g2, VDD) rise on met2 spines
-  beyond the rows' right end to the bus.
+  level) or nothing, so no moving net's track runs beside it at the 0.3 um gap. It lands on the lowest level,
+  where its risers are short. The lists `quiet` and `static` at the top of the generator name these nets.
 - A closed ring of p-tap, 0.8 um wide, with licon and mcon along every side and met1 over it, surrounds each
   block and ties to the bus's VSS track. A marker cell, `tr_comp_mark_m` or `tr_comp_mark_s`, lies over each
   ring. It holds only its abutment box, which Magic writes on the boundary layer (235/4), so that a layout
@@ -153,7 +154,7 @@ cell's mirror poles and its output node are three to five times slower than the 
 coupling to the neighbouring tracks of the channel and inside the kit's device cells, so shorter tracks alone
 (we reordered the rows once) moved it by under 2 fF.
 
-The table predates o1's quiet levels. `signoff extract` of the cell with them gives o1 13.1 fF on the master
-and 12.9 fF on the slave, of which 7.0 and 6.9 fF couple to the nets that move while the comparator decides
-(d1, d2, d5, t, zn, zany, g1, g2, o2, o3, bmid, mid), against 10.5 fF before; d1, d2 and d5 stay at 9.5 to
-11.0 fF.
+The table predates o1's quiet levels and row 3's order. `signoff extract` of the cell as drawn now gives o1
+12.0 fF on the master and 11.8 fF on the slave, of which 5.8 fF couple to the nets that move while the
+comparator decides (d1, d2, d5, t, zn, zany, g1, g2, o2, o3, bmid, mid), against 10.5 fF in the earlier layout.
+d1 is 11.3 and 10.4 fF, d2 7.2 fF and d5 8.4 fF.
