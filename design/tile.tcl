@@ -39,9 +39,9 @@ stabiliser {
     feedback_p     {w 0.84 l 0.35}
     decouple       {w 10 l 10}
     level_divider  {w 1.41 l 800}
-    level_offset_pct 5.88
+    level_offset_pct 6.12
     coarse_divider {w 0.35 l 200}
-    coarse_offset_pct 5.88
+    coarse_offset_pct 6.12
     zero_after_ns  15
     coarse_ns      20
     fine_ns        40

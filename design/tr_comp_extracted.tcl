@@ -2,16 +2,16 @@
 # schematic and on the extracted tr_comp, and from signoff extract. Do not edit: rebuild with
 # make comparator-table.
 
-level_offset_pct 5.50
+level_offset_pct 5.88
 
 points {
-    tt            {schematic {delay_master_ns 2.6883 delay_slave_ns 2.6883 slave_pct -2.8616} extracted {delay_master_ns 7.1943 delay_slave_ns 6.7194 slave_pct 0.48684}}
-    ss_cold_low   {schematic {delay_master_ns 3.221 delay_slave_ns 3.221 slave_pct -2.4064} extracted {delay_master_ns 9.428 delay_slave_ns 8.9244 slave_pct 2.2596}}
-    ss_hot_low    {schematic {delay_master_ns 3.495 delay_slave_ns 3.495 slave_pct -2.1226} extracted {delay_master_ns 9.823 delay_slave_ns 8.9921 slave_pct 2.3561}}
-    ff_hot_low    {schematic {delay_master_ns 2.4045 delay_slave_ns 2.4045 slave_pct -3.1126} extracted {delay_master_ns 6.7398 delay_slave_ns 6.1769 slave_pct 0.25458}}
-    ff_cold_high  {schematic {delay_master_ns 1.8909 delay_slave_ns 1.8909 slave_pct -3.6391} extracted {delay_master_ns 4.5431 delay_slave_ns 4.3088 slave_pct -1.601}}
-    sf_cold_high  {schematic {delay_master_ns 3.1472 delay_slave_ns 3.1472 slave_pct -2.421} extracted {delay_master_ns 8.6295 delay_slave_ns 8.2137 slave_pct 1.7738}}
-    fs_hot_low    {schematic {delay_master_ns 1.952 delay_slave_ns 1.952 slave_pct -3.5859} extracted {delay_master_ns 5.5842 delay_slave_ns 4.9642 slave_pct -1.0799}}
+    tt            {schematic {delay_master_ns 2.715 delay_slave_ns 2.7045 slave_pct -3.2222} extracted {delay_master_ns 6.5767 delay_slave_ns 6.4851 slave_pct -0.0341}}
+    ss_cold_low   {schematic {delay_master_ns 3.2409 delay_slave_ns 3.2434 slave_pct -2.7144} extracted {delay_master_ns 8.9364 delay_slave_ns 8.9261 slave_pct 2.2303}}
+    ss_hot_low    {schematic {delay_master_ns 3.5114 delay_slave_ns 3.5133 slave_pct -2.4613} extracted {delay_master_ns 8.6222 delay_slave_ns 8.3917 slave_pct 1.5716}}
+    ff_hot_low    {schematic {delay_master_ns 2.3937 delay_slave_ns 2.3949 slave_pct -3.4804} extracted {delay_master_ns 6.0757 delay_slave_ns 5.8162 slave_pct -0.39772}}
+    ff_cold_high  {schematic {delay_master_ns 1.8968 delay_slave_ns 1.8972 slave_pct -3.9964} extracted {delay_master_ns 4.5876 delay_slave_ns 4.4881 slave_pct -1.7487}}
+    sf_cold_high  {schematic {delay_master_ns 3.1746 delay_slave_ns 3.1715 slave_pct -2.7968} extracted {delay_master_ns 7.9326 delay_slave_ns 7.8488 slave_pct 1.208}}
+    fs_hot_low    {schematic {delay_master_ns 1.9731 delay_slave_ns 1.9748 slave_pct -3.9421} extracted {delay_master_ns 4.9943 delay_slave_ns 4.6941 slave_pct -1.638}}
 }
 
-wiring_ff {d1 10.45 d2 10.04 d5 10.10 o1 17.25 g1 10.31 g2 50.22 t 23.15}
+wiring_ff {d1 11.32 d2 7.21 d5 8.35 o1 11.97 g1 9.19 g2 51.47 t 22.42}
