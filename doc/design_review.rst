@@ -309,13 +309,13 @@ The third review of attempt 13 and a separate check with the project's unused de
      - serious
      - Coarse phase long enough to complete, and the coarse level at the fine level's offset, so that the fine phase moves the input gate by little.
      - Study user mode: the trip after one isolated zeroing against the converged trip at every point, and in the 40 samples at three points; study-7.7.
-     - met in the study: at most 0.063 % against 0.1 % (0.21 % with attempt 13). On the drawn cell the ``zeroing`` bench adds a 30 mV pull on the idle slave's stored gate: +0.30 to +0.61 %, unmet at every corner (``own_isolated_zeroing``, see S2)
+     - met in the study: at most 0.063 % against 0.1 % (0.21 % with attempt 13). On the drawn cell the ``zeroing`` bench adds a 30 mV pull on the idle slave's stored gate: +0.29 to +0.57 %, unmet at every corner (``own_isolated_zeroing``, see S2)
    * - Z3
      - The tile's bias moves about 10 % over the corners, and the trip with it.
      - serious
      - The VGS/R bias cell of ``size_bias`` in the study's netlist, with its resistor at the point's corner, and the levels centred with it (2.80 % above VDD/2). ``size_bias`` chooses the VGS device for the resistor with and without its temperature coefficients, because ngspice holds the res_xhigh_po at its 25 C value.
      - Study bias current and trip at every point; bias-2.0 (VGS/R against the hand calculation); ``tclsh doc/studies/bias_loop.tcl`` for the cell's phase margin (77 to 81 degrees).
-     - unmet: the bias is 0.32 to 0.69 uA in ngspice and the trip -0.77 to +0.71 % against 0.50 %. The drawn cell's ``trip`` bench feeds NB from the bias cell's schematic; its slave trip is -1.99 to +2.00 % with the levels centred on the extracted trips (5.88 %)
+     - unmet: the bias is 0.32 to 0.69 uA in ngspice and the trip -0.77 to +0.71 % against 0.50 %. The drawn cell's ``trip`` bench feeds NB from the bias cell's schematic; its slave trip is -2.00 to +1.96 % with the levels centred on the extracted trips (6.12 %)
    * - Z4
      - With 1.1 times the bias the block draws 21.1 uA at ff, 125 C, 1.98 V, and the tile reaches 40.0 of 40 uA.
      - moderate
@@ -327,13 +327,13 @@ The third review of attempt 13 and a separate check with the project's unused de
      - moderate
      - The area estimate of ``tool/area.tcl`` for every attempt; the small master level of attempt 16 saves 3,660 um2.
      - Study area estimate; area-1.0 (one divider against the hand calculation from the generator's numbers).
-     - unmet: 10,048 um2 estimated against 4,500 um2 (6,389 um2 with attempt 16's master); the drawn cell is 14,025 um2 (``own_comp_area``)
+     - unmet: 10,048 um2 estimated against 4,500 um2 (6,389 um2 with attempt 16's master); the drawn cell is 14,319 um2 (``own_comp_area``)
    * - Z6
      - At ss_cold_low the 10 ns coarse phase does not complete, the first ramp after power-up reaches 54 mV and the slave's 3 sigma stays at 1.6 % after six cycles.
      - critical
      - Phases of 20 and 40 ns from 15 ns after REF falls; figures taken after convergence, counted in REF cycles; Monte Carlo at three points.
      - Study cycles, power-up and mismatch benches; study-7.0 to 7.5, study_script-4.x.
-     - partly: every point converges in 4 to 5 cycles; 3 sigma is 0.74 % at tt, 1.72 % at ss_cold_low and 0.57 % at ff_cold_high against 0.70 %, and one sample's first ramp at ss_cold_low reaches -60.8 mV. On the drawn cell the trip converges within 0.1 % in 3 to 5 cycles and its 3 sigma at tt is -1.42 to +2.34 % (``own_slave_trip_mc``), while the trip_mc row is met at tt (-30.0 to +14.6 mV), at ff_cold_high (+3.7 to +33.3 mV, ``own_trip_mc_ff_cold_high``) and at ss_hot_low (-40.5 to -10.5 mV, ``own_trip_mc_ss_hot_low``); ``make mc`` runs ss_cold_low and ff_cold_high
+     - partly: every point converges in 4 to 5 cycles; 3 sigma is 0.74 % at tt, 1.72 % at ss_cold_low and 0.57 % at ff_cold_high against 0.70 %, and one sample's first ramp at ss_cold_low reaches -60.8 mV. On the drawn cell the trip converges within 0.1 % in 4 to 5 cycles and its 3 sigma at tt is -1.83 to +1.40 % (``own_slave_trip_mc``), while the trip_mc row is met at tt (-14.5 to +18.9 mV), and in lock at ff_cold_high (+11.3 to +32.6 mV, ``own_trip_mc_ff_cold_high``) and at ss_hot_low (-27.0 to -2.5 mV, ``own_trip_mc_ss_hot_low``); ``make mc`` runs ss_cold_low and ff_cold_high
 
 Zeroing switches of tr_comp
 ---------------------------
@@ -367,13 +367,13 @@ On the trip bench in the tile's REF timing the drawn cell did not settle at ss_c
      - serious
      - Older than the change. The tile must precharge the slave before its user zeroing and align that zeroing with the master's phases, or add a dummy load that dumps when the slave does not.
      - ``own_isolated_zeroing`` on the drawn cell; the tile's stored_time row.
-     - open: +0.30 to +0.61 %
+     - open: +0.29 to +0.57 %
    * - S3
      - The feedback pfets kick g2 at the end of the zeroing by +3 to +12 mV over the corners at 2.0/0.35.
      - moderate
      - The feedback pfets are 0.84/0.35.
      - The trip at every corner after centring.
-     - met: trips -24.3 to +19.4 mV
+     - met: trips -16.0 to +19.8 mV
    * - S4
      - The change did not say which NOR gives zn.
      - moderate
@@ -391,7 +391,7 @@ On the trip bench in the tile's REF timing the drawn cell did not settle at ss_c
      - serious
      - Not built. The level offset follows the same law, so the slope budget's corner share stays the third round's.
      - ``own_slave_trip``; the tile's slope row.
-     - open: -1.96 to +2.27 % against 0.50 %
+     - open: -2.00 to +1.96 % against 0.50 %
    * - I2
      - The coarse level's DC value depends on how many comparators dump on it: 60 to 85 mV above VDD/2 in calibration, within 5 mV with the master alone.
      - serious
@@ -449,13 +449,13 @@ The comparator benches now precharge each register through the tile's pfet from 
      - serious
      - The master's precharge pfet is sized to be back within 10 mV of VDD from 0.4 VDD before the zeroing (5.0/0.18).
      - ``own_trip_mc_ss_hot_low``; ``tests/sizing.test`` (sizing-5.1.2)
-     - met: -40.5 mV at 3 sigma
+     - met: -27.0 mV at 3 sigma in lock
    * - P1
      - With the register at VDD and the bench's 7.5 mV sigma, ss_hot_low's master still lies at about -45.9 mV at 3 sigma.
      - serious
      - None besides P0: with the master precharged the sigma at ss_hot_low falls to about 5 mV.
      - ``own_trip_mc_ss_hot_low``
-     - met: -40.5 mV at 3 sigma
+     - met: -27.0 mV at 3 sigma in lock
    * - P2
      - A 1.5/0.25 slave device kicks the slave 4.1 to 8.4 mV above VDD as it turns off, against 1.6 to 3.6 mV for 0.6/0.25, which adds 0.3 to 0.5 % to the locked slave slope.
      - serious
@@ -498,3 +498,9 @@ The comparator benches now precharge each register through the tile's pfet from 
      - ``set_width`` gives 90 ns with the slave's 0.6/0.25 and the zeroing 10 ns after SET_S rises (``stabiliser set_min_ns``).
      - ``tests/comparator.test`` (comparator-9.0, 9.1)
      - met
+   * - P9
+     - The trip bench held each register at (VDD/2)/Tref; locked, ss_hot_low's steeper slope left the master at -48.4 mV at 3 sigma.
+     - serious
+     - Lock bench; o1 a quiet net; levels at 6.12 %.
+     - ``own_trip_mc_ss_hot_low`` on ``lock``
+     - met: -27.0 mV

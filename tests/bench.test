@@ -292,7 +292,7 @@ test bench-1.5 {a nominal trim below 0 V fails} -body {
 
 test bench-1.6 {an unknown bench fails} -body {
     kuslope::bench::emit $bench_test::design nokit [bench_test::folder unknown]
-} -returnCodes error -result "bench: no bench nokit; there are regs, trip, zeroing and settle"
+} -returnCodes error -result "bench: no bench nokit; there are regs, trip, zeroing, settle and lock"
 
 test bench-1.7 {the probes stretch the first master fall and its precharge start, and the locked run does not} -body {
     set text [bench_test::read [file join [bench_test::deck] regs.sp]]

@@ -70,7 +70,7 @@ The plan asks for xschem testbenches emitted from the sizing result and driven b
 | `lock` | tr_comp | deck and `benches/trip_post.tcl` | both trips, delays and register slopes on the last of 12 REF cycles from g2 at 0 V, with each register's slope set so that its comparator's edge meets REF's fall |
 | `loop` | tr_comp | `tclsh benches/loop.tcl` | the zeroing loop's phase margin, opened at the pair's stored gate |
 
-Each comparator bench drives a register of the tile's MIM units and wiring. An ideal switch holds it on a source that falls at (VDD/2)/Tref from the rise of REF until 5 ns after REF falls. There the switch opens, and the tile's precharge pfet, its gate driven with 0.2 ns edges, brings the register back towards VDD until 2 ns before its next discharge, as tr_regs' precharge does from 5 ns after REF falls. The zeroing starts 15 ns after REF falls, with the register wherever its precharge has brought it. The trip is read on a line fitted to the register from 50 ns into its discharge to its crossing of the fine level, taken where the output rises through VDD/2, and only if the output rises before the zeroing starts. In the locked tile the discharge ends at REF's fall, which the output's edge meets, so the register starts its precharge at the trip less slope times delay; the bench's register starts it 40 to 45 mV below VDD/2, which is up to about 65 mV higher at the slow corners and about 20 mV lower at ff_cold_high (the trips and delays of doc/tr_comp.md "The drawn cell"). The master is back at VDD before the zeroing either way.
+Each comparator bench drives a register of the tile's MIM units and wiring. An ideal switch holds it on a source that falls at (VDD/2)/Tref from the rise of REF until 5 ns after REF falls. There the switch opens, and the tile's precharge pfet, its gate driven with 0.2 ns edges, brings the register back towards VDD until 2 ns before its next discharge, as tr_regs' precharge does from 5 ns after REF falls. The zeroing starts 15 ns after REF falls, with the register wherever its precharge has brought it. The trip is read on a line fitted to the register from 50 ns into its discharge to its crossing of the fine level, taken where the output rises through VDD/2, and only if the output rises before the zeroing starts. In the locked tile the discharge ends at REF's fall, which the output's edge meets, so the register starts its precharge at the trip less slope times delay; the bench's register starts it 40 to 45 mV below VDD/2, which is up to about 50 mV higher at the slow corners and about 25 mV lower at ff_cold_high (the trips and delays of doc/tr_comp.md "The drawn cell"). The master is back at VDD before the zeroing either way.
 
 The `lock` bench puts each register where the tile's loops would. Its source falls at k times (VDD/2)/Tref, and a linear stand-in for the tile's loops sets k on 10 pF for each register apart: while REF is high, a risen output takes charge off k, and from REF's fall until the precharge starts, an output still low adds charge, so k settles where the output's edge meets REF's fall. The slave runs the master's REF cycle, as with CAL_S high. A comparator whose last edge lies more than 0.1 ns from REF's fall gives no figure. Its slope figure is the stand-in's part of the slope row: it leaves out the register's own departure from a straight line, which the tile bench will hold.
 
@@ -89,7 +89,7 @@ The specification is `signoff/kuslope.limits.toml`, a locked copy that is never 
 | cell | contents | state |
 |---|---|---|
 | `tr_regs` | master and slave registers with MIM units, steering pairs, precharge and the M3 array with the slave trim device | sized by the sizing tool, drawn (76.3 x 31.2 um), clean in DRC, LVS and extraction, open-loop bench `regs` with every own row met (`doc/tr_regs.md`) |
-| `tr_comp` | zeroed master and slave comparators with their zeroing levels (`doc/tr_comp.md`) | sized by the sizing tool after the comparator study's two rounds (`doc/studies/comparator.md`), with native coarse and fine switches and its levels centred on the drawn cell's delays; drawn (131.7 x 106.4 um), clean in DRC, LVS and extraction, benches `trip`, `zeroing`, `settle` and `loop`; the trip rows are met, and the slave's slope shares, the isolated zeroing and the area are open (`signoff/pending`) |
+| `tr_comp` | zeroed master and slave comparators with their zeroing levels (`doc/tr_comp.md`) | sized by the sizing tool after the comparator study's two rounds (`doc/studies/comparator.md`), with native coarse and fine switches and its levels centred on the drawn cell's delays; drawn (131.8 x 108.7 um), clean in DRC, LVS and extraction, benches `trip`, `zeroing`, `settle`, `lock` and `loop`; the trip rows are met, on the trip bench and in lock, and the slave's slope shares, its locked slope at three corners, the isolated zeroing and the area are open (`signoff/pending`) |
 | `tr_bias` | VGS/R bias cell for the comparator tails | sized by `size_bias` and run at schematic level in the comparator study (`doc/sizing.md`, section "Bias"); not drawn yet |
 
 The remaining cells of the tile are listed in `signoff/pending`.

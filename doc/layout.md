@@ -132,29 +132,25 @@ generator sources that file inside its own namespace, so every cell keeps its ow
 - The kit's 3.3 V devices have their own contact layers (mvndc, mvpsc), which `contact_layers` in
   `layout/common.tcl` picks by the device's name.
 
-With the levels at 5.88 % the cell is 131.8 x 108.5 um, 14,302 um2 in signoff's figure, against the plan's
-4,500 um2 item. The fine dividers take 128.7 x 58.8 um of it, the master's block 57.7 x 41.5 um and the slave's
-53.1 x 40.8 um. signoff's drc, lvs and pex pass.
+With the levels at 6.12 % the cell is 131.8 x 108.7 um, 14,319 um2 in signoff's figure (signoff run on commit
+f0a0280), against the plan's 4,500 um2 item. The fine dividers take about 128.7 x 59 um of it, the master's block
+57.7 x 41.5 um and the slave's 53.1 x 40.8 um. signoff's drc, lvs and pex pass.
 
 ## Extracted wiring
 
 These are the larger of the master's and the slave's wiring capacitance per node, from
-`design/tr_comp_extracted.tcl` (taken with the levels at 5.50 %).
+`design/tr_comp_extracted.tcl` (taken with the levels at 5.88 %, on the layout with o1's quiet levels and row 3's
+order).
 
 | node | fF |
 |---|---|
-| d1, d2, d5 (mirror nodes) | 10.5, 10.0, 10.1 |
-| o1 (mirror output) | 17.3 |
-| g1 (input gate) | 10.3 |
-| g2 (stored gate, beside its MIM and the feedback pfets) | 50.2 |
-| t (tail) | 23.2 |
+| d1, d2, d5 (mirror nodes) | 11.3, 7.2, 8.4 |
+| o1 (mirror output) | 12.0 |
+| g1 (input gate) | 9.2 |
+| g2 (stored gate, beside its MIM and the feedback pfets) | 51.5 |
+| t (tail) | 22.4 |
 
 The schematic's own capacitance on d1, d2 and d5 is about 3 to 4 fF and on o1 about 3 fF, so the drawn
-cell's mirror poles and its output node are three to five times slower than the schematic's. Most of it is
-coupling to the neighbouring tracks of the channel and inside the kit's device cells, so shorter tracks alone
-(we reordered the rows once) moved it by under 2 fF.
-
-The table predates o1's quiet levels and row 3's order. `signoff extract` of the cell as drawn now gives o1
-12.0 fF on the master and 11.8 fF on the slave, of which 5.8 fF couple to the nets that move while the
-comparator decides (d1, d2, d5, t, zn, zany, g1, g2, o2, o3, bmid, mid), against 10.5 fF in the earlier layout.
-d1 is 11.3 and 10.4 fF, d2 7.2 fF and d5 8.4 fF.
+cell's mirror poles and its output node are still two to four times slower than the schematic's. Of o1's
+12.0 fF on the master (11.8 fF on the slave), 5.8 fF couple to the nets that move while the comparator
+decides (d1, d2, d5, t, zn, zany, g1, g2, o2, o3, bmid, mid) (`signoff extract` of the cell).

@@ -126,15 +126,15 @@ from the extracted netlist's wiring per node. `load_spec` reads it where the siz
 
 - **Levels.** A level offset moves the slave's slope-equivalent trip about one for one, so the
   design's fine and coarse offsets are the table's offset plus the middle of its extracted
-  slave trips: 5.50 % plus the middle of -1.60 to +2.36 %, 5.88 %. The table is the one taken
-  with the levels at 5.50 % (doc/tr_comp.md, "The drawn cell").
+  slave trips: 5.88 % plus the middle of -1.75 to +2.23 %, 6.12 %. The table is the one taken
+  with the levels at 5.88 % (doc/tr_comp.md, "The drawn cell").
 - **Loop.** `loop_point` adds the wiring of d1, d2, d5, o1 and g1 to their nodes
   (`drawn_nodes`), and the feedback switch's nfet and pfets in parallel to the switch's pole.
-  With it `size_stabiliser` keeps the 14 um store and predicts 65.8 to 74.1 degrees over the
-  locked corners (65.8 at ss_cold_low). The loop bench on the extracted cell gives 65.6 to
-  77.8 degrees, 65.6 at ss_cold_low. The model's unity-gain frequency is 24.0 to 34.3 MHz
-  against the bench's 13.1 to 39.0 MHz; it still leaves out the switch's resistance in series
-  with the store.
+  With it `size_stabiliser` keeps the 14 um store and predicts 68.8 to 75.3 degrees over the
+  locked corners (68.8 at ss_cold_low). The loop bench on the extracted cell gives 68.9 to
+  78.6 degrees, 68.9 at ss_cold_low (signoff run on commit f0a0280). The model's unity-gain
+  frequency is 24.3 to 34.7 MHz against the bench's 13.1 to 39.3 MHz; it still leaves out the
+  switch's resistance in series with the store.
 
 In `build/design/sizing.txt` the delay, trip, current and capacitance columns are still the
 schematic's at the sizing input's 2.80 % levels, and the loop columns hold the wiring.
@@ -159,7 +159,7 @@ REF falls) and an ideal 0.5 uA bias. The run with the native switches and the le
 
 The delay misses at the three fast corners (+23.0 to +32.4 %) and is on signoff/pending there:
 the model overstates it, and its fit has not been taken again since the switches changed. The check also compares the predicted trip sigma with the trip bench's 40 samples at tt
-in the sign-off run on commit 7cb398e: 0.905 against 7.44 mV, on signoff/pending as
+in the sign-off run on commit f0a0280: 0.905 against 5.56 mV, on signoff/pending as
 `sizing:comparator:tt:trip_sigma_mv`.
 
 The delay model is fitted at tt and follows the study within 15 % at six corners. It puts

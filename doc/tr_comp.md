@@ -58,11 +58,11 @@ pfet next to g2 has -VDD/2 on its gate. The pfets carry the loop where the nfet 
 VDD/2 at ss, -40 C.
 
 Each comparator has its own zeroing level, a divider of two
-sky130_fd_pr__res_xhigh_po_1p41 of 753.0 and 847.0 um, which puts it 5.88 % above VDD/2.
+sky130_fd_pr__res_xhigh_po_1p41 of 751.0 and 849.0 um, which puts it 6.12 % above VDD/2.
 That offset centres the drawn comparator's delay over the locked corners with the tile's
 bias cell, so that the trip lies on VDD/2 ("The drawn cell" below; the study's schematic
 needed 2.80 %). The resistors are large because the level sets the trip of its comparator
-after zeroing. The shared coarse level is two res_xhigh_po_0p35 of 188.2 and 211.8 um, at
+after zeroing. The shared coarse level is two res_xhigh_po_0p35 of 187.8 and 212.2 um, at
 the same offset, so that the fine phase moves the input gate by little more than the coarse
 level's mismatch. Each level has 200 fF of MIM to VSS.
 
@@ -135,60 +135,70 @@ figures.
 
 ## The drawn cell
 
-`layout/tr_comp.tcl` draws the cell (doc/layout.md, "Layout of tr_comp"). It is 131.7 by 106.4 um, 14,025 um2 in
-signoff's figure, and signoff's drc, lvs and pex pass. The schematic delays below are from `make comparator-table`,
-taken with the levels at 5.50 % before the benches precharged each register through the tile's pfet. Every other
-figure is from `signoff run signoff/kuslope.toml` on commit 7cb398e, with the levels at 5.88 % and the master's
-precharge pfet at 5.0/0.18. The benches precharge each register through that pfet from 5 ns after REF falls
-(README, "Benches").
+`layout/tr_comp.tcl` draws the cell (doc/layout.md, "Layout of tr_comp"). It is 131.8 by 108.7 um, 14,319 um2 in
+signoff's figure, and signoff's drc, lvs and pex pass. The schematic delays below are from `make comparator-table`
+with the levels at 5.88 %. Every other figure is from `signoff run signoff/kuslope.toml` on commit f0a0280, with
+the levels at 6.12 % and the master's precharge pfet at 5.0/0.18. The benches precharge each register through that
+pfet from 5 ns after REF falls (README, "Benches").
 
-Extraction slows the comparator twofold to threefold. Each mirror node carries about 10 fF of wiring beside its
-3 to 4 fF of devices, o1 carries 17 fF and g2 50 fF (`design/tr_comp_extracted.tcl`). The delay runs from the
-input's crossing of its fine level to the output's mid-rail crossing, and the trips are those of the last of 12
-REF cycles from g2 at 0 V:
+Extraction slows the comparator about two and a half times. o1 carries 12 fF of wiring, of which about 6 fF
+couple to nets that move while the comparator decides; each mirror node carries 7 to 11 fF beside its 3 to 4 fF
+of devices, and g2 51 fF (`design/tr_comp_extracted.tcl`). The delay runs from the input's crossing of its fine
+level to the output's mid-rail crossing. The trip bench's trips are those of the last of 12 REF cycles from g2 at
+0 V at the slope (VDD/2)/Tref; the lock bench's are those of the last of 12 REF cycles with each register's slope
+set so that its comparator's edge meets REF's fall, and its slope is the slave register's against (VDD/2)/Tref:
 
-| corner | schematic delay, ns | extracted delay, master / slave, ns | trip, master / slave, mV |
-|---|---|---|---|
-| tt | 2.69 | 7.24 / 6.75 | -5.3 / -1.6 |
-| ss_cold_low | 3.22 | 9.47 / 9.00 | -21.3 / -18.1 |
-| ss_hot_low | 3.50 | 9.94 / 9.13 | -24.3 / -18.4 |
-| ff_hot_low | 2.40 | 6.77 / 6.21 | -3.7 / +0.5 |
-| ff_cold_high | 1.89 | 4.65 / 4.33 | +16.8 / +19.4 |
-| sf_cold_high | 3.15 | 8.74 / 8.30 | -19.1 / -15.4 |
-| fs_hot_low | 1.95 | 5.59 / 4.97 | +6.8 / +11.4 |
+| corner | schematic delay, ns | extracted delay, master / slave, ns | trip, master / slave, mV | in lock, master / slave, mV | slave's slope in lock |
+|---|---|---|---|---|---|
+| tt | 2.72 | 6.56 / 6.45 | +1.7 / +2.7 | +1.9 / +2.9 | -0.30 % |
+| ss_cold_low | 3.24 | 8.93 / 8.92 | -16.0 / -15.9 | -17.6 / -17.5 | +2.17 % |
+| ss_hot_low | 3.51 | 8.63 / 8.39 | -12.5 / -10.6 | -13.9 / -11.8 | +1.47 % |
+| ff_hot_low | 2.39 | 6.09 / 5.82 | +3.1 / +5.3 | +3.5 / +5.8 | -0.72 % |
+| ff_cold_high | 1.90 | 4.53 / 4.48 | +19.4 / +19.8 | +20.5 / +20.9 | -2.10 % |
+| sf_cold_high | 3.17 | 7.90 / 7.85 | -9.9 / -9.3 | -11.4 / -10.1 | +1.04 % |
+| fs_hot_low | 1.97 | 5.00 / 4.71 | +12.9 / +15.3 | +13.9 / +16.4 | -2.03 % |
 
-`make design` puts both levels at 5.88 % above VDD/2: the 5.50 % of the table's run plus the middle of its
-extracted slave trips, -1.60 % (ff_cold_high) to +2.36 % (ss_hot_low) of slope. The slave trips above lie from
--18.4 to +19.4 mV, whose middle is 0.5 mV from VDD/2, so the levels stay there. With the wiring on the mirror
-nodes, `size_stabiliser` keeps the 14 um store.
+`make design` puts both levels at 6.12 % above VDD/2: the 5.88 % of the table's run plus the middle of its
+extracted slave trips, -1.75 % (ff_cold_high) to +2.23 % (ss_cold_low) of slope. The slave trips above lie from
+-15.9 to +19.8 mV. With the wiring on the mirror nodes, `size_stabiliser` keeps the 14 um store.
 
 | row | limit | drawn cell | status |
 |---|---|---|---|
-| trip (worse comparator) | 45 mV | -24.3 mV (ss_hot_low) to +19.4 mV (ff_cold_high) | met |
-| trip_mc, 40 samples at tt | 45 mV | -30.0 to +14.6 mV at 3 sigma | met at tt |
-| the same at ff_cold_high (own_trip_mc_ff_cold_high) | 45 mV | +3.7 to +33.3 mV at 3 sigma | met at ff_cold_high |
-| the same at ss_hot_low (own_trip_mc_ss_hot_low) | 45 mV | -40.5 to -10.5 mV at 3 sigma | met at ss_hot_low |
-| trip after 60 REF cycles at ss_cold_low (own_settle_trip) | 45 mV | -21.4 mV | met |
-| its change over the last 10 of them (own_settle_drift) | 0.10 % | 0.002 % of slope | met |
-| slave trip as slope error | 0.50 % | -1.96 % (ff_cold_high) to +2.27 % (ss_hot_low) | unmet at 5 of 7 corners |
-| the same at 3 sigma, tt | 0.70 % | -1.42 to +2.34 % | unmet |
-| isolated zeroing after a 30 mV pull on g2 | 0.10 % | +0.30 % (ff_cold_high) to +0.61 % (sf_cold_high) | unmet at every corner |
-| zeroing loop phase margin | 60 degrees | 65.6 (ss_cold_low) to 77.8 degrees | met |
+| trip (worse comparator) | 45 mV | -16.0 mV (ss_cold_low) to +19.8 mV (ff_cold_high) | met |
+| trip_mc, 40 samples at tt | 45 mV | -14.5 to +18.9 mV at 3 sigma | met at tt |
+| the same in lock at ff_cold_high (own_trip_mc_ff_cold_high) | 45 mV | +11.3 to +32.6 mV at 3 sigma | met at ff_cold_high |
+| the same in lock at ss_hot_low (own_trip_mc_ss_hot_low) | 45 mV | -27.0 to -2.5 mV at 3 sigma | met at ss_hot_low |
+| slave's slope in lock (own_lock_slope) | 2 % | -2.10 % (ff_cold_high) to +2.17 % (ss_cold_low) | unmet at 3 of 7 corners |
+| trip after 60 REF cycles at ss_cold_low (own_settle_trip) | 45 mV | -16.0 mV | met |
+| its change over the last 10 of them (own_settle_drift) | 0.10 % | below 0.001 % of slope | met |
+| slave trip as slope error | 0.50 % | -2.00 % (ff_cold_high) to +1.96 % (ss_cold_low) | unmet at 6 of 7 corners |
+| the same at 3 sigma, tt | 0.70 % | -1.83 to +1.40 % | unmet |
+| isolated zeroing after a 30 mV pull on g2 | 0.10 % | +0.29 % (ff_cold_high) to +0.57 % (sf_cold_high) | unmet at every corner |
+| zeroing loop phase margin | 60 degrees | 68.9 (ss_cold_low) to 78.6 degrees | met |
 | zeroing loop gain | 30 dB | 31.2 to 34.2 dB | met |
-| area | 4,500 um2 | 14,025 um2 | unmet |
+| area | 4,500 um2 | 14,319 um2 | unmet |
 
-The trip row over mismatch is met at tt, where signoff samples it, and at ff_cold_high and ss_hot_low, where the
-own rows sample it, the corners whose trips lie furthest above and below VDD/2. The other corners are not
-sampled. At ss_hot_low the worse comparator's sigma is 5.0 mV. The trips converge within 0.1 % of slope in 3 to 5 REF
-cycles from g2 at 0 V; consecutive trips of a converged comparator still differ by up to 0.07 % from the
-transient's time steps alone, so the benches count convergence at 0.1 %. The cell draws 15.3 to 25.3 uA at the
-locked corners without the bias cell, and the master trips 2.6 to 5.9 mV below the slave. The zeroing loop's
-unity-gain frequency is 13.1 to 39.0 MHz, 20.3 MHz at ss_cold_low.
+The trip row over mismatch is met at tt, where signoff samples it on the trip bench, and in lock at ff_cold_high
+and ss_hot_low, where the own rows sample it, the corners whose trips lie furthest above and below VDD/2 in lock.
+The other corners are not sampled. In lock at ss_hot_low the worse comparator's mean is -14.7 mV and its sigma
+4.1 mV, and at ff_cold_high +21.9 mV and 3.5 mV. The trips converge within 0.1 % of slope in 4 to 5 REF cycles
+from g2 at 0 V; consecutive trips of a converged comparator still differ by up to 0.07 % from the transient's time
+steps alone, so the benches count convergence at 0.1 %. The cell draws 14.6 to 24.6 uA at the locked corners
+without the bias cell, and the master trips 0.1 to 2.3 mV below the slave on the trip bench and 0.1 to 2.4 mV
+below it in lock. The zeroing loop's unity-gain frequency is 13.1 to 39.3 MHz, 20.5 MHz at ss_cold_low.
 
-The corner spread is the comparator's delay, 4.3 to 9.1 ns on the slave: the level is a fixed share of VDD/2,
+In lock the slope is steeper where the comparator is slow, and there the trip lies lower than on the trip bench:
+by 1.4 mV for the master at ss_hot_low and 1.6 mV at ss_cold_low, while at ff_cold_high it lies 1.1 mV higher.
+The lock bench's slope is the comparator's part of the slope row. It runs an ideal ramp, so it leaves out the
+register's own departure from a straight line and the slope measured between 0.95 and 0.55 VDD on tr_regs; those
+come with the tile bench.
+
+The corner spread is the comparator's delay, 4.5 to 8.9 ns on the slave: the level is a fixed share of VDD/2,
 while slope times delay is not. Over the corners the slave trip moves about 0.9 % of slope per ns of delay, so
 the slope budget's 0.50 % share would need the delays within about 1.1 ns, which is the third round's work, as
-is the mismatch share.
+is the mismatch share. The delay follows the nfet's speed: the slow-nfet corners (ss, sf) lie highest in slope and
+the fast-nfet corners (ff, fs) lowest, so the slave's locked slope spans 4.27 % over the corners, more than the
+slope row's 4 %.
 
 The isolated zeroing misses at every corner: one zeroing after 2 us without zeroing leaves the slave tripping
 3 to 6 mV lower than in calibration. In calibration both comparators dump their input gates' charge on the
@@ -203,7 +213,7 @@ outer pfet unjoined in both comparators, so g2 keeps whatever charge it starts w
 | start of g2 | bench | faulted figures | row that fails |
 |---|---|---|---|
 | 0 V | trip | neither output rises on any ramp at any corner, so the bench gives no trip | trip, as no value |
-| the operating point | loop | loop gain of -53.1 to -43.8 dB | own_loop_gain, at every corner |
+| the operating point | loop | loop gain of -53.9 to -47.5 dB | own_loop_gain, at every corner |
 
 signoff counts a catch only where a row goes from pass to fail, and it takes a run that gives no value for an
 error, so the entry amp_output_open (fails = "spec:trip") is not counted although the trip row holds at every
@@ -217,7 +227,7 @@ amp_output_open_loop applies the same patch and is caught on the loop gain, and 
   ones that `size_stabiliser` predicts.
 - tr_pd makes ZC_M and ZF_M from the falling edge of REF, and tr_trim makes ZC_S and ZF_S
   from the rising edge of SET_S or, with CAL_S high, from REF. The drawn cell's trips
-  converge within 0.1 % in 3 to 5 REF cycles from g2 at 0 V with the supply up, and the
+  converge within 0.1 % in 4 to 5 REF cycles from g2 at 0 V with the supply up, and the
   reversal detector's arming count must cover them; a start from the supply ramp has not
   been run on this cell.
 - SET_S has a least width of 90 ns, so that the precharge outlasts the slave's zeroing.
