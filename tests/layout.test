@@ -281,6 +281,37 @@ while it is not None and not it.at_end():
     return $boxes
 }
 
+# The tr_comp generator's procs in a child interpreter of plain Tcl, without its last line,
+# which runs Magic
+proc layout_test::comp_procs {} {
+    variable root
+    set path [file join $root layout tr_comp.tcl]
+    set text [slurp $path]
+    if {![regsub {\ntr_comp::run\s*$} $text "\n" text]} {
+        error "layout/tr_comp.tcl does not end in tr_comp::run"
+    }
+    set child [interp create]
+    $child eval [list info script $path]
+    $child eval $text
+    return $child
+}
+
+test layout-5.0 {quiet tracks: o1 takes level 0, a moving net that overlaps it skips the level beside it, a static net or one clear of its span may lie there} -body {
+    set child [layout_test::comp_procs]
+    set found {}
+    foreach spans {
+        {{d5_m 0 10} {o1_m 2 12}}
+        {{o1_m 0 10} {d5_m 0 10} {level_m 0 10}}
+        {{o1_s 0 10} {g1_s 11 20} {d1_s 0 5}}
+        {{d5_m 0 10} {d1_m 10.7 20} {d2_m 10.5 20}}
+    } {
+        lassign [$child eval [list tr_comp::channel_levels $spans]] count levels
+        lappend found [list $count [lsort -stride 2 -index 0 $levels]]
+    }
+    interp delete $child
+    set found
+} -result {{3 {d5_m 2 o1_m 0}} {3 {d5_m 2 level_m 1 o1_m 0}} {3 {d1_s 2 g1_s 0 o1_s 0}} {2 {d1_m 0 d2_m 1 d5_m 0}}}
+
 test layout-5.1 {a design without the comparator's pair stops the tr_comp generator, which names it, and writes nothing} -constraints magic -body {
     variable root
     set design [kuslope::design::read_text [file join $layout_test::root design tile.tcl]]
