@@ -189,7 +189,9 @@ below it in lock. The zeroing loop's unity-gain frequency is 13.1 to 39.3 MHz, 2
 
 In lock the slope is steeper where the comparator is slow, and there the trip lies lower than on the trip bench:
 by 1.4 mV for the master at ss_hot_low and 1.6 mV at ss_cold_low, while at ff_cold_high it lies 1.1 mV higher.
-The lock bench's slope is the comparator's part of the slope row. It runs an ideal ramp, so it leaves out the
+Off the locked corners, at ff, 125 C, 1.98 V and at ss, -40 C, 1.98 V, the slave's slope in lock is -0.63 % and
++0.06 % (`signoff sim signoff/kuslope.toml lock` at ff_hot_low and ss_cold_low with `--at vdd=1.98`, on the same
+design). The lock bench's slope is the comparator's part of the slope row. It runs an ideal ramp, so it leaves out the
 register's own departure from a straight line and the slope measured between 0.95 and 0.55 VDD on tr_regs; those
 come with the tile bench.
 
